@@ -1,0 +1,26 @@
+* Strobe path
+.subckt strobe_path pad_t pad_c rst ccw0 ccw1 ccw2 ccw3 ccw4 ccw5
++ dqs0 dqs45 dqs90 dqs180 dqs270 early ck160 parity vdd vss dcdl_input_cap=4f
+
+* pads
+Xpadt pad_t vdd vss pad_esd
+Xpadc pad_c vdd vss pad_esd
+
+* receiver and divider
+Xrx pad_t pad_c ck ckb vdd vss strobe_rx
+Xdiv ck ckb rst i q ib qb vdd vss iq_divider
+
+* phases
+Xphase i q ib qb ccw0 ccw1 ccw2 ccw3 ccw4 ccw5 dqs0 dqs45 dqs90 dqs180 dqs270 early vdd vss dqs45
+
+* word clocks
+Xdiv4 dqs0 rst ck160 parity vdd vss clkdiv
+
+* other pins on the phase wires
+* The lane simulates one pin, so the other fifteen delay-line inputs hang on each phase as capacitance.
+Xload0 dqs0 vss cparasitic c={15*dcdl_input_cap}
+Xload45 dqs45 vss cparasitic c={15*dcdl_input_cap}
+Xload90 dqs90 vss cparasitic c={15*dcdl_input_cap}
+Xload180 dqs180 vss cparasitic c={15*dcdl_input_cap}
+Xload270 dqs270 vss cparasitic c={15*dcdl_input_cap}
+.ends strobe_path

@@ -1,0 +1,108 @@
+"""Lane figures from one transistor run"""
+
+import argparse
+import math
+import sys
+
+from . import MeasureError
+from .energy import energy_per_bit, parse_supply
+from .errors import compare, count_votes, read_words
+from .eye import DATA_CLOCKS, describe, measure_eye
+from .placement import phase_spacing
+from .prbs import PERIOD, first_break, read_bits
+from .waves import read_waves
+
+REQUIRED = ("rx_in", "vref", *DATA_CLOCKS, "ck320",
+            *(f"q{index}" for index in range(8)), "e0", "e1")
+
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.lane",
+                                     description="Print the lane figures of one run.")
+    parser.add_argument("--waves", required=True, help="wrdata file of the lane run")
+    parser.add_argument("--sent", required=True, help="bits sent, as 0 and 1 characters")
+    parser.add_argument("--ui", type=float, required=True, help="unit interval, seconds")
+    parser.add_argument("--start", type=float, required=True,
+                        help="end of start-up, seconds; earlier words and edges are ignored")
+    parser.add_argument("--stop", type=float, default=None,
+                        help="end of the measured window, seconds (default the end of the run)")
+    parser.add_argument("--vdd", type=float, required=True, help="core supply, volts")
+    parser.add_argument("--supply", action="append", required=True, metavar="NAME:VOLTS:SHARE",
+                        help="supply source, its voltage and its share of one pin")
+    parser.add_argument("--min-bits", type=int, required=True,
+                        help="fewest compared bits that make a result")
+    parser.add_argument("--max-latency", type=int, default=PERIOD - 1,
+                        help="largest bit offset into the sent stream to try")
+    return parser.parse_args(argv)
+
+
+def measure(arguments):
+    """Every figure and log line of the run, or an error before any is printed."""
+    if not (math.isfinite(arguments.ui) and arguments.ui > 0):
+        raise MeasureError(f"UI must be a positive time, not {arguments.ui}")
+    if not (math.isfinite(arguments.vdd) and arguments.vdd > 0):
+        raise MeasureError(f"vdd must be a positive voltage, not {arguments.vdd}")
+    supplies = [parse_supply(text) for text in arguments.supply]
+    waves = read_waves(arguments.waves, required=REQUIRED)
+    for supply in supplies:
+        waves.current(supply.name)
+    stop = waves.time[-1] if arguments.stop is None else arguments.stop
+    if not waves.time[0] <= arguments.start < stop <= waves.time[-1]:
+        raise MeasureError(
+            f"window {arguments.start:.6g} to {stop:.6g} s is not inside the run "
+            f"({waves.time[0]:.6g} to {waves.time[-1]:.6g} s)")
+
+    # Check the sent stream
+    sent = read_bits(arguments.sent)
+    broken = first_break(sent)
+    if broken is not None:
+        raise MeasureError(f"{arguments.sent}: bit {broken} does not follow PRBS7 x^7 + x^6 + 1")
+
+    # Count errors
+    words = read_words(waves, arguments.vdd, arguments.start, stop)
+    result = compare(words.bits, sent, arguments.max_latency, arguments.min_bits)
+    votes = count_votes(words)
+
+    # Fold the eye
+    eye = measure_eye(waves, arguments.ui, arguments.vdd, arguments.start, stop)
+
+    # Sum the supplies
+    energy = energy_per_bit(waves, supplies, arguments.ui, arguments.start, stop)
+
+    # Measure the data clock spacing
+    spacings = phase_spacing(waves, arguments.vdd, arguments.ui, arguments.start, stop)
+
+    figures = [
+        f"errors = {result.errors}",
+        f"bits = {result.bits}",
+        f"latency = {result.latency}",
+        f"eye_height_mv = {eye.height * 1e3:.1f}",
+        f"eye_width_ui = {eye.width_ui:.3f}",
+        f"centre_error_ps = {eye.centre_error * 1e12:.1f}",
+        f"energy_pj_per_bit = {energy.pj_per_bit:.3f}",
+        f"votes_early = {votes.early}",
+        f"votes_late = {votes.late}",
+    ]
+    log = [describe(phase, arguments.ui) for phase in eye.phases]
+    log += [f"spacing {spacing.first} to {spacing.second}: {spacing.mean * 1e12:.1f} ps, "
+            f"{round(spacing.error * 1e12, 1) + 0.0:+.1f} ps from one UI over {spacing.count} edges"
+            for spacing in spacings]
+    log += [f"supply {supply.name}: {energy.milliwatts[supply.name]:.3f} mW at "
+            f"{supply.volts:g} V, share {supply.share:.4g}" for supply in supplies]
+    log.append(f"vote balance {votes.balance:+d} over {len(words.times)} words")
+    return figures, log
+
+
+def main(argv=None):
+    arguments = parse_arguments(argv)
+    try:
+        figures, log = measure(arguments)
+    except MeasureError as error:
+        print(f"lane: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(figures + log))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,144 @@
+"""Lane and eye plot command lines"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from measure.lane import main
+from measure.plot_eye import main as plot_main
+from test_measure_signals import UI, LaneSpec, write_lane
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+SUPPLIES = ["--supply", "vdd_tx:1.2:1", "--supply", "vddq_tx:0.4:1",
+            "--supply", "vdd_strobe:1.2:1/16"]
+FIGURES = {"errors", "bits", "latency", "eye_height_mv", "eye_width_ui", "centre_error_ps",
+           "energy_pj_per_bit", "votes_early", "votes_late"}
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """A clean run and one with a late DQS90, a flipped bit and branch-named supplies."""
+    built = {}
+    specs = {"clean": LaneSpec(),
+             "skewed": LaneSpec(offsets={"ck90": 30e-12}, flips=(100,), branch_names=True,
+                                edge_vote="late", latency=50)}
+    for name, spec in specs.items():
+        directory = tmp_path_factory.mktemp(name)
+        path, _ = write_lane(directory, spec)
+        built[name] = (spec, path, directory / "sent.txt")
+    return built
+
+
+def arguments(spec, waves, sent, *extra):
+    return ["--waves", str(waves), "--sent", str(sent), "--ui", repr(UI),
+            "--start", repr(spec.start), "--vdd", "1.2", *SUPPLIES, "--min-bits", "150", *extra]
+
+
+def figures_of(text):
+    figures = {}
+    for line in text.splitlines():
+        if "=" in line:
+            name, value = (part.strip() for part in line.split("="))
+            figures[name] = float(value)
+    return figures
+
+
+def test_clean_run_from_the_command_line(runs):
+    spec, waves, sent = runs["clean"]
+    result = subprocess.run([sys.executable, "-m", "measure.lane", *arguments(spec, waves, sent)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert set(figures) == FIGURES
+    assert figures["errors"] == 0 and figures["latency"] == 45
+    assert figures["bits"] == spec.bits - 45
+    assert figures["eye_height_mv"] == pytest.approx(300.0)
+    assert figures["eye_width_ui"] == pytest.approx(1 - 5e-12 / UI, abs=1e-3)
+    assert figures["centre_error_ps"] == pytest.approx(2.5)
+    assert figures["energy_pj_per_bit"] == pytest.approx(2.6e-3 * UI * 1e12, abs=1e-3)
+    assert figures["votes_early"] > 0 and figures["votes_late"] == 0
+    assert "phase ck90: height 300.0 mV, width 0.987 UI, centre 2.5 ps" in result.stdout
+
+
+def test_skewed_run(runs, capsys):
+    spec, waves, sent = runs["skewed"]
+    assert main(arguments(spec, waves, sent)) == 0
+    output = capsys.readouterr().out
+    figures = figures_of(output)
+    assert (figures["errors"], figures["latency"]) == (1, 50)
+    assert figures["centre_error_ps"] == pytest.approx(27.5)
+    assert figures["votes_early"] == 0 and figures["votes_late"] > 0
+    assert figures["energy_pj_per_bit"] == pytest.approx(2.6e-3 * UI * 1e12, abs=1e-3)
+    assert "centre -27.5 ps" in output
+    assert "spacing ck90 to ck180: 360.6 ps" in output
+
+
+def test_every_other_line_has_no_equals_sign(runs, capsys):
+    spec, waves, sent = runs["clean"]
+    assert main(arguments(spec, waves, sent)) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in lines if "=" in line] == [
+        "errors", "bits", "latency", "eye_height_mv", "eye_width_ui", "centre_error_ps",
+        "energy_pj_per_bit", "votes_early", "votes_late"]
+    assert sum(line.startswith("phase ") for line in lines) == 4
+    assert sum(line.startswith("spacing ") for line in lines) == 4
+
+
+@pytest.mark.parametrize("change", [
+    {"--waves": CASES / "measure_waves_bad_number.txt"},
+    {"--waves": CASES / "measure_waves_missing.txt"},
+    {"--waves": CASES / "measure_waves_no_ck0.txt"},
+    {"--sent": CASES / "measure_sent_garbled.txt"},
+    {"--sent": CASES / "measure_sent_not_prbs7.txt"},
+    {"--min-bits": "1000"},
+    {"--start": "1e-6"},
+    {"--ui": "0"},
+])
+def test_bad_input_exits_non_zero_and_prints_no_figure(runs, capsys, change):
+    spec, waves, sent = runs["clean"]
+    argv = arguments(spec, waves, sent)
+    for option, value in change.items():
+        argv[argv.index(option) + 1] = str(value)
+    assert main(argv) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith("lane: ")
+
+
+def test_missing_supply_exits_non_zero(runs, capsys):
+    spec, waves, sent = runs["clean"]
+    argv = arguments(spec, waves, sent, "--supply", "vdd_rx:1.2:1")
+    assert main(argv) == 1
+    assert "no column 'i(vdd_rx)'" in capsys.readouterr().err
+
+
+def test_missing_option_exits_non_zero(runs):
+    spec, waves, sent = runs["clean"]
+    argv = arguments(spec, waves, sent)
+    del argv[argv.index("--min-bits"):argv.index("--min-bits") + 2]
+    with pytest.raises(SystemExit) as stop:
+        main(argv)
+    assert stop.value.code != 0
+
+
+def test_eye_plot(runs, tmp_path, capsys):
+    spec, waves, _ = runs["skewed"]
+    out = tmp_path / "eye.png"
+    title = "lane_long tt, schematic-level transistor lane"
+    assert plot_main(["--waves", str(waves), "--ui", repr(UI), "--start", repr(spec.start),
+                      "--vdd", "1.2", "--out", str(out), "--title", title]) == 0
+    data = out.read_bytes()
+    print(f"eye plot {len(data)} bytes")
+    assert data.startswith(b"\x89PNG")
+    assert len(data) < 150_000
+
+
+def test_eye_plot_refuses_garbled_waves(tmp_path, capsys):
+    out = tmp_path / "eye.png"
+    status = plot_main(["--waves", str(CASES / "measure_waves_short_row.txt"), "--ui", repr(UI),
+                        "--start", "0", "--vdd", "1.2", "--out", str(out), "--title", "x"])
+    assert status == 1 and not out.exists()

@@ -25,9 +25,9 @@ set vddq $env(SIGNOFF_VDDQ)
 set ui 390.625e-12
 set period [expr {4 * $ui}]
 set skew_ui 0.3
-set startup_bits 48
-set lane_bits 240
-set placement_bits 72
+set startup_bits 40
+set lane_bits 214
+set placement_bits 36
 set prbs_seed 0x7f
 set aggressor_seed 0x35
 set strong 1
@@ -300,7 +300,7 @@ if {[catch {
     set tstop [expr {$launch + $skew_ui * $ui + $placement_bits * $ui + 2e-9}]
     set waves [file join $work placement waves.txt]
     lassign [ngspice [lane_deck placement $bits $ccw 32 $tstop $waves]] text seconds
-    set result [python measure.placement --waves $waves --table $table --code 32 --start [expr {$reset_release + 8e-9}]]
+    set result [python measure.placement --waves $waves --vdd $vdd --table $table --code 32 --start [expr {$reset_release + 6e-9}]]
     set placed [figures $result]
     set dcw [expr {int([require $placed dcw])}]
     log "placement run at code 32 ($seconds s): dcw $dcw, predicted DQS45 offset [require $placed dcw_residual_ps] ps"
@@ -324,7 +324,7 @@ if {[catch {
         lappend arguments --supply "v$supply#branch:$volts:$share"
     }
     puts [python {*}$arguments]
-    set check [figures [python measure.placement --waves $waves --table $table --code $dcw --start [expr {$reset_release + 8e-9}]]]
+    set check [figures [python measure.placement --waves $waves --vdd $vdd --table $table --code $dcw --start [expr {$reset_release + 6e-9}]]]
     log "DQS45 offset from the DQ crossing: predicted [require $placed dcw_residual_ps] ps, measured in the lane [require $check dcw_residual_ps] ps"
     puts "ccw = $ccw"
     puts "dcw = $dcw"

@@ -1,0 +1,158 @@
+Strobe receiver and quadrature divider
+
+.param period=781.25p
+.param rise=100p fall=150p
+.param start=1n release=2.5n
+
+* Supply both blocks from one source
+Vsupply vdd 0 {vdd}
+
+* Launch both strobe legs together with a slow pull-up and a fast pull-down
+* Start the edges of both legs together, so the legs cross 60 ps into every edge and keep a 50 %
+* differential duty, while either leg alone, sliced at vddq/2, carries 25 ps of duty-cycle error.
+Vtrue source_t 0 PULSE(0 {vddq} {start} {rise} {fall} {period/2-rise} {period})
+Vcomp source_c 0 PULSE({vddq} 0 {start} {fall} {rise} {period/2-fall} {period})
+Rtrue source_t dqs_t 50
+Rcomp source_c dqs_c 50
+XCPT dqs_t 0 cparasitic c=150f
+XCPC dqs_c 0 cparasitic c=150f
+
+* Hold the reset for about two strobe periods, then release it
+Vreset source_rst 0 PWL(0 {vdd} {release} {vdd} {release+50p} 0)
+Rreset source_rst rst 1k
+
+* Place the receiver and the divider
+Xreceiver dqs_t dqs_c ck ckb vdd 0 strobe_rx
+Xdivider ck ckb rst i q ib qb vdd 0 iq_divider
+
+* Load each phase with the DQS45 block input
+XCLI i 0 cparasitic c=15f
+XCLQ q 0 cparasitic c=15f
+XCLIB ib 0 cparasitic c=15f
+XCLQB qb 0 cparasitic c=15f
+
+.control
+tran 0.5p 14n 0 0.5p
+
+* Set the window and thresholds
+let period = 781.25e-12
+let window = 6n
+let cycles = 8
+let half = mean(v(vdd)) / 2
+let vdiff = v(dqs_t) - v(dqs_c)
+let failed = 0
+
+* Time the ck edges over whole periods
+let rise_first = -1
+meas tran rise_first when v(ck)=$&half rise=1 td=$&window > /dev/null
+let rise_last = -1
+meas tran rise_last when v(ck)=$&half rise=9 td=$&window > /dev/null
+let high_sum = 0
+let k = 1
+while k <= cycles
+  let rise_k = -1
+  let fall_k = -1
+  meas tran rise_k when v(ck)=$&half rise=$&k td=$&window > /dev/null
+  meas tran fall_k when v(ck)=$&half fall=1 td=$&rise_k > /dev/null
+  if (rise_k < 0) | (fall_k < 0)
+    let failed = 1
+  end
+  let high_sum = high_sum + fall_k - rise_k
+  let k = k + 1
+end
+if (rise_first < 0) | (rise_last < 0)
+  let failed = 1
+end
+let span = rise_last - rise_first
+let dcd = abs(2 * high_sum - span) / (2 * cycles)
+
+* Time the four phases over four divided periods
+let spacing_iq = 0
+let spacing_qib = 0
+let spacing_ibqb = 0
+let k = 1
+while k <= 4
+  let edge_i = -1
+  let edge_q = -1
+  let edge_ib = -1
+  let edge_qb = -1
+  meas tran edge_i when v(i)=$&half rise=$&k td=$&window > /dev/null
+  meas tran edge_q when v(q)=$&half rise=1 td=$&edge_i > /dev/null
+  meas tran edge_ib when v(ib)=$&half rise=1 td=$&edge_q > /dev/null
+  meas tran edge_qb when v(qb)=$&half rise=1 td=$&edge_ib > /dev/null
+  if (edge_i < 0) | (edge_q < 0) | (edge_ib < 0) | (edge_qb < 0)
+    let failed = 1
+  end
+  let spacing_iq = spacing_iq + (edge_q - edge_i) / 4
+  let spacing_qib = spacing_qib + (edge_ib - edge_q) / 4
+  let spacing_ibqb = spacing_ibqb + (edge_qb - edge_ib) / 4
+  let k = k + 1
+end
+let ui = period / 2
+let iq_error = abs(spacing_iq - ui)
+if abs(spacing_qib - ui) > iq_error
+  let iq_error = abs(spacing_qib - ui)
+end
+if abs(spacing_ibqb - ui) > iq_error
+  let iq_error = abs(spacing_ibqb - ui)
+end
+
+* Trace the first i edge back through its ck edge to its strobe crossing
+* Each block takes less than a period but the two together may take more, so the search steps
+* back one block at a time.
+let edge_i = -1
+meas tran edge_i when v(i)=$&half rise=1 td=$&window > /dev/null
+let search = edge_i - period
+let clock_edge = -1
+meas tran clock_edge when v(ck)=$&half rise=1 td=$&search > /dev/null
+let search = clock_edge - period
+let crossing = -1
+meas tran crossing when vdiff=0 rise=1 td=$&search > /dev/null
+if (edge_i < 0) | (clock_edge < 0) | (crossing < 0)
+  let failed = 1
+end
+let delay = edge_i - crossing
+
+* Check that the reset held every phase
+let held_i = 2
+let held_q = 2
+let held_ib = -1
+let held_qb = -1
+meas tran held_i max v(i) from=2n to=2.4n > /dev/null
+meas tran held_q max v(q) from=2n to=2.4n > /dev/null
+meas tran held_ib min v(ib) from=2n to=2.4n > /dev/null
+meas tran held_qb min v(qb) from=2n to=2.4n > /dev/null
+let worst = max(held_i, held_q)
+let lowest = min(held_ib, held_qb)
+
+* Average the supply power over whole periods
+let supply = 1
+meas tran supply avg i(Vsupply) from=$&rise_first to=$&rise_last > /dev/null
+let power = -supply * 2 * half
+
+* Stop on a missing edge instead of printing a stale figure
+if (failed > 0) | (supply >= 0)
+  echo ERROR: an expected edge is missing
+  quit 1
+end
+if (worst > 0.2 * half) | (lowest < 1.8 * half)
+  echo ERROR: the reset did not hold the phases
+  quit 1
+end
+if (abs(span - cycles * period) > 0.1 * period) | (delay <= 0)
+  echo ERROR: the edges do not follow the strobe period
+  quit 1
+end
+
+* Print the figures
+let dcd_ps = dcd * 1e12
+let iq_error_ps = iq_error * 1e12
+let delay_ps = delay * 1e12
+let power_uw = power * 1e6
+echo dcd_ps = $&dcd_ps
+echo iq_error_ps = $&iq_error_ps
+echo delay_ps = $&delay_ps
+echo power_uw = $&power_uw
+.endc
+
+.end

@@ -1,0 +1,56 @@
+* code_reg delay code register
+
+* Master-slave flop, master open while the clock is high.
+* It captures on the falling clock edge and its output moves just after it.
+.subckt code_reg_flop d q clkp clkn vdd vss
+
+* Pass data into the master
+xn1 d clkp m1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small gate, minimal clock load
+xp1 d clkn m1 vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small gate, minimal clock load
+xn2 m2 m1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; drives the slave gate only
+xp2 m2 m1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 2x the NMOS
+
+* Hold the master
+xn3 m3 m2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak keeper
+xp3 m3 m2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak keeper
+xn4 m3 clkn m1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; keeper gate
+xp4 m3 clkp m1 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; keeper gate
+
+* Pass the master into the slave
+xn5 m2 clkn s1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small gate, minimal clock load
+xp5 m2 clkp s1 vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small gate, minimal clock load
+xn6 s2 s1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; feedback and the predriver
+xp6 s2 s1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 2x the NMOS
+
+* Hold the slave
+xn7 s3 s2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak keeper
+xp7 s3 s2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak keeper
+xn8 s3 clkp s1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; keeper gate
+xp8 s3 clkn s1 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; keeper gate
+
+* Drive the five lines of the pin
+xn9 qb s2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; predriver, fanout 3
+xp9 qb s2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2x the NMOS
+xn10 q qb vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; five code inputs and 20 fF of wire
+xp10 q qb vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 2x the NMOS
+.ends
+
+.subckt code_reg d0 d1 d2 d3 d4 d5 ck q0 q1 q2 q3 q4 q5 vdd vss
+
+* Buffer the clock once for all six flops
+* A shared pair keeps the six outputs within a few ps of each other.
+xnc1 clkn ck vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 3 fF on the strobe phase
+xpc1 clkn ck vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2x the NMOS
+xnc2 clkp clkn vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u ; 24 pass gates and the wire
+xpc2 clkp clkn vdd vdd sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u ; 2x the NMOS
+xwclkn clkn vss cparasitic c=4f
+xwclkp clkp vss cparasitic c=4f
+
+* Store the code
+xf0 d0 q0 clkp clkn vdd vss code_reg_flop
+xf1 d1 q1 clkp clkn vdd vss code_reg_flop
+xf2 d2 q2 clkp clkn vdd vss code_reg_flop
+xf3 d3 q3 clkp clkn vdd vss code_reg_flop
+xf4 d4 q4 clkp clkn vdd vss code_reg_flop
+xf5 d5 q5 clkp clkn vdd vss code_reg_flop
+.ends

@@ -1,6 +1,6 @@
 * Receive slice
 .subckt rx_slice pad dqs0 dqs45 dqs90 dqs180 dqs270 dcw0 dcw1 dcw2 dcw3 dcw4 dcw5
-+ parity rst q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 ck320 vdd vddq vss deser_input_cap=3f
++ parity rst q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 ck320 vdd vddq vss deser_input_cap=3f code_reg_input_cap=3f
 
 * pad and reference
 Xpad pad vdd vss pad_esd
@@ -27,8 +27,9 @@ Xs270 pad vref sck270 d270 d270b vdd vss sampler
 Xdeser d0 d90 d180 d270 e45 sck0 sck90 parity rst q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 ck320 vdd vss deser
 
 * matching loads
-* The deserialiser taps DQS0 and DQS90, so the other three lines carry an equal load.
-Xdummy45 sck45 vss cparasitic c={deser_input_cap}
-Xdummy180 sck180 vss cparasitic c={deser_input_cap}
-Xdummy270 sck270 vss cparasitic c={deser_input_cap}
+* The deserialiser taps DQS0 and DQS90 and the code register DQS0, so every other line carries equal dummies.
+Xdummy45 sck45 vss cparasitic c={deser_input_cap+code_reg_input_cap}
+Xdummy90 sck90 vss cparasitic c={code_reg_input_cap}
+Xdummy180 sck180 vss cparasitic c={deser_input_cap+code_reg_input_cap}
+Xdummy270 sck270 vss cparasitic c={deser_input_cap+code_reg_input_cap}
 .ends rx_slice

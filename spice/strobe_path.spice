@@ -1,6 +1,6 @@
 * Strobe path
 .subckt strobe_path pad_t pad_c rst ccw0 ccw1 ccw2 ccw3 ccw4 ccw5
-+ dqs0 dqs45 dqs90 dqs180 dqs270 early ck160 parity vdd vss dcdl_input_cap=4f
++ dqs0 dqs45 dqs90 dqs180 dqs270 early ck160 parity vdd vss dcdl_input_cap=3f deser_input_cap=1.8f clkdiv_input_cap=3f
 
 * pads
 Xpadt pad_t vdd vss pad_esd
@@ -15,6 +15,17 @@ Xphase i q ib qb ccw0 ccw1 ccw2 ccw3 ccw4 ccw5 dqs0 dqs45 dqs90 dqs180 dqs270 ea
 
 * word clocks
 Xdiv4 dqs0 rst ck160 parity vdd vss clkdiv
+
+* divider taps
+* The divider hangs on DQS0 only, so the other four phases carry an equal dummy.
+Xtap45 dqs45 vss cparasitic c={clkdiv_input_cap}
+Xtap90 dqs90 vss cparasitic c={clkdiv_input_cap}
+Xtap180 dqs180 vss cparasitic c={clkdiv_input_cap}
+Xtap270 dqs270 vss cparasitic c={clkdiv_input_cap}
+
+* word parity of the other pins, and the logic clock tree
+Xparity parity vss cparasitic c={15*deser_input_cap}
+Xtree ck160 vss cparasitic c=50f
 
 * other pins on the phase wires
 * The lane simulates one pin, so the other fifteen delay-line inputs hang on each phase as capacitance.

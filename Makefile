@@ -36,7 +36,8 @@ pending:
 plots:
 	$(PYTHON) channel/plot_loss.py build/signoff/lane.sim.channel/spec/channel/tt
 	$(PYTHON) -m measure.plot_eye --waves build/signoff/lane.sim.lane_long/spec/lane_long/tt/lane/waves.txt \
-	    --ui 390.625e-12 --vdd 1.2 --start 19.8e-9 --out doc/eye_long_tt.png --title "Long route, tt, transistor lane (make lane)"
+	    --sent build/signoff/lane.sim.lane_long/spec/lane_long/tt/lane/sent.txt \
+	    --ui 390.625e-12 --vdd 1.2 --start 16.74e-9 --out doc/eye_long_tt.png --title "Long route, tt, transistor lane (make lane)"
 
 clean:
 	rm -rf build

@@ -32,8 +32,9 @@ covers each case today, or says plainly that it is not run yet and what it waits
      - DCW changes while edges are in flight. 31 to 32 flips all six bits and can move an edge by 403 ps.
      - high
      - Per-pin ``code_reg`` at the lines, clocked by the pin's own phase.
-     - ``dcdl_switch`` bench toggles 31/32 and 47/48 with clocks running and prints the worst displacement
-       against one step.
+     - ``dcdl_switch`` bench toggles 31/32 and 47/48 through ``code_reg`` with clocks running (row
+       ``dcdl_code_switch``). Still open: 21.3 ps at tt against an 8.75 ps step, because every line always
+       carries a rising edge somewhere, so no clock edge of the register is quiet.
    * - R4
      - Reach judged against a fixed latency fails 3 of 8 power-ups at 0.3 UI skew, and lets a 5 UI pin pass.
      - high
@@ -43,7 +44,8 @@ covers each case today, or says plainly that it is not run yet and what it waits
      - Retiming every decision on DQS0 leaves the DQS270 decision -80 ps of setup at slow.
      - high
      - Two-stage retiming, DQS180 and DQS270 decisions on the next DQS90, then all on DQS0.
-     - ``deser`` bench at slow with a 10 mV sampler input, printing each retime stage's slack.
+     - ``deser`` bench with five real samplers at 10 mV, printing each retime stage's slack at every
+       corner (row ``deser_retime_slack``). The worst is 188 ps at slow.
    * - R6
      - ``logic.unreachable_missed`` reads 0 when no such case runs, and the lane could use codes from a
        failed training.
@@ -107,7 +109,8 @@ covers each case today, or says plainly that it is not run yet and what it waits
      - high
      - The arbiter output is captured in a flop clocked by Ib, which rises one UI after Q while both inputs
        are high, and that flop drives ``early``.
-     - ``dqs45`` bench reads ``early`` as a static level at every step of its replica search.
+     - ``dqs45`` bench reads ``early`` as a static level at every step of its replica search, and the row
+       ``dqs45_lock_inside`` requires the reversal inside the code range.
    * - S4
      - The order of q0 to q7 was undefined, so the logic could compare the wrong bits for its votes.
      - medium

@@ -63,6 +63,85 @@ Output inverters fired on the common-mode dip
   High-threshold output inverters pulled ``q`` to 0.7 V at a 2 mV input. Their NMOS went from 0.3 um to
   1 um.
 
+Strobe receiver and divider
+---------------------------
+
+Unequal reset gates
+  A NOR in one reset path and a NAND in the other loaded the latch nodes unequally and gave 1 to 2.6 ps of
+  I-to-Q error. Every path now uses the same pair of NAND gates, which leaves 0.07 ps.
+
+State lost while the strobe is parked
+  Resetting only the slave latch left the divider's state unknown. Both latches are reset.
+
+Skewed receiver outputs
+  The two mirrored outputs of the input stage were 13 to 22 ps apart. Three cross-coupled inverter pairs
+  pull them back into step.
+
+Two-stage phase buffers
+  Tying each phase to the PMOS clock edge raised the I-to-Q error to 1.8 ps. Three stages were kept, so every
+  phase rises on the NMOS clock edge.
+
+Mismatch not yet solved
+  With the kit's mismatch on, duty-cycle error reached 30 ps and I-to-Q error 31 ps over four samples. Wider
+  divider devices brought the divider alone only from 7.6 to 5.4 ps, and the cause is not found yet.
+
+DQS45 block
+-----------
+
+Arbiter flop sampled too early at slow
+  The capture flop sampled before the arbiter had settled. Its clock now passes two fixed paths plus the
+  arbiter's input buffer.
+
+Bits out of binary ratio
+  Merging a bit's units into one wide device changed its weight. Each bit is now n identical devices in
+  parallel.
+
+Alternating steps
+  A unit on the falling node weighed more than one on the rising node, giving steps of 4.7 and 2.9 ps. Every
+  bit is split over both nodes, and the LSB is one smaller, trimmed capacitor.
+
+Slow first edge
+  The loads start fully charged from the operating point, so the first edge after start-up was about 16 ps
+  slow per line. The bench starts with ``i`` falling, so the first measured rise matches later cycles.
+
+No room for coarse taps
+  A NAND tap pair is about 100 ps at slow and a 4-bit fine section at 4 ps bridges only 60 ps. The lines are
+  all fine section, 63 steps of about 3.5 ps, with two always-on steps to centre the range.
+
+Entry stages worsened mismatch
+  Extra entry stages against edge-rate dependence raised the mismatch sigma to 4.2 and 6.3 ps. They were
+  removed, because the dependence without them is 1.7 ps.
+
+Delay line and code register
+----------------------------
+
+Switch threshold set the capacitor swing
+  A switch between the node and the capacitor let its threshold set the swing, and the carry steps varied by
+  1.4 to 2.5 ps over mismatch. The switch moved to the ground side, which leaves 0.5 to 1 ps.
+
+Weak alternate steps
+  Bit 0 as one unit on a rising node gave steps of 7.2 and 9.8 ps. It is now two half units on opposite
+  edges.
+
+Keeper fought the slave latch
+  The code register's slave keeper was wired against the slave input, so ``q`` never loaded. Its pass gate
+  moved to the keeper output.
+
+Displacement at a code change
+  Every line always carries a rising edge, so no register clock is quiet, and an edge that meets a change
+  lands up to 21 ps from both codes' delays. This is still open.
+
+Deserialiser
+------------
+
+Outputs switched before the word clock
+  The word outputs fall faster than ``ck320`` rises, so they change up to 46 ps before it crosses mid-rail.
+  The word is read on the falling edge of ``ck320``, 1.5 ns later.
+
+Stray figures from measures
+  ``meas`` inside ``.control`` prints ``name = value`` lines, which would be read as figures. Every measure
+  writes to ``/dev/null`` and the figures are printed once with ``echo``.
+
 Lane
 ----
 
@@ -70,3 +149,7 @@ Lane run time
   The first whole lane, about 2,700 PSP transistors, took about 40 CPU seconds for each nanosecond
   simulated (16 s a bit), where the plan assumed one second a bit. Solver options do not help, because
   about 245 timepoints a nanosecond are set by the edges in flight. The cost scales with device count.
+
+Duplicate timepoints in the waveform file
+  At seven digits, two timepoints a few femtoseconds apart printed as the same time, and the reader refused
+  the file. The lane writes twelve digits.

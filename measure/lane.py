@@ -7,7 +7,7 @@ import sys
 from . import MeasureError
 from .energy import energy_per_bit, parse_supply
 from .errors import compare, count_votes, read_words
-from .eye import DATA_CLOCKS, describe, measure_eye
+from .eye import DATA_CLOCKS, describe, label_edges, measure_eye
 from .placement import phase_spacing
 from .prbs import PERIOD, first_break, read_bits
 from .waves import read_waves
@@ -63,8 +63,9 @@ def measure(arguments):
     result = compare(words.bits, sent, arguments.max_latency, arguments.min_bits)
     votes = count_votes(words)
 
-    # Fold the eye
-    eye = measure_eye(waves, arguments.ui, arguments.vdd, arguments.start, stop)
+    # Fold the eye on the bits sent
+    labels = label_edges(waves, words, sent, result.latency, arguments.vdd)
+    eye = measure_eye(waves, labels, arguments.ui, arguments.start, stop)
 
     # Sum the supplies
     energy = energy_per_bit(waves, supplies, arguments.ui, arguments.start, stop)
@@ -84,6 +85,10 @@ def measure(arguments):
         f"votes_late = {votes.late}",
     ]
     log = [describe(phase, arguments.ui) for phase in eye.phases]
+    log.append("sampling edges before the read: " + ", ".join(
+        f"q{item.position} {item.clock} {item.count}" for item in labels.counts)
+        + f", worst agreement {min(item.agreement for item in labels.counts):.1%}"
+        + f" over {min(item.words for item in labels.counts)} words")
     log += [f"spacing {spacing.first} to {spacing.second}: {spacing.mean * 1e12:.1f} ps, "
             f"{round(spacing.error * 1e12, 1) + 0.0:+.1f} ps from one UI over {spacing.count} edges"
             for spacing in spacings]

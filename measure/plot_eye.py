@@ -7,38 +7,54 @@ import numpy as np
 from matplotlib.figure import Figure
 
 from . import MeasureError
-from .eye import DATA_CLOCKS, measure_eye, sampling_instants, traces
+from .errors import compare, read_words
+from .eye import DATA_CLOCKS, label_edges, measure_eye, sampling_instants, traces
+from .prbs import PERIOD, read_bits
 from .waves import read_waves
 
 COLOURS = {"ck0": "tab:blue", "ck90": "tab:orange", "ck180": "tab:green", "ck270": "tab:red"}
+BIT_COLOURS = {0: "tab:purple", 1: "tab:olive"}
+WORD_COLUMNS = ("ck320", *(f"q{index}" for index in range(8)))
 
 
-def plot_eye(waves, ui, vdd, start, out, title, stop=None):
-    """Draw the four folded phases and their openings into a small PNG."""
-    eye = measure_eye(waves, ui, vdd, start, stop)
+def plot_eye(waves, ui, vdd, start, out, title, stop=None, labels=None):
+    """Draw the four folded phases into a small PNG, with their openings when labelled."""
     figure = Figure(figsize=(6.4, 4.0), dpi=90)
     axes = figure.subplots()
     vref_mean = float(np.mean(waves["vref"]))
+    eye = None if labels is None else measure_eye(waves, labels, ui, start, stop)
 
     # Overlay every trace
-    for phase in eye.phases:
-        instants = sampling_instants(waves, phase.clock, vdd, ui, start, stop)
+    for clock in DATA_CLOCKS:
+        instants = sampling_instants(waves, clock, vdd, ui, start, stop)
+        colours = np.full(instants.size, COLOURS[clock])
+        if labels is not None:
+            kept = np.isin(labels.instants[clock], instants)
+            instants = labels.instants[clock][kept]
+            colours = np.array([BIT_COLOURS[int(bit)] for bit in labels.bits[clock][kept]])
         if instants.size == 0:
             continue
         tau, values, _ = traces(waves, instants, ui)
-        axes.plot(tau * 1e12, values.T * 1e3, color=COLOURS[phase.clock], linewidth=0.5,
-                  alpha=0.35)
-        axes.plot([], [], color=COLOURS[phase.clock], label=_label(phase, ui))
+        for colour in np.unique(colours):
+            axes.plot(tau * 1e12, values[colours == colour].T * 1e3, color=colour,
+                      linewidth=0.5, alpha=0.35)
 
     # Draw each opening
-    for phase in eye.phases:
+    for phase in [] if eye is None else eye.phases:
+        colour = COLOURS[phase.clock]
+        axes.plot([], [], color=colour, linewidth=2.5, label=_label(phase, ui))
         if phase.closed:
             continue
-        colour = COLOURS[phase.clock]
         axes.plot([phase.left * 1e12, phase.right * 1e12], [vref_mean * 1e3] * 2,
                   color=colour, linewidth=2.5)
         axes.plot([0, 0], [(vref_mean + phase.low) * 1e3, (vref_mean + phase.high) * 1e3],
                   color=colour, linewidth=2.5)
+    if eye is None:
+        for clock in DATA_CLOCKS:
+            axes.plot([], [], color=COLOURS[clock], label=f"{clock}, bits not labelled")
+    else:
+        for bit, colour in BIT_COLOURS.items():
+            axes.plot([], [], color=colour, label=f"sent {bit}")
 
     axes.axhline(vref_mean * 1e3, color="black", linewidth=0.8, linestyle="--")
     axes.set_xlim(-ui * 1e12, ui * 1e12)
@@ -54,7 +70,7 @@ def plot_eye(waves, ui, vdd, start, out, title, stop=None):
 
 def _label(phase, ui):
     if phase.closed:
-        return f"{phase.clock} closed"
+        return f"{phase.clock} closed, {phase.height * 1e3:.0f} mV"
     return f"{phase.clock} {phase.height * 1e3:.0f} mV, {phase.width / ui:.2f} UI"
 
 
@@ -69,11 +85,24 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("--title", required=True,
                         help="names the run, the schematic-level transistor lane and the corner")
+    parser.add_argument("--sent", default=None,
+                        help="bits sent; without it the traces are drawn unlabelled and unmeasured")
+    parser.add_argument("--min-bits", type=int, default=150,
+                        help="fewest compared bits that fix the latency")
     arguments = parser.parse_args(argv)
     try:
-        waves = read_waves(arguments.waves, required=("rx_in", "vref", *DATA_CLOCKS))
+        required = ("rx_in", "vref", *DATA_CLOCKS)
+        if arguments.sent is not None:
+            required += WORD_COLUMNS
+        waves = read_waves(arguments.waves, required=required)
+        labels = None
+        if arguments.sent is not None:
+            sent = read_bits(arguments.sent)
+            words = read_words(waves, arguments.vdd, arguments.start, arguments.stop)
+            result = compare(words.bits, sent, PERIOD - 1, arguments.min_bits)
+            labels = label_edges(waves, words, sent, result.latency, arguments.vdd)
         plot_eye(waves, arguments.ui, arguments.vdd, arguments.start, arguments.out,
-                 arguments.title, arguments.stop)
+                 arguments.title, arguments.stop, labels)
     except (MeasureError, OSError) as error:
         print(f"plot_eye: {error}", file=sys.stderr)
         return 1

@@ -20,11 +20,13 @@ FIGURES = {"errors", "bits", "latency", "eye_height_mv", "eye_width_ui", "centre
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    """A clean run and one with a late DQS90, a flipped bit and branch-named supplies."""
+    """A clean run, one with a late DQS90, a flipped bit and branch-named supplies, and one
+    whose phase 1 ones after a zero sag under the zeros."""
     built = {}
     specs = {"clean": LaneSpec(),
              "skewed": LaneSpec(offsets={"ck90": 30e-12}, flips=(100,), branch_names=True,
-                                edge_vote="late", latency=50)}
+                                edge_vote="late", latency=50),
+             "closed": LaneSpec(droop={1: 0.32})}
     for name, spec in specs.items():
         directory = tmp_path_factory.mktemp(name)
         path, _ = write_lane(directory, spec)
@@ -54,14 +56,29 @@ def test_clean_run_from_the_command_line(runs):
     assert result.returncode == 0, result.stderr
     figures = figures_of(result.stdout)
     assert set(figures) == FIGURES
-    assert figures["errors"] == 0 and figures["latency"] == 45
-    assert figures["bits"] == spec.bits - 45
+    assert figures["errors"] == 0 and figures["latency"] == spec.latency
+    assert figures["bits"] == 27 * 8
     assert figures["eye_height_mv"] == pytest.approx(300.0)
     assert figures["eye_width_ui"] == pytest.approx(1 - 5e-12 / UI, abs=1e-3)
     assert figures["centre_error_ps"] == pytest.approx(2.5)
     assert figures["energy_pj_per_bit"] == pytest.approx(2.6e-3 * UI * 1e12, abs=1e-3)
     assert figures["votes_early"] > 0 and figures["votes_late"] == 0
     assert "phase ck90: height 300.0 mV, width 0.987 UI, centre 2.5 ps" in result.stdout
+    assert ("sampling edges before the read: q0 ck0 3, q1 ck90 3, q2 ck180 3, q3 ck270 3, "
+            "q4 ck0 2, q5 ck90 2, q6 ck180 2, q7 ck270 2, worst agreement 100.0% over 27 words"
+            in result.stdout)
+
+
+def test_closed_eye_shows_a_negative_height(runs, capsys):
+    spec, waves, sent = runs["closed"]
+    assert main(arguments(spec, waves, sent)) == 0
+    output = capsys.readouterr().out
+    figures = figures_of(output)
+    assert figures["errors"] > 0 and figures["latency"] == spec.latency
+    assert figures["eye_height_mv"] == pytest.approx(-20.0)
+    assert figures["eye_width_ui"] == 0.0
+    assert figures["centre_error_ps"] == float("inf")
+    assert "phase ck90: closed, 11 traces on the wrong side of VREF" in output
 
 
 def test_skewed_run(runs, capsys):
@@ -135,6 +152,25 @@ def test_eye_plot(runs, tmp_path, capsys):
     print(f"eye plot {len(data)} bytes")
     assert data.startswith(b"\x89PNG")
     assert len(data) < 150_000
+
+
+def test_eye_plot_by_sent_bit(runs, tmp_path, capsys):
+    spec, waves, sent = runs["closed"]
+    out = tmp_path / "eye.png"
+    assert plot_main(["--waves", str(waves), "--sent", str(sent), "--ui", repr(UI),
+                      "--start", repr(spec.start), "--vdd", "1.2", "--out", str(out),
+                      "--title", "closed phase"]) == 0
+    assert out.read_bytes().startswith(b"\x89PNG")
+
+
+def test_eye_plot_refuses_words_it_cannot_align(runs, tmp_path, capsys):
+    spec, waves, _ = runs["clean"]
+    out = tmp_path / "eye.png"
+    status = plot_main(["--waves", str(waves), "--sent", str(CASES / "measure_sent_garbled.txt"),
+                        "--ui", repr(UI), "--start", repr(spec.start), "--vdd", "1.2",
+                        "--out", str(out), "--title", "x"])
+    assert status == 1 and not out.exists()
+    assert capsys.readouterr().err.startswith("plot_eye: ")
 
 
 def test_eye_plot_refuses_garbled_waves(tmp_path, capsys):

@@ -24,7 +24,8 @@ class LaneSpec:
     delay: float = 150e-12
     rise: float = 70e-12
     start_bits: int = 40
-    latency: int = 45
+    latency: int = 32
+    depth: int = 1
     offsets: dict = field(default_factory=dict)
     droop: dict = field(default_factory=dict)
     late_rise: dict = field(default_factory=dict)
@@ -99,29 +100,35 @@ def steps(time, changes, values):
 def lane_columns(spec):
     """Every column a lane run writes, for a clean synthetic run."""
     time = uneven_grid(spec.stop, spec.step)
-    sent = spec.sent
-    columns = {"time": time, "rx_in": nrz(time, sent, spec), "vref": np.full(time.size, 0.2)}
+    word_rising = np.arange(0.0, spec.stop, 8 * UI) + UI / 3
+    word_falling = word_rising + 4 * UI
+    first = int(np.argmax(word_falling >= spec.start))
+
+    # Start the line stream so that the first word after start-up lands on the latency
+    shift = spec.latency - 8 * (first - spec.depth)
+    assert shift >= 0, "latency too small for the word depth"
+    line = prbs7(spec.seed, spec.bits + shift)[shift:]
+    columns = {"time": time, "rx_in": nrz(time, line, spec), "vref": np.full(time.size, 0.2)}
 
     # Place the sampling clocks at the bit centres plus their offsets
+    sampled = np.zeros(spec.bits + 8)
     for phase, name in enumerate(DATA_CLOCKS):
         centres = spec.delay + (np.arange(phase, spec.bits + 8, 4) + 0.5) * UI
-        columns[name] = clock(time, centres + spec.offsets.get(name, 0.0), 4 * UI, 1.5 * UI)
+        sampled[phase::4] = centres + spec.offsets.get(name, 0.0)
+        columns[name] = clock(time, sampled[phase::4], 4 * UI, 1.5 * UI)
     boundaries = spec.delay + np.arange(1, spec.bits + 8, 4) * UI
     columns["ck45"] = clock(time, boundaries, 4 * UI, 1.5 * UI)
 
-    # Build the words, read at each ck320 falling edge
-    word_rising = np.arange(0.0, spec.stop, 8 * UI) + UI / 3
-    word_falling = word_rising + 4 * UI
-    long_stream = prbs7(spec.seed, spec.bits + 8 * len(word_rising) + spec.latency)
+    # Fill each word with the sampler decisions made depth words before its read
+    decisions = (nrz(sampled, line, spec) > 0.2).astype(np.uint8)
     noise = np.random.default_rng(7).integers(0, 2, 8 * len(word_rising))
     received = []
-    first = np.argmax(word_falling >= spec.start)
     for word in range(len(word_rising)):
-        if word < first:
+        if word < max(first, spec.depth):
             received.append(noise[8 * word:8 * word + 8])
             continue
-        offset = spec.latency + 8 * (word - first)
-        received.append(long_stream[offset:offset + 8].copy())
+        offset = 8 * (word - spec.depth)
+        received.append(decisions[offset:offset + 8].copy())
     for flip in spec.flips:
         received[first + flip // 8][flip % 8] ^= 1
     columns["ck320"] = clock(time, word_rising, 8 * UI, 4 * UI)

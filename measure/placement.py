@@ -71,20 +71,56 @@ def choose_code(table_ps, t45, measured_code, dq_crossings):
     return Placement(code, float(residual[code]) * 1e12)
 
 
-def place_edges(table_ps, edges45, measured_code, dq_crossings):
-    """The code most DQS45 edges choose, with the median residual of those edges.
+def fold(times, ui):
+    """Times folded into (-UI/2, UI/2] about zero."""
+    return np.asarray(times, dtype=float) - ui * np.round(np.asarray(times, dtype=float) / ui)
 
-    Edges near the end of the record can lack a crossing on one side, so one edge alone
-    is not trusted.
+
+def circular_mean(times, ui):
+    """Mean position of times within one UI, in (-UI/2, UI/2]."""
+    times = np.asarray(times, dtype=float)
+    if times.size == 0:
+        raise MeasureError("no times to average")
+    phasor = np.mean(np.exp(2j * np.pi * times / ui))
+    if abs(phasor) < 0.5:
+        raise MeasureError(f"times spread over the UI (phasor {abs(phasor):.2f}), no common phase")
+    return float(np.angle(phasor) / (2 * np.pi) * ui)
+
+
+def place_phase(table_ps, edges45, measured_code, dq_crossings, ui):
+    """Code that moves the DQS45 edges onto the DQ crossing phase, and the residual.
+
+    PRBS data crosses at only some UI boundaries, so the crossings are folded into one UI
+    and averaged, and the edges are placed on that phase rather than on the nearest crossing.
+    Where the range spans more than a UI, two codes can each land on the phase, and the one
+    nearer mid-range is taken.
     """
+    table = check_table(table_ps)
+    if not 0 <= measured_code < CODES:
+        raise MeasureError(f"measured code must be 0 to {CODES - 1}, not {measured_code}")
     edges45 = np.asarray(edges45, dtype=float)
     if edges45.size == 0:
         raise MeasureError("no DQS45 edge to place")
-    placements = [choose_code(table_ps, edge, measured_code, dq_crossings) for edge in edges45]
-    codes = [placement.code for placement in placements]
-    code = max(sorted(set(codes)), key=codes.count)
-    residuals = [placement.residual_ps for placement in placements if placement.code == code]
-    return Placement(code, float(np.median(residuals)))
+    if np.asarray(dq_crossings).size == 0:
+        raise MeasureError("no DQ crossing to place the DQS45 edge on")
+
+    # Offset of the edges from the crossing phase
+    phase = circular_mean(dq_crossings, ui)
+    offset = circular_mean(edges45 - phase, ui)
+
+    # Predict the offset at every code
+    residual = fold(offset + (table - table[measured_code]) * 1e-12, ui)
+    distance = np.abs(residual)
+
+    # Keep the best code of each landing, then the landing nearest mid-range
+    step = np.max(np.abs(np.diff(table))) * 1e-12
+    padded = np.concatenate(([np.inf], distance, [np.inf]))
+    local = (distance <= padded[:-2]) & (distance <= padded[2:]) & (distance <= step)
+    landings = np.flatnonzero(local)
+    if landings.size == 0:
+        landings = np.flatnonzero(distance <= distance.min() + TIE_SECONDS)
+    code = int(min(landings, key=lambda candidate: (abs(candidate - MID_CODE), candidate)))
+    return Placement(code, float(residual[code]) * 1e12)
 
 
 def phase_spacing(waves, vdd, ui, start, stop=None, clocks=DATA_CLOCKS):
@@ -160,6 +196,7 @@ def main(argv=None):
     source = parser.add_mutually_exclusive_group(required=True)
     source.add_argument("--crossings", help="DQ crossing times at the sampler input, seconds")
     source.add_argument("--waves", help="lane waveform file giving rx_in and vref")
+    parser.add_argument("--ui", type=float, default=390.625e-12, help="unit interval, seconds")
     parser.add_argument("--start", type=float, default=0.0,
                         help="ignore DQ crossings before this time with --waves")
     arguments = parser.parse_args(argv)
@@ -175,9 +212,9 @@ def main(argv=None):
         if arguments.t45 is not None:
             placement = choose_code(table, arguments.t45, arguments.code, dq_crossings)
         elif arguments.waves and arguments.vdd is not None:
-            placement = place_edges(table, edges(waves, "ck45", arguments.vdd / 2, "rising",
+            placement = place_phase(table, edges(waves, "ck45", arguments.vdd / 2, "rising",
                                                  start=arguments.start),
-                                    arguments.code, dq_crossings)
+                                    arguments.code, dq_crossings, arguments.ui)
         else:
             raise MeasureError("give --t45, or --waves with --vdd")
     except MeasureError as error:

@@ -16,6 +16,7 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDD
 }
 
 set root [pwd]
+set env(PYTHONPATH) [join [concat [list $root] [expr {[info exists env(PYTHONPATH)] ? [list $env(PYTHONPATH)] : {}}]] :]
 set work $env(SIGNOFF_DIR)
 set corner $env(SIGNOFF_CORNER)
 set vdd $env(SIGNOFF_VDD)
@@ -27,7 +28,7 @@ set period [expr {4 * $ui}]
 set skew_ui 0.3
 set startup_bits 40
 set lane_bits 214
-set placement_bits 36
+set placement_bits 30
 set prbs_seed 0x7f
 set aggressor_seed 0x35
 set strong 1
@@ -239,12 +240,14 @@ proc lane_deck {name bits ccw dcw tstop waves} {
     puts $out "Xrx dq_rx dqs0 dqs45 dqs90 dqs180 dqs270 dcw0 dcw1 dcw2 dcw3 dcw4 dcw5 parity rst q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 ck320 vdd_rx vddq_rx 0 rx_slice"
     puts $out ""
 
+    # KLU is a quarter faster here, and the lane has no noise analysis or bipolar device
+    puts $out ".option klu"
     puts $out ".control"
     puts $out [format "tran 1p %.6e 0 4p" $tstop]
     puts $out "rusage all"
     puts $out "set wr_singlescale"
     puts $out "set wr_vecnames"
-    puts $out "option numdgt=7"
+    puts $out "option numdgt=12"
     puts $out "let rx_in = v(dq_rx)"
     puts $out "let vref = v(xrx.vref)"
     foreach phase {0 45 90 180 270} {

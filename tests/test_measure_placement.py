@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.placement import choose_code, main, phase_spacing, place_edges, read_table
+from measure.placement import choose_code, main, phase_spacing, place_phase, read_table
 from test_measure_signals import UI, VDD, LaneSpec, lane_columns, lane_waves, write_waves
 
 CASES = Path(__file__).parent / "cases"
@@ -117,27 +117,53 @@ def test_phase_spacing_without_edges_raises():
         phase_spacing(waves, VDD, UI, waves.time[-1])
 
 
-def test_edges_placed_by_their_common_code():
-    # Edges 0.3 UI after a crossing need 117.2 ps less delay, so code 20 leaves -2.8 ps
-    grid = np.arange(0, 40) * UI
-    edges45 = np.array([4, 8, 12]) * 4 * UI + 0.3 * UI
-    placement = place_edges(LINEAR, edges45, 32, grid)
+def test_sparse_crossings_still_give_the_phase():
+    # Data crosses at only a few boundaries, none next to the edges, and the edges sit 0.3 UI late
+    crossings = np.array([3, 4, 11, 19, 20, 33]) * UI + np.array([4, -4, 3, -3, 2, -2]) * PS
+    edges45 = np.array([2, 4, 6, 8]) * 4 * UI + 0.3 * UI
+    placement = place_phase(LINEAR, edges45, 32, crossings, UI)
     assert placement.code == 20
     assert placement.residual_ps == pytest.approx(0.3 * UI / PS - 120.0, abs=1e-6)
 
 
-def test_edges_outvote_a_stray_edge():
-    # One edge 0.6 UI late chooses another code, and the two on time win either way round
-    grid = np.arange(0, 40) * UI
-    on_time = list(np.array([4, 8]) * 4 * UI + 0.3 * UI)
-    stray = [12 * 4 * UI + 0.6 * UI]
-    assert place_edges(LINEAR, on_time + stray, 32, grid).code == 20
-    assert place_edges(LINEAR, stray + on_time, 32, grid).code == 20
+def test_early_edges_move_later():
+    # Edges 72 ps before the crossing phase need about seven codes more
+    crossings = np.arange(1, 30) * UI
+    edges45 = np.array([2, 4, 6]) * 4 * UI - 72 * PS
+    placement = place_phase(LINEAR, edges45, 32, crossings, UI)
+    assert placement.code == 39
+    assert placement.residual_ps == pytest.approx(-2.0, abs=1e-6)
+
+
+def test_mid_range_solution_preferred():
+    # A 41 ps late edge is met by four codes down or by 35 codes up, and the nearer to mid wins
+    wide = 50.0 + 11.0 * np.arange(64)
+    crossings = np.arange(1, 30) * UI
+    edges45 = np.array([2, 4, 6]) * 4 * UI + 41 * PS
+    placement = place_phase(wide, edges45, 32, crossings, UI)
+    assert placement.code == 28
+    assert placement.residual_ps == pytest.approx(-3.0, abs=1e-6)
+
+
+def test_offset_across_the_fold():
+    # Edges 0.49 UI late and 0.49 UI early are the same phase seen from either side
+    crossings = np.arange(1, 30) * UI
+    late = place_phase(LINEAR, np.array([8, 16]) * UI + 0.49 * UI, 32, crossings, UI)
+    early = place_phase(LINEAR, np.array([8, 16]) * UI - 0.51 * UI, 32, crossings, UI)
+    assert late.code == early.code
+
+
+def test_crossings_with_no_common_phase_refused():
+    crossings = np.array([0.0, 0.25, 0.5, 0.75]) * UI + 10 * UI
+    with pytest.raises(MeasureError):
+        place_phase(LINEAR, [3 * UI], 32, crossings, UI)
 
 
 def test_edges_needed():
     with pytest.raises(MeasureError):
-        place_edges(LINEAR, [], 32, CROSSINGS)
+        place_phase(LINEAR, [], 32, CROSSINGS, UI)
+    with pytest.raises(MeasureError):
+        place_phase(LINEAR, [3 * UI], 32, [], UI)
 
 
 def test_command_line_needs_an_edge_source(capsys):

@@ -37,7 +37,7 @@ plots:
 	$(PYTHON) channel/plot_loss.py build/signoff/lane.sim.channel/spec/channel/tt
 	$(PYTHON) -m measure.plot_eye --waves build/signoff/lane.sim.lane_long/spec/lane_long/tt/lane/waves.txt \
 	    --sent build/signoff/lane.sim.lane_long/spec/lane_long/tt/lane/sent.txt \
-	    --ui 390.625e-12 --vdd 1.2 --start 16.74e-9 --out doc/eye_long_tt.png --title "Long route, tt, transistor lane (make lane)"
+	    --ui 390.625e-12 --vdd 1.2 --start 16.625e-9 --out doc/eye_long_tt.png --title "Long route, tt, transistor lane (make lane)"
 
 clean:
 	rm -rf build

@@ -79,18 +79,21 @@ covers each case today, or says plainly that it is not run yet and what it waits
      - The model's error in the 1 ns strobe-path delay lands one for one on the sampling point.
      - medium
      - The model takes the strobe-path delay from one transistor run of the whole strobe path.
-     - The lane prints the predicted and measured DQS45 offset from the DQ crossing. The model's own
-       prediction waits for the model.
+     - The lane prints the DQS45 offset from the DQ crossing predicted by its placement run and measured in
+       the lane, for example -2.6 and +2.8 ps on the long route at tt. The model's own prediction waits for
+       the model.
    * - R12
      - The DQS0 line also clocks the deserialiser and arrives 20 to 25 ps late.
      - medium
      - The deserialiser clocks through its own buffer, and the other lines carry equal dummy loads.
-     - The lane's eye measurement prints each phase's centre error at the sampler clock pins.
+     - The lane prints each phase's centre error and the spacing of the four data phases at the sampler
+       clock pins. At slow the spacings are +3.7, +2.1, +0.6 and -6.6 ps from one UI.
    * - R13
      - Two routes in series in one run exceed the run time-out at 5 s a bit.
      - low
      - Separate ``lane_long`` and ``lane_short`` benches, each with its minutes set from the measured cost.
-     - Both lane benches print ``cpu_seconds_per_bit``.
+     - Both lane benches print ``cpu_seconds_per_bit``. The lane costs 13 to 15 CPU seconds a bit, so each
+       route and corner is its own run of about 65 minutes.
    * - S1
      - The skew and replica loops freeze at lock, so a die trained at the fast corner and then taken to
        the slow one drifts by about 60 ps with nothing to correct it.

@@ -148,7 +148,18 @@ Lane
 Lane run time
   The first whole lane, about 2,700 PSP transistors, took about 40 CPU seconds for each nanosecond
   simulated (16 s a bit), where the plan assumed one second a bit. Solver options do not help, because
-  about 245 timepoints a nanosecond are set by the edges in flight. The cost scales with device count.
+  about 245 timepoints a nanosecond are set by the edges in flight. KLU took a quarter off, which leaves 13 to
+  15 s a bit, and each lane bench's run limit is set from that.
+
+Lane benches stopped at the default run limit
+  The first runs of all six lanes were stopped after 30 minutes with no figure. The lane benches now carry
+  their own limit, set from the measured cost.
+
+Placement on the nearest crossing
+  The first placement rule moved each DQS45 edge to its nearest DQ crossing. PRBS data crosses at only some
+  boundaries, so at fast it chose DCW 0 with a 297 ps residual, and at slow it ran to DCW 62. The rule now
+  folds the crossings into one UI and places the edges on that phase, taking the landing nearest
+  mid-range. It chose DCW 42 at fast and 28 at slow, each within 6 ps of the crossing.
 
 Duplicate timepoints in the waveform file
   At seven digits, two timepoints a few femtoseconds apart printed as the same time, and the reader refused

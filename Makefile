@@ -32,6 +32,10 @@ signoff:
 pending:
 	@cat signoff/pending
 
+# Generated deck
+bench/deser.sp: bench/generate_deser.py
+	$(PYTHON) bench/generate_deser.py
+
 # Plots for the documents
 plots:
 	$(PYTHON) channel/plot_loss.py build/signoff/lane.sim.channel/spec/channel/tt

@@ -3,7 +3,7 @@
 This is an HBM-style base-die data slice in IHP SG13G2. It receives one single-ended, unterminated DQ bit
 at 2.56 Gb/s (UI = 390.625 ps) and its forwarded differential strobe at 1.28 GHz over a silicon-interposer
 route, with a 1.2 V core and a 0.4 V VDDQ. One bit and its strobe are built as transistors. Four
-StrongARM-type samplers take DQ directly at the pad at quarter rate, and a fifth samples the bit boundary
+dynamic samplers (a PMOS-input integrating stage and a latch) take DQ directly at the pad at quarter rate, and a fifth samples the bit boundary
 on a 45-degree strobe phase (DQS45). Its early and late votes move six-bit delay lines in the pin's strobe
 phases until DQS45 sits on the DQ crossing, which puts DQS0 to DQS270 at the bit centres. The DQS45 phase
 comes from a NAND delay line whose replica is locked to the DQS0-DQS90 span.
@@ -26,8 +26,8 @@ yet. The worst figure over the corners is given, with its corner.
 
 | Row of the specification | Limit | Worst figure | Where |
 |---|---|---|---|
-| PRBS7 errors, long route, 0.3 UI skew | 0 | 0 of 176 bits | every corner |
-| PRBS7 errors, short route, 0.3 UI skew | 0 | 0 of 176 bits | every corner |
+| PRBS7 errors, long route, 0.3 UI skew | 0 | 0 in 176 to 184 bits | every corner |
+| PRBS7 errors, short route, 0.3 UI skew | 0 | 0 in 176 bits | every corner |
 | Long-route eye height at the sampler input | at least 150 mV | 290.4 mV | slow |
 | Long-route eye width at the sampler input | at least 0.55 UI | 0.894 UI | slow |
 | Sampling point from the eye centre | at most 50 ps | 16.5 ps | slow, long route |

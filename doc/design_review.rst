@@ -4,7 +4,8 @@ Design review
 The architecture was reviewed before design work by reviewers who had only the requirements and the plan.
 They worked cases by hand from the kit's Liberty and model files and simulated nothing. Each finding below
 changed the plan. A second round, also by reading, added cases S1 to S4. The last column names the run that
-covers each case today, or says plainly that it is not run yet and what it waits for.
+covers each case today, or says plainly that it is not run yet and what it waits for. Its figures are from
+the schematic, in the sign-off run that the README's results name.
 
 .. list-table::
    :header-rows: 1

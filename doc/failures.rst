@@ -1,7 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing the slice, with its cause and the fix that was kept.
+Each entry is a failure met while designing the slice, with its cause and the fix that was kept. The
+figures are from the schematic, in the block's own bench or a scratch run of it at the time of the failure,
+and at tt unless a corner is named.
 
 Channel
 -------
@@ -137,6 +139,10 @@ Deserialiser
 Outputs switched before the word clock
   The word outputs fall faster than ``ck320`` rises, so they change up to 46 ps before it crosses mid-rail.
   The word is read on the falling edge of ``ck320``, 1.5 ns later.
+
+Time step too small in flop characterisation
+  A run with a 1 ps maximum step stopped with "timestep too small" at a clock edge. A coarser step ran
+  through, and the bench now uses a 10 ps maximum step over 36 cycles. The root cause was not found.
 
 Stray figures from measures
   ``meas`` inside ``.control`` prints ``name = value`` lines, which would be read as figures. Every measure

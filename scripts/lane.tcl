@@ -298,7 +298,7 @@ if {[catch {
     }
     log "dcdl bench: range [require [figures $text] range_ps] ps ($seconds s)"
 
-    # Strobe-path run at mid-code, then the written placement rule
+    # Placement run of the whole lane at mid-code, then the written rule
     set bits [prbs7 $prbs_seed $placement_bits]
     set tstop [expr {$launch + $skew_ui * $ui + $placement_bits * $ui + 2e-9}]
     set waves [file join $work placement waves.txt]

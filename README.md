@@ -97,14 +97,18 @@ the whole of `.ci/run` took 75 minutes on 8 cores, of which the lanes took 71. T
 
 ## Known limits
 
-These were met in the block benches and are not rows of the specification.
+These were met in the block benches, on the schematic, and are not rows of the specification.
 
-- The strobe receiver and divider hold duty-cycle and I-to-Q error under 1.3 ps at every corner, but with
-  the kit's mismatch on, four samples gave up to 30 ps of each. The sampling-centre budget allows 5 ps.
-- The sampler resolves 10 mV in 291 ps at slow against a 250 ps target, its offset sigma is about 6.8 mV
-  against 5 mV, and five samplers draw about 1.3 mW at tt. The lane's energy still meets its row.
-- The delay lines' code-0 delay varies by 6 ps (one sigma) over mismatch, against 5 ps in the budget.
-- An edge in flight when the delay-line code changes can land 21 ps from both codes' delays.
+- The strobe receiver and divider hold duty-cycle and I-to-Q error under 1.3 ps at every corner (`make
+  strobe`), but with the kit's mismatch on, four samples (`signoff sim signoff/lane.toml strobe --samples 4`)
+  gave up to 30 ps of each. The sampling-centre budget allows 5 ps.
+- The sampler resolves 10 mV in 291 ps at slow against a 250 ps target (`make sampler CORNER=slow`), its
+  offset sigma over the 30 samples of the sign-off run is about 6.8 mV against 5 mV, and five samplers draw
+  about 1.3 mW at tt in a scratch run of the sampler bench. The lane's energy still meets its row.
+- The delay lines' code-0 delay varies by 6 ps (one sigma) over the 16 mismatch samples of the `dcdl` bench,
+  against 5 ps in the budget.
+- An edge in flight when the delay-line code changes can land 21 ps from both codes' delays (`dcdl_switch`
+  bench in the sign-off run).
 
 ## Layout of the project
 

@@ -103,8 +103,12 @@ def choose_count(decisions, bits, name, least=LEAST_AGREEMENT):
     return best, agreements[best]
 
 
-def edge_counts(waves, words, vdd, most=MOST_EDGES, least=LEAST_AGREEMENT, clocks=DATA_CLOCKS):
-    """Edges back from the read at which each word position was sampled, found from the data."""
+def edge_counts(waves, words, vdd, most=MOST_EDGES, least=LEAST_AGREEMENT, clocks=DATA_CLOCKS,
+                aperture=0.0):
+    """Edges back from the read at which each word position was sampled, found from the data.
+
+    Each candidate decides rx_in at its clock pin crossing plus the aperture delay.
+    """
     if most < 1:
         raise MeasureError(f"edge count search needs at least one candidate, not {most}")
     difference = waves["rx_in"] - waves["vref"]
@@ -121,7 +125,8 @@ def edge_counts(waves, words, vdd, most=MOST_EDGES, least=LEAST_AGREEMENT, clock
             raise MeasureError(f"no word has {most} {clock} rising edges before its read")
 
         # Decide rx_in at each candidate edge
-        decisions = {count: np.interp(rising[before[usable] - count], waves.time, difference) > 0
+        decisions = {count: np.interp(rising[before[usable] - count] + aperture, waves.time,
+                                      difference) > 0
                      for count in range(1, most + 1)}
         count, agreement = choose_count(decisions, data[usable, position], f"q{position}", least)
         counts.append(EdgeCount(position, clock, count, agreement,
@@ -130,10 +135,13 @@ def edge_counts(waves, words, vdd, most=MOST_EDGES, least=LEAST_AGREEMENT, clock
 
 
 def label_edges(waves, words, sent, latency, vdd, most=MOST_EDGES, least=LEAST_AGREEMENT,
-                clocks=DATA_CLOCKS):
-    """Sampling edges of each data clock that decided a word bit, with the bit sent there."""
+                clocks=DATA_CLOCKS, aperture=0.0):
+    """Sampling instants of each data clock that decided a word bit, with the bit sent there.
+
+    A sampling instant is the clock pin's rising crossing plus the sampler's aperture delay.
+    """
     sent = np.asarray(sent, dtype=np.uint8)
-    counts = edge_counts(waves, words, vdd, most, least, clocks)
+    counts = edge_counts(waves, words, vdd, most, least, clocks, aperture)
     rising = {clock: edges(waves, clock, vdd / 2, "rising") for clock in clocks}
     found = {clock: [] for clock in clocks}
 
@@ -154,7 +162,7 @@ def label_edges(waves, words, sent, latency, vdd, most=MOST_EDGES, least=LEAST_A
         if np.unique(edge).size < edge.size:
             raise MeasureError(f"two word positions map to the same {clock} edge")
         order = np.argsort(edge)
-        instants[clock] = rising[clock][edge[order]]
+        instants[clock] = rising[clock][edge[order]] + aperture
         bits[clock] = bit[order]
     return Labels(counts, instants, bits)
 

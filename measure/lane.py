@@ -4,12 +4,14 @@ import argparse
 import math
 import sys
 
+import numpy as np
+
 from . import MeasureError
 from .energy import energy_per_bit, parse_supply
 from .errors import compare, count_votes, read_words
 from .eye import DATA_CLOCKS, describe, label_edges, measure_eye
-from .placement import phase_spacing
 from .prbs import PERIOD, first_break, read_bits
+from .timing import dqs45_midpoint, edge_offset, phase_spacing
 from .waves import read_waves
 
 REQUIRED = ("rx_in", "vref", *DATA_CLOCKS, "ck320",
@@ -31,6 +33,8 @@ def parse_arguments(argv):
                         help="supply source, its voltage and its share of one pin")
     parser.add_argument("--min-bits", type=int, required=True,
                         help="fewest compared bits that make a result")
+    parser.add_argument("--aperture", type=float, required=True,
+                        help="sampler aperture delay after the clock pin crossing, seconds")
     parser.add_argument("--max-latency", type=int, default=PERIOD - 1,
                         help="largest bit offset into the sent stream to try")
     return parser.parse_args(argv)
@@ -42,6 +46,8 @@ def measure(arguments):
         raise MeasureError(f"UI must be a positive time, not {arguments.ui}")
     if not (math.isfinite(arguments.vdd) and arguments.vdd > 0):
         raise MeasureError(f"vdd must be a positive voltage, not {arguments.vdd}")
+    if not (math.isfinite(arguments.aperture) and abs(arguments.aperture) < arguments.ui):
+        raise MeasureError(f"aperture delay must be a time within one UI, not {arguments.aperture}")
     supplies = [parse_supply(text) for text in arguments.supply]
     waves = read_waves(arguments.waves, required=REQUIRED)
     for supply in supplies:
@@ -64,14 +70,26 @@ def measure(arguments):
     votes = count_votes(words)
 
     # Fold the eye on the bits sent
-    labels = label_edges(waves, words, sent, result.latency, arguments.vdd)
+    labels = label_edges(waves, words, sent, result.latency, arguments.vdd,
+                         aperture=arguments.aperture)
     eye = measure_eye(waves, labels, arguments.ui, arguments.start, stop)
+
+    # Read VREF at the first and last compared bit
+    instants = np.concatenate(list(labels.instants.values()))
+    instants = instants[(instants >= arguments.start) & (instants <= stop)]
+    if instants.size == 0:
+        raise MeasureError("no sampling instant inside the window")
+    vref_first = float(waves.at("vref", instants.min()))
+    vref_last = float(waves.at("vref", instants.max()))
 
     # Sum the supplies
     energy = energy_per_bit(waves, supplies, arguments.ui, arguments.start, stop)
 
     # Measure the data clock spacing
     spacings = phase_spacing(waves, arguments.vdd, arguments.ui, arguments.start, stop)
+    midpoint = dqs45_midpoint(waves, arguments.vdd, arguments.ui, arguments.start, stop)
+    offset = edge_offset(waves, arguments.vdd, arguments.ui, arguments.aperture,
+                         arguments.start, stop)
 
     figures = [
         f"errors = {result.errors}",
@@ -83,6 +101,11 @@ def measure(arguments):
         f"energy_pj_per_bit = {energy.pj_per_bit:.3f}",
         f"votes_early = {votes.early}",
         f"votes_late = {votes.late}",
+        f"dqs45_error_ps = {abs(midpoint.error) * 1e12:.1f}",
+        f"measured_dqs45_offset_ps = {offset * 1e12:.1f}",
+        f"vref_first_mv = {vref_first * 1e3:.1f}",
+        f"vref_last_mv = {vref_last * 1e3:.1f}",
+        f"vref_drift_mv = {abs(vref_last - vref_first) * 1e3:.2f}",
     ]
     log = [describe(phase, arguments.ui) for phase in eye.phases]
     log.append("sampling edges before the read: " + ", ".join(
@@ -94,6 +117,9 @@ def measure(arguments):
             for spacing in spacings]
     log += [f"supply {supply.name}: {energy.milliwatts[supply.name]:.3f} mW at "
             f"{supply.volts:g} V, share {supply.share:.4g}" for supply in supplies]
+    log.append(f"DQS45 {midpoint.error * 1e12:+.1f} ps from the DQS0-DQS90 midpoint "
+               f"over {midpoint.count} edges, sampling instants {arguments.aperture * 1e12:.1f} ps "
+               f"after the clock pins")
     log.append(f"vote balance {votes.balance:+d} over {len(words.times)} words")
     return figures, log
 

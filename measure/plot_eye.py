@@ -87,8 +87,10 @@ def main(argv=None):
                         help="names the run, the schematic-level transistor lane and the corner")
     parser.add_argument("--sent", default=None,
                         help="bits sent; without it the traces are drawn unlabelled and unmeasured")
-    parser.add_argument("--min-bits", type=int, default=150,
+    parser.add_argument("--min-bits", type=int, default=130,
                         help="fewest compared bits that fix the latency")
+    parser.add_argument("--aperture", type=float, default=0.0,
+                        help="sampler aperture delay after the clock pin crossing, seconds")
     arguments = parser.parse_args(argv)
     try:
         required = ("rx_in", "vref", *DATA_CLOCKS)
@@ -100,7 +102,8 @@ def main(argv=None):
             sent = read_bits(arguments.sent)
             words = read_words(waves, arguments.vdd, arguments.start, arguments.stop)
             result = compare(words.bits, sent, PERIOD - 1, arguments.min_bits)
-            labels = label_edges(waves, words, sent, result.latency, arguments.vdd)
+            labels = label_edges(waves, words, sent, result.latency, arguments.vdd,
+                                 aperture=arguments.aperture)
         plot_eye(waves, arguments.ui, arguments.vdd, arguments.start, arguments.out,
                  arguments.title, arguments.stop, labels)
     except (MeasureError, OSError) as error:

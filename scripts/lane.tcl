@@ -3,9 +3,9 @@
 
 package require Tcl 8.6
 
-set route [lindex $argv 0]
-if {$route ni {long short}} {
-    puts stderr "usage: tclsh scripts/lane.tcl long|short"
+set mode [lindex $argv 0]
+if {$mode ni {long short model}} {
+    puts stderr "usage: tclsh scripts/lane.tcl long|short|model"
     exit 2
 }
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDDQ SIGNOFF_CORNER} {
@@ -21,26 +21,49 @@ set work $env(SIGNOFF_DIR)
 set corner $env(SIGNOFF_CORNER)
 set vdd $env(SIGNOFF_VDD)
 set vddq $env(SIGNOFF_VDDQ)
+set route [expr {$mode eq "model" ? "long" : $mode}]
 
 # Lane settings
 set ui 390.625e-12
 set period [expr {4 * $ui}]
 set skew_ui 0.3
-set startup_bits 40
-set lane_bits 214
-set placement_bits 30
+set startup_bits 32
+set lane_bits 184
+set min_bits 130
 set prbs_seed 0x7f
 set aggressor_seed 0x35
 set strong 1
 set supplies {vdd_tx 1 vddq_tx 1 vdd_rx 1 vddq_rx 1 vdd_strobe 0.0625 vddq_strobe 0.0625}
 
-# First launch edge of the strobe clocks
+# Aggressor phase from the victim's launch, the worst of the sweep in the aggressor record
+set aggressor_phase 0.5
+
+# Largest time step, from the convergence study in the lane cost record
+set max_step 4e-12
+
+# Studies outside sign-off (studies/lane.toml)
+# LANE_CODES "CCW DCW" skips the model and the training, and such a run stops after the
+# transistor deck with no lane figure.
+if {[info exists env(LANE_AGGRESSOR_PHASE)]} {
+    set aggressor_phase $env(LANE_AGGRESSOR_PHASE)
+}
+if {[info exists env(LANE_BITS)]} {
+    set lane_bits $env(LANE_BITS)
+    set min_bits [expr {$lane_bits - $startup_bits - 24}]
+}
+if {[info exists env(LANE_MAX_STEP)]} {
+    set max_step $env(LANE_MAX_STEP)
+}
+set study_codes [expr {[info exists env(LANE_CODES)] ? $env(LANE_CODES) : {}}]
+
+# Supply ramp, first launch edge of the strobe clocks, reset release
+set ramp 300e-12
 set launch 1.0e-9
 set reset_release 2.5e-9
 
 proc log {text} {
-    puts "lane: $text"
-    flush stdout
+    puts stderr "lane: $text"
+    flush stderr
 }
 
 # Run one ngspice deck and fail on any error in its log
@@ -81,21 +104,27 @@ proc figures {text} {
 }
 
 # Write a block bench as a deck of this corner
-proc block_deck {name} {
+# Relative includes are made absolute, because the deck runs in its own folder.
+proc block_deck {name {overrides {}}} {
     global root work env
     set folder [file join $work $name]
     file mkdir $folder
     set handle [open [file join $root bench $name.sp]]
     set lines [split [read $handle] \n]
     close $handle
-    set body [lrange $lines 1 end]
     set deck [file join $folder $name.sp]
     set out [open $deck w]
     puts $out "[lindex $lines 0] at $env(SIGNOFF_CORNER)"
     puts $out ".include $env(SIGNOFF_HEADER)"
     puts $out ".include $env(SIGNOFF_NETLIST)"
-    foreach line $body {
+    foreach line [lrange $lines 1 end] {
         if {[regexp -nocase {^\s*\.end\s*$} $line]} continue
+        if {[regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> path] && [file pathtype $path] eq "relative"} {
+            set line ".include [file join $root $path]"
+        }
+        if {[regexp -nocase {^\s*\.param\s+(\w+)\s*=} $line -> parameter] && [dict exists $overrides $parameter]} {
+            set line ".param $parameter=[dict get $overrides $parameter]"
+        }
         puts $out $line
     }
     puts $out ".end"
@@ -103,11 +132,26 @@ proc block_deck {name} {
     return $deck
 }
 
+proc block_run {name {overrides {}}} {
+    lassign [ngspice [block_deck $name $overrides]] text seconds
+    log "$name bench: $seconds s"
+    return [figures $text]
+}
+
 proc require {table name} {
     if {![dict exists $table $name]} {
         error "figure $name is missing"
     }
     return [dict get $table $name]
+}
+
+# Run a Python module; figures come from its standard output only
+proc python {args} {
+    set status [catch {exec python3 -m {*}$args 2>@ stderr} result]
+    if {$status} {
+        error "python3 -m [lindex $args 0] failed: $result"
+    }
+    return $result
 }
 
 # PRBS7, x^7 + x^6 + 1
@@ -141,8 +185,12 @@ proc pwl {times values high edge} {
 }
 
 # Whole lane deck
+# Every source ramps from zero with its supply and the run starts with uic, because a deck
+# of this size does not reliably find a DC operating point. VREF starts at its settled
+# level, since its ladder and capacitor take about 10 ns to charge.
 proc lane_deck {name bits ccw dcw tstop waves} {
-    global root work env route ui period skew_ui launch reset_release strong aggressor_seed vdd vddq
+    global root work env route ui period skew_ui launch reset_release strong aggressor_seed \
+        aggressor_phase ramp max_step
     set folder [file join $work $name]
     file mkdir $folder
     set deck [file join $folder $name.sp]
@@ -157,12 +205,14 @@ proc lane_deck {name bits ccw dcw tstop waves} {
     puts $out ""
 
     puts $out "* supplies"
+    set up [format %.6e $ramp]
     foreach supply {vdd_tx vdd_rx vdd_strobe} {
-        puts $out "V$supply $supply 0 {vdd}"
+        puts $out "V$supply $supply 0 pwl(0 0 $up {vdd})"
     }
     foreach supply {vddq_tx vddq_rx vddq_strobe} {
-        puts $out "V$supply $supply 0 {vddq}"
+        puts $out "V$supply $supply 0 pwl(0 0 $up {vddq})"
     }
+    puts $out ".ic v(xrx.vref)={vddq/2}"
     puts $out ""
 
     # Clocks of both transmitters
@@ -218,7 +268,7 @@ proc lane_deck {name bits ccw dcw tstop waves} {
     set aggressor [prbs7 $aggressor_seed [expr {[llength $bits] + 8}]]
     set times {}
     for {set n 0} {$n < [llength $aggressor]} {incr n} {
-        lappend times [expr {$dq_launch + 0.5 * $ui + $n * $ui}]
+        lappend times [expr {$dq_launch + $aggressor_phase * $ui + $n * $ui}]
     }
     set times [lreplace $times 0 0 0]
     puts $out "Vagg agg_src 0 [pwl $times $aggressor {{vddq}} 60e-12]"
@@ -228,7 +278,7 @@ proc lane_deck {name bits ccw dcw tstop waves} {
 
     # Receiver, strobe path and codes
     puts $out "* receiver"
-    puts $out "Vrst rst_src 0 pwl(0 {vdd} [format %.6e $reset_release] {vdd} [format %.6e [expr {$reset_release + 50e-12}]] 0)"
+    puts $out "Vrst rst_src 0 pwl(0 0 $up {vdd} [format %.6e $reset_release] {vdd} [format %.6e [expr {$reset_release + 50e-12}]] 0)"
     puts $out "Rrst rst_src rst 1k"
     for {set bit 0} {$bit < 6} {incr bit} {
         set level [expr {($ccw >> $bit) & 1 ? "vdd_strobe" : "0"}]
@@ -243,7 +293,8 @@ proc lane_deck {name bits ccw dcw tstop waves} {
     # KLU is a quarter faster here, and the lane has no noise analysis or bipolar device
     puts $out ".option klu"
     puts $out ".control"
-    puts $out [format "tran 1p %.6e 0 4p" $tstop]
+    puts $out "listing e > devices.txt"
+    puts $out [format "tran 1p %.6e 0 %.3e uic" $tstop $max_step]
     puts $out "rusage all"
     puts $out "set wr_singlescale"
     puts $out "set wr_vecnames"
@@ -265,13 +316,20 @@ proc lane_deck {name bits ccw dcw tstop waves} {
     return $deck
 }
 
-proc python {args} {
-    global root
-    set status [catch {exec python3 -m {*}$args 2>@1} result]
-    if {$status} {
-        error "python3 -m [lindex $args 0] failed: $result"
+# Transistors of the expanded deck, one PSP instance each
+proc count_devices {path} {
+    set handle [open $path]
+    set count 0
+    while {[gets $handle line] >= 0} {
+        if {[regexp -nocase {^\s*\d+\s*:\s*n\S*\s} $line]} {
+            incr count
+        }
     }
-    return $result
+    close $handle
+    if {$count == 0} {
+        error "no transistor in the expanded deck $path"
+    }
+    return $count
 }
 
 proc write_bits {path bits} {
@@ -280,35 +338,64 @@ proc write_bits {path bits} {
     close $out
 }
 
+proc model_figures {params args} {
+    return [figures [python model.eye --params $params {*}$args]]
+}
+
 if {[catch {
     cd $work
-    log "route $route, corner $corner, vdd $vdd V, vddq $vddq V, skew $skew_ui UI"
+    log "$mode bench, route $route, corner $corner, vdd $vdd V, vddq $vddq V, skew $skew_ui UI"
 
-    # Replica search on the DQS45 block
-    lassign [ngspice [block_deck dqs45]] text seconds
-    set found [figures $text]
-    set ccw [expr {int([require $found ccw])}]
-    log "dqs45 bench: ccw $ccw, error [require $found error_ps] ps ($seconds s)"
-
-    # Delay-line code table
-    lassign [ngspice [block_deck dcdl]] text seconds
-    set table [file join $work dcdl dcdl_table.txt]
-    if {![file exists $table]} {
-        error "the dcdl bench wrote no code table"
+    # Fixed codes of a study
+    if {$study_codes ne {}} {
+        lassign $study_codes ccw dcw
+        set bits [prbs7 $prbs_seed $lane_bits]
+        set tstop [expr {$launch + $skew_ui * $ui + $lane_bits * $ui + 2e-9}]
+        set waves [file join $work lane waves.txt]
+        lassign [ngspice [lane_deck lane $bits $ccw $dcw $tstop $waves]] text seconds
+        write_bits [file join $work lane sent.txt] $bits
+        regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> cpu
+        regexp {Transient timepoints = ([0-9]+)} $text -> timepoints
+        log "study run at CCW $ccw, DCW $dcw, step $max_step: $cpu s CPU, $timepoints timepoints, [count_devices [file join $work lane devices.txt]] transistors"
+        exit 0
     }
-    log "dcdl bench: range [require [figures $text] range_ps] ps ($seconds s)"
 
-    # Placement run of the whole lane at mid-code, then the written rule
-    set bits [prbs7 $prbs_seed $placement_bits]
-    set tstop [expr {$launch + $skew_ui * $ui + $placement_bits * $ui + 2e-9}]
-    set waves [file join $work placement waves.txt]
-    lassign [ngspice [lane_deck placement $bits $ccw 32 $tstop $waves]] text seconds
-    set result [python measure.placement --waves $waves --vdd $vdd --table $table --code 32 --start [expr {$reset_release + 6e-9}]]
-    set placed [figures $result]
-    set dcw [expr {int([require $placed dcw])}]
-    log "placement run at code 32 ($seconds s): dcw $dcw, predicted DQS45 offset [require $placed dcw_residual_ps] ps"
+    # Block runs for the model
+    set sampler [block_run sampler]
+    set aperture_ps [require $sampler aperture_ps]
+    set dqs45 [block_run dqs45]
+    set lock_ccw [expr {int([require $dqs45 ccw])}]
+    set dcdl [block_run dcdl]
+    log "aperture $aperture_ps ps, replica lock at CCW $lock_ccw, delay-line range [require $dcdl range_ps] ps"
+    block_run pulse
+    block_run strobe_delay [dict create ccw $lock_ccw]
 
-    # Whole lane with the chosen codes
+    # Model of this corner
+    set params [file join $work model params.json]
+    file mkdir [file dirname $params]
+    python model.extract --out $params --corner $corner --pulse [file join $work pulse] \
+        --strobe [file join $work strobe_delay] --dcdl [file join $work dcdl] \
+        --dqs45 [file join $work dqs45] --sampler [file join $work sampler]
+    set model [model_figures $params --route $route]
+    set model_width [require $model eye_width_${route}_ui]
+    if {$mode eq "model"} {
+        foreach name [dict keys $model] {
+            puts "$name = [dict get $model $name]"
+        }
+        exit 0
+    }
+
+    # Training by the logic on the model
+    set trained [figures [python logic.train --params $params --skew-ui $skew_ui --route $route]]
+    if {[require $trained state_done] != 1} {
+        error "training did not reach DONE, so the lane prints no figure"
+    }
+    set ccw [expr {int([require $trained ccw])}]
+    set dcw [expr {int([require $trained dcw])}]
+    log "training reached DONE in [require $trained train_cycles] cycles: CCW $ccw, DCW $dcw"
+    set predicted [model_figures $params --route $route --ccw $ccw --dcw $dcw --skew-ui $skew_ui]
+
+    # Whole lane with the logic's codes
     set bits [prbs7 $prbs_seed $lane_bits]
     set tstop [expr {$launch + $skew_ui * $ui + $lane_bits * $ui + 2e-9}]
     set waves [file join $work lane waves.txt]
@@ -318,19 +405,37 @@ if {[catch {
     if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> cpu]} {
         error "the lane log has no analysis time"
     }
-    log "lane run: $seconds s wall, $cpu s CPU for $lane_bits bits"
+    if {![regexp {Transient timepoints = ([0-9]+)} $text -> timepoints]} {
+        error "the lane log has no timepoint count"
+    }
+    set devices [count_devices [file join $work lane devices.txt]]
+    log "lane run: $seconds s wall, $cpu s CPU, $timepoints timepoints, $devices transistors, $lane_bits bits"
 
     set arguments [list measure.lane --waves $waves --sent $sent --ui $ui --vdd $vdd \
-        --start [expr {$launch + $startup_bits * $ui}] --min-bits 150]
+        --start [expr {$launch + $startup_bits * $ui}] --min-bits $min_bits \
+        --aperture [expr {$aperture_ps * 1e-12}]]
     foreach {supply share} $supplies {
         set volts [expr {[string match vddq* $supply] ? $vddq : $vdd}]
         lappend arguments --supply "v$supply#branch:$volts:$share"
     }
-    puts [python {*}$arguments]
-    set check [figures [python measure.placement --waves $waves --vdd $vdd --table $table --code $dcw --start [expr {$reset_release + 6e-9}]]]
-    log "DQS45 offset from the DQ crossing: predicted [require $placed dcw_residual_ps] ps, measured in the lane [require $check dcw_residual_ps] ps"
+    set result [python {*}$arguments]
+    set lane [figures $result]
+    puts $result
+
+    # Model beside the transistors
+    set width [require $lane eye_width_ui]
+    puts [format "model_eye_width_ui = %.3f" $model_width]
+    puts [format "width_agreement_pct = %.1f" [expr {100.0 * abs($model_width - $width) / $width}]]
+    foreach name [dict keys $predicted] {
+        if {[string match predicted_* $name] || [string match budget_* $name]} {
+            puts "$name = [dict get $predicted $name]"
+        }
+    }
     puts "ccw = $ccw"
     puts "dcw = $dcw"
+    puts "train_cycles = [require $trained train_cycles]"
+    puts "devices = $devices"
+    puts [format "timepoints_per_bit = %.1f" [expr {double($timepoints) / $lane_bits}]]
     puts [format "cpu_seconds_per_bit = %.3f" [expr {$cpu / $lane_bits}]]
 } message]} {
     puts stderr "lane: $message"

@@ -15,7 +15,8 @@ CASES = Path(__file__).parent / "cases"
 SUPPLIES = ["--supply", "vdd_tx:1.2:1", "--supply", "vddq_tx:0.4:1",
             "--supply", "vdd_strobe:1.2:1/16"]
 FIGURES = {"errors", "bits", "latency", "eye_height_mv", "eye_width_ui", "centre_error_ps",
-           "energy_pj_per_bit", "votes_early", "votes_late"}
+           "energy_pj_per_bit", "votes_early", "votes_late", "dqs45_error_ps",
+           "measured_dqs45_offset_ps", "vref_first_mv", "vref_last_mv", "vref_drift_mv"}
 
 
 @pytest.fixture(scope="module")
@@ -34,9 +35,10 @@ def runs(tmp_path_factory):
     return built
 
 
-def arguments(spec, waves, sent, *extra):
+def arguments(spec, waves, sent, *extra, aperture=0.0):
     return ["--waves", str(waves), "--sent", str(sent), "--ui", repr(UI),
-            "--start", repr(spec.start), "--vdd", "1.2", *SUPPLIES, "--min-bits", "150", *extra]
+            "--start", repr(spec.start), "--vdd", "1.2", *SUPPLIES, "--min-bits", "150",
+            "--aperture", repr(aperture), *extra]
 
 
 def figures_of(text):
@@ -100,7 +102,8 @@ def test_every_other_line_has_no_equals_sign(runs, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert [line.split(" = ")[0] for line in lines if "=" in line] == [
         "errors", "bits", "latency", "eye_height_mv", "eye_width_ui", "centre_error_ps",
-        "energy_pj_per_bit", "votes_early", "votes_late"]
+        "energy_pj_per_bit", "votes_early", "votes_late", "dqs45_error_ps",
+        "measured_dqs45_offset_ps", "vref_first_mv", "vref_last_mv", "vref_drift_mv"]
     assert sum(line.startswith("phase ") for line in lines) == 4
     assert sum(line.startswith("spacing ") for line in lines) == 4
 
@@ -114,6 +117,8 @@ def test_every_other_line_has_no_equals_sign(runs, capsys):
     {"--min-bits": "1000"},
     {"--start": "1e-6"},
     {"--ui": "0"},
+    {"--aperture": "nan"},
+    {"--aperture": "1e-9"},
 ])
 def test_bad_input_exits_non_zero_and_prints_no_figure(runs, capsys, change):
     spec, waves, sent = runs["clean"]
@@ -140,6 +145,45 @@ def test_missing_option_exits_non_zero(runs):
     with pytest.raises(SystemExit) as stop:
         main(argv)
     assert stop.value.code != 0
+
+
+EARLY = {name: -30e-12 for name in ("ck0", "ck90", "ck180", "ck270")}
+
+
+@pytest.mark.parametrize("aperture, centre", [(0.0, 32.5), (30e-12, 2.5), (45e-12, -12.5)])
+def test_aperture_moves_the_centre_by_exactly_its_delay(tmp_path, capsys, aperture, centre):
+    spec = LaneSpec(offsets=EARLY, edge_shift=-30e-12)
+    waves, _ = write_lane(tmp_path, spec)
+    assert main(arguments(spec, waves, tmp_path / "sent.txt", aperture=aperture)) == 0
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["errors"] == 0
+    assert figures["centre_error_ps"] == pytest.approx(abs(centre), abs=0.05)
+    assert figures["eye_height_mv"] == pytest.approx(300.0)
+
+
+@pytest.mark.parametrize("shift, aperture, offset", [
+    (0.0, 0.0, -2.5), (20e-12, 0.0, 17.5), (-20e-12, 0.0, -22.5), (-20e-12, 20e-12, -2.5)])
+def test_dqs45_offset_from_the_crossing_follows_edge_and_aperture(tmp_path, capsys, shift,
+                                                                   aperture, offset):
+    # The synthetic crossings sit on the boundary or rise/14 after it, 2.5 ps on average
+    spec = LaneSpec(edge_shift=shift)
+    waves, _ = write_lane(tmp_path, spec)
+    assert main(arguments(spec, waves, tmp_path / "sent.txt", aperture=aperture)) == 0
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["measured_dqs45_offset_ps"] == pytest.approx(offset, abs=0.3)
+    assert figures["dqs45_error_ps"] == pytest.approx(abs(shift) * 1e12, abs=0.05)
+
+
+@pytest.mark.parametrize("slope, drift", [(0.0, 0.0), (1e5, 8.1), (-1e5, 8.1)])
+def test_vref_drift_over_the_compared_bits(tmp_path, capsys, slope, drift):
+    # The compared instants span about 81 ns, from the first word after start-up to the last
+    spec = LaneSpec(vref_slope=slope)
+    waves, _ = write_lane(tmp_path, spec)
+    assert main(arguments(spec, waves, tmp_path / "sent.txt")) == 0
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["vref_drift_mv"] == pytest.approx(drift, abs=0.4)
+    assert figures["vref_last_mv"] - figures["vref_first_mv"] == pytest.approx(
+        figures["vref_drift_mv"] * (1 if slope >= 0 else -1), abs=0.02)
 
 
 def test_eye_plot(runs, tmp_path, capsys):

@@ -33,6 +33,8 @@ class LaneSpec:
     edge_vote: str = "early"
     branch_names: bool = False
     step: float = 4e-12
+    edge_shift: float = 0.0
+    vref_slope: float = 0.0
 
     @property
     def sent(self):
@@ -108,7 +110,7 @@ def lane_columns(spec):
     shift = spec.latency - 8 * (first - spec.depth)
     assert shift >= 0, "latency too small for the word depth"
     line = prbs7(spec.seed, spec.bits + shift)[shift:]
-    columns = {"time": time, "rx_in": nrz(time, line, spec), "vref": np.full(time.size, 0.2)}
+    columns = {"time": time, "rx_in": nrz(time, line, spec), "vref": 0.2 + spec.vref_slope * time}
 
     # Place the sampling clocks at the bit centres plus their offsets
     sampled = np.zeros(spec.bits + 8)
@@ -117,7 +119,7 @@ def lane_columns(spec):
         sampled[phase::4] = centres + spec.offsets.get(name, 0.0)
         columns[name] = clock(time, sampled[phase::4], 4 * UI, 1.5 * UI)
     boundaries = spec.delay + np.arange(1, spec.bits + 8, 4) * UI
-    columns["ck45"] = clock(time, boundaries, 4 * UI, 1.5 * UI)
+    columns["ck45"] = clock(time, boundaries + spec.edge_shift, 4 * UI, 1.5 * UI)
 
     # Fill each word with the sampler decisions made depth words before its read
     decisions = (nrz(sampled, line, spec) > 0.2).astype(np.uint8)

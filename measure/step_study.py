@@ -1,0 +1,58 @@
+"""Clock crossings of lane runs at several time steps"""
+
+import argparse
+import sys
+
+import numpy as np
+
+from . import MeasureError
+from .waves import edges, read_waves
+
+CLOCKS = ("ck0", "ck45", "ck90", "ck180", "ck270")
+
+
+def crossing_shift(reference, other, vdd, start):
+    """Largest distance of any sampling-clock rising crossing from the reference run's."""
+    worst = 0.0
+    for clock in CLOCKS:
+        first = edges(reference, clock, vdd / 2, "rising", start=start)
+        second = edges(other, clock, vdd / 2, "rising", start=start)
+        if first.size == 0:
+            raise MeasureError(f"{reference.path}: no {clock} rising edge after {start:.6g} s")
+        if first.size != second.size:
+            raise MeasureError(
+                f"{other.path}: {second.size} {clock} rising edges after {start:.6g} s, "
+                f"the reference has {first.size}")
+        worst = max(worst, float(np.max(np.abs(second - first))))
+    return worst
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m measure.step_study",
+        description="Compare the sampling-clock crossings of runs at coarser time steps "
+                    "with a reference run.")
+    parser.add_argument("--reference", required=True, help="waves of the finest-step run")
+    parser.add_argument("--run", action="append", required=True, metavar="NAME:WAVES",
+                        help="a coarser run, named")
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--start", type=float, required=True,
+                        help="first time compared, seconds, after the strobe path has settled")
+    arguments = parser.parse_args(argv)
+    try:
+        reference = read_waves(arguments.reference, required=CLOCKS)
+        for item in arguments.run:
+            name, separator, path = item.partition(":")
+            if not separator or not name or not path:
+                raise MeasureError(f"run must be NAME:WAVES, not {item!r}")
+            shift = crossing_shift(reference, read_waves(path, required=CLOCKS),
+                                   arguments.vdd, arguments.start)
+            print(f"{name}_shift_ps = {shift * 1e12:.2f}")
+    except MeasureError as error:
+        print(f"step_study: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

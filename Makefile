@@ -45,3 +45,26 @@ plots:
 
 clean:
 	rm -rf build
+
+# Model corner parameters from the block benches
+# The first seeded run of the five samplers at tt gives each sampler its offset at every corner.
+MODEL_RUNS := build/model
+MODEL_OFFSETS := $(MODEL_RUNS)/offsets/spec/sampler_offsets/tt_sample_1
+
+.PHONY: model-cases
+model-cases:
+	signoff sim $(CONFIG) sampler_offsets --samples 2 -j 2 --out $(MODEL_RUNS)/offsets
+	for corner in tt slow fast; do \
+	    signoff sim $(CONFIG) pulse strobe_delay dcdl dqs45 sampler --corner $$corner --samples 0 -j 2 \
+	        --out $(MODEL_RUNS)/$$corner || exit 1; \
+	    runs=$(MODEL_RUNS)/$$corner/spec; \
+	    $(PYTHON) -m model.extract --out tests/cases/model_$$corner.json --corner $$corner \
+	        --pulse $$runs/pulse/$$corner --strobe $$runs/strobe_delay/$$corner --dcdl $$runs/dcdl/$$corner \
+	        --dqs45 $$runs/dqs45/$$corner --sampler $$runs/sampler/$$corner --offsets $(MODEL_OFFSETS) \
+	        --generated-by "make model-cases" || exit 1; \
+	done
+
+# Logic bench around the model
+.PHONY: logic
+logic:
+	signoff sim $(CONFIG) logic

@@ -105,9 +105,14 @@ proc figures {text} {
 
 # Write a block bench as a deck of this corner
 # Relative includes are made absolute, because the deck runs in its own folder.
-proc block_deck {name {overrides {}}} {
+proc block_deck {name {overrides {}} {folder {}} {header {}}} {
     global root work env
-    set folder [file join $work $name]
+    if {$folder eq {}} {
+        set folder [file join $work $name]
+    }
+    if {$header eq {}} {
+        set header $env(SIGNOFF_HEADER)
+    }
     file mkdir $folder
     set handle [open [file join $root bench $name.sp]]
     set lines [split [read $handle] \n]
@@ -115,7 +120,7 @@ proc block_deck {name {overrides {}}} {
     set deck [file join $folder $name.sp]
     set out [open $deck w]
     puts $out "[lindex $lines 0] at $env(SIGNOFF_CORNER)"
-    puts $out ".include $env(SIGNOFF_HEADER)"
+    puts $out ".include $header"
     puts $out ".include $env(SIGNOFF_NETLIST)"
     foreach line [lrange $lines 1 end] {
         if {[regexp -nocase {^\s*\.end\s*$} $line]} continue
@@ -132,10 +137,37 @@ proc block_deck {name {overrides {}}} {
     return $deck
 }
 
-proc block_run {name {overrides {}}} {
-    lassign [ngspice [block_deck $name $overrides]] text seconds
-    log "$name bench: $seconds s"
+proc block_run {name {overrides {}} {folder {}} {header {}}} {
+    set deck [block_deck $name $overrides $folder $header]
+    lassign [ngspice $deck] text seconds
+    log "$name bench in [file tail [file dirname $deck]]: $seconds s"
     return [figures $text]
+}
+
+# Header of this corner with the kit's mismatch sections and a fixed seed
+proc mismatch_header {path seed} {
+    global env
+    set handle [open $env(SIGNOFF_HEADER)]
+    set lines [split [read $handle] \n]
+    close $handle
+    set out [open $path w]
+    set switched 0
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.option\s+seed\s*=} $line]} continue
+        if {[regexp -nocase {^(\s*\.lib\s+\S+\s+(mos|res|cap|hbt)_\w+?)(_mismatch)?\s*$} $line -> section kind]} {
+            set line "${section}_mismatch"
+            if {[string equal -nocase $kind mos]} {
+                incr switched
+            }
+        }
+        puts $out $line
+    }
+    puts $out ".option seed=$seed"
+    close $out
+    if {$switched == 0} {
+        error "the corner header $env(SIGNOFF_HEADER) names no MOS section to switch to mismatch"
+    }
+    return $path
 }
 
 proc require {table name} {
@@ -370,12 +402,17 @@ if {[catch {
     block_run pulse
     block_run strobe_delay [dict create ccw $lock_ccw]
 
+    # Offsets of the pin's five samplers from one seeded mismatch run
+    set folder [file join $work offsets]
+    file mkdir $folder
+    block_run sampler_offsets {} $folder [mismatch_header [file join $folder header.spice] 1]
+
     # Model of this corner
     set params [file join $work model params.json]
     file mkdir [file dirname $params]
     python model.extract --out $params --corner $corner --pulse [file join $work pulse] \
         --strobe [file join $work strobe_delay] --dcdl [file join $work dcdl] \
-        --dqs45 [file join $work dqs45] --sampler [file join $work sampler]
+        --dqs45 [file join $work dqs45] --sampler [file join $work sampler] --offsets $folder
     set model [model_figures $params --route $route]
     set model_width [require $model eye_width_${route}_ui]
     if {$mode eq "model"} {
@@ -427,8 +464,10 @@ if {[catch {
     puts [format "model_eye_width_ui = %.3f" $model_width]
     puts [format "width_agreement_pct = %.1f" [expr {100.0 * abs($model_width - $width) / $width}]]
     foreach name [dict keys $predicted] {
-        if {[string match predicted_* $name] || [string match budget_* $name]} {
+        if {[string match predicted_* $name]} {
             puts "$name = [dict get $predicted $name]"
+        } elseif {$name ni {ccw dcw} && ![string match eye_* $name]} {
+            puts "model_$name = [dict get $predicted $name]"
         }
     }
     puts "ccw = $ccw"

@@ -1,0 +1,254 @@
+Strobe path delay from the receive pads to the sampler clock pins
+
+* The strobe transmitter sends 1010 on the true leg and 0101 on the complement over line_long.
+* The strobe path and one pin's receive slice run at DCW 32 and the CCW below, with DQ held low.
+.param ui=390.625p
+.param ccw=32
+
+.include spice/tx_slice.spice
+.include spice/rx_slice.spice
+.include spice/strobe_path.spice
+.include channel/route_long.spice
+
+* Ramp the supplies
+Vvdd vdd 0 pwl(0 0 200p {vdd})
+Vvddq vddq 0 pwl(0 0 200p {vddq})
+
+* Drive the transmit clocks from 1 ns, one UI apart
+Vsck0 sck0_src 0 pulse(0 {vdd} 980p 40p 40p {2*ui-40p} {4*ui})
+Vsck90 sck90_src 0 pulse(0 {vdd} 1.370625n 40p 40p {2*ui-40p} {4*ui})
+Vsck180 sck180_src 0 pulse(0 {vdd} 1.76125n 40p 40p {2*ui-40p} {4*ui})
+Vsck270 sck270_src 0 pulse(0 {vdd} 2.151875n 40p 40p {2*ui-40p} {4*ui})
+Rsck0 sck0_src sck0 100
+Rsck90 sck90_src sck90 100
+Rsck180 sck180_src sck180 100
+Rsck270 sck270_src sck270 100
+
+* Send 1010 and 0101
+Rstd0 std0 vdd 1k
+Rstd1 std1 0 1k
+Rstd2 std2 vdd 1k
+Rstd3 std3 0 1k
+Rscd0 scd0 0 1k
+Rscd1 scd1 vdd 1k
+Rscd2 scd2 0 1k
+Rscd3 scd3 vdd 1k
+Rstrong strong vdd 1k
+Xtxt std0 std1 std2 std3 sck0 sck90 sck180 sck270 strong strobe_t_tx vdd vddq 0 tx_slice
+Xtxc scd0 scd1 scd2 scd3 sck0 sck90 sck180 sck270 strong strobe_c_tx vdd vddq 0 tx_slice
+Xlinet strobe_t_tx strobe_t_rx line_long
+Xlinec strobe_c_tx strobe_c_rx line_long
+
+* Release the reset at 2.5 ns
+Vrst rst_src 0 pwl(0 0 200p {vdd} 2.5n {vdd} 2.55n 0)
+Rrst rst_src rst 1k
+
+* Set CCW and DCW 32
+Vccw0 ccw0_src 0 pwl(0 0 200p {vdd*(floor(ccw/1)-2*floor(ccw/2))})
+Vccw1 ccw1_src 0 pwl(0 0 200p {vdd*(floor(ccw/2)-2*floor(ccw/4))})
+Vccw2 ccw2_src 0 pwl(0 0 200p {vdd*(floor(ccw/4)-2*floor(ccw/8))})
+Vccw3 ccw3_src 0 pwl(0 0 200p {vdd*(floor(ccw/8)-2*floor(ccw/16))})
+Vccw4 ccw4_src 0 pwl(0 0 200p {vdd*(floor(ccw/16)-2*floor(ccw/32))})
+Vccw5 ccw5_src 0 pwl(0 0 200p {vdd*(floor(ccw/32)-2*floor(ccw/64))})
+Rccw0 ccw0_src ccw0 1k
+Rccw1 ccw1_src ccw1 1k
+Rccw2 ccw2_src ccw2 1k
+Rccw3 ccw3_src ccw3 1k
+Rccw4 ccw4_src ccw4 1k
+Rccw5 ccw5_src ccw5 1k
+Rdcw0 dcw0 0 1k
+Rdcw1 dcw1 0 1k
+Rdcw2 dcw2 0 1k
+Rdcw3 dcw3 0 1k
+Rdcw4 dcw4 0 1k
+Rdcw5 dcw5 vdd 1k
+
+* Hold DQ low through the driver's resistance
+Rdq dq_rx 0 45
+
+* Place the strobe path and the receive slice
+Xstrobe strobe_t_rx strobe_c_rx rst ccw0 ccw1 ccw2 ccw3 ccw4 ccw5 dqs0 dqs45 dqs90 dqs180 dqs270 early ck160 parity vdd 0 strobe_path
+Xrx dq_rx dqs0 dqs45 dqs90 dqs180 dqs270 dcw0 dcw1 dcw2 dcw3 dcw4 dcw5 parity rst q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 ck320 vdd vddq 0 rx_slice
+
+.option klu
+.csparam halfvdd={vdd/2}
+.csparam ccw_value={ccw}
+.control
+tran 1p 11n 0 4p uic
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+let vdiff = v(strobe_t_rx) - v(strobe_c_rx)
+wrdata strobe_waves.txt vdiff v(xstrobe.ck) v(xstrobe.i) v(xstrobe.q) v(xrx.sck0) v(xrx.sck45) v(xrx.sck90) v(xrx.sck180) v(xrx.sck270)
+let half = const.halfvdd
+let launch = 1n
+let ui = 390.625p
+
+* Trace each clock pin edge back to the strobe crossing that made it
+* I and IB follow rising ck edges and Q and QB falling ones, ck follows the true leg, and each
+* stage is faster than the period of its input edges, so the last edge of the right sense before
+* each later edge is the one that caused it.
+
+* Find the DQS0 pin edge after the path has settled, and the one a cycle earlier
+let pin_at_dqs0 = -1
+let pin_before = -1
+meas tran pin_at_dqs0 when v(xrx.sck0)=$&half rise=1 td=7.2n > /dev/null
+meas tran pin_before when v(xrx.sck0)=$&half rise=1 td=5.6375n > /dev/null
+if pin_at_dqs0 < 0 or pin_before < 0
+  echo strobe delay bench: no DQS0 edge at the sampler clock pin
+  quit 1
+end
+let settle_change_ps = (pin_at_dqs0 - pin_before - 4*ui)*1e12
+let group_start = pin_at_dqs0 - 0.25*ui
+let pin_at_dqs45 = -1
+meas tran pin_at_dqs45 when v(xrx.sck45)=$&half rise=1 td=$&group_start > /dev/null
+let pin_at_dqs90 = -1
+meas tran pin_at_dqs90 when v(xrx.sck90)=$&half rise=1 td=$&group_start > /dev/null
+let pin_at_dqs180 = -1
+meas tran pin_at_dqs180 when v(xrx.sck180)=$&half rise=1 td=$&group_start > /dev/null
+let pin_at_dqs270 = -1
+meas tran pin_at_dqs270 when v(xrx.sck270)=$&half rise=1 td=$&group_start > /dev/null
+
+* Trace DQS0 through i to a rising strobe crossing
+let phase_at = -1
+let source_at = -1
+let ck_at = -1
+let pad_at_dqs0 = -1
+if pin_at_dqs0 > 0
+  meas tran phase_at when v(dqs0)=$&half rise=last from=3n to=$&pin_at_dqs0 > /dev/null
+end
+if phase_at > 0
+  meas tran source_at when v(xstrobe.i)=$&half rise=last from=3n to=$&phase_at > /dev/null
+end
+if source_at > 0
+  meas tran ck_at when v(xstrobe.ck)=$&half rise=last from=3n to=$&source_at > /dev/null
+end
+if ck_at > 0
+  meas tran pad_at_dqs0 when vdiff=0 rise=last from=3n to=$&ck_at > /dev/null
+end
+if pad_at_dqs0 < 0
+  echo strobe delay bench: DQS0 could not be traced to the pads
+  quit 1
+end
+let delay_dqs0_ps = (pin_at_dqs0 - pad_at_dqs0)*1e12
+
+* Trace DQS45 through i to a rising strobe crossing
+let phase_at = -1
+let source_at = -1
+let ck_at = -1
+let pad_at_dqs45 = -1
+if pin_at_dqs45 > 0
+  meas tran phase_at when v(dqs45)=$&half rise=last from=3n to=$&pin_at_dqs45 > /dev/null
+end
+if phase_at > 0
+  meas tran source_at when v(xstrobe.i)=$&half rise=last from=3n to=$&phase_at > /dev/null
+end
+if source_at > 0
+  meas tran ck_at when v(xstrobe.ck)=$&half rise=last from=3n to=$&source_at > /dev/null
+end
+if ck_at > 0
+  meas tran pad_at_dqs45 when vdiff=0 rise=last from=3n to=$&ck_at > /dev/null
+end
+if pad_at_dqs45 < 0
+  echo strobe delay bench: DQS45 could not be traced to the pads
+  quit 1
+end
+let delay_dqs45_ps = (pin_at_dqs45 - pad_at_dqs45)*1e12
+
+* Trace DQS90 through q to a falling strobe crossing
+let phase_at = -1
+let source_at = -1
+let ck_at = -1
+let pad_at_dqs90 = -1
+if pin_at_dqs90 > 0
+  meas tran phase_at when v(dqs90)=$&half rise=last from=3n to=$&pin_at_dqs90 > /dev/null
+end
+if phase_at > 0
+  meas tran source_at when v(xstrobe.q)=$&half rise=last from=3n to=$&phase_at > /dev/null
+end
+if source_at > 0
+  meas tran ck_at when v(xstrobe.ck)=$&half fall=last from=3n to=$&source_at > /dev/null
+end
+if ck_at > 0
+  meas tran pad_at_dqs90 when vdiff=0 fall=last from=3n to=$&ck_at > /dev/null
+end
+if pad_at_dqs90 < 0
+  echo strobe delay bench: DQS90 could not be traced to the pads
+  quit 1
+end
+let delay_dqs90_ps = (pin_at_dqs90 - pad_at_dqs90)*1e12
+
+* Trace DQS180 through ib to a rising strobe crossing
+let phase_at = -1
+let source_at = -1
+let ck_at = -1
+let pad_at_dqs180 = -1
+if pin_at_dqs180 > 0
+  meas tran phase_at when v(dqs180)=$&half rise=last from=3n to=$&pin_at_dqs180 > /dev/null
+end
+if phase_at > 0
+  meas tran source_at when v(xstrobe.ib)=$&half rise=last from=3n to=$&phase_at > /dev/null
+end
+if source_at > 0
+  meas tran ck_at when v(xstrobe.ck)=$&half rise=last from=3n to=$&source_at > /dev/null
+end
+if ck_at > 0
+  meas tran pad_at_dqs180 when vdiff=0 rise=last from=3n to=$&ck_at > /dev/null
+end
+if pad_at_dqs180 < 0
+  echo strobe delay bench: DQS180 could not be traced to the pads
+  quit 1
+end
+let delay_dqs180_ps = (pin_at_dqs180 - pad_at_dqs180)*1e12
+
+* Trace DQS270 through qb to a falling strobe crossing
+let phase_at = -1
+let source_at = -1
+let ck_at = -1
+let pad_at_dqs270 = -1
+if pin_at_dqs270 > 0
+  meas tran phase_at when v(dqs270)=$&half rise=last from=3n to=$&pin_at_dqs270 > /dev/null
+end
+if phase_at > 0
+  meas tran source_at when v(xstrobe.qb)=$&half rise=last from=3n to=$&phase_at > /dev/null
+end
+if source_at > 0
+  meas tran ck_at when v(xstrobe.ck)=$&half fall=last from=3n to=$&source_at > /dev/null
+end
+if ck_at > 0
+  meas tran pad_at_dqs270 when vdiff=0 fall=last from=3n to=$&ck_at > /dev/null
+end
+if pad_at_dqs270 < 0
+  echo strobe delay bench: DQS270 could not be traced to the pads
+  quit 1
+end
+let delay_dqs270_ps = (pin_at_dqs270 - pad_at_dqs270)*1e12
+
+* Time the pads and pins against the transmit clock
+* The true leg rises on even transmit edges, and the flight is shorter than two UI.
+let group_index = 2*floor((pad_at_dqs0 - launch)/(2*ui))
+let flight_ps = (pad_at_dqs0 - launch - group_index*ui)*1e12
+let transmit_dqs0_ps = (pin_at_dqs0 - launch - group_index*ui)*1e12
+let transmit_dqs45_ps = (pin_at_dqs45 - launch - group_index*ui)*1e12
+let transmit_dqs90_ps = (pin_at_dqs90 - launch - group_index*ui)*1e12
+let transmit_dqs180_ps = (pin_at_dqs180 - launch - group_index*ui)*1e12
+let transmit_dqs270_ps = (pin_at_dqs270 - launch - group_index*ui)*1e12
+
+* Report
+let ccw = const.ccw_value
+print ccw
+print flight_ps
+print settle_change_ps
+print delay_dqs0_ps
+print delay_dqs45_ps
+print delay_dqs90_ps
+print delay_dqs180_ps
+print delay_dqs270_ps
+print transmit_dqs0_ps
+print transmit_dqs45_ps
+print transmit_dqs90_ps
+print transmit_dqs180_ps
+print transmit_dqs270_ps
+.endc
+
+.end

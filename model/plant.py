@@ -1,0 +1,200 @@
+"""Receive slice plant for the logic bench"""
+
+import numpy as np
+
+from . import ModelError
+from .corner import PHASES
+from .eye import NOISE_V, JITTER_S, peak_distortion_eye, pin_instants, wrap
+
+PRBS_SEED = 0x7F
+AGGRESSOR_SEED = 0x35
+STRENGTH = "strong"
+BUFFER_BITS = 4096
+WORDS_PER_STEP = 2
+GROUPS_PER_STEP = 4
+
+# Data samplers in time order within a strobe group
+DATA_ORDER = (PHASES.index("dqs0"), PHASES.index("dqs90"), PHASES.index("dqs180"), PHASES.index("dqs270"))
+EDGE_INDEX = PHASES.index("dqs45")
+
+
+def prbs7(seed, count):
+    """Bits of x^7 + x^6 + 1, each the feedback bit shifted into the state."""
+    state = seed & 0x7F
+    bits = np.empty(count, dtype=np.int8)
+    for index in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits[index] = bit
+    return bits
+
+
+class Slice:
+    """Sixteen pins of DQ and their samplers, one 160 MHz cycle a step."""
+
+    def __init__(self, corner, skews_ui, seed=1, start_state=0, route="long"):
+        skews = np.asarray(skews_ui, dtype=float)
+        if skews.shape != (16,):
+            raise ModelError("skews_ui needs one value for each of the 16 pins")
+        if not 0 <= start_state <= 7:
+            raise ModelError("start_state must be 0 to 7")
+        self.corner = corner
+        self.ui = corner.ui
+        self.response = corner.response(route, STRENGTH)
+        self.eye = peak_distortion_eye(corner, route, STRENGTH)
+        self.skews = skews
+        self.random = np.random.default_rng(seed)
+        self.time_s = 0.0
+        self.idle = False
+        self.strobe_running = True
+        self.strobe_extra_s = 0.0
+        self.step_count = 0
+
+        # Start state of the dividers, in UI and in strobe groups of four UI
+        self.divider_ui = 2 * (start_state & 1)
+        self.group_shift = ((start_state >> 1) & 1) + 2 * ((start_state >> 2) & 1)
+
+        # Transmitted lines, one bit a UI in the transmitter's count
+        self.pattern = prbs7(PRBS_SEED, 127)
+        self.aggressor = prbs7(AGGRESSOR_SEED, 127)
+        self.line = np.empty(BUFFER_BITS, dtype=np.int8)
+        self.line[:] = self.pattern[0]
+        self.line_base = -BUFFER_BITS // 2
+        self.line_end = 0
+        self.memory = int(np.ceil(self.response.settled_s / self.ui)) + 1
+        self.victim_tables = np.stack((self.response.rise, self.response.fall))
+        self.aggressor_tables = np.stack((self.response.aggressor_rise, self.response.aggressor_fall))
+
+        # Injected errors and held outputs
+        self.flips = np.zeros(16, dtype=np.int64)
+        self.last_words = [(0, 0, 0, 0)] * 16
+        self.last_early = 0
+        self.offsets = corner.offset
+        self.aperture_rise = corner.aperture_rise
+        self.aperture_fall = corner.aperture_fall
+
+    # Sampler timing
+    def _pin_instants(self, ccw, dcws):
+        """Clock pin crossings, shape (pin, phase), after the group's transmit edge."""
+        base = pin_instants(self.corner, ccw, self.corner.strobe_dcw, self.strobe_extra_s)
+        shift = self.corner.dcdl[np.asarray(dcws)] - self.corner.dcdl[self.corner.strobe_dcw]
+        return base[None, :] + shift[:, None]
+
+    def early(self, ccw):
+        if not 0 <= ccw <= 63:
+            raise ModelError(f"CCW {ccw} is outside 0 to 63")
+        if self.strobe_running:
+            self.last_early = int(self.corner.replica_gap[ccw] < 0)
+        return self.last_early
+
+    def sampling_error_s(self, pin, ccw, dcw):
+        instants = self._pin_instants(ccw, [dcw])[0] + self.corner.aperture()
+        centre = self.corner.launch + self.skews[pin] * self.ui + self.eye.centre
+        errors = wrap(self.corner.launch + instants - centre, self.ui)
+        return float(np.mean(errors[list(DATA_ORDER)]))
+
+    def flip(self, pin, count):
+        self.flips[pin] += int(count)
+
+    # Transmitted data
+    def _extend_line(self, last_bit):
+        """Send bits up to last_bit, holding the level while idle."""
+        if last_bit < self.line_end:
+            return
+        if last_bit - self.line_base >= BUFFER_BITS:
+            keep = self.memory + 64
+            start = self.line_end - keep - self.line_base
+            self.line[:keep] = self.line[start:start + keep]
+            self.line_base = self.line_end - keep
+        count = last_bit + 1 - self.line_end
+        new = np.arange(self.line_end, last_bit + 1)
+        if self.idle:
+            held = self.line[self.line_end - 1 - self.line_base]
+            values = np.full(count, held, dtype=np.int8)
+        else:
+            values = self.pattern[new % 127]
+        self.line[new - self.line_base] = values
+        self.line_end = last_bit + 1
+
+    def _levels(self, times):
+        """Voltage at each pin's sampler input at the given times, shape (pin, n)."""
+        ui = self.ui
+        origin = self.corner.launch + self.skews[:, None] * ui
+        newest = np.floor((times - origin) / ui).astype(np.int64)
+        bits = newest[..., None] - np.arange(self.memory + 1)
+        tau = times[..., None] - (origin[..., None] + bits * ui)
+        index = bits - self.line_base
+        change = self.line[index] - self.line[index - 1]
+        start = self.line[index[..., -1] - 1]
+        level = self.response.low + self.response.swing * start + self._edges(self.victim_tables, tau, change)
+
+        # Add the aggressor, half a UI after the victim's launch as in the lane
+        change = self.aggressor[bits % 127] - self.aggressor[(bits - 1) % 127]
+        return level + self._edges(self.aggressor_tables, tau - 0.5 * ui, change)
+
+    def _edges(self, tables, tau, change):
+        """Sum of rising (change 1) and falling (change -1) responses, one table lookup."""
+        length = tables.shape[1]
+        position = np.clip(tau / self.response.step_s, 0.0, length - 1.0)
+        index = np.minimum(position.astype(np.int64), length - 2)
+        weight = position - index
+        flat = tables.ravel()
+        index = index + length * (change < 0)
+        value = flat[index] * (1.0 - weight) + flat[index + 1] * weight
+        return np.sum(value * (change != 0), axis=-1)
+
+    # One 160 MHz cycle
+    def step(self, ccw, dcws):
+        dcws = np.asarray(dcws, dtype=np.int64)
+        if dcws.shape != (16,) or np.any((dcws < 0) | (dcws > 63)) or not 0 <= ccw <= 63:
+            raise ModelError("step needs a CCW and 16 DCWs, each 0 to 63")
+        if self.strobe_running:
+            self.last_words = self._pack(self._decide(self._clocks(ccw, dcws)))
+        self.time_s += 16 * self.ui
+        self.step_count += 1
+        return list(self.last_words)
+
+    def _clocks(self, ccw, dcws):
+        """Clock pin crossings of this cycle's four strobe groups, shape (pin, group, phase)."""
+        first_ui = 4 * (GROUPS_PER_STEP * self.step_count + self.group_shift) + self.divider_ui
+        group_edges = self.corner.launch + (first_ui + 4 * np.arange(GROUPS_PER_STEP)) * self.ui
+        clocks = group_edges[None, :, None] + self._pin_instants(ccw, dcws)[:, None, :]
+        return clocks + self.random.normal(0.0, JITTER_S, clocks.shape)
+
+    def _decide(self, clocks):
+        """Sampler decisions, each at its clock plus the aperture of the edge's polarity."""
+        at_rise = clocks + self.aperture_rise
+        at_fall = clocks + self.aperture_fall
+        last = max(np.max(at_rise), np.max(at_fall))
+        self._extend_line(int(np.ceil((last - self.corner.launch) / self.ui - np.min(self.skews))) + 1)
+
+        # Take the rise aperture's level where the input is rising
+        count = at_rise[0].size
+        levels = self._levels(np.concatenate((at_rise.reshape(16, -1), at_fall.reshape(16, -1)), axis=1))
+        level_rise = levels[:, :count].reshape(clocks.shape)
+        level_fall = levels[:, count:].reshape(clocks.shape)
+        rising = (level_rise - level_fall) * (self.aperture_rise - self.aperture_fall) > 0
+        level = np.where(rising, level_rise, level_fall)
+
+        threshold = self.corner.vref + self.offsets
+        noise = self.random.normal(0.0, NOISE_V, clocks.shape)
+        return (level + noise > threshold).astype(np.int64)
+
+    def _pack(self, decisions):
+        """Two strobe groups a word: q0 to q7 in time order, e0 and e1 from the edge sampler."""
+        data = self._apply_flips(decisions[:, :, list(DATA_ORDER)].reshape(16, WORDS_PER_STEP, 8))
+        edges = decisions[:, :, EDGE_INDEX].reshape(16, WORDS_PER_STEP, 2)
+        q = (data << np.arange(8)).sum(axis=-1)
+        e = edges[..., 0] + 2 * edges[..., 1]
+        return [(int(q[pin, 0]), int(e[pin, 0]), int(q[pin, 1]), int(e[pin, 1])) for pin in range(16)]
+
+    def _apply_flips(self, data):
+        pending = np.flatnonzero(self.flips)
+        if pending.size == 0:
+            return data
+        flat = data.reshape(16, -1).copy()
+        for pin in pending:
+            count = min(int(self.flips[pin]), flat.shape[1])
+            flat[pin, :count] ^= 1
+            self.flips[pin] -= count
+        return flat.reshape(data.shape)

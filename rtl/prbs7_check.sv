@@ -1,0 +1,41 @@
+// PRBS7 word checker
+
+module prbs7_check (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [15:0] data,
+    input  logic [15:0] valid,
+    input  logic [15:0] expected,
+    input  logic        enable,
+    input  logic        clear,
+    output logic        error_now,
+    output logic [15:0] errors
+);
+
+    logic [15:0] wrong;
+    logic [4:0]  count;
+
+    assign wrong = (data ^ expected) & valid;
+
+    // Count wrong bits in the word
+    always_comb begin
+        count = '0;
+        for (int k = 0; k < 16; k++)
+            count = count + {4'd0, wrong[k]};
+    end
+
+    // Accumulate with saturation
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            errors <= '0;
+            error_now <= 1'b0;
+        end else begin
+            error_now <= enable && (count != 5'd0);
+            if (clear)
+                errors <= '0;
+            else if (enable && count != 5'd0)
+                errors <= ({1'b0, errors} + {12'd0, count} > 17'h0ffff) ? 16'hffff : errors + {11'd0, count};
+        end
+    end
+
+endmodule

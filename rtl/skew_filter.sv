@@ -1,0 +1,185 @@
+// Per-pin skew filter
+
+module skew_filter #(
+    parameter int RAIL_MARGIN = 2,
+    parameter int WINDOW_VOTES = 1024,
+    parameter int THRESHOLD = 100,
+    parameter int REVERSAL_PASSES = 8
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [15:0] data,
+    input  logic [3:0]  edges,
+    input  logic        restart,
+    input  logic [5:0]  start_code,
+    input  logic        train,
+    input  logic        track,
+    input  logic        override,
+    input  logic [5:0]  override_code,
+    input  logic [5:0]  ui_codes,
+    output logic [5:0]  dcw,
+    output logic        locked,
+    output logic        rail,
+    output logic        voted,
+    output logic        hop_earlier,
+    output logic        hop_later
+);
+
+    logic signed [3:0]  net;
+    logic [2:0]         votes;
+    logic signed [4:0]  train_sum;
+    logic signed [11:0] window_sum;
+    localparam logic signed [11:0] LIMIT = 12'(THRESHOLD);
+    logic [10:0]        window_count;
+    logic signed [5:0]  accumulator;
+    logic signed [11:0] window_net;
+    logic [10:0]        window_votes;
+    logic               last_up;
+    logic               last_valid;
+    logic [2:0]         reversals;
+    logic [9:0]         dwell;
+    logic               track_last_up;
+    logic               track_last_valid;
+    logic [5:0]         reversal_passes;
+    logic               pass_up;
+    logic               pass_down;
+    logic               reversal;
+    logic               step_ok;
+    logic [6:0]         hop_up_code;
+    logic [6:0]         hop_down_code;
+
+    // Vote on each edge bit between two differing data bits
+    // An edge bit equal to the earlier bit means the clocks are early, so DCW must rise.
+    always_comb begin
+        net = '0;
+        votes = '0;
+        for (int k = 0; k < 4; k++) begin
+            if (data[4 * k] != data[4 * k + 1]) begin
+                votes = votes + 3'd1;
+                if (edges[k] == data[4 * k])
+                    net = net + 4'sd1;
+                else
+                    net = net - 4'sd1;
+            end
+        end
+    end
+
+    // Form the training and tracking sums
+    assign train_sum = 5'(accumulator) + 5'(net);
+    assign window_sum = window_net + 12'(net);
+    assign window_count = window_votes + 11'(votes);
+    assign pass_up = window_sum >= LIMIT;
+    assign pass_down = window_sum <= -LIMIT;
+    assign reversal = track_last_valid && (pass_up != track_last_up);
+    assign step_ok = !reversal || (reversal_passes >= 6'(REVERSAL_PASSES - 1));
+    assign hop_up_code = {1'b0, dcw} - {1'b0, ui_codes};
+    assign hop_down_code = {1'b0, dcw} + {1'b0, ui_codes};
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            dcw <= 6'd32;
+            accumulator <= '0;
+            last_up <= 1'b0;
+            last_valid <= 1'b0;
+            reversals <= '0;
+            dwell <= '0;
+            locked <= 1'b0;
+            rail <= 1'b0;
+            voted <= 1'b0;
+            window_net <= '0;
+            window_votes <= '0;
+            track_last_up <= 1'b0;
+            track_last_valid <= 1'b0;
+            reversal_passes <= '0;
+            hop_earlier <= 1'b0;
+            hop_later <= 1'b0;
+        end else begin
+            hop_earlier <= 1'b0;
+            hop_later <= 1'b0;
+
+            if (restart || override) begin
+                // Load the start or override code
+                dcw <= override ? override_code : start_code;
+                accumulator <= '0;
+                last_valid <= 1'b0;
+                reversals <= '0;
+                dwell <= '0;
+                locked <= 1'b0;
+                rail <= 1'b0;
+                voted <= 1'b0;
+                window_net <= '0;
+                window_votes <= '0;
+                track_last_valid <= 1'b0;
+                reversal_passes <= '0;
+            end else if (train) begin
+                // Step on eight net votes while training
+                // A pin whose rising and falling crossings straddle a code gets early and late
+                // votes in equal numbers and never steps, so 512 votes without a step also count as
+                // lock. Random balanced votes leave the +-8 band long before that.
+                if (votes != 3'd0)
+                    voted <= 1'b1;
+                if (train_sum >= 5'sd8 || train_sum <= -5'sd8) begin
+                    accumulator <= '0;
+                    dwell <= '0;
+                    if (train_sum >= 5'sd8 && dcw == 6'd63 || train_sum <= -5'sd8 && dcw == 6'd0) begin
+                        rail <= 1'b1;
+                    end else begin
+                        dcw <= (train_sum >= 5'sd8) ? dcw + 6'd1 : dcw - 6'd1;
+                        if (last_valid && last_up != (train_sum >= 5'sd8) && reversals != 3'd4)
+                            reversals <= reversals + 3'd1;
+                        if (last_valid && last_up != (train_sum >= 5'sd8) && reversals >= 3'd3)
+                            locked <= 1'b1;
+                        last_up <= (train_sum >= 5'sd8);
+                        last_valid <= 1'b1;
+                    end
+                end else begin
+                    accumulator <= 6'(train_sum);
+                    if (dwell >= 10'd512)
+                        locked <= 1'b1;
+                    else
+                        dwell <= dwell + 10'(votes);
+                end
+            end else if (track) begin
+                // Step through the dead band after training
+                // A step back to the code just left needs the threshold passed in 8 windows in a
+                // row, so a crossing that lies between two codes does not make the code dither.
+                if (votes != 3'd0)
+                    voted <= 1'b1;
+                if (pass_up || pass_down) begin
+                    window_net <= '0;
+                    window_votes <= '0;
+                    if (step_ok) begin
+                        reversal_passes <= '0;
+                        track_last_up <= pass_up;
+                        track_last_valid <= 1'b1;
+                        if (pass_up) begin
+                            if (dcw < 6'(63 - RAIL_MARGIN))
+                                dcw <= dcw + 6'd1;
+                            else if (!hop_up_code[6]) begin
+                                dcw <= hop_up_code[5:0];
+                                hop_earlier <= 1'b1;
+                            end
+                        end else begin
+                            if (dcw > 6'(RAIL_MARGIN))
+                                dcw <= dcw - 6'd1;
+                            else if (!hop_down_code[6]) begin
+                                dcw <= hop_down_code[5:0];
+                                hop_later <= 1'b1;
+                            end
+                        end
+                    end else begin
+                        reversal_passes <= reversal_passes + 6'd1;
+                    end
+                end else if (window_count >= 11'(WINDOW_VOTES)) begin
+                    window_net <= '0;
+                    window_votes <= '0;
+                    reversal_passes <= '0;
+                end else begin
+                    window_net <= window_sum;
+                    window_votes <= window_count;
+                end
+            end
+        end
+    end
+
+endmodule

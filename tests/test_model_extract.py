@@ -1,0 +1,177 @@
+"""Corner parameters from block runs"""
+
+import json
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import ModelError
+from model.corner import CASES, PHASES, load
+from model.extract import (AGGRESSOR_FALL_BIT, AGGRESSOR_RISE_BIT, FALL_BIT, LAUNCH_PS, RISE_BIT,
+                           UI_PS, dcdl_table, dqs45_table, extract, main)
+
+CASES_FOLDER = Path(__file__).parent / "cases"
+TAU_PS = 80.0
+DELAY_PS = 300.0
+
+
+def edge(time, start, rising):
+    step = np.where(time > start + DELAY_PS, 1.0 - np.exp(-(time - start - DELAY_PS) / TAU_PS), 0.0)
+    return step if rising else -step
+
+
+def write_pulse_run(folder):
+    """A pulse run whose pads follow one RC edge and a small aggressor step."""
+    folder.mkdir()
+    time = np.arange(0.0, 14300.0, 1.0)
+    bit = lambda number: LAUNCH_PS + number * UI_PS
+    victim = 0.4 * (edge(time, bit(RISE_BIT), True) + edge(time, bit(FALL_BIT), False))
+    aggressor = 0.02 * (edge(time, bit(AGGRESSOR_RISE_BIT), True) + edge(time, bit(AGGRESSOR_FALL_BIT), False))
+    columns = [time * 1e-12] + [victim + aggressor] * len(CASES)
+    header = "time " + " ".join(f"v(rx_{case})" for case in CASES)
+    np.savetxt(folder / "pulse_waves.txt", np.column_stack(columns), header=header, comments="")
+    crossing = DELAY_PS + TAU_PS * np.log(2.0)
+    log = [f"delay_{sense}_{case}_ps = {crossing:.4f}" for case in CASES for sense in ("rise", "fall")]
+    (folder / "run.log").write_text("\n".join(log) + "\n")
+    (folder / "run.sp").write_text("* pulse\n.param vdd=1.2\n.param vddq=0.4\n")
+
+
+def write_runs(root):
+    write_pulse_run(root / "pulse")
+    strobe = root / "strobe"
+    strobe.mkdir()
+    lines = ["ccw = 32", "flight_ps = 375", "settle_change_ps = 0.01"]
+    lines += [f"delay_{phase}_ps = {1900 + 10 * index}" for index, phase in enumerate(PHASES)]
+    lines += [f"transmit_{phase}_ps = {2300 + 195.3 * index}" for index, phase in enumerate(PHASES)]
+    (strobe / "run.log").write_text("\n".join(lines) + "\n")
+    dcdl = root / "dcdl"
+    dcdl.mkdir()
+    (dcdl / "dcdl_table.txt").write_text("".join(f"{code} {800 + 9 * code}\n" for code in range(64)))
+    (dcdl / "run.log").write_text("range_ps = 567\n")
+    dqs45 = root / "dqs45"
+    dqs45.mkdir()
+    (dqs45 / "dqs45_table.txt").write_text(
+        "".join(f"{code} {100 + 3 * code} {6 * (code - 30) + 1}\n" for code in range(0, 64, 2)))
+    (dqs45 / "run.log").write_text("ccw = 30\n")
+    sampler = root / "sampler"
+    sampler.mkdir()
+    (sampler / "run.log").write_text("aperture_ps = 45\naperture_rise_ps = 40\naperture_fall_ps = 50\n")
+    offsets = root / "offsets"
+    offsets.mkdir()
+    (offsets / "run.log").write_text("".join(f"offset{index}_mv = {index - 1.5}\n" for index in range(5)))
+    return offsets
+
+
+def arguments(root):
+    return ["--corner", "tt", "--pulse", str(root / "pulse"), "--strobe", str(root / "strobe"),
+            "--dcdl", str(root / "dcdl"), "--dqs45", str(root / "dqs45"), "--sampler", str(root / "sampler")]
+
+
+def test_round_trip_keeps_the_edges_and_tables(tmp_path):
+    samples = write_runs(tmp_path)
+    data = extract("tt", tmp_path / "pulse", tmp_path / "strobe", tmp_path / "dcdl", tmp_path / "dqs45",
+                   tmp_path / "sampler", samples, "a test")
+    out = tmp_path / "corner.json"
+    out.write_text(json.dumps(data))
+    corner = load(out)
+    response = corner.response("long", "strong")
+    assert response.swing == pytest.approx(0.4, abs=1e-5)
+    assert response.rise_at(np.array([(DELAY_PS + TAU_PS) * 1e-12]))[0] == pytest.approx(0.4 * (1 - np.exp(-1)), abs=1e-4)
+    assert response.fall_at(np.array([(DELAY_PS + TAU_PS) * 1e-12]))[0] == pytest.approx(-0.4 * (1 - np.exp(-1)), abs=1e-4)
+    assert np.max(response.aggressor_rise) == pytest.approx(0.02, abs=1e-4)
+    assert corner.dqs45_offset[31] * 1e12 == pytest.approx(193.0)
+    assert corner.offset * 1e3 == pytest.approx([-1.5, -0.5, 0.5, 1.5, 2.5])
+    assert corner.aperture_rise * 1e12 == pytest.approx([40.0] * 5)
+    assert corner.aperture_fall * 1e12 == pytest.approx([50.0] * 5)
+    assert corner.transmit[2] * 1e12 == pytest.approx(2690.6)
+
+
+def test_missing_dqs45_table_fails_with_its_name(tmp_path):
+    write_runs(tmp_path)
+    (tmp_path / "dqs45" / "dqs45_table.txt").unlink()
+    with pytest.raises(ModelError, match="dqs45_table.txt is missing"):
+        dqs45_table(tmp_path / "dqs45")
+
+
+def test_short_dqs45_row_fails(tmp_path):
+    folder = tmp_path / "dqs45"
+    folder.mkdir()
+    shutil.copy(CASES_FOLDER / "model_dqs45_table_short_row.txt", folder / "dqs45_table.txt")
+    with pytest.raises(ModelError, match=":2: expected 3 values"):
+        dqs45_table(folder)
+
+
+def test_garbled_dcdl_table_fails(tmp_path):
+    folder = tmp_path / "dcdl"
+    folder.mkdir()
+    shutil.copy(CASES_FOLDER / "model_dcdl_table_garbled.txt", folder / "dcdl_table.txt")
+    with pytest.raises(ModelError, match=":3: cannot read"):
+        dcdl_table(folder)
+
+
+def test_dcdl_table_with_a_missing_code_fails(tmp_path):
+    folder = tmp_path / "dcdl"
+    folder.mkdir()
+    (folder / "dcdl_table.txt").write_text("".join(f"{code} {800 + 9 * code}\n" for code in range(63)))
+    with pytest.raises(ModelError, match="codes 0 to 63"):
+        dcdl_table(folder)
+
+
+def test_missing_figure_and_missing_folder_fail(tmp_path, capsys):
+    write_runs(tmp_path)
+    log = tmp_path / "strobe" / "run.log"
+    log.write_text(log.read_text().replace("transmit_dqs90_ps", "transmit_dqs91_ps"))
+    assert main(["--out", str(tmp_path / "out.json")] + arguments(tmp_path)) == 1
+    assert "prints no transmit_dqs90_ps" in capsys.readouterr().err
+    assert not (tmp_path / "out.json").exists()
+    shutil.rmtree(tmp_path / "sampler")
+    with pytest.raises(ModelError, match="does not exist"):
+        extract("tt", *(tmp_path / name for name in ("pulse", "strobe", "dcdl", "dqs45", "sampler")))
+
+
+def test_missing_aperture_fails(tmp_path):
+    write_runs(tmp_path)
+    (tmp_path / "sampler" / "run.log").write_text("offset_mv = 3\n")
+    with pytest.raises(ModelError, match="aperture_rise_ps"):
+        extract("tt", *(tmp_path / name for name in ("pulse", "strobe", "dcdl", "dqs45", "sampler")))
+
+
+def test_waves_that_disagree_with_the_log_fail(tmp_path):
+    write_runs(tmp_path)
+    log = tmp_path / "pulse" / "run.log"
+    log.write_text(log.read_text().replace("delay_fall_short_weak_ps = ", "delay_fall_short_weak_ps = 1"))
+    with pytest.raises(ModelError, match="short_weak fall crosses"):
+        extract("tt", *(tmp_path / name for name in ("pulse", "strobe", "dcdl", "dqs45", "sampler")))
+
+
+def test_garbled_waves_fail(tmp_path):
+    write_runs(tmp_path)
+    waves = tmp_path / "pulse" / "pulse_waves.txt"
+    lines = waves.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    waves.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ModelError, match="not a number"):
+        extract("tt", *(tmp_path / name for name in ("pulse", "strobe", "dcdl", "dqs45", "sampler")))
+
+
+def test_truncated_or_incomplete_corner_file_fails(tmp_path):
+    with pytest.raises(ModelError, match="not valid JSON"):
+        load(CASES_FOLDER / "model_corner_truncated.json")
+    with pytest.raises(ModelError, match="cannot read"):
+        load(tmp_path / "absent.json")
+    data = json.loads((CASES_FOLDER / "model_tt.json").read_text())
+    del data["sampler"]["aperture_fall_ps"]
+    path = tmp_path / "incomplete.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ModelError, match="aperture_fall_ps is missing"):
+        load(path)
+
+
+def test_offsets_need_all_five_samplers(tmp_path):
+    offsets = write_runs(tmp_path)
+    (offsets / "run.log").write_text("".join(f"offset{index}_mv = 1\n" for index in range(4)))
+    with pytest.raises(ModelError, match="offset4_mv"):
+        extract("tt", tmp_path / "pulse", tmp_path / "strobe", tmp_path / "dcdl", tmp_path / "dqs45",
+                tmp_path / "sampler", offsets)

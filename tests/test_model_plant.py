@@ -1,0 +1,158 @@
+"""Slice plant on the typical corner's parameters"""
+
+import time
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import ModelError
+from model.corner import load
+from model.eye import choose_dcw, lock_ccw
+from model.plant import Slice, prbs7
+
+CORNER = Path(__file__).parent / "cases" / "model_tt.json"
+SKEW_UI = 0.3
+
+
+@pytest.fixture(scope="module")
+def corner():
+    return load(CORNER)
+
+
+@pytest.fixture(scope="module")
+def codes(corner):
+    ccw = lock_ccw(corner)
+    return ccw, choose_dcw(corner, ccw, SKEW_UI)
+
+
+def bits_and_votes(words, pin):
+    """Data bits in time order, and the early and late votes, of one pin."""
+    bits, early, late = [], 0, 0
+    for word in words:
+        for q, e in ((word[pin][0], word[pin][1]), (word[pin][2], word[pin][3])):
+            data = [(q >> k) & 1 for k in range(8)]
+            bits += data
+            for edge, (first, second) in zip((e & 1, e >> 1), ((data[0], data[1]), (data[4], data[5]))):
+                if first != second:
+                    early += edge == first
+                    late += edge == second
+    return np.array(bits), early, late
+
+
+def errors_against_prbs(bits):
+    """Errors at the best rotation of the PRBS7 pattern."""
+    pattern = prbs7(0x7F, 127)
+    counts = [np.sum(bits != np.resize(np.roll(pattern, -shift), len(bits))) for shift in range(127)]
+    return int(min(counts))
+
+
+def test_data_is_error_free_at_the_model_codes(corner, codes):
+    ccw, dcw = codes
+    plant = Slice(corner, [SKEW_UI] * 16, seed=3)
+    words = [plant.step(ccw, [dcw] * 16) for _ in range(300)]
+    for pin in (0, 15):
+        bits, early, late = bits_and_votes(words[4:], pin)
+        print(f"pin {pin}: {len(bits)} bits, {early} early and {late} late votes")
+        assert errors_against_prbs(bits) == 0
+        assert early > 100 and late > 100
+
+
+def test_votes_point_back_to_the_code(corner, codes):
+    ccw, dcw = codes
+    plant = Slice(corner, [SKEW_UI] * 16, seed=4)
+    dcws = [dcw - 4] * 8 + [dcw + 4] * 8
+    words = [plant.step(ccw, dcws) for _ in range(100)]
+    _, early_low, late_low = bits_and_votes(words, 0)
+    _, early_high, late_high = bits_and_votes(words, 15)
+    assert early_low > 10 * max(late_low, 1)
+    assert late_high > 10 * max(early_high, 1)
+
+
+def test_skew_moves_the_bit_offset(corner, codes):
+    ccw, dcw = codes
+    skews = [SKEW_UI] * 16
+    skews[7] = SKEW_UI + 2.0
+    plant = Slice(corner, skews, seed=5)
+    words = [plant.step(ccw, [dcw] * 16) for _ in range(60)]
+    pattern = prbs7(0x7F, 127)
+
+    def rotation(pin):
+        bits, _, _ = bits_and_votes(words[4:], pin)
+        return min(range(127), key=lambda shift: np.sum(bits[:127] != np.roll(pattern, -shift)))
+
+    assert (rotation(0) - rotation(7)) % 127 == 2
+
+
+def test_flip_inverts_exactly_the_count(corner, codes):
+    ccw, dcw = codes
+    clean = Slice(corner, [SKEW_UI] * 16, seed=6)
+    flipped = Slice(corner, [SKEW_UI] * 16, seed=6)
+    for _ in range(5):
+        clean.step(ccw, [dcw] * 16)
+        flipped.step(ccw, [dcw] * 16)
+    flipped.flip(2, 21)
+    differ = 0
+    for _ in range(3):
+        a, b = clean.step(ccw, [dcw] * 16), flipped.step(ccw, [dcw] * 16)
+        for pin in range(16):
+            for index in (0, 2):
+                differ += bin(a[pin][index] ^ b[pin][index]).count("1") * (1 if pin == 2 else 100)
+    assert differ == 21
+
+
+def test_idle_line_gives_no_votes(corner, codes):
+    ccw, dcw = codes
+    plant = Slice(corner, [SKEW_UI] * 16, seed=7)
+    plant.step(ccw, [dcw] * 16)
+    plant.idle = True
+    for _ in range(4):
+        plant.step(ccw, [dcw] * 16)
+    words = [plant.step(ccw, [dcw] * 16) for _ in range(20)]
+    bits, early, late = bits_and_votes(words, 0)
+    assert early == late == 0
+    assert len(set(bits.tolist())) == 1
+
+
+def test_stopped_strobe_repeats_words_and_early(corner, codes):
+    ccw, dcw = codes
+    plant = Slice(corner, [SKEW_UI] * 16, seed=8)
+    last = plant.step(ccw, [dcw] * 16)
+    level = plant.early(ccw)
+    plant.strobe_running = False
+    assert plant.step(ccw, [dcw] * 16) == last
+    assert plant.early(0) == level and plant.early(63) == level
+    plant.strobe_running = True
+    assert plant.early(0) == 1 and plant.early(63) == 0
+
+
+def test_extra_strobe_delay_moves_the_sampling_error(corner, codes):
+    ccw, dcw = codes
+    plant = Slice(corner, [SKEW_UI] * 16)
+    before = plant.sampling_error_s(0, ccw, dcw)
+    plant.strobe_extra_s = 80e-12
+    after = plant.sampling_error_s(0, ccw, dcw)
+    assert after - before == pytest.approx(80e-12, abs=1e-15)
+    higher = plant.sampling_error_s(0, ccw, dcw + 1) - after
+    assert higher == pytest.approx(corner.dcdl[dcw + 1] - corner.dcdl[dcw], abs=1e-15)
+
+
+def test_step_is_fast(corner, codes):
+    ccw, dcw = codes
+    plant = Slice(corner, [SKEW_UI] * 16)
+    start = time.perf_counter()
+    for _ in range(200):
+        plant.step(ccw, [dcw] * 16)
+    seconds = (time.perf_counter() - start) / 200
+    print(f"{seconds * 1e3:.3f} ms a step")
+    assert seconds < 2e-3
+
+
+def test_bad_arguments_fail(corner):
+    with pytest.raises(ModelError):
+        Slice(corner, [0.3] * 15)
+    with pytest.raises(ModelError):
+        Slice(corner, [0.3] * 16, start_state=8)
+    plant = Slice(corner, [0.3] * 16)
+    with pytest.raises(ModelError):
+        plant.step(32, [64] * 16)

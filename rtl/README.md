@@ -1,0 +1,93 @@
+# Slice logic
+
+The slice logic serves 16 DQ pins and their shared strobe path at 160 MHz. It locks the replica line
+(CCW), trains each pin's delay lines (DCW) on the edge sampler's votes, aligns the pins' words from the
+PRBS7 they carry, checks PRBS7, and keeps both loops tracking after training. Every flop has an
+asynchronous active-low reset, and CCW and DCW leave the logic straight from registers.
+
+| Module | Function |
+|---|---|
+| `slice_logic` | top level, 16 pins, one strobe path, register port |
+| `deser_8to16` | both-edge word capture, PRBS phase search, 0 to 31 bits of delay, hop re-packing |
+| `skew_filter` | per-pin vote filter, training steps, dead-band tracking and rail hops |
+| `replica_lock` | synchroniser on `early`, one CCW step per 8 cycles, dead-band tracking after lock |
+| `prbs7_gen` | x^7 + x^6 + 1 on 16-bit words, loadable, with a one-bit slip |
+| `prbs7_check` | bit errors against the expected word, masked by the valid bits |
+| `train_seq` | RESET, REPLICA, DESKEW, ALIGN, CHECK, DONE and FAIL |
+| `regs` | mode, strength, codes, time-outs, status and counters |
+
+## Ports
+
+| Port | Width | Direction | Meaning |
+|---|---|---|---|
+| `clk` | 1 | in | 160 MHz logic clock |
+| `rst_n` | 1 | in | asynchronous reset, active low |
+| `q` | 128 | in | each pin's 8-bit word, pin p in bits 8p to 8p+7, q0 in the lowest bit |
+| `e` | 32 | in | each pin's edge bits, pin p in bits 2p (e0) and 2p+1 (e1) |
+| `early` | 1 | in | static level of the DQS45 block's capture flop |
+| `ccw` | 6 | out | replica code |
+| `dcw` | 96 | out | each pin's delay-line code, pin p in bits 6p to 6p+5 |
+| `strength` | 1 | out | DQ driver strength code |
+| `address`, `write_data`, `write_enable` | 8, 16, 1 | in | register write, taken on the rising edge |
+| `read_data` | 16 | out | register read, one cycle after the address |
+| `state`, `cause`, `pin` | 3, 3, 4 | out | sequencer state, failure cause and pin |
+
+The word delivered in the first half of a cycle is taken on the falling edge of `clk`, and the second
+on the rising edge, which joins both into 16 bits in time order. Edge bit k of that word lies between
+data bits 4k and 4k+1. A DCW change reaches the words captured on the next rising edge, which is where
+`deser_8to16` re-packs its history after a hop.
+
+## Registers
+
+| Address | Name | Access | Contents (reset value) |
+|---|---|---|---|
+| 0x00 | CONTROL | rw | bit 0 train (0), bit 1 track after DONE (1), bit 2 code override (0), bit 3 count errors after DONE (1), bit 4 strength (0), bit 5 clear error counters (write 1) |
+| 0x01 | STATUS | r | bits 2:0 state, 5:3 cause, 9:6 pin, 10 replica locked, 11 CCW at a rail, 12 a pin's delay at its limit |
+| 0x02 | CCW | rw | read: CCW, write: CCW override (32) |
+| 0x03 | UI_CODES | rw | UI of the code table in codes (45) |
+| 0x04 | START | rw | bits 5:0 DCW start (32), bits 13:8 CCW start (32) |
+| 0x05 | REPLICA_TIMEOUT | rw | cycles (1,024) |
+| 0x06 | DESKEW_TIMEOUT | rw | cycles (2,048) |
+| 0x07 | CHECK_CYCLES | rw | cycles of PRBS7 check before DONE (64) |
+| 0x08 | HOPS | r | bits 7:0 cycles in which a pin hopped one UI earlier, bits 15:8 one UI later |
+| 0x10 + p | DCW p | rw | read: pin p's DCW, write: its override (32) |
+| 0x20 + p | ERRORS p | r | pin p's bit errors, saturating |
+| 0x30 + p | OFFSET p | r | bits 4:0 pin p's delay in bits, bits 14:8 its PRBS phase |
+
+Writing train = 1 starts training from RESET, and writing 0 returns to RESET. Error counters clear at
+RESET and on a write of bit 5.
+
+## Training
+
+| State | Action | Leaves for |
+|---|---|---|
+| RESET | codes at their start values | REPLICA when train is set |
+| REPLICA | one CCW step per 8 cycles toward `early` | DESKEW after four reversals, FAIL on time-out |
+| DESKEW | each pin steps DCW on 8 net votes | ALIGN when every pin has four reversals or 512 votes without a step |
+| ALIGN | phase search, median, reach, delays, expected phase | CHECK |
+| CHECK | PRBS7 check of every pin for CHECK_CYCLES | DONE without errors |
+| DONE | both loops track through their dead band, errors counted | |
+| FAIL | codes hold their last values | |
+
+| Cause | Meaning |
+|---|---|
+| 1 | replica time-out, with STATUS bit 11 set when CCW sits at a rail |
+| 2 | deskew time-out, naming the first pin without votes (DQ idle) or else the first unlocked pin |
+| 3 | deskew rail, naming the first pin whose DCW ran into a rail |
+| 4 | reach, naming the first pin beyond reach |
+| 5 | PRBS errors, naming the first pin with errors in CHECK or without a PRBS phase in ALIGN |
+
+In ALIGN each pin slips a local PRBS7 copy one bit a cycle until it matches the pin's word, which
+gives the pin's phase against a free-running reference. Each pin's offset from pin 0, wrapped to
+plus or minus 63 bits, is its full bit offset. Its position in codes is that offset times UI_CODES
+plus its DCW. A pin more than 4.5 UI of codes from the median position (the mean of the 8th and 9th
+smallest) is beyond reach. The half bit keeps the limit of 4 bits independent of where the strobe
+path puts the sampling instant within a UI. Each pin is then delayed to the median pin's offset,
+and the expected sequence is slipped to the aligned words' phase.
+
+After DONE a pin steps only when the net vote since its last step or window start reaches 100, within
+a window of 1,024 votes. A step back to the code just left needs the threshold passed in 8 windows in a
+row, so a crossing that lies between two codes does not make the code dither. A pin within 2 codes of a
+rail hops one UI of codes the other way and its delay moves by one bit in the same word. A hop toward
+earlier sampling repeats one bit, which is dropped. A hop toward later sampling skips one bit that no
+sampler took, which is marked invalid so that the checker does not count it.

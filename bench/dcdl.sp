@@ -4,66 +4,60 @@
 vsupply vdd 0 {vdd}
 
 * Strobe phase from the shared clock buffer
-* The clock starts high so that the measured rising edge follows a full low
+* The clock starts high so that the first rising edge follows a full low
 * phase, as it does in steady state at 640 MHz.
 vclock clock 0 pulse({vdd} 0 0.1n 100p 100p 681p 1.5625n)
 rclock clock in 100
 
-* Code bits from the code register
-vcode0 code0 0 0
-vcode1 code1 0 0
-vcode2 code2 0 0
-vcode3 code3 0 0
-vcode4 code4 0 0
-vcode5 code5 0 0
+* Code from the slice logic, one code every other cycle
+* Code c serves the rising input edge 2c+2 and settles 350 ps before it, so
+* the edge before it may see the change and is not measured.
+vcode0 code0 0 pulse(0 {vdd} 5.2435n 50p 50p 3.075n 6.25n)
+vcode1 code1 0 pulse(0 {vdd} 8.3685n 50p 50p 6.2n 12.5n)
+vcode2 code2 0 pulse(0 {vdd} 14.6185n 50p 50p 12.45n 25n)
+vcode3 code3 0 pulse(0 {vdd} 27.1185n 50p 50p 24.95n 50n)
+vtop1 segment1 0 pwl(0 0 52.1185n 0 52.1685n {vdd})
+vtop2 segment2 0 pwl(0 0 102.1185n 0 102.1685n {vdd})
+vtop3 segment3 0 pwl(0 0 152.1185n 0 152.1685n {vdd})
 rcode0 code0 dcw0 1k
 rcode1 code1 dcw1 1k
 rcode2 code2 dcw2 1k
 rcode3 code3 dcw3 1k
-rcode4 code4 dcw4 1k
-rcode5 code5 dcw5 1k
+rtop1 segment1 top1 1k
+rtop2 segment2 top2 1k
+rtop3 segment3 top3 1k
 
-xdut in dcw0 dcw1 dcw2 dcw3 dcw4 dcw5 out vdd 0 dcdl
+* Bank driver inputs of the other four lines of the pin, and wire
+xwcode0 dcw0 0 cparasitic c=20f
+xwcode1 dcw1 0 cparasitic c=20f
+xwcode2 dcw2 0 cparasitic c=20f
+xwcode3 dcw3 0 cparasitic c=20f
+xwtop1 top1 0 cparasitic c=20f
+xwtop2 top2 0 cparasitic c=20f
+xwtop3 top3 0 cparasitic c=20f
+
+xdut in dcw0 dcw1 dcw2 dcw3 top1 top2 top3 out vdd 0 dcdl
 
 * Sampler clock input, deserialiser buffer or its dummy, and wire
 xsampler out 0 cparasitic c=15f
 xwire out 0 cparasitic c=10f
 
 .control
-set wr_singlescale
+set maxstep = 4p
 op
 setplot const
 let supply = op1.vdd
 let half = supply/2
 let delays = vector(64)
-let finish = 4n
-let code = 0
+tran 1p 201.8n 0 $maxstep
 shell rm -f dcdl_table.txt
 
-* Step the code over all values
-* Each run stops a little after the slowest edge the previous code suggests.
+* Measure each code on its own rising edge
+let code = 0
 while code < 64
-  let rest = code
-  let level0 = (rest - 2*floor(rest/2))*supply
-  let rest = floor(rest/2)
-  let level1 = (rest - 2*floor(rest/2))*supply
-  let rest = floor(rest/2)
-  let level2 = (rest - 2*floor(rest/2))*supply
-  let rest = floor(rest/2)
-  let level3 = (rest - 2*floor(rest/2))*supply
-  let rest = floor(rest/2)
-  let level4 = (rest - 2*floor(rest/2))*supply
-  let rest = floor(rest/2)
-  let level5 = (rest - 2*floor(rest/2))*supply
-  alter vcode0 dc = level0
-  alter vcode1 dc = level1
-  alter vcode2 dc = level2
-  alter vcode3 dc = level3
-  alter vcode4 dc = level4
-  alter vcode5 dc = level5
-  tran 10p $&finish
+  let edge = 2*code + 2
   let delay = -1
-  meas tran delay trig v(in) val=$&half rise=1 targ v(out) val=$&half rise=1
+  meas tran delay trig v(in) val=$&half rise=$&edge targ v(out) val=$&half rise=$&edge
   if delay <= 0
     echo dcdl bench failed to measure code $&code
     quit 1
@@ -71,8 +65,6 @@ while code < 64
   let delays[code] = delay*1e12
   let delay_ps = delays[code]
   echo $&code $&delay_ps >> dcdl_table.txt
-  let finish = 1.3n + delay*1.15
-  destroy all
   let code = code + 1
 end
 
@@ -95,7 +87,9 @@ end
 let range = delays[63] - delays[0]
 let step_mean = step_sum/63
 let delay0 = delays[0]
+let delay32 = delays[32]
 echo delay0_ps = $&delay0
+echo delay32_ps = $&delay32
 echo step_max_ps = $&step_max
 echo step_min_ps = $&step_min
 echo step_mean_ps = $&step_mean

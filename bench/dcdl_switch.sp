@@ -16,15 +16,16 @@ rclock180 clock180 in180 100
 rclock270 clock270 in270 100
 
 * Code from the slice logic
-* The code toggles 31, 32, 31, 47, 48, 47 every third cycle. Each change
-* comes 1.2 ns after a DQS0 input edge, which keeps it at least 280 ps from
-* the register clock edge at every corner, as the timed logic would.
-vcode0 code0 0 pwl(0 {vdd} 6.1375n {vdd} 6.1875n 0 10.825n 0 10.875n {vdd} 20.2n {vdd} 20.25n 0 24.8875n 0 24.9375n {vdd})
-vcode1 code1 0 pwl(0 {vdd} 6.1375n {vdd} 6.1875n 0 10.825n 0 10.875n {vdd} 20.2n {vdd} 20.25n 0 24.8875n 0 24.9375n {vdd})
-vcode2 code2 0 pwl(0 {vdd} 6.1375n {vdd} 6.1875n 0 10.825n 0 10.875n {vdd} 20.2n {vdd} 20.25n 0 24.8875n 0 24.9375n {vdd})
-vcode3 code3 0 pwl(0 {vdd} 6.1375n {vdd} 6.1875n 0 10.825n 0 10.875n {vdd} 20.2n {vdd} 20.25n 0 24.8875n 0 24.9375n {vdd})
-vcode4 code4 0 pwl(0 {vdd} 6.1375n {vdd} 6.1875n 0 10.825n 0 10.875n {vdd} 15.5125n {vdd} 15.5625n 0 20.2n 0 20.25n {vdd} 24.8875n {vdd} 24.9375n 0)
-vcode5 code5 0 pwl(0 0 6.1375n 0 6.1875n {vdd} 10.825n {vdd} 10.875n 0 15.5125n 0 15.5625n {vdd})
+* From code 31 the code steps to 32, 31, 47, 48, 47, 15, 16 and 15, one change
+* every fourth cycle. Each change comes 1.14 ns after a DQS0 input edge, which
+* keeps it at least 290 ps from the register clock edge for these codes at
+* every corner, as the timed logic would.
+vcode0 code0 0 pwl(0 {vdd} 9.2775n {vdd} 9.3275n 0 15.5275n 0 15.5775n {vdd} 28.0275n {vdd} 28.0775n 0 34.2775n 0 34.3275n {vdd} 46.7775n {vdd} 46.8275n 0 53.0275n 0 53.0775n {vdd})
+vcode1 code1 0 pwl(0 {vdd} 9.2775n {vdd} 9.3275n 0 15.5275n 0 15.5775n {vdd} 28.0275n {vdd} 28.0775n 0 34.2775n 0 34.3275n {vdd} 46.7775n {vdd} 46.8275n 0 53.0275n 0 53.0775n {vdd})
+vcode2 code2 0 pwl(0 {vdd} 9.2775n {vdd} 9.3275n 0 15.5275n 0 15.5775n {vdd} 28.0275n {vdd} 28.0775n 0 34.2775n 0 34.3275n {vdd} 46.7775n {vdd} 46.8275n 0 53.0275n 0 53.0775n {vdd})
+vcode3 code3 0 pwl(0 {vdd} 9.2775n {vdd} 9.3275n 0 15.5275n 0 15.5775n {vdd} 28.0275n {vdd} 28.0775n 0 34.2775n 0 34.3275n {vdd} 46.7775n {vdd} 46.8275n 0 53.0275n 0 53.0775n {vdd})
+vcode4 code4 0 pwl(0 {vdd} 9.2775n {vdd} 9.3275n 0 15.5275n 0 15.5775n {vdd} 21.7775n {vdd} 21.8275n 0 28.0275n 0 28.0775n {vdd} 34.2775n {vdd} 34.3275n 0 46.7775n 0 46.8275n {vdd} 53.0275n {vdd} 53.0775n 0)
+vcode5 code5 0 pwl(0 0 9.2775n 0 9.3275n {vdd} 15.5275n {vdd} 15.5775n 0 21.7775n 0 21.8275n {vdd} 40.5275n {vdd} 40.5775n 0)
 rcode0 code0 d0 1k
 rcode1 code1 d1 1k
 rcode2 code2 d2 1k
@@ -33,20 +34,21 @@ rcode4 code4 d4 1k
 rcode5 code5 d5 1k
 
 * Code register on the falling edge of the DQS0 line output
-xreg d0 d1 d2 d3 d4 d5 out0 q0 q1 q2 q3 q4 q5 vdd 0 code_reg
+xreg d0 d1 d2 d3 d4 d5 out0 q0 q1 q2 q3 top1 top2 top3 vdd 0 code_reg
 xwq0 q0 0 cparasitic c=20f
 xwq1 q1 0 cparasitic c=20f
 xwq2 q2 0 cparasitic c=20f
 xwq3 q3 0 cparasitic c=20f
-xwq4 q4 0 cparasitic c=20f
-xwq5 q5 0 cparasitic c=20f
+xwtop1 top1 0 cparasitic c=20f
+xwtop2 top2 0 cparasitic c=20f
+xwtop3 top3 0 cparasitic c=20f
 
 * Five lines of one pin
-xline0 in0 q0 q1 q2 q3 q4 q5 out0 vdd 0 dcdl
-xline45 in45 q0 q1 q2 q3 q4 q5 out45 vdd 0 dcdl
-xline90 in90 q0 q1 q2 q3 q4 q5 out90 vdd 0 dcdl
-xline180 in180 q0 q1 q2 q3 q4 q5 out180 vdd 0 dcdl
-xline270 in270 q0 q1 q2 q3 q4 q5 out270 vdd 0 dcdl
+xline0 in0 q0 q1 q2 q3 top1 top2 top3 out0 vdd 0 dcdl
+xline45 in45 q0 q1 q2 q3 top1 top2 top3 out45 vdd 0 dcdl
+xline90 in90 q0 q1 q2 q3 top1 top2 top3 out90 vdd 0 dcdl
+xline180 in180 q0 q1 q2 q3 top1 top2 top3 out180 vdd 0 dcdl
+xline270 in270 q0 q1 q2 q3 top1 top2 top3 out270 vdd 0 dcdl
 
 * Sampler clock inputs, deserialiser buffer or dummies, and wire
 * The register clock input on DQS0 is matched by 3 fF on the other lines.
@@ -57,28 +59,30 @@ xload180 out180 0 cparasitic c=28f
 xload270 out270 0 cparasitic c=28f
 
 .control
+set maxstep = 4p
 op
 setplot const
 let supply = op1.vdd
 let half = supply/2
-let edges = 20
-let changes = 5
+let edges = 37
+let changes = 6
 let period = 1.5625n
+let finish = 60.4n
 let worst = 0
-let step = 1
-let tin = vector(20)
-let tout = vector(20)
-let tchange = vector(5)
+let worst_steps = 0
+let tin = vector(37)
+let tout = vector(37)
+let tchange = vector(6)
 
-tran 10p 33.5n
+tran 1p 60.4n 0 $maxstep
 
 * Find when the register output moves
-* q4 moves at every change of this sequence. The first 4 ns are skipped
-* because the register also moves when it loads code 31 after power-up.
+* q0 moves at each one-code change of the sequence and at no other. The
+* first 6 ns are skipped while the register loads code 31 after power-up.
 let k = 1
 while k <= changes
   let moment = -1
-  meas tran moment when v(q4)=$&half cross=$&k td=4n
+  meas tran moment when v(q0)=$&half cross=$&k td=6n
   if moment <= 0
     echo dcdl_switch found no code change $&k
     quit 1
@@ -88,8 +92,8 @@ while k <= changes
 end
 
 * Compare every rising edge near a change with the steady delays around it
-* The steady delay after a change is taken from the last edge before the
-* next change, because the first cycle after it is still settling.
+* The steady delay after a change is taken from the first edge that enters a
+* full cycle after it, because a jump to another pair may follow.
 foreach line 0 45 90 180 270
   let i = 1
   while i <= edges
@@ -112,7 +116,7 @@ foreach line 0 45 90 180 270
   let k = 0
   while k < changes
     let moment = tchange[k]
-    let next = 33.5n
+    let next = finish
     if k < changes - 1
       let next = tchange[k + 1]
     end
@@ -124,8 +128,11 @@ foreach line 0 45 90 180 270
         let old = tout[i] - tin[i]
       end
       if tin[i] > moment + period
-        if tout[i] < next - 100p
+        if new < 0
           let new = tout[i] - tin[i]
+          if tout[i] > next - 100p
+            let new = -1
+          end
         end
       end
       let i = i + 1
@@ -144,15 +151,10 @@ foreach line 0 45 90 180 270
       let low = new
       let high = old
     end
-    if k = 0
-      if abs(new - old) < step
-        let step = abs(new - old)
-      end
-    end
-    if k = 3
-      if abs(new - old) < step
-        let step = abs(new - old)
-      end
+    let step = high - low
+    if step <= 0
+      echo dcdl_switch sees no step at change $&k on line $line
+      quit 1
     end
 
     * Judge the edges in flight and the first cycle after the change
@@ -175,6 +177,9 @@ foreach line 0 45 90 180 270
           if miss > worst
             let worst = miss
           end
+          if miss/step > worst_steps
+            let worst_steps = miss/step
+          end
         end
       end
       let i = i + 1
@@ -184,9 +189,8 @@ foreach line 0 45 90 180 270
 end
 
 let switch_displacement = worst*1e12
-let step_one = step*1e12
 echo switch_displacement_ps = $&switch_displacement
-echo step_ps = $&step_one
+echo switch_displacement_steps = $&worst_steps
 .endc
 
 .end

@@ -5,16 +5,17 @@
 * pad and reference
 Xpad pad vdd vss pad_esd
 Xref vddq vref vss vref_ladder
+Xpadwire pad vss cparasitic c=15f ; route from the bump to the five samplers, about 80 um
 
 * code register
-Xcode dcw0 dcw1 dcw2 dcw3 dcw4 dcw5 sck0 code0 code1 code2 code3 code4 code5 vdd vss code_reg
+Xcode dcw0 dcw1 dcw2 dcw3 dcw4 dcw5 sck0 code0 code1 code2 code3 top1 top2 top3 vdd vss code_reg
 
 * delay lines
-Xline0 dqs0 code0 code1 code2 code3 code4 code5 sck0 vdd vss dcdl
-Xline45 dqs45 code0 code1 code2 code3 code4 code5 sck45 vdd vss dcdl
-Xline90 dqs90 code0 code1 code2 code3 code4 code5 sck90 vdd vss dcdl
-Xline180 dqs180 code0 code1 code2 code3 code4 code5 sck180 vdd vss dcdl
-Xline270 dqs270 code0 code1 code2 code3 code4 code5 sck270 vdd vss dcdl
+Xline0 dqs0 code0 code1 code2 code3 top1 top2 top3 sck0 vdd vss dcdl
+Xline45 dqs45 code0 code1 code2 code3 top1 top2 top3 sck45 vdd vss dcdl
+Xline90 dqs90 code0 code1 code2 code3 top1 top2 top3 sck90 vdd vss dcdl
+Xline180 dqs180 code0 code1 code2 code3 top1 top2 top3 sck180 vdd vss dcdl
+Xline270 dqs270 code0 code1 code2 code3 top1 top2 top3 sck270 vdd vss dcdl
 
 * samplers
 Xs0 pad vref sck0 d0 d0b vdd vss sampler

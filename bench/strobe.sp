@@ -1,23 +1,55 @@
-Strobe receiver and quadrature divider
+Strobe receiver and quadrature divider through the long route
 
-.param period=781.25p
-.param rise=100p fall=150p
-.param start=1n release=2.5n
+.include channel/route_long.spice
 
-* Supply both blocks from one source
+.param ui=390.625p
+.param launch=0.2n release=2.5n
+
+* Supply the driver apart from the receiver and divider
+Vdrive vdd_tx 0 {vdd}
+Vdriveq vddq_tx 0 {vddq}
 Vsupply vdd 0 {vdd}
 
-* Launch both strobe legs together with a slow pull-up and a fast pull-down
-* Start the edges of both legs together, so the legs cross 60 ps into every edge and keep a 50 %
-* differential duty, while either leg alone, sliced at vddq/2, carries 25 ps of duty-cycle error.
-Vtrue source_t 0 PULSE(0 {vddq} {start} {rise} {fall} {period/2-rise} {period})
-Vcomp source_c 0 PULSE({vddq} 0 {start} {fall} {rise} {period/2-fall} {period})
-Rtrue source_t dqs_t 50
-Rcomp source_c dqs_c 50
-XCPT dqs_t 0 cparasitic c=150f
-XCPC dqs_c 0 cparasitic c=150f
+* Clock the driver with both polarities of the strobe
+Vdata data_src 0 PULSE(0 {vdd} {launch} 40p 40p {ui-40p} {2*ui})
+Vdatab datab_src 0 PULSE({vdd} 0 {launch} 40p 40p {ui-40p} {2*ui})
+Rdata data_src data 100
+Rdatab datab_src datab 100
 
-* Hold the reset for about two strobe periods, then release it
+* Drive both legs with N-over-N stages at vddq
+* Keep the driver's devices large, so that its own mismatch moves the duty by under a picosecond
+* and the figures belong to the receiver and divider. The lane's transmitter adds up to 5 ps of
+* duty error of its own under mismatch, so it is left out.
+XPup_t up_t datab vdd_tx vdd_tx sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; about 100 fF of output gate
+XNup_t up_t datab 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; half the PMOS
+XPdown_t down_t data vdd_tx vdd_tx sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; matches XPup_t
+XNdown_t down_t data 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; matches XNup_t
+XRup_t vddq_tx up_drain_t 0 rppd w=16u l=1.75u b=0 ; 33 ohm of the 55 ohm leg
+XMup_t up_drain_t up_t tx_t 0 sg13_lv_nmos w=42u l=0.13u ng=10 as=9.24p ad=7.98p ps=54.8u pd=45.8u ; 55 ohm with its rppd at the high level
+XMdown_t down_drain_t down_t 0 0 sg13_lv_nmos w=30u l=0.13u ng=8 as=6.825p ad=5.7p ps=41.14u pd=33.04u ; 55 ohm with its rppd at the low level
+XRdown_t tx_t down_drain_t 0 rppd w=16u l=1.75u b=0 ; 33 ohm of the 55 ohm leg
+XPup_c up_c data vdd_tx vdd_tx sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; matches XPup_t
+XNup_c up_c data 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; matches XNup_t
+XPdown_c down_c datab vdd_tx vdd_tx sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; matches XPup_t
+XNdown_c down_c datab 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; matches XNup_t
+XRup_c vddq_tx up_drain_c 0 rppd w=16u l=1.75u b=0 ; matches XRup_t
+XMup_c up_drain_c up_c tx_c 0 sg13_lv_nmos w=42u l=0.13u ng=10 as=9.24p ad=7.98p ps=54.8u pd=45.8u ; matches XMup_t
+XMdown_c down_drain_c down_c 0 0 sg13_lv_nmos w=30u l=0.13u ng=8 as=6.825p ad=5.7p ps=41.14u pd=33.04u ; matches XMdown_t
+XRdown_c tx_c down_drain_c 0 rppd w=16u l=1.75u b=0 ; matches XRdown_t
+XCup_t up_t 0 cparasitic c=8f
+XCdown_t down_t 0 cparasitic c=8f
+XCup_c up_c 0 cparasitic c=8f
+XCdown_c down_c 0 cparasitic c=8f
+Xpad_tx_t tx_t vdd_tx 0 pad_esd
+Xpad_tx_c tx_c vdd_tx 0 pad_esd
+
+* Carry both legs over the long route onto the receive pads
+Xline_t tx_t dqs_t line_long
+Xline_c tx_c dqs_c line_long
+Xpad_t dqs_t vdd 0 pad_esd
+Xpad_c dqs_c vdd 0 pad_esd
+
+* Hold the reset for about three strobe periods, then release it
 Vreset source_rst 0 PWL(0 {vdd} {release} {vdd} {release+50p} 0)
 Rreset source_rst rst 1k
 

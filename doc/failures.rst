@@ -40,8 +40,38 @@ Sampler
 
 Single-stage StrongARM too slow
   A PMOS-input StrongARM with four stacked devices at 1.2 V took 400 to 510 ps to resolve at tt, because
-  its latch regenerates near mid-rail where both device types are barely on. The sampler is now a two-stage
-  dynamic comparator, a PMOS-input integrating stage followed by an NMOS latch that its drains start.
+  its latch regenerates near mid-rail where both device types are barely on. The sampler was then made a
+  two-stage dynamic comparator, which is not the StrongARM that the specification names, and it missed its
+  own speed, offset and power targets. It has been replaced by a StrongARM again (see below).
+
+StrongARM still slow at 10 mV
+  The second StrongARM resolves 10 mV in 379 ps at tt and 540 ps at slow against a 250 ps target. At the
+  start of evaluation the strongly-on device is the latch PMOS, whose sources hang on the input pair in
+  triode at a 0.2 V input, and the latch regenerates from about 10 mV at a 0.55 V common mode where both
+  pairs are near threshold (about 45 ps time constant at tt and 58 ps at slow). Wider latch pairs, a larger
+  or a starved tail and larger output drivers each moved the slow figure by less than 25 ps. This is open.
+
+NAND output latch too slow
+  An SR latch of two NAND gates took 125 ps after the StrongARM had decided, because the second gate waits
+  for the first to swing fully. Separate set and clear drivers with weak keepers replaced it.
+
+Offset set by the latch PMOS
+  Perturbing one device at a time showed that a latch PMOS threshold shift reaches the input one for one,
+  while a latch NMOS shift is divided by three. Longer latch PMOS and input devices slowed the slow corner
+  to 697 ps, so they were not kept, and the offset sigma is 10.8 mV over 30 samples.
+
+Kick dummies raised the offset
+  A dummy on ``ref`` switched by the inverted clock raised the fast-corner offset from 7.9 to 10.7 mV. The
+  dummies were removed. The remaining offset comes from the ladder's 7.5 kohm against the pad's 50 ohm.
+
+Redirection inside ``let``
+  ``>`` inside a ``let`` is output redirection in ngspice, so a vector was left unset and the aperture
+  search walked to one end of its window. The bench uses ``gt``.
+
+Five seeded runs for five offsets
+  The model first took each sampler's offset from a seeded run of the whole sampler bench, five runs of
+  about a minute in every lane bench. One seeded run of five samplers, each with its own input and a
+  shared ladder, now gives all five offsets in about 36 s.
 
 Tail kick on VREF
   The clocked tail stepped the reference by about 6 mV, which the 7.5 kohm ladder holds only weakly. Dummy
@@ -131,7 +161,26 @@ Keeper fought the slave latch
 
 Displacement at a code change
   Every line always carries a rising edge, so no register clock is quiet, and an edge that meets a change
-  lands up to 21 ps from both codes' delays. This is still open.
+  lands up to 21 ps from both codes' delays. The rebuilt line brought this to about one step (7.2 ps at
+  tt), but not to half a step. A unit only counts while its bank line is below the node voltage less a
+  threshold, so every bank transition passes through a moment where both codes' units are off. Slower bank
+  edges made it worse, a weaker bank PMOS turned the error late, and delaying only the units that turn off
+  left 0.56 to 1.05 steps. This is still open.
+
+Delay spread set by channel length
+  The first eight-stage line had 7.25 ps of delay sigma at code 32, and doubling every width only brought
+  it to 6.0 ps. The kit draws channel length with a fixed sigma per instance that width and ``m`` do not
+  average, and a slow edge turns threshold mismatch into time. Stage channels of 0.2 um, a second input
+  stage and an output inverter sized as a stage give 4.70 ps, at about five times the line's power.
+
+Large steps at the carries
+  Small bank drivers for the low bits left their units weak, and the 15 to 16 and 31 to 32 steps reached 19
+  to 20 ps. Bank drivers are now sized to their units, and the ``dcw2`` and ``dcw1`` units are 10 % and 7 %
+  wider.
+
+Switch bench took the wrong steady delay
+  The switching bench took the steady delay after a change from the last edge before the next change, which
+  picked up the next pair's delay. It now uses the first edge that enters a full cycle after the change.
 
 Deserialiser
 ------------
@@ -170,3 +219,58 @@ Placement on the nearest crossing
 Duplicate timepoints in the waveform file
   At seven digits, two timepoints a few femtoseconds apart printed as the same time, and the reader refused
   the file. The lane writes twelve digits.
+
+Placement rule replaced
+  The written placement rule put DQS45 on the DQ crossing by clock-pin timing, so every sampler decided an
+  aperture delay late and every lane's edge sampler voted late. The lane now takes CCW and DCW from the
+  logic's training on the model, and the eye is folded at each clock pin crossing plus the aperture delay.
+
+Model
+-----
+
+Pulse deck lost its waveform
+  A scripted edit dropped the pulse deck's ``wrdata`` line, and the run still printed its figures. The
+  model's extraction now fails when a file is missing or disagrees with the log's figures.
+
+First pulse edge before start-up settled
+  The first rising edge came before the weak driver had settled and sat 20 mV above its low level. The
+  edges now start at bit 6 with windows of 7 UI, and the responses settle within 3 UI.
+
+Strobe path longer than its periods
+  The strobe path takes 1.9 to 2.6 ns, more than a strobe period, so tracing a crossing back to the last
+  edge picked the wrong strobe edge. Each stage now follows its own edge sense, and the settled DQS0 edge is
+  taken after 7.2 ns.
+
+Aggressor phase chosen by the narrowest eye
+  Choosing one aggressor phase by the narrowest eye picked an arbitrary phase where crosstalk did not move
+  the width. The eye takes the worst phase at each instant.
+
+Pad fault too small
+  A pad capacitor ten times too large moved the model's eye only from 0.90 to 0.84 UI. The planted fault
+  uses a hundred times (9.7 pF), a slipped unit, which closes the eye.
+
+Logic
+-----
+
+Reversal hold too long
+  After DONE a step back to the code just left first needed the vote threshold passed in 32 windows in a
+  row, and a pin held its code for about 10 us when drift turned. Eight windows leave 19.5 ps in the drift
+  case.
+
+UI in codes wrapped at the wrong width
+  The plant's sampling error is a mean of four phases that each wrap at the UI, so it jumps by quarter UIs.
+  Wrapping each code step at a whole UI gave 146 codes for one UI at one start state. Wrapping at a quarter
+  UI gives 44 at every start state.
+
+Deskew time-out at slow
+  A pin with equal early and late votes never stepped and never made four reversals, and timed out. A pin
+  now also counts as locked after 512 votes without a step.
+
+Bottom-rail hop skips a bit
+  A hop at the bottom rail moves sampling one UI later, so one bit is never sampled. The deserialiser marks
+  that bit as an erasure that the checker does not count, and a register counts the hops.
+
+Reserved word as an instance name
+  ``checker`` is a SystemVerilog keyword, and Icarus stopped on an instance of that name. It is now
+  ``compare``.
+

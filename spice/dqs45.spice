@@ -48,8 +48,8 @@ XN y a vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68
 .ends
 
 .subckt dqs45_inv4 a y vdd vss
-XP y a vdd vdd sg13_lv_pmos w=35u l=0.13u ng=1 as=11.9p ad=11.9p ps=70.68u pd=70.68u ; 2.5x the NMOS for the weaker holes
-XN y a vss vss sg13_lv_nmos w=14u l=0.13u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u ; drives 214 fF of strobe load at fan-out three
+XP y a vdd vdd sg13_lv_pmos w=35u l=0.13u ng=4 as=9.275p ad=6.65p ps=54.62u pd=36.52u ; 2.5x the NMOS, in fingers of 8.75 um since the kit's PMOS loses half its current per um in a 35 um finger
+XN y a vss vss sg13_lv_nmos w=14u l=0.13u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u ; drives the phase wire and 16 pins, about 240 fF
 .ends
 
 .subckt dqs45_invs a y vdd vss
@@ -222,6 +222,15 @@ Xout45 line45 dqs45 vdd vss dqs45_buffer
 Xout90 path90 dqs90 vdd vss dqs45_buffer
 Xout180 path180 dqs180 vdd vss dqs45_buffer
 Xout270 path270 dqs270 vdd vss dqs45_buffer
+
+* Route the phases to the pins
+* Each phase runs from the block along the row of 16 pins at the 55 um bump pitch,
+* 825 um of trunk and 16 stubs of about 15 um, near 1,065 um of Metal3 at 0.18 fF/um.
+Xwire_dqs0 dqs0 vss cparasitic c=190f
+Xwire_dqs45 dqs45 vss cparasitic c=190f
+Xwire_dqs90 dqs90 vss cparasitic c=190f
+Xwire_dqs180 dqs180 vss cparasitic c=190f
+Xwire_dqs270 dqs270 vss cparasitic c=190f
 
 * Arbiter
 Xfront_r replica2 request_r vdd vss dqs45_front

@@ -1,0 +1,116 @@
+# DQS45 bench control code
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "bench" / "dqs45.sp"
+STAND_IN = ROOT / "tests" / "cases" / "dqs45_stand_in.spice"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def run_bench(tmp_path, **settings):
+    """Run the bench's deck on the stand-in block and return its exit code, figures, log and table."""
+    stand_in = STAND_IN.read_text()
+    for name, value in settings.items():
+        stand_in, count = re.subn(rf"^\.param {name}=\S+$", f".param {name}={value}", stand_in, flags=re.M)
+        assert count == 1, f"the stand-in has no parameter {name}"
+    bench = BENCH.read_text().splitlines()
+    deck = "\n".join([bench[0], ".param vdd=1.2", stand_in] + bench[1:]) + "\n"
+    (tmp_path / "bench.sp").write_text(deck)
+    print(f"running the bench on the stand-in with {settings or 'its defaults'}")
+    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=300)
+    log = result.stdout + result.stderr
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    table = tmp_path / "dqs45_table.txt"
+    rows = [line.split() for line in table.read_text().splitlines()] if table.exists() else None
+    return result.returncode, figures, log, rows
+
+
+def lead(code, lead0=100.0, step=3.0, odd=0.0):
+    return lead0 + step * code + odd * (code % 2)
+
+
+def test_lock_on_nearer_code_below(tmp_path):
+    # gap(c) = 6c - 200 ps: -2 at 33 and +4 at 34
+    status, figures, log, rows = run_bench(tmp_path)
+    assert status == 0, log
+    assert figures["ccw"] == 33
+    assert figures["error_ps"] == pytest.approx(1.0, abs=0.1)
+    assert figures["step_ps"] == pytest.approx(3.0, abs=0.1)
+    assert figures["span_ps"] == pytest.approx(400.0, abs=0.2)
+    assert figures["search_runs"] <= 8
+    assert "no reversal" not in log
+
+
+def test_lock_on_nearer_code_above(tmp_path):
+    # gap(c) = 6c - 203 ps: -5 at 33 and +1 at 34
+    status, figures, log, _ = run_bench(tmp_path, span="403p")
+    assert status == 0, log
+    assert figures["ccw"] == 34
+    assert figures["error_ps"] == pytest.approx(0.5, abs=0.1)
+
+
+def test_table_rows_and_signs(tmp_path):
+    status, figures, log, rows = run_bench(tmp_path)
+    assert status == 0, log
+    assert rows is not None and len(rows) == 64
+    for code, row in enumerate(rows):
+        assert len(row) == 3
+        assert int(row[0]) == code
+        assert float(row[1]) == pytest.approx(lead(code), abs=0.2)
+        assert float(row[2]) == pytest.approx(2 * lead(code) - 400.0, abs=0.2)
+    assert float(rows[0][2]) < 0 < float(rows[63][2])
+    assert figures["table_check_ps"] < 0.3
+    assert figures["timestep_shift_ps"] < 0.3
+
+
+@pytest.mark.parametrize("odd", [1.0, -1.0])
+def test_step_extremes_in_both_orders(tmp_path, odd):
+    status, figures, log, _ = run_bench(tmp_path, lead_odd=f"{odd}p", span="401p")
+    assert status == 0, log
+    assert figures["step_max_ps"] == pytest.approx(4.0, abs=0.5)
+    assert figures["step_min_ps"] == pytest.approx(2.0, abs=0.5)
+
+
+@pytest.mark.parametrize("phase", ["edge0", "edge270"])
+def test_worst_edge_in_both_orders(tmp_path, phase):
+    status, figures, log, _ = run_bench(tmp_path, **{phase: "100p"})
+    assert status == 0, log
+    assert figures["edge_ps"] == pytest.approx(60.0, abs=1.0)
+
+
+def test_default_edges(tmp_path):
+    status, figures, log, _ = run_bench(tmp_path)
+    assert status == 0, log
+    assert figures["edge_ps"] == pytest.approx(24.0, abs=1.0)
+
+
+@pytest.mark.parametrize("settings, rail", [({"lead0": "250p"}, 0), ({"lead_step": "1p"}, 63)])
+def test_search_on_a_rail_reports_the_rail(tmp_path, settings, rail):
+    status, figures, log, _ = run_bench(tmp_path, **settings)
+    assert status == 0, log
+    assert figures["ccw"] == rail
+    assert "no reversal inside the code range" in log
+
+
+def test_missing_edge_fails(tmp_path):
+    status, figures, log, _ = run_bench(tmp_path, stuck45=1)
+    assert status != 0
+    assert "an edge is missing" in log
+    assert "error_ps" not in figures
+
+
+def test_early_between_rails_fails(tmp_path):
+    status, figures, log, _ = run_bench(tmp_path, early_mid=1)
+    assert status != 0
+    assert "early is between the rails" in log
+    assert "ccw" not in figures

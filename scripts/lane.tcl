@@ -28,7 +28,7 @@ set ui 390.625e-12
 set period [expr {4 * $ui}]
 set skew_ui 0.3
 set startup_bits 32
-set lane_bits 184
+set lane_bits 160
 set min_bits 130
 set prbs_seed 0x7f
 set aggressor_seed 0x35
@@ -244,7 +244,7 @@ proc lane_deck {name bits ccw dcw tstop waves} {
     foreach supply {vddq_tx vddq_rx vddq_strobe} {
         puts $out "V$supply $supply 0 pwl(0 0 $up {vddq})"
     }
-    puts $out ".ic v(xrx.vref)={vddq/2}"
+    puts $out ".ic v(xrx.vref)={vddq/2} v(xrx.xref.xcref.1)={vddq/2}"
     puts $out ""
 
     # Clocks of both transmitters
@@ -364,6 +364,28 @@ proc count_devices {path} {
     return $count
 }
 
+# Code of the DQS45 table whose replica gap lies nearest zero
+proc table_lock {path} {
+    set handle [open $path]
+    set best {}
+    while {[gets $handle line] >= 0} {
+        if {[llength $line] != 3 || ![string is integer -strict [lindex $line 0]]
+                || ![string is double -strict [lindex $line 2]]} {
+            close $handle
+            error "$path: cannot read the table line '$line'"
+        }
+        lassign $line code lead gap
+        if {$best eq {} || abs($gap) < abs([lindex $best 1])} {
+            set best [list $code $gap]
+        }
+    }
+    close $handle
+    if {$best eq {}} {
+        error "$path holds no code"
+    }
+    return [lindex $best 0]
+}
+
 proc write_bits {path bits} {
     set out [open $path w]
     puts $out [join $bits ""]
@@ -388,15 +410,18 @@ if {[catch {
         write_bits [file join $work lane sent.txt] $bits
         regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> cpu
         regexp {Transient timepoints = ([0-9]+)} $text -> timepoints
-        log "study run at CCW $ccw, DCW $dcw, step $max_step: $cpu s CPU, $timepoints timepoints, [count_devices [file join $work lane devices.txt]] transistors"
+        log "study run at CCW $ccw, DCW $dcw, step $max_step"
+        puts "study_cpu_seconds = $cpu"
+        puts "study_timepoints = $timepoints"
+        puts "study_devices = [count_devices [file join $work lane devices.txt]]"
         exit 0
     }
 
     # Block runs for the model
     set sampler [block_run sampler]
     set aperture_ps [require $sampler aperture_ps]
-    set dqs45 [block_run dqs45]
-    set lock_ccw [expr {int([require $dqs45 ccw])}]
+    block_run dqs45_table
+    set lock_ccw [table_lock [file join $work dqs45_table dqs45_table.txt]]
     set dcdl [block_run dcdl]
     log "aperture $aperture_ps ps, replica lock at CCW $lock_ccw, delay-line range [require $dcdl range_ps] ps"
     block_run pulse
@@ -412,7 +437,7 @@ if {[catch {
     file mkdir [file dirname $params]
     python model.extract --out $params --corner $corner --pulse [file join $work pulse] \
         --strobe [file join $work strobe_delay] --dcdl [file join $work dcdl] \
-        --dqs45 [file join $work dqs45] --sampler [file join $work sampler] --offsets $folder
+        --dqs45 [file join $work dqs45_table] --sampler [file join $work sampler] --offsets $folder
     set model [model_figures $params --route $route]
     set model_width [require $model eye_width_${route}_ui]
     if {$mode eq "model"} {

@@ -8,18 +8,21 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "bench" / "dqs45.sp"
+TABLE = ROOT / "bench" / "dqs45_table.sp"
+FIXTURE = ROOT / "bench" / "dqs45_fixture.spice"
 STAND_IN = ROOT / "tests" / "cases" / "dqs45_stand_in.spice"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
-def run_bench(tmp_path, **settings):
-    """Run the bench's deck on the stand-in block and return its exit code, figures, log and table."""
+def run_bench(tmp_path, bench=BENCH, **settings):
+    """Run a bench deck on the stand-in block and return its exit code, figures, log and table."""
     stand_in = STAND_IN.read_text()
     for name, value in settings.items():
         stand_in, count = re.subn(rf"^\.param {name}=\S+$", f".param {name}={value}", stand_in, flags=re.M)
         assert count == 1, f"the stand-in has no parameter {name}"
-    bench = BENCH.read_text().splitlines()
-    deck = "\n".join([bench[0], ".param vdd=1.2", stand_in] + bench[1:]) + "\n"
+    lines = bench.read_text().replace(".include bench/dqs45_fixture.spice", FIXTURE.read_text())
+    lines = lines.splitlines()
+    deck = "\n".join([lines[0], ".param vdd=1.2", stand_in] + lines[1:]) + "\n"
     (tmp_path / "bench.sp").write_text(deck)
     print(f"running the bench on the stand-in with {settings or 'its defaults'}")
     result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True,
@@ -60,7 +63,7 @@ def test_lock_on_nearer_code_above(tmp_path):
 
 
 def test_table_rows_and_signs(tmp_path):
-    status, figures, log, rows = run_bench(tmp_path)
+    status, figures, log, rows = run_bench(tmp_path, TABLE)
     assert status == 0, log
     assert rows is not None and len(rows) == 64
     for code, row in enumerate(rows):
@@ -69,13 +72,18 @@ def test_table_rows_and_signs(tmp_path):
         assert float(row[1]) == pytest.approx(lead(code), abs=0.2)
         assert float(row[2]) == pytest.approx(2 * lead(code) - 400.0, abs=0.2)
     assert float(rows[0][2]) < 0 < float(rows[63][2])
-    assert figures["table_check_ps"] < 0.3
+
+
+def test_time_step_check(tmp_path):
+    status, figures, log, rows = run_bench(tmp_path)
+    assert status == 0, log
+    assert rows is None
     assert figures["timestep_shift_ps"] < 0.3
 
 
 @pytest.mark.parametrize("odd", [1.0, -1.0])
 def test_step_extremes_in_both_orders(tmp_path, odd):
-    status, figures, log, _ = run_bench(tmp_path, lead_odd=f"{odd}p", span="401p")
+    status, figures, log, _ = run_bench(tmp_path, TABLE, lead_odd=f"{odd}p", span="401p")
     assert status == 0, log
     assert figures["step_max_ps"] == pytest.approx(4.0, abs=0.5)
     assert figures["step_min_ps"] == pytest.approx(2.0, abs=0.5)

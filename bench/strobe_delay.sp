@@ -93,8 +93,9 @@ let ui = 390.625p
 let pin_at_dqs0 = -1
 let pin_before = -1
 meas tran pin_at_dqs0 when v(xrx.sck0)=$&half rise=1 td=7.2n > /dev/null
-meas tran pin_before when v(xrx.sck0)=$&half rise=1 td=5.6375n > /dev/null
-if pin_at_dqs0 < 0 or pin_before < 0
+let before_from = pin_at_dqs0 - 5*ui
+meas tran pin_before when v(xrx.sck0)=$&half rise=1 td=$&before_from > /dev/null
+if pin_at_dqs0 < 0 or pin_before < 0 or pin_before >= pin_at_dqs0
   echo strobe delay bench: no DQS0 edge at the sampler clock pin
   quit 1
 end

@@ -68,6 +68,13 @@ Redirection inside ``let``
   ``>`` inside a ``let`` is output redirection in ngspice, so a vector was left unset and the aperture
   search walked to one end of its window. The bench uses ``gt``.
 
+Direct pull-downs from the latch nodes
+  Two inverters between each latch node and its output pull-down cost two gate delays on the falling
+  edge. Each latch node now drives its pull-down directly, with a weaker first-inverter PMOS that puts the
+  threshold above the latch common mode. Slow resolve fell from 540 to 476 ps and the offset sigma from
+  10.8 to 9.5 mV. The pull-downs conduct a little at the latch common mode, and a steady input 10 mV off
+  the trip point droops the high output to 1.07 V at slow without flipping it.
+
 Five seeded runs for five offsets
   The model first took each sampler's offset from a seeded run of the whole sampler bench, five runs of
   about a minute in every lane bench. One seeded run of five samplers, each with its own input and a
@@ -273,4 +280,49 @@ Bottom-rail hop skips a bit
 Reserved word as an instance name
   ``checker`` is a SystemVerilog keyword, and Icarus stopped on an instance of that name. It is now
   ``compare``.
+
+Recorded attempts
+-----------------
+
+These own rows stay unmet after the attempts below, each run on the schematic in scratch copies of the
+row's bench. They are listed in ``signoff/pending`` with their best figures.
+
+``sampler_resolve`` (10 mV within 250 ps at slow)
+  1. The first StrongARM, sized for speed with wide latch pairs, a larger and a starved tail and larger
+     output drivers: 540 ps, and every variant within 25 ps of it.
+  2. Resizing of the first design (stronger output stage, twice the clock inverter, latch NMOS of 1 to
+     6 um, a 12 um input pair, a weaker first-inverter PMOS): best 465 to 480 ps at 0.55 to 0.72 mW.
+  3. Direct pull-downs from the latch nodes (kept): 476 ps at slow, 331 ps at tt. With 8 um inputs it
+     reached 431 ps but 14.5 mV of offset sigma.
+  4. The input pair beside the PMOS latch on the tail, its drains straight onto the latch nodes: 347 ps
+     at slow, but 11.8 mV of offset sigma and more power, and no longer a stacked StrongARM. Rejected.
+  5. The mirror arrangement with an NMOS tail, analysed by a DC sweep only: a PMOS with its gate at
+     0.2 V passes current only with its source above about 0.7 V at slow, so the NMOS pair above it
+     never turns fully on.
+
+``dcdl_code_switch`` (half a step while the code changes)
+  1. Both bank lines held at mid-rail: the static delay dips 84 ps below either code.
+  2. Slower bank edges: 1.8 steps. A weaker bank PMOS: the error turns late, up to 1.2 steps.
+  3. Matched bank timing, three times the bank drivers, and a follower pull-up to about 0.7 V: no gain.
+  4. Delaying only the units that turn off by 30 to 60 ps: 0.56 to 1.05 steps. The kept line gives 1.05,
+     0.88 and 1.10 steps at tt, slow and fast.
+
+``strobe_duty_mismatch`` and ``strobe_iq_mismatch`` (10 ps over 16 samples)
+  1. Larger mirrors (L 0.5 um at fifteen times the area, three times the tail current, with or without a
+     16 um input pair): DC offset sigma from 19.4 to 3.8 mV, but transient duty error still up to 19 ps
+     over four samples, with 115 ps more delay and 0.55 mW more. Not kept.
+  2. Resistor feedback around the first restoring inverters: 0.09 ps nominal, up to 54 ps with mismatch,
+     and no toggling at 4 kohm. Not kept.
+  3. A resistor-loaded PMOS preamplifier in front of the comparator: one sample still gave 32 ps. A
+     standing bias current in each mirror branch: 94 ps. Not kept.
+  4. Two resistor-loaded PMOS gain stages in place of the mirrors, the load common mode set at the
+     inverter threshold, and divider latches four times wider: up to 21.7 ps of duty and 18.9 ps of
+     I-to-Q error over 16 samples at tt (sigma about 5 ps), 35 ps at slow, and 5.29 ps of nominal duty
+     error at fast against the 5 ps row, at 2.1 mW. Not kept.
+
+Wide single-finger PMOS
+  In the kit's model a single-finger PMOS wider than about 10 um draws far less current than its width
+  says (9 uA at 52 um against 198 uA in eight fingers at the same bias), and the last inverter of the
+  DQS45 phase buffers gave 82 ps rising edges against 43 ps falling. Wide devices are drawn in fingers of
+  12.5 um or less.
 

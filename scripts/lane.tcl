@@ -386,6 +386,18 @@ proc table_lock {path} {
     return [lindex $best 0]
 }
 
+# CPU seconds of this script and every program it has waited for
+proc cpu_seconds {} {
+    set handle [open /proc/[pid]/stat]
+    set fields [split [lindex [split [read $handle] )] end]]
+    close $handle
+    set ticks 0
+    foreach index {12 13 14 15} {
+        incr ticks [lindex $fields $index]
+    }
+    return [expr {$ticks / 100.0}]
+}
+
 proc write_bits {path bits} {
     set out [open $path w]
     puts $out [join $bits ""]
@@ -501,6 +513,7 @@ if {[catch {
     puts "devices = $devices"
     puts [format "timepoints_per_bit = %.1f" [expr {double($timepoints) / $lane_bits}]]
     puts [format "cpu_seconds_per_bit = %.3f" [expr {$cpu / $lane_bits}]]
+    puts [format "bench_cpu_minutes = %.1f" [expr {[cpu_seconds] / 60.0}]]
 } message]} {
     puts stderr "lane: $message"
     exit 1

@@ -3,9 +3,10 @@ Design review
 
 The architecture was reviewed before design work by reviewers who had only the requirements and the plan.
 They worked cases by hand from the kit's Liberty and model files and simulated nothing. Each finding below
-changed the plan. A second round, also by reading, added cases S1 to S4. The last column names the run that
-covers each case today, or says plainly that it is not run yet and what it waits for. Its figures are from
-the schematic, in the sign-off run that the README's results name.
+changed the plan. A second round, also by reading, added cases S1 to S4. The first lane was then reviewed
+by reading its netlists, benches and measurement code and by runs beyond the three corners, which gave
+cases L1 to L14. The last column names the run that covers each case today, or says plainly what is still
+open. Its figures are from the schematic, in the runs that the README's results name.
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +23,8 @@ the schematic, in the sign-off run that the README's results name.
      - high
      - Budgets worked at slow, DQS45 fine step of 4 ps, strobe duty and I-to-Q error of 5 ps each, freeze on
        the nearer dither code, random terms added in quadrature. New total 36 ps.
-     - ``lane_long`` prints the centre error at every corner (row ``sample_centre``). The budget terms beside
-       it need the model and are not printed yet.
+     - ``lane_long`` prints the centre error at every corner (row ``sample_centre``), with each term of the
+       model's budget beside it (``model_*``).
    * - R2
      - A flop as the replica phase detector puts the lock point 84 ps before Q, so DQS45 is 42 ps early.
      - high
@@ -33,14 +34,14 @@ the schematic, in the sign-off run that the README's results name.
      - DCW changes while edges are in flight. 31 to 32 flips all six bits and can move an edge by 403 ps.
      - high
      - Per-pin ``code_reg`` at the lines, clocked by the pin's own phase.
-     - ``dcdl_switch`` bench toggles 31/32 and 47/48 through ``code_reg`` with clocks running (row
-       ``dcdl_code_switch``). Still open: 21.3 ps at tt against an 8.75 ps step, because every line always
-       carries a rising edge somewhere, so no clock edge of the register is quiet.
+     - ``dcdl_switch`` bench toggles 31/32, 47/48 and 15/16 through ``code_reg`` with clocks running (row
+       ``dcdl_code_switch``, half a step at every corner). Still open at 0.88 to 1.10 steps, see L10.
    * - R4
      - Reach judged against a fixed latency fails 3 of 8 power-ups at 0.3 UI skew, and lets a 5 UI pin pass.
      - high
      - One word parity for all pins from ``clkdiv``, reach judged against the median rotation of 16 pins.
-     - Not run yet. It waits for the logic and its bench over every divider start state.
+     - ``logic`` bench: 16 pins within 0.3 UI train from all eight divider start states, and pins at 4.6 UI
+       (either sign) end in FAIL naming reach and the pin, while 4.4 UI passes.
    * - R5
      - Retiming every decision on DQS0 leaves the DQS270 decision -80 ps of setup at slow.
      - high
@@ -53,14 +54,14 @@ the schematic, in the sign-off run that the README's results name.
      - medium
      - Row ``logic_unreachable_cases`` of at least one case. The lane prints no figure unless training
        reached DONE.
-     - The locked rows. The lane's codes come from a written rule until the logic exists, so the DONE
-       condition is not exercised yet.
+     - The locked rows, met by the ``logic`` bench (two cases beyond reach). The lane script stops with no
+       figure unless ``logic.train`` reports DONE.
    * - R7
      - 40 start-up bits plus 127 leave about 111 compared bits after retiming and the 4:8 latency.
      - medium
      - At least 150 compared bits after start-up.
-     - ``lane_long`` and ``lane_short`` print ``bits`` (rows ``prbs_*_bits``), and the measurement refuses a
-       run with fewer than 150.
+     - ``lane_long`` and ``lane_short`` print ``bits`` (rows ``prbs_*_bits``). The plan's CPU table later set
+       at least 130 compared bits after a settled start, and the measurement refuses a run with fewer.
    * - R8
      - With MIM loads the DCDL's slow step is 15 ps and its fast range 389 ps.
      - medium
@@ -80,9 +81,8 @@ the schematic, in the sign-off run that the README's results name.
      - The model's error in the 1 ns strobe-path delay lands one for one on the sampling point.
      - medium
      - The model takes the strobe-path delay from one transistor run of the whole strobe path.
-     - The lane prints the DQS45 offset from the DQ crossing predicted by its placement run and measured in
-       the lane, for example -2.6 and +2.8 ps on the long route at tt. The model's own prediction waits for
-       the model.
+     - The ``strobe_delay`` bench runs the whole strobe path at each corner for the model, and the lane
+       prints ``predicted_dqs45_offset_ps`` from the model beside ``measured_dqs45_offset_ps``.
    * - R12
      - The DQS0 line also clocks the deserialiser and arrives 20 to 25 ps late.
      - medium
@@ -93,20 +93,21 @@ the schematic, in the sign-off run that the README's results name.
      - Two routes in series in one run exceed the run time-out at 5 s a bit.
      - low
      - Separate ``lane_long`` and ``lane_short`` benches, each with its minutes set from the measured cost.
-     - Both lane benches print ``cpu_seconds_per_bit``. The lane costs 13 to 15 CPU seconds a bit, so each
-       route and corner is its own run of about 65 minutes.
+     - Both lane benches print ``cpu_seconds_per_bit`` and ``bench_cpu_minutes`` (see L4).
    * - S1
      - The skew and replica loops freeze at lock, so a die trained at the fast corner and then taken to
        the slow one drifts by about 60 ps with nothing to correct it.
      - high
      - Both loops keep running after DONE, and the skew filter holds only while there are no votes.
-     - Not built yet. It waits for the logic, whose bench gets a case with strobe delay drifting after DONE.
+     - ``logic`` bench: the strobe delay drifts by 100 ps over 20 us after DONE with no PRBS error and at
+       most 19.5 ps of sampling error on the tt model.
    * - S2
      - Pins one bit apart straddle rotation 15 and 0, and are reported beyond reach or misaligned by a word.
      - high
      - Find each pin's full bit offset from the PRBS, judge reach on those offsets, and give each pin a
        selectable one-word delay.
-     - Not built yet. It waits for the logic, whose bench runs from every divider start state.
+     - ``logic`` bench from every divider start state. Each pin's full offset is found from the PRBS with a
+       one-word delay, and reach is judged on it.
    * - S3
      - The arbiter's output is valid only while both inputs are high, and the 160 MHz clock samples it at a
        corner-dependent phase, so CCW can run to a rail.
@@ -120,5 +121,92 @@ the schematic, in the sign-off run that the README's results name.
      - medium
      - q0 to q7 are in time order, q0 the DQS0 decision of the word's first 640 MHz cycle. e0 and e1 are the
        DQS45 decisions between q0 and q1 and between q4 and q5. The table is in the deserialiser's source.
-     - The lane checks data in this order and prints the vote balance. Replaying the lane's words through
-       the RTL waits for the logic.
+     - The lane checks data in this order and prints the vote balance. ``logic`` bench replays words of two
+       transistor lanes at tt, with DCW early and late, through the RTL (``tests/cases/logic_lane_words.txt``,
+       made by ``make lane-words``).
+   * - L1
+     - The sampling instant was the clock pin's crossing, about 45 ps before the sampler decides at tt, so
+       the centre error and eye were read at the wrong instant and every lane voted late.
+     - high
+     - The sampler bench measures its aperture delay by bisecting a data step, both polarities. The lane
+       folds the eye at the pin crossing plus that delay, and DCW comes from the logic on the model.
+     - ``sampler`` bench prints ``aperture_ps`` at every corner (61 to 66 ps at tt). ``measure.lane`` takes
+       ``--aperture``, and a measurement test moves the centre by exactly the delay given.
+   * - L2
+     - The strobe receiver's 1.5/0.13 um mirrors give about 17 mV of offset, and mismatch gave 30 ps of
+       duty and I-to-Q error, which no row saw.
+     - high
+     - Mirrors for about 2 mV, or another topology, and a strobe bench driven through ``line_long``.
+     - ``strobe`` bench through the long route, rows ``strobe_duty`` and ``strobe_iq`` (met at every
+       corner) and ``strobe_*_mismatch`` (open, up to 77 ps, four recorded attempts in the design failures).
+   * - L3
+     - The sampling-centre budget's random terms exceed their allowance where measured.
+     - high
+     - Rows for each term, and the model's budget from measured terms.
+     - ``dcdl_delay_spread`` (4.7 ps at code 32 over 16 samples), ``sampler_aperture_spread``,
+       ``strobe_*_mismatch``. The model prints each term and names the ones that are still allowances.
+   * - L4
+     - The lane cost 13 to 15 CPU seconds a bit and CI took 75 minutes on 8 cores.
+     - high
+     - A maximum step from a convergence study, fewer devices, no placement run, and cost figures.
+     - The lane prints ``devices``, ``timepoints_per_bit``, ``cpu_seconds_per_bit`` and
+       ``bench_cpu_minutes`` (rows ``lane_timepoints`` and ``lane_cpu``). About 2,180 transistors and 7.8
+       CPU seconds a bit at tt. The lane bench is still over its 25 minutes, see the README.
+   * - L5
+     - The samplers were a two-stage comparator, not the StrongARM of the specification, and missed their
+       targets.
+     - high
+     - A PMOS-input StrongARM with an SR-style output, sized for 250 ps at slow.
+     - ``sampler`` bench, row ``sampler_resolve``: open at 476 ps at slow after the recorded attempts.
+   * - L6
+     - The aggressor ran at one fixed phase, which may not be the worst.
+     - medium
+     - A short sweep of the aggressor phase at one corner, and the lanes at the worst phase.
+     - ``make aggressor-sweep``, recorded in the studies of the lane.
+   * - L7
+     - Two wire estimates for the strobe phases, in the ``dqs45`` bench and in the lane.
+     - medium
+     - One estimate, used by the block, its bench and the lane.
+     - The 190 fF phase wires are part of the ``dqs45`` block. The lane prints ``dqs45_error_ps`` at the
+       sampler clock pins (rows ``lane_*_dqs45_error``).
+   * - L8
+     - The lane did not start at slow and -10 C, because its DC operating point failed.
+     - high
+     - Every lane deck starts from zero with ramped supplies and ``uic``.
+     - Every lane deck and the ``strobe_delay`` bench.
+   * - L9
+     - The lane script merged Python's standard error into the text read for figures.
+     - low
+     - Figures from standard output only.
+     - ``scripts/lane.tcl`` passes Python's standard error through to its own.
+   * - L10
+     - The +-8 vote counter dithers at lock, and every DCW step passes ``code_reg`` with edges in flight.
+     - high
+     - A dead band after DONE and a code-change displacement under half a step.
+     - ``logic`` bench counts DCW changes per 10 us with balanced votes (0.031 per pin). The displacement is
+       open, row ``dcdl_code_switch``.
+   * - L11
+     - A pin trained near a rail runs into it when the strobe path slows after DONE.
+     - high
+     - A hop of one UI of codes with a shift of the bit offset in the same word.
+     - ``logic`` bench on the fast model: a pin trained at code 4 with +80 ps of strobe delay over 20 us hops
+       once, with no PRBS error and at most 9.9 ps of sampling error.
+   * - L12
+     - The model closed the edge loop at the clock pins.
+     - high
+     - Every sampler of the model decides at its clock plus its aperture delay.
+     - ``tests/test_model_eye.py`` moves the chosen DCW by 20 ps of the code table for 20 ps more aperture.
+       The lane prints predicted and measured DQS45 instants against the DQ crossing.
+   * - L13
+     - VREF started from zero and was 25 to 43 mV low at the first compared bit.
+     - medium
+     - VREF starts at its settled value by ``.ic``.
+     - The lane sets both VREF and the capacitor's inner node by ``.ic`` and prints ``vref_drift_mv`` (rows
+       ``lane_*_vref_drift``, at most 2 mV).
+   * - L14
+     - The trims left about 1,500 devices and 31 to 35 CPU minutes a lane bench.
+     - high
+     - Rebudget devices, step, bits and the block runs in the bench.
+     - The delay lines went from 1,094 to 546 transistors a pin, the block benches are single transients
+       where they can be, and the lane compares at least 130 bits. See L4.
+

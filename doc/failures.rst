@@ -273,6 +273,13 @@ Deskew time-out at slow
   A pin with equal early and late votes never stepped and never made four reversals, and timed out. A pin
   now also counts as locked after 512 votes without a step.
 
+False lock half a UI off
+  At slow, one pin of the lane's training started at DCW 32 with its data samplers between the rising and
+  falling crossings and its edge sampler mid-bit. Its votes came out balanced, so the rule that takes 512
+  votes without a step as lock locked it there, and CHECK failed on PRBS errors. That balance is unstable,
+  so a pin that has not yet stepped now takes one step instead of locking, and the votes carry it half a
+  UI to the crossing.
+
 Bottom-rail hop skips a bit
   A hop at the bottom rail moves sampling one UI later, so one bit is never sampled. The deserialiser marks
   that bit as an erasure that the checker does not count, and a register counts the hops.

@@ -115,7 +115,10 @@ module skew_filter #(
                 // Step on eight net votes while training
                 // A pin whose rising and falling crossings straddle a code gets early and late
                 // votes in equal numbers and never steps, so 512 votes without a step also count as
-                // lock. Random balanced votes leave the +-8 band long before that.
+                // lock. Random balanced votes leave the +-8 band long before that. A pin that has
+                // not stepped yet may instead sit half a UI off, with its data samplers between
+                // the rising and falling crossings, where the balance is unstable, so it takes one
+                // step instead and lets the votes decide.
                 if (votes != 3'd0)
                     voted <= 1'b1;
                 if (train_sum >= 5'sd8 || train_sum <= -5'sd8) begin
@@ -134,10 +137,16 @@ module skew_filter #(
                     end
                 end else begin
                     accumulator <= 6'(train_sum);
-                    if (dwell >= 10'd512)
+                    if (dwell >= 10'd512 && last_valid) begin
                         locked <= 1'b1;
-                    else
+                    end else if (dwell >= 10'd512) begin
+                        dcw <= (dcw == 6'd63) ? dcw - 6'd1 : dcw + 6'd1;
+                        last_up <= (dcw != 6'd63);
+                        last_valid <= 1'b1;
+                        dwell <= '0;
+                    end else begin
                         dwell <= dwell + 10'(votes);
+                    end
                 end
             end else if (track) begin
                 // Step through the dead band after training

@@ -110,9 +110,19 @@ def wrap(time, ui):
     return time - ui * np.round(time / ui)
 
 
-def pin_instants(corner, ccw, dcw, extra=0.0):
+def strobe_flight_shift(corner, route):
+    """Strobe flight over the route less its flight over the long route of the strobe_delay run.
+
+    The strobe lines are uncoupled copies of the route driven by the same transmitter at the strong
+    code, so the DQ pad crossings of the two routes give the difference.
+    """
+    return crossing_delay(corner, route, "strong") - crossing_delay(corner, "long", "strong")
+
+
+def pin_instants(corner, ccw, dcw, extra=0.0, route="long"):
     """Clock pin crossings of the five phases after the strobe group's transmit edge."""
-    shift = corner.dcdl[dcw] - corner.dcdl[corner.strobe_dcw] + extra
+    shift = (corner.dcdl[dcw] - corner.dcdl[corner.strobe_dcw] + extra
+             + strobe_flight_shift(corner, route))
     instants = corner.transmit + shift
     instants[PHASES.index("dqs45")] += corner.dqs45_offset[ccw] - corner.dqs45_offset[corner.strobe_ccw]
     return instants
@@ -121,14 +131,14 @@ def pin_instants(corner, ccw, dcw, extra=0.0):
 def dqs45_offset(corner, ccw, dcw, skew_ui, route="long", strength="strong", extra=0.0):
     """DQS45 sampling instant, pin crossing plus aperture, less the nearest DQ crossing."""
     index = PHASES.index("dqs45")
-    instant = pin_instants(corner, ccw, dcw, extra)[index] + corner.aperture()[index]
+    instant = pin_instants(corner, ccw, dcw, extra, route)[index] + corner.aperture()[index]
     crossing = skew_ui * corner.ui + crossing_delay(corner, route, strength)
     return float(wrap(instant - crossing, corner.ui))
 
 
-def centre_errors(corner, eye, ccw, dcw, skew_ui, extra=0.0):
+def centre_errors(corner, eye, ccw, dcw, skew_ui, extra=0.0, route="long"):
     """Signed distance of each data sampling instant from the eye centre."""
-    instants = pin_instants(corner, ccw, dcw, extra) + corner.aperture()
+    instants = pin_instants(corner, ccw, dcw, extra, route) + corner.aperture()
     errors = wrap(instants - (skew_ui * corner.ui + eye.centre), corner.ui)
     return np.delete(errors, PHASES.index("dqs45"))
 
@@ -209,7 +219,7 @@ def report(corner, route, strength, ccw=None, dcw=None, skew_ui=0.3):
     systematic, random = budget(corner, ccw, route, strength)
     slope = edge_slope(corner, route, strength)
     margin, sigma = timing_margin(eye, systematic, random, slope)
-    errors = centre_errors(corner, eye, ccw, dcw, skew_ui)
+    errors = centre_errors(corner, eye, ccw, dcw, skew_ui, route=route)
     figures = [
         (f"eye_width_{route}_ui", eye.width / ui),
         (f"eye_height_{route}_mv", eye.height * 1e3),

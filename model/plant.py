@@ -40,6 +40,7 @@ class Slice:
             raise ModelError("start_state must be 0 to 7")
         self.corner = corner
         self.ui = corner.ui
+        self.route = route
         self.response = corner.response(route, STRENGTH)
         self.eye = peak_distortion_eye(corner, route, STRENGTH)
         self.skews = skews
@@ -76,7 +77,7 @@ class Slice:
     # Sampler timing
     def _pin_instants(self, ccw, dcws):
         """Clock pin crossings, shape (pin, phase), after the group's transmit edge."""
-        base = pin_instants(self.corner, ccw, self.corner.strobe_dcw, self.strobe_extra_s)
+        base = pin_instants(self.corner, ccw, self.corner.strobe_dcw, self.strobe_extra_s, self.route)
         shift = self.corner.dcdl[np.asarray(dcws)] - self.corner.dcdl[self.corner.strobe_dcw]
         return base[None, :] + shift[:, None]
 

@@ -252,9 +252,10 @@ Aggressor phase chosen by the narrowest eye
   Choosing one aggressor phase by the narrowest eye picked an arbitrary phase where crosstalk did not move
   the width. The eye takes the worst phase at each instant.
 
-Pad fault too small
-  A pad capacitor ten times too large moved the model's eye only from 0.90 to 0.84 UI. The planted fault
-  uses a hundred times (9.7 pF), a slipped unit, which closes the eye.
+Pad fault too small, then too large
+  A pad capacitor ten times too large moved the model's eye only from 0.90 to 0.84 UI. A hundred times
+  (9.7 pF) closed the eye but also stopped the strobe path, so the model bench could not run at all. The
+  planted fault uses thirty times (2.9 pF), which gives 0.53 UI at tt with the strobe still running.
 
 Logic
 -----

@@ -1,0 +1,89 @@
+Studies of the lane
+===================
+
+These runs sit outside the sign-off, in ``studies/lane.toml`` and ``studies/crossed.toml``, and each has a
+make target. Every figure here is from the schematic.
+
+Crossed corners
+---------------
+
+The block benches were run once, without mismatch samples, at four crossings of the specification's
+ranges (``make crossed``, ``studies/crossed.toml``). Slow and cold is ss at 1.14 V and -10 C. Fast, hot
+and low is ff at 1.14 V, 105 C and a VDDQ of 0.38 V. The two passive crossings put slow transistors with
+fast resistors and capacitors (ss, 1.14 V, 105 C) and fast transistors with slow ones (ff, 1.26 V,
+-10 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow, -10 C
+     - fast, 105 C, 1.14 V
+     - ss, fast passives
+     - ff, slow passives
+   * - DQS45 error (CCW)
+     - 3.6 ps (13)
+     - 3.1 ps (30)
+     - 3.1 ps (9)
+     - 2.7 ps (50)
+   * - Delay-line step max, min, range
+     - 10.7, 6.7, 575 ps
+     - 10.7, 6.9, 567 ps
+     - 12.7, 5.8, 674 ps
+     - 8.1, 4.8, 425 ps
+   * - Return loss, weak code (worst of both levels)
+     - 18.1 dB
+     - above 18.1 dB
+     - above 18.1 dB
+     - above 18.1 dB
+   * - Strobe duty and I-to-Q error
+     - 2.1, under 0.05 ps
+     - under 2.1, under 0.05 ps
+     - 1.3, 0.05 ps
+     - 0.5, 0.01 ps
+   * - Sampler resolve at 10 mV, aperture delay
+     - 494, 84 ps
+     - 290, 58 ps
+     - 467, 81 ps
+     - 245, 51 ps
+
+Every block row held at every crossing except the sampler's resolve time, which is already open at the
+three corners. The strong code's return loss was at least 19.5 dB. The deserialiser bench gave no figure
+at any crossing: it ran at the lowest scheduling priority beside a sign-off run and was stopped by the
+30-minute run limit, so its retime slack at the crossings is not measured. The long-route lane at slow
+and -10 C was not run, and stands in ``signoff/pending``.
+
+Time step
+---------
+
+``make step-study`` runs a 30-bit long-route lane at tt with CCW 31 and DCW 32 at a maximum step of 1, 4,
+5 and 6 ps, and ``measure.step_study`` compares the sampling-clock crossings after 6.5 ns with the 1 ps
+run. The coarser runs took these costs, with 2,160 transistors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step
+     - Timepoints
+     - CPU
+   * - 4 ps
+     - 4,975
+     - 348 s
+   * - 5 ps
+     - 4,265
+     - 297 s
+   * - 6 ps
+     - 3,820
+     - 313 s
+
+The kit notes record the same comparison on the first lane (crossings within 0.7 ps at 4 ps, 1.5 ps at
+6 ps). The lane keeps 4 ps. The 1 ps run of this study did not finish within this work, so the crossing
+shifts of the present lane are not measured yet.
+
+Aggressor phase
+---------------
+
+``make aggressor-sweep`` runs four 80-bit long-route lanes at tt, CCW 31 and DCW 19, with the aggressor at
+0, 0.25, 0.5 and 0.75 UI from the victim's launch, and prints each eye. The runs were started but stopped
+before they finished, so the sweep is not recorded yet. The lanes run at 0.5 UI, the phase of the first
+lane, and ``signoff/pending`` keeps the sweep open.

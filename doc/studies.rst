@@ -57,28 +57,32 @@ Time step
 ---------
 
 ``make step-study`` runs a 30-bit long-route lane at tt with CCW 31 and DCW 32 at a maximum step of 1, 4,
-5 and 6 ps, and ``measure.step_study`` compares the sampling-clock crossings after 6.5 ns with the 1 ps
-run. The coarser runs took these costs, with 2,160 transistors:
+5 and 6 ps, all on the same netlist of 2,160 transistors, and ``measure.step_study`` compares the rising
+crossings of the five sampling clocks after 6.5 ns with the 1 ps run.
 
 .. list-table::
    :header-rows: 1
 
    * - Maximum step
      - Timepoints
-     - CPU
+     - Worst crossing shift from the 1 ps run
+   * - 1 ps
+     - 15,976
+     - reference
    * - 4 ps
      - 4,975
-     - 348 s
+     - 0.46 ps
    * - 5 ps
      - 4,265
-     - 297 s
+     - 0.73 ps
    * - 6 ps
      - 3,820
-     - 313 s
+     - 1.06 ps
 
-The kit notes record the same comparison on the first lane (crossings within 0.7 ps at 4 ps, 1.5 ps at
-6 ps). The lane keeps 4 ps. The 1 ps run of this study did not finish within this work, so the crossing
-shifts of the present lane are not measured yet.
+The largest step within 1 ps of the reference is 5 ps, which would save about 14 % of the timepoints.
+The sign-off lanes still run at 4 ps, the step of the first lane, because this study finished after the
+last sign-off run had started. The CPU seconds of these runs are not given, because they ran at the
+lowest scheduling priority beside a sign-off run.
 
 Aggressor phase
 ---------------

@@ -227,6 +227,11 @@ Duplicate timepoints in the waveform file
   At seven digits, two timepoints a few femtoseconds apart printed as the same time, and the reader refused
   the file. The lane writes twelve digits.
 
+Too few compared bits at slow
+  With 160 bits sent, the slow corner's longer strobe path left 16 words after start-up, 128 compared
+  bits against the 130 that the measurement requires, and both slow lanes gave no figure in a sign-off
+  run. The lane sends 168 bits, one word more.
+
 Placement rule replaced
   The written placement rule put DQS45 on the DQ crossing by clock-pin timing, so every sampler decided an
   aperture delay late and every lane's edge sampler voted late. The lane now takes CCW and DCW from the

@@ -28,7 +28,7 @@ set ui 390.625e-12
 set period [expr {4 * $ui}]
 set skew_ui 0.3
 set startup_bits 32
-set lane_bits 160
+set lane_bits 168
 set min_bits 130
 set prbs_seed 0x7f
 set aggressor_seed 0x35

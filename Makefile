@@ -35,7 +35,7 @@ step-study:
 	    $(foreach step,4 5 6,--run step_$(step)ps:$(STUDY_RUNS)/steps/spec/step_$(step)ps/tt/lane/waves.txt)
 
 aggressor-sweep:
-	signoff sim $(STUDIES) aggressor_0 aggressor_25 aggressor_50 aggressor_75 --corner tt -j 4 \
+	signoff sim $(STUDIES) aggressor_0 aggressor_25 aggressor_50 aggressor_75 --corner tt -j 2 \
 	    --out $(STUDY_RUNS)/aggressor
 	for phase in 0 25 50 75; do \
 	    folder=$(STUDY_RUNS)/aggressor/spec/aggressor_$$phase/tt; \
@@ -79,11 +79,16 @@ bench/deser.sp: bench/generate_deser.py
 	$(PYTHON) bench/generate_deser.py
 
 # Plots for the documents
+# The eye is folded at each clock pin crossing plus the slow sampler's aperture delay, which the
+# lane's own sampler run prints as aperture_ps.
+APERTURE ?= 81.8e-12
+
 plots:
 	$(PYTHON) channel/plot_loss.py build/signoff/lane.sim.channel/spec/channel/tt
-	$(PYTHON) -m measure.plot_eye --waves build/signoff/lane.sim.lane_long/spec/lane_long/tt/lane/waves.txt \
-	    --sent build/signoff/lane.sim.lane_long/spec/lane_long/tt/lane/sent.txt \
-	    --ui 390.625e-12 --vdd 1.2 --start 16.625e-9 --out doc/eye_long_tt.png --title "Long route, tt, transistor lane (make lane)"
+	$(PYTHON) -m measure.plot_eye --waves build/signoff/lane.sim.lane_long/spec/lane_long/slow/lane/waves.txt \
+	    --sent build/signoff/lane.sim.lane_long/spec/lane_long/slow/lane/sent.txt \
+	    --ui 390.625e-12 --vdd 1.14 --start 13.5e-9 --aperture $(APERTURE) --out doc/eye_long_slow.png \
+	    --title "Long route, slow, transistor lane (make lane CORNER=slow), at pin crossing + aperture"
 
 clean:
 	rm -rf build

@@ -162,7 +162,8 @@ open. Its figures are from the schematic, in the runs that the README's results 
      - The aggressor ran at one fixed phase, which may not be the worst.
      - medium
      - A short sweep of the aggressor phase at one corner, and the lanes at the worst phase.
-     - ``make aggressor-sweep``, recorded in the studies of the lane.
+     - ``make aggressor-sweep``. The sweep was started and not finished, so the lanes still run at 0.5 UI
+       and the sweep stands in ``signoff/pending``.
    * - L7
      - Two wire estimates for the strobe phases, in the ``dqs45`` bench and in the lane.
      - medium

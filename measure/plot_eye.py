@@ -17,8 +17,11 @@ BIT_COLOURS = {0: "tab:purple", 1: "tab:olive"}
 WORD_COLUMNS = ("ck320", *(f"q{index}" for index in range(8)))
 
 
-def plot_eye(waves, ui, vdd, start, out, title, stop=None, labels=None):
-    """Draw the four folded phases into a small PNG, with their openings when labelled."""
+def plot_eye(waves, ui, vdd, start, out, title, stop=None, labels=None, aperture=0.0):
+    """Draw the four folded phases into a small PNG, with their openings when labelled.
+
+    Traces are folded on each clock pin crossing plus the sampler's aperture delay.
+    """
     figure = Figure(figsize=(6.4, 4.0), dpi=90)
     axes = figure.subplots()
     vref_mean = float(np.mean(waves["vref"]))
@@ -26,7 +29,7 @@ def plot_eye(waves, ui, vdd, start, out, title, stop=None, labels=None):
 
     # Overlay every trace
     for clock in DATA_CLOCKS:
-        instants = sampling_instants(waves, clock, vdd, ui, start, stop)
+        instants = sampling_instants(waves, clock, vdd, ui, start, stop) + aperture
         colours = np.full(instants.size, COLOURS[clock])
         if labels is not None:
             kept = np.isin(labels.instants[clock], instants)
@@ -58,7 +61,7 @@ def plot_eye(waves, ui, vdd, start, out, title, stop=None, labels=None):
 
     axes.axhline(vref_mean * 1e3, color="black", linewidth=0.8, linestyle="--")
     axes.set_xlim(-ui * 1e12, ui * 1e12)
-    axes.set_xlabel("time from sampling edge (ps)")
+    axes.set_xlabel("time from sampling instant (ps)")
     axes.set_ylabel("sampler input (mV)")
     axes.set_title(title, fontsize=9)
     axes.legend(fontsize=7, loc="upper right")
@@ -105,7 +108,7 @@ def main(argv=None):
             labels = label_edges(waves, words, sent, result.latency, arguments.vdd,
                                  aperture=arguments.aperture)
         plot_eye(waves, arguments.ui, arguments.vdd, arguments.start, arguments.out,
-                 arguments.title, arguments.stop, labels)
+                 arguments.title, arguments.stop, labels, arguments.aperture)
     except (MeasureError, OSError) as error:
         print(f"plot_eye: {error}", file=sys.stderr)
         return 1

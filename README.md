@@ -2,113 +2,162 @@
 
 This is an HBM-style base-die data slice in IHP SG13G2. It receives one single-ended, unterminated DQ bit
 at 2.56 Gb/s (UI = 390.625 ps) and its forwarded differential strobe at 1.28 GHz over a silicon-interposer
-route, with a 1.2 V core and a 0.4 V VDDQ. One bit and its strobe are built as transistors. Four
-dynamic samplers (a PMOS-input integrating stage and a latch) take DQ directly at the pad at quarter rate, and a fifth samples the bit boundary
-on a 45-degree strobe phase (DQS45). Its early and late votes move six-bit delay lines in the pin's strobe
-phases until DQS45 sits on the DQ crossing, which puts DQS0 to DQS270 at the bit centres. The DQS45 phase
-comes from a NAND delay line whose replica is locked to the DQS0-DQS90 span.
+route, with a 1.2 V core and a 0.4 V VDDQ. One bit and its strobe are built as transistors, and sixteen bits
+are built in SystemVerilog and in a Python model.
+
+Four PMOS-input StrongARM samplers take DQ directly at the pad at quarter rate, and a fifth samples the bit
+boundary on a 45-degree strobe phase (DQS45). Its early and late votes move the pin's six-bit delay lines
+until DQS45 decides on the DQ crossing, which puts DQS0 to DQS270 at the bit centres. DQS45 comes from a
+NAND delay line whose two-line replica is locked to the DQS0-DQS90 span. The slice logic closes both loops
+at 160 MHz on the model, and the transistor lane runs on the codes that the logic found.
 
 ```
  transmitter                        route                    receive slice
  d[3:0] -> ser4 -> dq_driver -> pad_esd == DQ ==> pad_esd -+-> sampler x4 (DQS0..270) -+-> deser 4:8 -> q[7:0], e[1:0]
  1010   -> ser4 -> dq_driver x2 -> pads == DQS_t/c ==> pads |   sampler (DQS45, edge) --+      at 320 MHz
                  aggressor (testbench) == NEXT == DQ         vref_ladder -+
- strobe_rx -> iq_divider -> dqs45 -> 5 x dcdl (code_reg) -> sampler clocks
+ strobe_rx -> iq_divider -> dqs45 (ccw_reg) -> 5 x dcdl (code_reg) -> sampler clocks
                              +-> clkdiv -> 160 MHz clock and word parity
+ slice_logic (rtl/, 16 pins): replica lock, skew filter, 8:16, PRBS7, sequencer, registers
 ```
 
 ## Results
 
-The figures below come from one `signoff run signoff/lane.toml`, the one that `make test` ran in a fresh
-clone of commit 4c4eb94 at the typical, slow and fast corners. Every figure is from the schematic,
-simulated with the kit's transistors, junction areas and estimated wire loads. No block has a layout
-yet. The worst figure over the corners is given, with its corner.
+The figures below come from the schematic, simulated with the kit's transistors, junction areas and
+estimated wire loads; no block has a layout yet. The tt and fast lanes and the block benches are from the
+sign-off run that `.ci/run` made in a fresh clone of commit c8ec745, whose lanes sent 160 bits. Its slow
+lanes compared 128 bits, under the 130 that the lane asks for, and gave no figure, so the lane now sends
+168 bits. The slow figures below come from `python3 -m measure.lane` run by hand on that run's slow waves
+with 128 compared bits allowed. The worst figure over the corners is given, with its corner, and the
+model's figures are estimates from the model.
 
 | Row of the specification | Limit | Worst figure | Where |
 |---|---|---|---|
-| PRBS7 errors, long route, 0.3 UI skew | 0 | 0 in 176 to 184 bits | every corner |
-| PRBS7 errors, short route, 0.3 UI skew | 0 | 0 in 176 bits | every corner |
-| Long-route eye height at the sampler input | at least 150 mV | 290.4 mV | slow |
-| Long-route eye width at the sampler input | at least 0.55 UI | 0.894 UI | slow |
-| Sampling point from the eye centre | at most 50 ps | 16.5 ps | slow, long route |
-| Energy per DQ pin, strobe path shared by 16 | at most 3.6 pJ/bit | 1.42 pJ/bit | tt, long route |
-| DQS45 edge from the DQS0-DQS90 midpoint | at most 30 ps | 3.4 ps, 8.8 ps over 16 mismatch samples | slow, tt |
-| Delay-line step | at most 14 ps | 12.2 ps, 11.6 ps over 16 samples | slow, tt |
-| Delay-line range | at least 400 ps | 441.9 ps | fast |
-| Delay-line smallest step (monotonic) | at least 0 ps | 6.2 ps | fast |
+| PRBS7 errors, long route, 0.3 UI skew, codes from the logic on the model | 0 | 0 in 136 bits, 0 in 128 at slow | every corner |
+| PRBS7 errors, short route, 0.3 UI skew, codes from the logic on the model | 0 | 0 in 136 bits, 0 in 128 at slow | every corner |
+| Long-route eye height at the sampler input | at least 150 mV | 291.0 mV | slow |
+| Long-route eye width at the sampler input | at least 0.55 UI | 0.891 UI | slow |
+| Sampling point from the eye centre, after training | at most 50 ps | 7.3 ps (6.8 at slow, 2.7 at fast) | tt, long route |
+| Energy per DQ pin, strobe path shared by 16 | at most 3.6 pJ/bit | 2.58 pJ/bit | tt, long route |
+| Model against transistors, long-route eye width | at most 20 % | 1.3 % | tt and fast |
+| DQS45 edge from the DQS0-DQS90 midpoint | at most 30 ps | 3.1 ps, 8.1 ps over 16 mismatch samples | slow, tt |
+| Delay-line step | at most 14 ps | 12.7 ps, 9.9 ps over 16 samples | slow, tt |
+| Delay-line range | at least 400 ps | 424 ps | fast |
+| Delay-line smallest step (monotonic) | at least 0 ps | 4.8 ps | fast |
 | DQ driver return loss, strong and weak code | at least 10 dB | 16.5 dB and 16.3 dB | fast, slow |
 | Insertion loss, long and short route at 1.28 GHz | 3 and 1 dB, each +-0.15 dB | 2.998 and 1.000 dB | channel model |
 | Near-end coupling, long and short route | -25 +-1 dB | -24.997 and -24.989 dB | channel model |
-| Untrimmed sampler offset (stretch) | at most 30 mV | 14.8 mV over 30 samples | tt |
-| Model eye width, model agreement, timing margin | | not measured, the model is not built | |
-| Logic training, reach, reset, flow slack and DRC | | not measured, the logic is not built | |
+| Model eye width, long route | at least 0.55 UI | 0.850 UI | slow, model |
+| Timing margin at 1e-12 (stretch), at 2 mV rms noise and 2 ps rms jitter | at least 0.25 UI | 0.277 UI | slow, model estimate |
+| Untrimmed sampler offset (stretch) | at most 30 mV | 20.4 mV over 30 samples | tt |
+| Logic training, beyond-reach cases, reset | 0 failures, at least 1 case | 0 failures, 2 cases missed 0, 0 unknowns | logic bench |
+| Flow slack and DRC | | not measured, the flow script is not written | |
 
-At tt the long-route eye is 385 mV high and 0.914 UI wide, with the sampling points 9.4 ps from its centre
-([doc/eye_long_tt.png](doc/eye_long_tt.png), drawn by `measure/plot_eye.py` from that run's waveforms). The
-routes' loss and coupling are in [doc/channel_loss.png](doc/channel_loss.png), drawn by
-`channel/plot_loss.py` from the `channel` bench. A lane of 176 compared bits shows that the lane carries
-data at each corner. It proves no low error rate, and ngspice's devices are silent in transient.
+The own rows hold the repairs of the review. The DQS45 fine step is at most 3.7 ps (slow) and the lock
+ends inside the code range at CCW 9, 32 and 50. The deserialiser's worst retime slack is 188 ps at slow. The delay line's sigma at code 32 is 4.7 ps over 16
+samples (the `dcdl` bench of the sign-off run). The strobe receiver's duty and I-to-Q errors are under 1.3 ps
+at every corner through the long route. The lane's DQS45 error at the sampler clock pins is at most
+2.3 ps, and the model's predicted DQS45 instant against the DQ crossing lies within 6 ps of the lane's at
+tt and fast on both routes. Open, and listed in `signoff/pending`: the code-change displacement (1.05
+steps), the sampler's resolve time (476 ps at slow) and aperture spread, the strobe mismatch rows (77 ps),
+VREF drift over the compared bits (4 to 14 mV against 2) and the lane bench's CPU.
 
-The project's own rows hold the design-review cases whose parts are built. The deserialiser's worst retime
-slack is 188 ps at slow, and the replica search ends at CCW 9, 32 and 50 at slow, tt and fast. The worst
-edge displacement while the delay-line code changes is 21.3 ps against an 8.75 ps step, which is still
-open. Every item not met or not built stands in `signoff/pending` with its reason.
+At tt the long-route eye is 378 mV high and 0.908 UI wide. The slow eye, folded at each clock pin crossing
+plus the aperture delay, is in [doc/eye_long_slow.png](doc/eye_long_slow.png), drawn by
+`measure/plot_eye.py` from that run's waves. The routes' loss and coupling are in
+[doc/channel_loss.png](doc/channel_loss.png). A lane of 128 to 136 compared bits shows that the lane carries data at each corner. It proves no low error rate,
+and ngspice's devices are silent in transient.
+
+## Cost of a lane
+
+A long-route lane bench at tt cost 33.8 CPU minutes in the sign-off run: about 10 minutes of block runs
+for the model, under a minute of model and training, and 160 bits of transistor lane at 9.5 CPU seconds a
+bit (8.4 in a run on a quieter machine), for 2,160 PSP transistors at 138.9 timepoints a bit with a 4 ps
+maximum step. The first lane had 2,667 transistors at 13 to 15 CPU seconds a bit. The time-step study in
+[doc/studies.rst](doc/studies.rst) allows a 5 ps step, about 14 % fewer timepoints. The whole `.ci/run`
+took about 65 minutes on 8 cores (54 minutes for the rows, then the faults), of which the six lanes, run in parallel, took about 50; a 2-core machine
+would not finish it within CI's 120 minutes.
 
 ## Commands
 
 You need the `signoff` command, which is installed on the design machines. It is the project's sign-off
-tool: it runs every bench at the typical, slow and fast corners, holds each figure to the specification's
-rows, and ends with one verdict line. Only `SIGNOFF PASS` is signed off. While items stand in
-`signoff/pending` the run ends `SIGNOFF OPEN`.
+tool: it runs every bench at the typical, slow and fast corners, with the fixed-seed mismatch runs where a
+row asks for them, holds each figure to the specification's rows, and ends with one verdict line. Only
+`SIGNOFF PASS` is signed off. While items stand in `signoff/pending`, the run ends `SIGNOFF OPEN`.
 
 Run the long-route lane at the typical corner with
 
     make lane
 
-and the measurement tests followed by the whole sign-off with
+and the tests followed by the whole sign-off with
 
     make test
 
-`make lane CORNER=slow` picks another corner, and `make dcdl`, `make dqs45` and the other bench names run
-one block bench. The lane writes its decks, logs and waveforms under `build/signoff/lane.sim.lane_long/`.
-`make plots` redraws the PNG files in `doc/` from the last runs.
+`make lane CORNER=slow` picks another corner, `make lane_short` runs the short route, `make model` stops
+after the model, and `make dcdl`, `make dqs45` and the other bench names run one block bench without its
+mismatch samples. `make logic` runs the logic bench. Runs land under `build/signoff/`.
+
+These targets run studies outside the sign-off, each recorded in [doc/studies.rst](doc/studies.rst):
+
+| Target | What it runs |
+|---|---|
+| `make step-study` | the lane at 1, 4, 5 and 6 ps of maximum step, compared on the sampling-clock crossings |
+| `make aggressor-sweep` | short lanes with the aggressor at 0, 0.25, 0.5 and 0.75 UI from the victim's launch |
+| `make lane-words` | two short lanes with DCW early and late, written as the logic bench's replay table |
+| `make crossed` | the block benches at the crossed corners of `studies/crossed.toml` |
+| `make model-cases` | the block benches at tt, slow and fast, written as the logic bench's model parameters |
 
 ## How the lane runs
 
-`scripts/lane.tcl` serves the benches `lane_long` and `lane_short`. At the corner that `signoff` gives it,
-it first runs the `dqs45` bench, whose replica search gives the code CCW, and the `dcdl` bench, whose code
-table it keeps. A short run of the whole lane at DCW 32 then measures where the DQS45 edges land against the
-DQ crossings at the sampler input. A written rule (`measure/placement.py`) folds the crossings into one UI,
-and picks the DCW that moves the DQS45 edges onto that crossing phase, preferring codes near mid-range. The logic that will find both codes on the model is not
-built yet, so these two codes stand in for its result.
+`scripts/lane.tcl` serves the benches `lane_long`, `lane_short` and `model`. At the corner that `signoff`
+gives it, it runs the block benches that the model reads: `sampler` (aperture delay), `sampler_offsets`
+(one seeded mismatch run of the pin's five samplers), `dqs45_table`, `dcdl`, `pulse` (edge responses of the
+transistor driver, route and pads) and `strobe_delay` (the whole strobe path from the pads to the sampler
+clock pins). `python3 -m model.extract` turns their outputs into the corner's parameters, and
+`python3 -m model.eye` gives the model's eye, timing margin and budget. The `model` bench stops there.
 
-The lane itself sends 214 bits of PRBS7 (x^7 + x^6 + 1) through the transmitter, the route and the pads,
-with 0.3 UI of DQ-to-strobe skew and an aggressor driven from the receiving end. The first 40 bits are
-start-up. `measure/lane.py` reads the deserialiser's words at the 320 MHz word clock, finds the latency, and
-counts errors over every compared bit. It also folds the eye at the sampler input on the four data sampling
-clocks as they arrive at the samplers, and takes energy per bit from the supply currents with the strobe
-path shared by 16 pins.
+The lane benches then train the slice logic on the model in Icarus (`python3 -m logic.train`), with pin 0
+at 0.3 UI of skew and the other fifteen spread within 0.3 UI. The script stops with no figure unless
+training reached DONE, and takes pin 0's DCW and the CCW into the transistor lane.
 
-A lane run costs about 15 CPU seconds a bit (13.2 at slow, 14.7 at tt and 15.3 at fast), for about 2,700
-PSP transistors. A corner's lane bench takes about 65 minutes: 4 minutes of block benches, 10 minutes of
-placement run and 50 minutes of lane. `signoff` runs the six lanes in parallel with the block benches, and
-the whole of `.ci/run` took 75 minutes on 8 cores, of which the lanes took 71. That is well over the
-30 minutes that CI aims at, and a machine with fewer cores will take longer.
+The lane sends 168 bits of PRBS7 (x^7 + x^6 + 1) through the transmitter, the route and the pads, with
+0.3 UI of DQ-to-strobe skew and an aggressor driven from the receiving end. Every source ramps from zero
+with its supply and the run starts with `uic`, with VREF started at its settled level. The first 32 bits
+are start-up. `measure/lane.py` reads the deserialiser's words at the 320 MHz word clock, finds the
+latency, and counts errors over every compared bit. It folds the eye at the sampler input on each data
+clock pin's crossing plus the sampler's aperture delay, which is where the sampler decides, and takes
+energy per bit from the supply currents with the strobe path shared by 16 pins. It also prints the DQS45
+error at the sampler clock pins, the measured DQS45 instant against the DQ crossing beside the model's
+prediction, VREF at the first and last compared bit, and the cost figures.
+
+## Logic and model
+
+The slice logic is in `rtl/` and is described in [rtl/README.md](rtl/README.md), with its ports,
+registers, states and failure causes. Its bench (`python3 -m logic.bench`) is cocotb on Icarus around the
+model's plant, with the model parameters of `tests/cases/model_*.json` (made by `make model-cases`). It
+trains 16 pins from every divider start state, checks reach at 4.4 and 4.6 UI, drift and a rail hop after
+DONE, the dead band at lock, an idle burst, a stopped strobe, injected errors, the replay of the lane's
+words, and a reset test that fails on any unknown output.
+
+The model is in `model/`. `model/pda.py` takes the worst-case eye by peak-distortion analysis of the
+rising and falling edge responses and the aggressor's crosstalk. `model/eye.py` adds the sampling-centre
+budget, each term from the corner's block runs or, where the term is not measured yet, an allowance that
+is named as one. The timing margin at 1e-12 is an estimate at 2 mV rms noise and 2 ps rms jitter.
+`model/plant.py` serves the logic bench cycle by cycle: it superposes the edge responses for the bits sent
+and decides every sampler, edge and data alike, at its clock pin crossing plus its aperture delay.
 
 ## Known limits
 
-These were met in the block benches, on the schematic, and are not rows of the specification.
-
-- The strobe receiver and divider hold duty-cycle and I-to-Q error under 1.3 ps at every corner (`make
-  strobe`), but with the kit's mismatch on, four samples (`signoff sim signoff/lane.toml strobe --samples 4`)
-  gave up to 30 ps of each. The sampling-centre budget allows 5 ps.
-- The sampler resolves 10 mV in 291 ps at slow against a 250 ps target (`make sampler CORNER=slow`), its
-  offset sigma over the 30 samples of the sign-off run is about 6.8 mV against 5 mV, and five samplers draw
-  about 1.3 mW at tt in a scratch run of the sampler bench. The lane's energy still meets its row.
-- The delay lines' code-0 delay varies by 6 ps (one sigma) over the 16 mismatch samples of the `dcdl` bench,
-  against 5 ps in the budget.
-- An edge in flight when the delay-line code changes can land 21 ps from both codes' delays (`dcdl_switch`
-  bench in the sign-off run).
+- The sampler resolves 10 mV in 476 ps at slow against 250 ps, and its offset sigma is about 9.5 mV
+  against 5 mV, after the attempts recorded in [doc/failures.rst](doc/failures.rst). The deserialiser's
+  retime slack holds with it.
+- The strobe receiver meets its duty and I-to-Q rows at every corner, but with the kit's mismatch 16
+  samples give up to 77 ps, against 10 ps. This is the largest open term of the sampling-centre budget.
+- An edge in flight when DCW changes lands about one step from both codes' delays, against half a step.
+- A lane bench costs about 35 CPU minutes at tt against 25, and the whole sign-off is well over the 200 CPU
+  minutes that a 2-core CI machine allows. CI fits its 120 minutes on 8 cores only.
+- The five delay lines draw about 5 mW a pin at tt, five times the first lines, because their delay spread
+  at code 32 needed 0.2 um channels and wider stages.
 
 ## Layout of the project
 
@@ -117,14 +166,19 @@ These were met in the block benches, on the schematic, and are not rows of the s
 | `spice/` | one SPICE subcircuit per block, and the upper levels `tx_slice`, `rx_slice` and `strobe_path` |
 | `channel/` | the interposer routes as RLGC ladders, with the pulse check and the loss plot |
 | `bench/` | ngspice testbenches of the blocks and the channel |
+| `rtl/` | the slice logic in SystemVerilog |
+| `logic/` | the logic's cocotb bench and its training command |
+| `model/` | the Python model |
 | `scripts/` | the lane script |
-| `measure/` | measurement code of the lane (eye, errors, energy, code placement) |
-| `tests/` | measurement tests, their inputs in `tests/cases/`, and deliberate faults in `tests/faults/` |
+| `measure/` | measurement code of the lane (eye, errors, energy, timing, studies) |
+| `tests/` | tests, their inputs in `tests/cases/`, and deliberate faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the specification's locked rows, and the pending list |
-| `doc/` | design review, design failures and plots |
+| `studies/` | configurations of the studies outside sign-off |
+| `doc/` | design review, design failures, studies and plots |
 
 ## Tools and packages
 
-The project uses ngspice 45 with the kit's compiled models, Tcl 8.6, Python 3.11 and `signoff`. Python
-packages are pinned in `requirements.txt`. `.ci/run` installs them and Debian's `tcl` and `make` where they
-are missing, then runs `make test`.
+The project uses ngspice 45 with the kit's compiled models, Icarus Verilog 13, Tcl 8.6, Python 3.11 and
+`signoff`. Python packages are pinned in `requirements.txt` (cocotb 2.1.0 for the logic bench). `.ci/run`
+installs them and Debian's `tcl` and `make` where they are missing, checks for ngspice, Icarus and
+`signoff`, then runs `make test`.

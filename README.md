@@ -27,14 +27,14 @@ The figures below come from the schematic, simulated with the kit's transistors,
 estimated wire loads; no block has a layout yet. The tt and fast lanes and the block benches are from the
 sign-off run that `.ci/run` made in a fresh clone of commit c8ec745, whose lanes sent 160 bits. Its slow
 lanes compared 128 bits, under the 130 that the lane asks for, and gave no figure, so the lane now sends
-168 bits. The slow figures below come from `python3 -m measure.lane` run by hand on that run's slow waves
-with 128 compared bits allowed. The worst figure over the corners is given, with its corner, and the
+168 bits. The slow figures below are from `signoff sim signoff/lane.toml lane_long lane_short --corner
+slow` at commit abb152f, which compared 136 bits on each route. The worst figure over the corners is given, with its corner, and the
 model's figures are estimates from the model.
 
 | Row of the specification | Limit | Worst figure | Where |
 |---|---|---|---|
-| PRBS7 errors, long route, 0.3 UI skew, codes from the logic on the model | 0 | 0 in 136 bits, 0 in 128 at slow | every corner |
-| PRBS7 errors, short route, 0.3 UI skew, codes from the logic on the model | 0 | 0 in 136 bits, 0 in 128 at slow | every corner |
+| PRBS7 errors, long route, 0.3 UI skew, codes from the logic on the model | 0 | 0 in 136 bits | every corner |
+| PRBS7 errors, short route, 0.3 UI skew, codes from the logic on the model | 0 | 0 in 136 bits | every corner |
 | Long-route eye height at the sampler input | at least 150 mV | 291.0 mV | slow |
 | Long-route eye width at the sampler input | at least 0.55 UI | 0.891 UI | slow |
 | Sampling point from the eye centre, after training | at most 50 ps | 7.3 ps (6.8 at slow, 2.7 at fast) | tt, long route |
@@ -65,7 +65,7 @@ VREF drift over the compared bits (4 to 14 mV against 2) and the lane bench's CP
 At tt the long-route eye is 378 mV high and 0.908 UI wide. The slow eye, folded at each clock pin crossing
 plus the aperture delay, is in [doc/eye_long_slow.png](doc/eye_long_slow.png), drawn by
 `measure/plot_eye.py` from that run's waves. The routes' loss and coupling are in
-[doc/channel_loss.png](doc/channel_loss.png). A lane of 128 to 136 compared bits shows that the lane carries data at each corner. It proves no low error rate,
+[doc/channel_loss.png](doc/channel_loss.png). A lane of 136 compared bits shows that the lane carries data at each corner. It proves no low error rate,
 and ngspice's devices are silent in transient.
 
 ## Cost of a lane
@@ -75,7 +75,7 @@ for the model, under a minute of model and training, and 160 bits of transistor 
 bit (8.4 in a run on a quieter machine), for 2,160 PSP transistors at 138.9 timepoints a bit with a 4 ps
 maximum step. The first lane had 2,667 transistors at 13 to 15 CPU seconds a bit. The time-step study in
 [doc/studies.rst](doc/studies.rst) allows a 5 ps step, about 14 % fewer timepoints. The whole `.ci/run`
-took about 65 minutes on 8 cores (54 minutes for the rows, then the faults), of which the six lanes, run in parallel, took about 50; a 2-core machine
+took 76 minutes on 8 cores and 420 CPU minutes (54 minutes for the rows, then 22 for the three faults, all caught), of which the six lanes, run in parallel, took about 50; a 2-core machine
 would not finish it within CI's 120 minutes.
 
 ## Commands

@@ -13,8 +13,8 @@ from model.plant import Slice
 from . import LogicError
 from .figures import code_changes, changes_per_10us, worst_magnitude
 from .harness import (CAUSES, CHECK, CLEAR, CONTROL, COUNT, CYCLE_S, DONE, FAIL, HOPS,
-                      PINS, QUARTER_PS, STATES, TRACK, TRAIN, UI_S, Bench, record, spread_skews,
-                      ui_in_codes)
+                      PINS, QUARTER_PS, STATES, TRACK, TRAIN, UI_S, Bench, hold_in_reset, record,
+                      spread_skews, ui_in_codes)
 from .words import read_words
 
 ROOT = Path(os.environ.get("LOGIC_ROOT", Path(__file__).resolve().parent.parent))
@@ -365,14 +365,7 @@ async def replay(dut, words):
 @cocotb.test()
 async def reset_outputs(dut):
     outputs = ["ccw", "dcw", "strength", "read_data", "state", "cause", "pin"]
-    dut.rst_n.value = 0
-    dut.clk.value = 0
-    dut.q.value = 0
-    dut.e.value = 0
-    dut.early.value = 0
-    dut.address.value = 0
-    dut.write_data.value = 0
-    dut.write_enable.value = 0
+    hold_in_reset(dut)
     await Timer(QUARTER_PS, unit="ps")
     unknown = set()
     for phase in ("in reset", "after release"):

@@ -49,6 +49,18 @@ def ui_in_codes(plant, pin=0, ccw=32):
     return codes
 
 
+def hold_in_reset(dut):
+    """Assert reset and drive every input of the logic low."""
+    dut.rst_n.value = 0
+    dut.clk.value = 0
+    dut.q.value = 0
+    dut.e.value = 0
+    dut.early.value = 0
+    dut.address.value = 0
+    dut.write_data.value = 0
+    dut.write_enable.value = 0
+
+
 def spread_skews(seed, span=0.3):
     """Sixteen skews spread evenly within plus and minus span, in an order set by the seed."""
     import numpy as np
@@ -78,14 +90,7 @@ class Bench:
 
     async def reset(self):
         dut = self.dut
-        dut.rst_n.value = 0
-        dut.clk.value = 0
-        dut.q.value = 0
-        dut.e.value = 0
-        dut.early.value = 0
-        dut.address.value = 0
-        dut.write_data.value = 0
-        dut.write_enable.value = 0
+        hold_in_reset(dut)
         await Timer(2 * QUARTER_PS, unit="ps")
         for _ in range(2):
             await self.clock()

@@ -9,7 +9,7 @@ Vvdd vdd 0 {vdd}
 Vvddq vddq 0 {vddq}
 
 * Take ref from the pin's ladder
-Xladder vddq ref 0 vref_ladder
+Xladder vddq ref 0 vdd 0 vref_ladder ; settle low, as after start-up
 
 * Drive ck from a delay line edge
 Vck clock_source 0 pulse(0 {vdd} {0.4n} 80p 80p {period/2-80p} {period})

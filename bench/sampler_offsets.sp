@@ -8,7 +8,7 @@ Vvdd vdd 0 {vdd}
 Vvddq vddq 0 {vddq}
 
 * Share one ladder, as the pin does
-Xladder vddq ref 0 vref_ladder
+Xladder vddq ref 0 vdd 0 vref_ladder ; settle low, as after start-up
 
 * Clock all five from one delay line edge
 Vck clock_source 0 pulse(0 {vdd} {0.4n} 80p 80p {period/2-80p} {period})

@@ -68,7 +68,7 @@ Rdq dq_rx 0 45
 
 * Place the strobe path and the receive slice
 Xstrobe strobe_t_rx strobe_c_rx rst ccw0 ccw1 ccw2 ccw3 ccw4 ccw5 dqs0 dqs45 dqs90 dqs180 dqs270 early ck160 parity vdd 0 strobe_path
-Xrx dq_rx dqs0 dqs45 dqs90 dqs180 dqs270 dcw0 dcw1 dcw2 dcw3 dcw4 dcw5 parity rst q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 ck320 vdd vddq 0 rx_slice
+Xrx dq_rx dqs0 dqs45 dqs90 dqs180 dqs270 dcw0 dcw1 dcw2 dcw3 dcw4 dcw5 parity rst 0 q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 ck320 vdd vddq 0 rx_slice
 
 .option klu
 .csparam halfvdd={vdd/2}

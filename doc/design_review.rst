@@ -162,8 +162,8 @@ open. Its figures are from the schematic, in the runs that the README's results 
      - The aggressor ran at one fixed phase, which may not be the worst.
      - medium
      - A short sweep of the aggressor phase at one corner, and the lanes at the worst phase.
-     - ``make aggressor-sweep``. The sweep was started and not finished, so the lanes still run at 0.5 UI
-       and the sweep stands in ``signoff/pending``.
+     - ``make aggressor-sweep`` at tt (four 80-bit lanes, in the studies): 0.25 UI took 59 mV more height
+       than the best phase, so the lanes run at 0.25 UI.
    * - L7
      - Two wire estimates for the strobe phases, in the ``dqs45`` bench and in the lane.
      - medium
@@ -202,8 +202,10 @@ open. Its figures are from the schematic, in the runs that the README's results 
      - VREF started from zero and was 25 to 43 mV low at the first compared bit.
      - medium
      - VREF starts at its settled value by ``.ic``.
-     - The lane sets both VREF and the capacitor's inner node by ``.ic`` and prints ``vref_drift_mv`` (rows
-       ``lane_*_vref_drift``, at most 2 mV).
+     - The lane sets both VREF and the capacitor's inner node by ``.ic``, and the ladder's fast-settle path,
+       held by the logic through reset and one cycle, takes out the start-up kick. The lane prints
+       ``vref_drift_mv`` from VREF averaged over one cycle at each end (rows ``lane_*_vref_drift``, at
+       most 2 mV).
    * - L14
      - The trims left about 1,500 devices and 31 to 35 CPU minutes a lane bench.
      - high

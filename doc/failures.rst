@@ -196,6 +196,15 @@ Outputs switched before the word clock
   The word outputs fall faster than ``ck320`` rises, so they change up to 46 ps before it crosses mid-rail.
   The word is read on the falling edge of ``ck320``, 1.5 ns later.
 
+Sampler repeats a one badly at fast
+  At fast, and at fast with slow passives, the ``deser`` bench reads 11 of 17 words wrong; tt, slow and
+  the other crossings read none. Its error count had no row. In the waves, every wrong bit is a +10 mV
+  input decided low straight after the same sampler decided high (21 of 21 such cases at fast with slow
+  passives); after a low decision every bit is right. The bench fed VREF through 100 ohm with no
+  capacitance, so the samplers' kickback swung it by 25 mV during each decision. It now holds VREF on
+  the ladder's 1 pF and loads DQ with the pad's 150 fF, as the slice and the sampler bench do, which left
+  the count at 11. The attempts are recorded below, and the own row ``deser_errors`` stays open.
+
 Time step too small in flop characterisation
   A run with a 1 ps maximum step stopped with "timestep too small" at a clock edge. A coarser step ran
   through, and the bench now uses a 10 ps maximum step over 36 cycles. The root cause was not found.
@@ -231,6 +240,21 @@ Too few compared bits at slow
   With 160 bits sent, the slow corner's longer strobe path left 16 words after start-up, 128 compared
   bits against the 130 that the measurement requires, and both slow lanes gave no figure in a sign-off
   run. The lane sends 168 bits, one word more.
+
+Start-up kick on VREF
+  Started at its settled level by ``.ic``, VREF still rose by about 18 mV during the supply ramp and the
+  samplers' first decisions, and the 7.5 kohm ladder with its 1 pF took about 20 ns to bring it back:
+  the lanes read 4 to 14 mV of drift over the compared bits. The ladder now has a fast-settle path, a
+  2.5 kohm copy of each leg in the ladder's own resistor units, switched at ``vref`` by two matched NMOS
+  with a 4/3-size dummy for the switches' charge, held on by the logic through reset and its first
+  cycle. In a scratch 60 ns bench of the ladder and five clocked samplers, the cycle-averaged VREF
+  moved 0.1, 0.1 and 0.4 mV from 12.5 ns to the end at tt, slow and fast, against 8.7 mV at tt without
+  the path. A dummy of the switches' own size left 1.0 mV at tt, half that size 2.3 mV.
+
+VREF drift read across phases
+  The lane first read VREF at the first and last compared sampling instants, which fall on different
+  phases. The samplers' kickback makes VREF differ by up to 8 mV between the four data phases' instants,
+  so a lane with no drift read 5.5 mV. VREF is now averaged over the 640 MHz cycle at each end.
 
 Placement rule replaced
   The written placement rule put DQS45 on the DQ crossing by clock-pin timing, so every sampler decided an
@@ -319,6 +343,14 @@ row's bench. They are listed in ``signoff/pending`` with their best figures.
   3. Matched bank timing, three times the bank drivers, and a follower pull-up to about 0.7 V: no gain.
   4. Delaying only the units that turn off by 30 to 60 ps: 0.56 to 1.05 steps. The kept line gives 1.05,
      0.88 and 1.10 steps at tt, slow and fast.
+
+``deser_errors`` (no wrong word in the ``deser`` bench at 10 mV)
+  Each run is the bench's fast deck in a scratch copy, at fast with slow passives unless stated.
+  1. The output pull-downs driven through an inverter from the set and clear inverters, so that no
+     output state loads a latch node: 10 wrong words. Pull-downs at 3/0.26 um: 15.
+  2. Reset devices four times wider: 11 (17 of 32 repeated ones decided low). Keepers at 0.15/1 um: 9.
+  3. At fast with VREF on 1 pF: the deserialiser clocked from its own sources instead of the sampler
+     clock pins: 11. The five clock sources at 20 ohm instead of 100: 11.
 
 ``strobe_duty_mismatch`` and ``strobe_iq_mismatch`` (10 ps over 16 samples)
   1. Larger mirrors (L 0.5 um at fifteen times the area, three times the tail current, with or without a

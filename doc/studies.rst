@@ -88,6 +88,40 @@ Aggressor phase
 ---------------
 
 ``make aggressor-sweep`` runs four 80-bit long-route lanes at tt, CCW 31 and DCW 19, with the aggressor at
-0, 0.25, 0.5 and 0.75 UI from the victim's launch, and prints each eye. The runs were started but stopped
-before they finished, so the sweep is not recorded yet. The lanes run at 0.5 UI, the phase of the first
-lane, and ``signoff/pending`` keeps the sweep open.
+0, 0.25, 0.5 and 0.75 UI from the victim's launch, and folds each eye at the pin crossings plus the tt
+aperture delay of 60.9 ps over the 56 bits after 12.5 ns. The four ran together, before the VREF ladder's
+fast-settle path and the 5 ps step went in (4 ps step, 2,160 transistors, 890 to 914 CPU seconds each).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Aggressor phase
+     - Errors
+     - Eye height
+     - Eye width
+     - Centre error
+   * - 0 UI
+     - 0 in 56
+     - 338.2 mV
+     - 0.948 UI
+     - 4.5 ps
+   * - 0.25 UI
+     - 0 in 56
+     - 320.5 mV
+     - 0.942 UI
+     - 5.7 ps
+   * - 0.5 UI
+     - 0 in 56
+     - 379.8 mV
+     - 0.929 UI
+     - 8.1 ps
+   * - 0.75 UI
+     - 0 in 56
+     - 370.0 mV
+     - 0.930 UI
+     - 7.4 ps
+
+The phase moves the height by 59 mV and the width by 0.019 UI. At slow the long-route eye stands about
+140 mV above its height limit and 0.34 UI above its width limit, so the 59 mV that 0.25 UI takes from the
+height is the larger share of margin. The lanes now run at 0.25 UI. The first lane's 0.5 UI was the best of
+the four phases for the height. The sweep ran at tt only.

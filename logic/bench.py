@@ -13,7 +13,7 @@ UNREACHABLE = ["reach_beyond_+4.6", "reach_beyond_-4.6"]
 EXPECTED = {"strobe_stopped": "strobe_stop_missed", "idle_training": "deskew_timeout_missed",
             "injected_errors": "injected_missed",
             "lane_words": "replay_misses"}
-OUTPUTS = 7
+OUTPUTS = 8
 
 
 def complete(records):

@@ -364,7 +364,7 @@ async def replay(dut, words):
 # Reset leaves no unknown output
 @cocotb.test()
 async def reset_outputs(dut):
-    outputs = ["ccw", "dcw", "strength", "read_data", "state", "cause", "pin"]
+    outputs = ["ccw", "dcw", "strength", "vref_settle", "read_data", "state", "cause", "pin"]
     hold_in_reset(dut)
     await Timer(QUARTER_PS, unit="ps")
     unknown = set()

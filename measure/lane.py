@@ -18,6 +18,18 @@ REQUIRED = ("rx_in", "vref", *DATA_CLOCKS, "ck320",
             *(f"q{index}" for index in range(8)), "e0", "e1")
 
 
+def cycle_mean(waves, name, begin, end):
+    """Mean of one column over [begin, end], from its samples and the interpolated ends."""
+    if not end > begin:
+        raise MeasureError(f"empty averaging window for {name}: {begin:.6e} to {end:.6e} s")
+    if begin < waves.time[0] or end > waves.time[-1]:
+        raise MeasureError(f"averaging window for {name} runs outside the waveform")
+    inside = (waves.time > begin) & (waves.time < end)
+    times = np.concatenate(([begin], waves.time[inside], [end]))
+    values = waves.at(name, times)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (end - begin))
+
+
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m measure.lane",
                                      description="Print the lane figures of one run.")
@@ -79,8 +91,11 @@ def measure(arguments):
     instants = instants[(instants >= arguments.start) & (instants <= stop)]
     if instants.size == 0:
         raise MeasureError("no sampling instant inside the window")
-    vref_first = float(waves.at("vref", instants.min()))
-    vref_last = float(waves.at("vref", instants.max()))
+    # Each is averaged over the 640 MHz cycle that starts at the first instant or ends at the
+    # last, because the samplers' kickback repeats every cycle and differs between phases.
+    cycle = 4 * arguments.ui
+    vref_first = cycle_mean(waves, "vref", instants.min(), instants.min() + cycle)
+    vref_last = cycle_mean(waves, "vref", instants.max() - cycle, instants.max())
 
     # Sum the supplies
     energy = energy_per_bit(waves, supplies, arguments.ui, arguments.start, stop)

@@ -9,6 +9,7 @@ module slice_logic (
     output logic [5:0]   ccw,
     output logic [95:0]  dcw,
     output logic         strength,
+    output logic         vref_settle,
     input  logic [7:0]   address,
     input  logic [15:0]  write_data,
     input  logic         write_enable,
@@ -239,6 +240,15 @@ module slice_logic (
         );
     end
     endgenerate
+
+    // Hold the VREF ladders' fast-settle switches on through reset and the first cycle after it,
+    // while the strobe divider starts and the samplers' first decisions kick VREF
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            vref_settle <= 1'b1;
+        else
+            vref_settle <= 1'b0;
+    end
 
     // Count hops for the status
     always_ff @(posedge clk or negedge rst_n) begin

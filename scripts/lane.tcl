@@ -36,10 +36,10 @@ set strong 1
 set supplies {vdd_tx 1 vddq_tx 1 vdd_rx 1 vddq_rx 1 vdd_strobe 0.0625 vddq_strobe 0.0625}
 
 # Aggressor phase from the victim's launch, the worst of the sweep in the aggressor record
-set aggressor_phase 0.5
+set aggressor_phase 0.25
 
 # Largest time step, from the convergence study in the lane cost record
-set max_step 4e-12
+set max_step 5e-12
 
 # Studies outside sign-off (studies/lane.toml)
 # LANE_CODES "CCW DCW" skips the model and the training, and such a run stops after the
@@ -60,6 +60,9 @@ set study_codes [expr {[info exists env(LANE_CODES)] ? $env(LANE_CODES) : {}}]
 set ramp 300e-12
 set launch 1.0e-9
 set reset_release 2.5e-9
+
+# The logic releases the VREF ladder's fast-settle path on its first 160 MHz edge after reset
+set settle_release [expr {$reset_release + 6.25e-9}]
 
 proc log {text} {
     puts stderr "lane: $text"
@@ -219,10 +222,11 @@ proc pwl {times values high edge} {
 # Whole lane deck
 # Every source ramps from zero with its supply and the run starts with uic, because a deck
 # of this size does not reliably find a DC operating point. VREF starts at its settled
-# level, since its ladder and capacitor take about 10 ns to charge.
+# level, since its ladder and capacitor take about 10 ns to charge, and the ladder's fast-settle
+# path holds it there while the supplies and the first sampler decisions kick it.
 proc lane_deck {name bits ccw dcw tstop waves} {
     global root work env route ui period skew_ui launch reset_release strong aggressor_seed \
-        aggressor_phase ramp max_step
+        aggressor_phase ramp max_step settle_release
     set folder [file join $work $name]
     file mkdir $folder
     set deck [file join $folder $name.sp]
@@ -312,6 +316,8 @@ proc lane_deck {name bits ccw dcw tstop waves} {
     puts $out "* receiver"
     puts $out "Vrst rst_src 0 pwl(0 0 $up {vdd} [format %.6e $reset_release] {vdd} [format %.6e [expr {$reset_release + 50e-12}]] 0)"
     puts $out "Rrst rst_src rst 1k"
+    puts $out "Vsettle settle_src 0 pwl(0 0 $up {vdd} [format %.6e $settle_release] {vdd} [format %.6e [expr {$settle_release + 50e-12}]] 0)"
+    puts $out "Rsettle settle_src settle 1k"
     for {set bit 0} {$bit < 6} {incr bit} {
         set level [expr {($ccw >> $bit) & 1 ? "vdd_strobe" : "0"}]
         puts $out "Rccw$bit ccw$bit $level 1k"
@@ -319,7 +325,7 @@ proc lane_deck {name bits ccw dcw tstop waves} {
         puts $out "Rdcw$bit dcw$bit $level 1k"
     }
     puts $out "Xstrobe strobe_t_rx strobe_c_rx rst ccw0 ccw1 ccw2 ccw3 ccw4 ccw5 dqs0 dqs45 dqs90 dqs180 dqs270 early ck160 parity vdd_strobe 0 strobe_path"
-    puts $out "Xrx dq_rx dqs0 dqs45 dqs90 dqs180 dqs270 dcw0 dcw1 dcw2 dcw3 dcw4 dcw5 parity rst q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 ck320 vdd_rx vddq_rx 0 rx_slice"
+    puts $out "Xrx dq_rx dqs0 dqs45 dqs90 dqs180 dqs270 dcw0 dcw1 dcw2 dcw3 dcw4 dcw5 parity rst settle q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 ck320 vdd_rx vddq_rx 0 rx_slice"
     puts $out ""
 
     # KLU is a quarter faster here, and the lane has no noise analysis or bipolar device

@@ -1,10 +1,10 @@
 * Receive slice
 .subckt rx_slice pad dqs0 dqs45 dqs90 dqs180 dqs270 dcw0 dcw1 dcw2 dcw3 dcw4 dcw5
-+ parity rst q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 ck320 vdd vddq vss deser_input_cap=3f code_reg_input_cap=3f
++ parity rst settle q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 ck320 vdd vddq vss deser_input_cap=3f code_reg_input_cap=3f
 
 * pad and reference
 Xpad pad vdd vss pad_esd
-Xref vddq vref vss vref_ladder
+Xref vddq vref settle vdd vss vref_ladder ; settle from the logic, high through reset
 Xpadwire pad vss cparasitic c=15f ; route from the bump to the five samplers, about 80 um
 
 * code register

@@ -69,7 +69,7 @@ def test_cases_without_result_count_as_misses():
     assert figures["train_failures"] == 14 * 16
     assert figures["unreachable_missed"] == 2
     assert figures["unreachable_cases"] == 0
-    assert figures["reset_unknowns"] == 7
+    assert figures["reset_unknowns"] == 8
     assert figures["replay_misses"] == 2
     assert figures["strobe_stop_missed"] == 1
 

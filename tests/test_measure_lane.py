@@ -4,8 +4,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
+from measure import MeasureError
 from measure.lane import main
 from measure.plot_eye import main as plot_main
 from test_measure_signals import UI, LaneSpec, write_lane
@@ -174,16 +176,28 @@ def test_dqs45_offset_from_the_crossing_follows_edge_and_aperture(tmp_path, caps
     assert figures["dqs45_error_ps"] == pytest.approx(abs(shift) * 1e12, abs=0.05)
 
 
-@pytest.mark.parametrize("slope, drift", [(0.0, 0.0), (1e5, 8.1), (-1e5, 8.1)])
+@pytest.mark.parametrize("slope, drift", [(0.0, 0.0), (1e5, 7.9), (-1e5, 7.9)])
 def test_vref_drift_over_the_compared_bits(tmp_path, capsys, slope, drift):
-    # The compared instants span about 81 ns, from the first word after start-up to the last
+    # The compared instants span about 81 ns, from the first word after start-up to the last,
+    # and the two averaging cycles' centres lie one cycle (0.16 mV of the slope) closer
     spec = LaneSpec(vref_slope=slope)
     waves, _ = write_lane(tmp_path, spec)
     assert main(arguments(spec, waves, tmp_path / "sent.txt")) == 0
     figures = figures_of(capsys.readouterr().out)
-    assert figures["vref_drift_mv"] == pytest.approx(drift, abs=0.4)
+    assert figures["vref_drift_mv"] == pytest.approx(drift, abs=0.1)
     assert figures["vref_last_mv"] - figures["vref_first_mv"] == pytest.approx(
-        figures["vref_drift_mv"] * (1 if slope >= 0 else -1), abs=0.02)
+        figures["vref_drift_mv"] * (1 if slope >= 0 else -1), abs=0.11)
+
+
+def test_vref_kickback_ripple_is_not_drift(tmp_path, capsys):
+    # A 10 mV peak-to-peak ripple repeating every cycle reads as up to 10 mV between two instants
+    # of different phases, and as none once each end is averaged over a cycle
+    spec = LaneSpec(vref_ripple=5e-3)
+    waves, _ = write_lane(tmp_path, spec)
+    assert main(arguments(spec, waves, tmp_path / "sent.txt")) == 0
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["vref_drift_mv"] < 0.2
+    assert figures["vref_first_mv"] == pytest.approx(200.0, abs=0.2)
 
 
 def test_eye_plot(runs, tmp_path, capsys):
@@ -222,3 +236,17 @@ def test_eye_plot_refuses_garbled_waves(tmp_path, capsys):
     status = plot_main(["--waves", str(CASES / "measure_waves_short_row.txt"), "--ui", repr(UI),
                         "--start", "0", "--vdd", "1.2", "--out", str(out), "--title", "x"])
     assert status == 1 and not out.exists()
+
+
+def test_cycle_mean_of_a_ramp_and_a_window_outside():
+    from measure.lane import cycle_mean
+    from measure.waves import Waves
+    time = np.array([0.0, 1e-9, 3e-9, 4e-9])
+    waves = Waves("ramp", {"time": time, "vref": 0.1 + 0.05e9 * time})
+    # A ramp's mean over [1, 3] ns is its value at 2 ns, and [0.5, 1.5] ns is cut inside a sample
+    assert cycle_mean(waves, "vref", 1e-9, 3e-9) == pytest.approx(0.2)
+    assert cycle_mean(waves, "vref", 0.5e-9, 1.5e-9) == pytest.approx(0.15)
+    with pytest.raises(MeasureError):
+        cycle_mean(waves, "vref", 3e-9, 5e-9)
+    with pytest.raises(MeasureError):
+        cycle_mean(waves, "vref", 2e-9, 2e-9)

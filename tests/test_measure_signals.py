@@ -35,6 +35,7 @@ class LaneSpec:
     step: float = 4e-12
     edge_shift: float = 0.0
     vref_slope: float = 0.0
+    vref_ripple: float = 0.0
 
     @property
     def sent(self):
@@ -110,7 +111,8 @@ def lane_columns(spec):
     shift = spec.latency - 8 * (first - spec.depth)
     assert shift >= 0, "latency too small for the word depth"
     line = prbs7(spec.seed, spec.bits + shift)[shift:]
-    columns = {"time": time, "rx_in": nrz(time, line, spec), "vref": 0.2 + spec.vref_slope * time}
+    columns = {"time": time, "rx_in": nrz(time, line, spec), "vref": 0.2 + spec.vref_slope * time
+               + spec.vref_ripple * np.sin(2 * np.pi * time / (4 * UI))}
 
     # Place the sampling clocks at the bit centres plus their offsets
     sampled = np.zeros(spec.bits + 8)

@@ -93,7 +93,9 @@ and the tests followed by the whole sign-off with
 
     make test
 
-`make lane CORNER=slow` picks another corner, `make lane_short` runs the short route, `make model` stops
+Both first run `make setup`, which installs the pinned Python packages (pytest, cocotb, NumPy,
+Matplotlib) and, where they are missing, Debian's `tcl` and `iverilog`, then checks for ngspice, Icarus and
+`signoff`. `make lane CORNER=slow` picks another corner, `make lane_short` runs the short route, `make model` stops
 after the model, and `make dcdl`, `make dqs45` and the other bench names run one block bench without its
 mismatch samples. `make logic` runs the logic bench. Runs land under `build/signoff/`.
 
@@ -121,14 +123,16 @@ at 0.3 UI of skew and the other fifteen spread within 0.3 UI. The script stops w
 training reached DONE, and takes pin 0's DCW and the CCW into the transistor lane.
 
 The lane sends 168 bits of PRBS7 (x^7 + x^6 + 1) through the transmitter, the route and the pads, with
-0.3 UI of DQ-to-strobe skew and an aggressor driven from the receiving end. Every source ramps from zero
-with its supply and the run starts with `uic`, with VREF started at its settled level. The first 32 bits
-are start-up. `measure/lane.py` reads the deserialiser's words at the 320 MHz word clock, finds the
+0.3 UI of DQ-to-strobe skew and an aggressor driven from the receiving end a quarter UI after the
+victim's launch, the worst phase of the aggressor sweep. Every source ramps from zero with its supply and
+the run starts with `uic` at a 5 ps maximum step, with VREF started at its settled level. The VREF
+ladder's fast-settle path holds VREF through reset and the logic's first cycle, while the supplies and
+the samplers' first decisions kick it. The first 32 bits are start-up. `measure/lane.py` reads the deserialiser's words at the 320 MHz word clock, finds the
 latency, and counts errors over every compared bit. It folds the eye at the sampler input on each data
 clock pin's crossing plus the sampler's aperture delay, which is where the sampler decides, and takes
 energy per bit from the supply currents with the strobe path shared by 16 pins. It also prints the DQS45
 error at the sampler clock pins, the measured DQS45 instant against the DQ crossing beside the model's
-prediction, VREF at the first and last compared bit, and the cost figures.
+prediction, VREF averaged over the first and the last compared cycle, and the cost figures.
 
 ## Logic and model
 
@@ -151,10 +155,13 @@ and decides every sampler, edge and data alike, at its clock pin crossing plus i
 - The sampler resolves 10 mV in 476 ps at slow against 250 ps, and its offset sigma is about 9.5 mV
   against 5 mV, after the attempts recorded in [doc/failures.rst](doc/failures.rst). The deserialiser's
   retime slack holds with it.
+- At fast, a sampler decides a +10 mV input low straight after it decided high, so the deserialiser
+  bench reads 11 of 17 words wrong there (row `deser_errors`). The lanes' eyes, 290 mV high or more,
+  carried no error at fast, but the effect takes from the sampler's offset budget there.
 - The strobe receiver meets its duty and I-to-Q rows at every corner, but with the kit's mismatch 16
   samples give up to 77 ps, against 10 ps. This is the largest open term of the sampling-centre budget.
 - An edge in flight when DCW changes lands about one step from both codes' delays, against half a step.
-- A lane bench costs about 35 CPU minutes at tt against 25, and the whole sign-off is well over the 200 CPU
+- A lane bench cost about 34 CPU minutes at tt against 25 at a 4 ps step, and the whole sign-off is well over the 200 CPU
   minutes that a 2-core CI machine allows. CI fits its 120 minutes on 8 cores only.
 - The five delay lines draw about 5 mW a pin at tt, five times the first lines, because their delay spread
   at code 32 needed 0.2 um channels and wider stages.
@@ -180,5 +187,5 @@ and decides every sampler, edge and data alike, at its clock pin crossing plus i
 
 The project uses ngspice 45 with the kit's compiled models, Icarus Verilog 13, Tcl 8.6, Python 3.11 and
 `signoff`. Python packages are pinned in `requirements.txt` (cocotb 2.1.0 for the logic bench). `.ci/run`
-installs them and Debian's `tcl` and `make` where they are missing, checks for ngspice, Icarus and
-`signoff`, then runs `make test`.
+installs Debian's `make` where it is missing, runs `make setup`, then runs `make test`. Debian serves
+Icarus 12 under `iverilog`; the design machines carry Icarus 13, which is what the logic bench has run on.

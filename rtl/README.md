@@ -28,6 +28,7 @@ asynchronous active-low reset, and CCW and DCW leave the logic straight from reg
 | `ccw` | 6 | out | replica code |
 | `dcw` | 96 | out | each pin's delay-line code, pin p in bits 6p to 6p+5 |
 | `strength` | 1 | out | DQ driver strength code |
+| `vref_settle` | 1 | out | the VREF ladders' fast-settle switches, high through reset and the first cycle after it |
 | `address`, `write_data`, `write_enable` | 8, 16, 1 | in | register write, taken on the rising edge |
 | `read_data` | 16 | out | register read, one cycle after the address |
 | `state`, `cause`, `pin` | 3, 3, 4 | out | sequencer state, failure cause and pin |

@@ -143,15 +143,16 @@ open. Its figures are from the schematic, in the runs that the README's results 
      - The sampling-centre budget's random terms exceed their allowance where measured.
      - high
      - Rows for each term, and the model's budget from measured terms.
-     - ``dcdl_delay_spread`` (4.7 ps at code 32 over 16 samples), ``sampler_aperture_spread``,
-       ``strobe_*_mismatch``. The model prints each term and names the ones that are still allowances.
+     - ``dcdl_delay_spread`` (4.7 ps at code 32 over 16 samples), ``sampler_aperture_spread`` (3.7 ps
+       over 30 samples), ``strobe_*_mismatch`` (open). The model prints each term and names the ones that are still allowances.
    * - L4
      - The lane cost 13 to 15 CPU seconds a bit and CI took 75 minutes on 8 cores.
      - high
      - A maximum step from a convergence study, fewer devices, no placement run, and cost figures.
      - The lane prints ``devices``, ``timepoints_per_bit``, ``cpu_seconds_per_bit`` and
-       ``bench_cpu_minutes`` (rows ``lane_timepoints`` and ``lane_cpu``). About 2,180 transistors and 7.8
-       CPU seconds a bit at tt. The lane bench is still over its 25 minutes, see the README.
+       ``bench_cpu_minutes`` (rows ``lane_timepoints`` and ``lane_cpu``). 2,167 transistors, 117.6
+       timepoints and 9.3 CPU seconds a bit at tt in the sign-off run of 09d0edb. The lane bench is still
+       over its 25 minutes (37.3), see the README.
    * - L5
      - The samplers were a two-stage comparator, not the StrongARM of the specification, and missed their
        targets.
@@ -174,7 +175,8 @@ open. Its figures are from the schematic, in the runs that the README's results 
      - The lane did not start at slow and -10 C, because its DC operating point failed.
      - high
      - Every lane deck starts from zero with ramped supplies and ``uic``.
-     - Every lane deck and the ``strobe_delay`` bench.
+     - Every lane deck and the ``strobe_delay`` bench. The long-route lane ran once at slow and -10 C
+       (studies): 0 errors in 136 bits.
    * - L9
      - The lane script merged Python's standard error into the text read for figures.
      - low

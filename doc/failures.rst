@@ -350,7 +350,21 @@ row's bench. They are listed in ``signoff/pending`` with their best figures.
      output state loads a latch node: 10 wrong words. Pull-downs at 3/0.26 um: 15.
   2. Reset devices four times wider: 11 (17 of 32 repeated ones decided low). Keepers at 0.15/1 um: 9.
   3. At fast with VREF on 1 pF: the deserialiser clocked from its own sources instead of the sampler
-     clock pins: 11. The five clock sources at 20 ohm instead of 100: 11.
+     clock pins: 11. The five clock sources at 20 ohm instead of 100: 11. Output pull-ups of 1 um
+     instead of 4 um, a quarter of the state-dependent load on the set and clear inverters: 11.
+
+  In the waves of a right and a wrong case with the same input, the latch nodes differ by under 0.5 mV
+  until 40 ps after the clock, and the decision then follows that difference. Where it comes from is
+  not found yet.
+
+``lane_cpu`` (25 CPU minutes a long-route lane bench at tt)
+  1. The first lane's 2,667 transistors cut to about 2,160 (delay lines of 8 stages with one decoder per
+     pin, leaner deserialiser flops) and KLU: from 13 to 15 CPU seconds a bit to 8.4 to 9.5.
+  2. The placement run dropped and the block measurements made single transients: 33.8 minutes at a
+     4 ps step, 160 bits.
+  3. The 5 ps step of the time-step study: 117.6 timepoints a bit instead of 138.9, but 37.3 minutes in
+     the sign-off run of 09d0edb at 9.3 CPU seconds a bit, on a machine shared with two other runs. The
+     block runs for the model take 12 of those minutes, the DQS45 line table 4.7 of them.
 
 ``strobe_duty_mismatch`` and ``strobe_iq_mismatch`` (10 ps over 16 samples)
   1. Larger mirrors (L 0.5 um at fifteen times the area, three times the tail current, with or without a

@@ -46,12 +46,48 @@ fast resistors and capacitors (ss, 1.14 V, 105 C) and fast transistors with slow
      - 290, 58 ps
      - 467, 81 ps
      - 245, 51 ps
+   * - Deserialiser retime slack, wrong words of 17
+     - 196.2 ps, 0
+     - 453.5 ps, 0
+     - 226.5 ps, 0
+     - 472.0 ps, 11
 
 Every block row held at every crossing except the sampler's resolve time, which is already open at the
-three corners. The strong code's return loss was at least 19.5 dB. The deserialiser bench gave no figure
-at any crossing: it ran at the lowest scheduling priority beside a sign-off run and was stopped by the
-30-minute run limit, so its retime slack at the crossings is not measured. The long-route lane at slow
-and -10 C was not run, and stands in ``signoff/pending``.
+three corners. The strong code's return loss was at least 19.5 dB. The deserialiser rows came from a
+second run of its bench alone (``signoff sim studies/crossed.toml deser``), while that bench still fed
+VREF through 100 ohm with no capacitance. Its retime slack held at every crossing, but at fast
+transistors with slow passives 11 of 17 words were wrong. The same bench at the locked fast corner gave
+the same 11, before and after VREF was put on its 1 pF, so the failure is not the crossing's: it is the
+sampler's repeat of a one at fast, recorded in the design failures and held by the own row
+``deser_errors``, which stays in ``signoff/pending``.
+
+The long-route lane ran once at slow and -10 C (``signoff sim studies/crossed.toml lane_long --corner
+slow_cold``) on commit 09d0edb's circuits, with the VREF ladder's fast-settle path, the 5 ps step and
+the aggressor at 0.25 UI. Training on that corner's model reached DONE in 809 cycles at CCW 13 and
+DCW 46, and the transistor lane, 2,167 transistors, carried 0 errors in 136 compared bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure of the lane at slow, -10 C
+     - Value
+   * - Eye height and width at the sampler input
+     - 309.7 mV, 0.908 UI
+   * - Sampling centre error
+     - 2.0 ps
+   * - DQS45 error at the sampler clock pins
+     - 0.6 ps
+   * - VREF over the compared bits, cycle-averaged
+     - 190.8 to 190.3 mV
+   * - Model eye width, agreement with the lane
+     - 0.863 UI, 4.9 %
+   * - Energy per bit
+     - 2.61 pJ/bit
+   * - Timepoints and CPU seconds a bit
+     - 117.7, 8.25
+
+Its bench took 37.2 CPU minutes beside other runs. Every lane row held at this crossing except the lane
+bench's CPU, which is open at tt too.
 
 Time step
 ---------

@@ -24,22 +24,20 @@ at 160 MHz on the model, and the transistor lane runs on the codes that the logi
 ## Results
 
 The figures below come from the schematic, simulated with the kit's transistors, junction areas and
-estimated wire loads; no block has a layout yet. The tt and fast lanes and the block benches are from the
-sign-off run that `.ci/run` made in a fresh clone of commit c8ec745, whose lanes sent 160 bits. Its slow
-lanes compared 128 bits, under the 130 that the lane asks for, and gave no figure, so the lane now sends
-168 bits. The slow figures below are from `signoff sim signoff/lane.toml lane_long lane_short --corner
-slow` at commit abb152f, which compared 136 bits on each route. The worst figure over the corners is given, with its corner, and the
-model's figures are estimates from the model.
+estimated wire loads; no block has a layout yet. They are from the sign-off run that `.ci/run` made in a
+fresh clone of commit 09d0edb (lanes on the codes that the logic found on each corner's model, 168 bits
+sent). The worst figure over the corners is given, with its corner, and the model's figures are
+estimates from the model.
 
 | Row of the specification | Limit | Worst figure | Where |
 |---|---|---|---|
-| PRBS7 errors, long route, 0.3 UI skew, codes from the logic on the model | 0 | 0 in 136 bits | every corner |
-| PRBS7 errors, short route, 0.3 UI skew, codes from the logic on the model | 0 | 0 in 136 bits | every corner |
-| Long-route eye height at the sampler input | at least 150 mV | 291.0 mV | slow |
-| Long-route eye width at the sampler input | at least 0.55 UI | 0.891 UI | slow |
-| Sampling point from the eye centre, after training | at most 50 ps | 7.3 ps (6.8 at slow, 2.7 at fast) | tt, long route |
+| PRBS7 errors, long route, 0.3 UI skew, codes from the logic on the model | 0 | 0 in 136 bits (144 at tt and fast) | every corner |
+| PRBS7 errors, short route, 0.3 UI skew, codes from the logic on the model | 0 | 0 in 136 bits (144 at tt and fast) | every corner |
+| Long-route eye height at the sampler input | at least 150 mV | 311.8 mV | slow |
+| Long-route eye width at the sampler input | at least 0.55 UI | 0.890 UI | slow |
+| Sampling point from the eye centre, after training | at most 50 ps | 6.0 ps (short route 7.1 ps at fast) | slow, long route |
 | Energy per DQ pin, strobe path shared by 16 | at most 3.6 pJ/bit | 2.58 pJ/bit | tt, long route |
-| Model against transistors, long-route eye width | at most 20 % | 1.3 % | tt and fast |
+| Model against transistors, long-route eye width | at most 20 % | 4.5 % | slow |
 | DQS45 edge from the DQS0-DQS90 midpoint | at most 30 ps | 3.1 ps, 8.1 ps over 16 mismatch samples | slow, tt |
 | Delay-line step | at most 14 ps | 12.7 ps, 9.9 ps over 16 samples | slow, tt |
 | Delay-line range | at least 400 ps | 424 ps | fast |
@@ -48,34 +46,39 @@ model's figures are estimates from the model.
 | Insertion loss, long and short route at 1.28 GHz | 3 and 1 dB, each +-0.15 dB | 2.998 and 1.000 dB | channel model |
 | Near-end coupling, long and short route | -25 +-1 dB | -24.997 and -24.989 dB | channel model |
 | Model eye width, long route | at least 0.55 UI | 0.850 UI | slow, model |
-| Timing margin at 1e-12 (stretch), at 2 mV rms noise and 2 ps rms jitter | at least 0.25 UI | 0.277 UI | slow, model estimate |
-| Untrimmed sampler offset (stretch) | at most 30 mV | 20.4 mV over 30 samples | tt |
+| Timing margin at 1e-12 (stretch), at 2 mV rms noise and 2 ps rms jitter | at least 0.25 UI | 0.278 UI | slow, model estimate |
+| Untrimmed sampler offset (stretch) | at most 30 mV | 18.9 mV over 30 samples | tt |
 | Logic training, beyond-reach cases, reset | 0 failures, at least 1 case | 0 failures, 2 cases missed 0, 0 unknowns | logic bench |
 | Flow slack and DRC | | not measured, the flow script is not written | |
 
 The own rows hold the repairs of the review. The DQS45 fine step is at most 3.7 ps (slow) and the lock
-ends inside the code range at CCW 9, 32 and 50. The deserialiser's worst retime slack is 188 ps at slow. The delay line's sigma at code 32 is 4.7 ps over 16
-samples (the `dcdl` bench of the sign-off run). The strobe receiver's duty and I-to-Q errors are under 1.3 ps
-at every corner through the long route. The lane's DQS45 error at the sampler clock pins is at most
-2.3 ps, and the model's predicted DQS45 instant against the DQ crossing lies within 6 ps of the lane's at
-tt and fast on both routes. Open, and listed in `signoff/pending`: the code-change displacement (1.05
-steps), the sampler's resolve time (476 ps at slow) and aperture spread, the strobe mismatch rows (77 ps),
-VREF drift over the compared bits (4 to 14 mV against 2) and the lane bench's CPU.
+ends inside the code range at CCW 9, 32 and 50. The deserialiser's worst retime slack is 188 ps at slow.
+The delay line's sigma at code 32 is 4.7 ps over 16 samples, and the sampler's aperture-delay sigma is
+3.7 ps over 30. The strobe receiver's duty and I-to-Q errors are under 1.3 ps at every corner through
+the long route. The lane's DQS45 error at the sampler clock pins is at most 3.6 ps, VREF moves by at most
+0.64 mV over the compared bits, and the model's predicted DQS45 instant against the DQ crossing lies
+within 9 ps of the lane's on both routes at every corner. Open, and listed in `signoff/pending`: the
+code-change displacement (1.10 steps at fast), the sampler's resolve time (476 ps at slow), the strobe
+mismatch rows (77 ps), the deserialiser bench's wrong words at fast (11 of 17) and the lane bench's CPU.
 
-At tt the long-route eye is 378 mV high and 0.908 UI wide. The slow eye, folded at each clock pin crossing
-plus the aperture delay, is in [doc/eye_long_slow.png](doc/eye_long_slow.png), drawn by
-`measure/plot_eye.py` from that run's waves. The routes' loss and coupling are in
-[doc/channel_loss.png](doc/channel_loss.png). A lane of 136 compared bits shows that the lane carries data at each corner. It proves no low error rate,
-and ngspice's devices are silent in transient.
+At tt the long-route eye is 322.6 mV high and 0.934 UI wide with the aggressor a quarter UI after the
+victim. The slow eye, folded at each clock pin crossing plus the aperture delay, is in
+[doc/eye_long_slow.png](doc/eye_long_slow.png), drawn by `measure/plot_eye.py` from the waves of that
+run's slow long-route lane. The routes' loss and coupling are in
+[doc/channel_loss.png](doc/channel_loss.png). A lane of 136 compared bits shows that the lane carries data
+at each corner. It proves no low error rate, and ngspice's devices are silent in transient. The lane at
+slow and -10 C, outside the sign-off, is in [doc/studies.rst](doc/studies.rst): 0 errors in 136 bits.
 
 ## Cost of a lane
 
-A long-route lane bench at tt cost 33.8 CPU minutes in the sign-off run: about 10 minutes of block runs
-for the model, under a minute of model and training, and 160 bits of transistor lane at 9.5 CPU seconds a
-bit (8.4 in a run on a quieter machine), for 2,160 PSP transistors at 138.9 timepoints a bit with a 4 ps
-maximum step. The first lane had 2,667 transistors at 13 to 15 CPU seconds a bit. The time-step study in
-[doc/studies.rst](doc/studies.rst) allows a 5 ps step, about 14 % fewer timepoints. The whole `.ci/run`
-took 76 minutes on 8 cores and 420 CPU minutes (54 minutes for the rows, then 22 for the three faults, all caught), of which the six lanes, run in parallel, took about 50; a 2-core machine
+A long-route lane bench at tt cost 37.3 CPU minutes in that run: 12.0 minutes of block runs for the
+model (the DQS45 line table 4.7, the strobe delay 2.9, the delay line 1.6, the pulses 1.1, the sampler
+1.0, the offsets 0.6), under a minute of model and training, and 168 bits of transistor lane at 9.3 CPU
+seconds a bit, for 2,167 PSP transistors at 117.6 timepoints a bit with a 5 ps maximum step. The 5 ps
+step took the timepoints a bit from 138.9 to 117.6, but the CPU seconds a bit did not fall in this run,
+which shared the machine with two other simulations. The first lane had 2,667 transistors at 13 to 15
+CPU seconds a bit. The whole `.ci/run` of 09d0edb took 81 minutes on 8 cores: 56 for the rows and 25
+for the three faults, all caught. The six lane benches alone took 222 CPU minutes, so a 2-core machine
 would not finish it within CI's 120 minutes.
 
 ## Commands
@@ -152,8 +155,8 @@ and decides every sampler, edge and data alike, at its clock pin crossing plus i
 
 ## Known limits
 
-- The sampler resolves 10 mV in 476 ps at slow against 250 ps, and its offset sigma is about 9.5 mV
-  against 5 mV, after the attempts recorded in [doc/failures.rst](doc/failures.rst). The deserialiser's
+- The sampler resolves 10 mV in 476 ps at slow against 250 ps, and its offset sigma is 9.4 mV over 30
+  samples at tt (mean -3.8 mV) against 5 mV, after the attempts recorded in [doc/failures.rst](doc/failures.rst). The deserialiser's
   retime slack holds with it.
 - At fast, a sampler decides a +10 mV input low straight after it decided high, so the deserialiser
   bench reads 11 of 17 words wrong there (row `deser_errors`). The lanes' eyes, 290 mV high or more,

@@ -115,10 +115,10 @@ crossings of the five sampling clocks after 6.5 ns with the 1 ps run.
      - 3,820
      - 1.06 ps
 
-The largest step within 1 ps of the reference is 5 ps, which would save about 14 % of the timepoints.
-The sign-off lanes still run at 4 ps, the step of the first lane, because this study finished after the
-last sign-off run had started. The CPU seconds of these runs are not given, because they ran at the
-lowest scheduling priority beside a sign-off run.
+The largest step within 1 ps of the reference is 5 ps, about 14 % fewer timepoints, and the lanes now
+run at 5 ps. In the sign-off run of 09d0edb the long-route lane at tt took 117.6 timepoints a bit,
+against 138.9 at 4 ps in the run of c8ec745. The CPU seconds of the study runs are not given, because
+they ran at the lowest scheduling priority beside a sign-off run.
 
 Aggressor phase
 ---------------

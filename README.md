@@ -156,16 +156,16 @@ and decides every sampler, edge and data alike, at its clock pin crossing plus i
 ## Known limits
 
 - The sampler resolves 10 mV in 476 ps at slow against 250 ps, and its offset sigma is 9.4 mV over 30
-  samples at tt (mean -3.8 mV) against 5 mV, after the attempts recorded in [doc/failures.rst](doc/failures.rst). The deserialiser's
-  retime slack holds with it.
+  samples at tt (mean -3.8 mV) against 5 mV, after the attempts recorded in
+  [doc/failures.rst](doc/failures.rst). The deserialiser's retime slack holds with it.
 - At fast, a sampler decides a +10 mV input low straight after it decided high, so the deserialiser
   bench reads 11 of 17 words wrong there (row `deser_errors`). The lanes' eyes, 290 mV high or more,
   carried no error at fast, but the effect takes from the sampler's offset budget there.
 - The strobe receiver meets its duty and I-to-Q rows at every corner, but with the kit's mismatch 16
   samples give up to 77 ps, against 10 ps. This is the largest open term of the sampling-centre budget.
 - An edge in flight when DCW changes lands about one step from both codes' delays, against half a step.
-- A lane bench cost about 34 CPU minutes at tt against 25 at a 4 ps step, and the whole sign-off is well over the 200 CPU
-  minutes that a 2-core CI machine allows. CI fits its 120 minutes on 8 cores only.
+- A lane bench cost 37.3 CPU minutes at tt against 25, and the six lanes alone take 222 of the about 200
+  CPU minutes that a 2-core CI machine allows. CI fits its 120 minutes on 8 cores only.
 - The five delay lines draw about 5 mW a pin at tt, five times the first lines, because their delay spread
   at code 32 needed 0.2 um channels and wider stages.
 

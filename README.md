@@ -79,7 +79,9 @@ step took the timepoints a bit from 138.9 to 117.6, but the CPU seconds a bit di
 which shared the machine with two other simulations. The first lane had 2,667 transistors at 13 to 15
 CPU seconds a bit. The whole `.ci/run` of 09d0edb took 81 minutes on 8 cores: 56 for the rows and 25
 for the three faults, all caught. The six lane benches alone took 222 CPU minutes, so a 2-core machine
-would not finish it within CI's 120 minutes.
+would not finish it within CI's 120 minutes. The run of f871e65, with the same circuits, took 99
+minutes (64 and 35) and its long-route lane bench at tt 42.2 CPU minutes, all of the rise in the block
+runs (16 minutes against 12), which ran while the other five lanes ran theirs.
 
 ## Commands
 

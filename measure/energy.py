@@ -4,9 +4,8 @@ import math
 from dataclasses import dataclass
 from fractions import Fraction
 
-import numpy as np
-
 from . import MeasureError
+from .waves import window_mean
 
 STROBE_CYCLE = 1 / 640e6
 
@@ -55,13 +54,7 @@ def average_current(waves, name, start, stop, period=STROBE_CYCLE):
             f"window {start:.6g} to {end:.6g} s is outside the waveform "
             f"({time[0]:.6g} to {time[-1]:.6g} s)")
 
-    # Integrate on the uneven grid with interpolated ends
-    current = waves.current(name)
-    inside = (time > start) & (time < end)
-    grid = np.concatenate(([start], time[inside], [end]))
-    values = np.concatenate(([np.interp(start, time, current)], current[inside],
-                             [np.interp(end, time, current)]))
-    return float(np.trapezoid(values, grid)) / (end - start)
+    return window_mean(time, waves.current(name), start, end)
 
 
 def supply_power(waves, supply, start, stop):

@@ -12,7 +12,7 @@ from .errors import compare, count_votes, read_words
 from .eye import DATA_CLOCKS, describe, label_edges, measure_eye
 from .prbs import PERIOD, first_break, read_bits
 from .timing import dqs45_midpoint, edge_offset, phase_spacing
-from .waves import read_waves
+from .waves import read_waves, window_mean
 
 REQUIRED = ("rx_in", "vref", *DATA_CLOCKS, "ck320",
             *(f"q{index}" for index in range(8)), "e0", "e1")
@@ -24,10 +24,7 @@ def cycle_mean(waves, name, begin, end):
         raise MeasureError(f"empty averaging window for {name}: {begin:.6e} to {end:.6e} s")
     if begin < waves.time[0] or end > waves.time[-1]:
         raise MeasureError(f"averaging window for {name} runs outside the waveform")
-    inside = (waves.time > begin) & (waves.time < end)
-    times = np.concatenate(([begin], waves.time[inside], [end]))
-    values = waves.at(name, times)
-    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (end - begin))
+    return window_mean(waves.time, waves[name], begin, end)
 
 
 def parse_arguments(argv):

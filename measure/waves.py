@@ -51,6 +51,15 @@ class Waves:
         return np.interp(times, self.time, self[name])
 
 
+def window_mean(time, values, start, end):
+    """Mean of a sampled signal over [start, end], on its own uneven grid with interpolated ends."""
+    inside = (time > start) & (time < end)
+    grid = np.concatenate(([start], time[inside], [end]))
+    samples = np.concatenate(([np.interp(start, time, values)], values[inside],
+                              [np.interp(end, time, values)]))
+    return float(np.trapezoid(samples, grid)) / (end - start)
+
+
 def read_waves(path, required=()):
     """Read a wrdata file written with wr_singlescale and wr_vecnames."""
     try:

@@ -116,15 +116,11 @@ bench/deser.sp: bench/generate_deser.py
 # Plots for the documents, from the last sign-off run (make signoff)
 RUN := build/signoff/lane/spec
 
-# The eye is folded at each clock pin crossing plus the slow sampler's aperture delay, which the
-# lane's own sampler run prints as aperture_ps.
-APERTURE ?= 81.8e-12
-
 plots: $(LAYOUT)
 	$(PYTHON) channel/plot_loss.py $(RUN)/channel/tt
 	$(PYTHON) -m measure.plot_eye --waves $(RUN)/lane_long/slow/lane/waves.txt \
-	    --sent $(RUN)/lane_long/slow/lane/sent.txt \
-	    --ui 390.625e-12 --vdd 1.14 --start 13.5e-9 --aperture $(APERTURE) --out doc/eye_long_slow.png \
+	    --sent $(RUN)/lane_long/slow/lane/sent.txt --run-log $(RUN)/lane_long/slow/command.log \
+	    --ui 390.625e-12 --out doc/eye_long_slow.png \
 	    --title "Long route, slow, transistor lane of the sign-off run, at pin crossing + aperture"
 	$(PYTHON_EXE) layout/plot.py --gds $(LAYOUT) --out doc/layout_dqs45.png \
 	    --title "DQS45 delay pair and replica as drawn by make layout (layout/dqs45_lines.tcl)"
@@ -183,3 +179,10 @@ WEAK_RUN_FOLDER := $(STUDY_RUNS)/weak
 datasheet: $(SETUP) $(LAYOUT)
 	-signoff sim $(STUDIES) weak_long weak_short weak_model --corner tt,slow,fast -j 6 --out $(WEAK_RUN_FOLDER)
 	$(MAKE) datasheet-doc WEAK_RUN=$(WEAK_RUN_FOLDER)
+
+# CPU of the sign-off by bench, outside CI: each bench once at tt, scaled by its runs in CI
+.PHONY: cost
+cost: $(SETUP)
+	$(PYTHON) -m measure.cost --config $(CONFIG) --out build/cost --jobs 4 \
+	    --extra "layout=make -B layout" --extra "tests=$(PYTHON) -m pytest -q tests" \
+	    --extra "dqs45_config=signoff run signoff/dqs45.toml --out build/cost/dqs45_config"

@@ -10,7 +10,7 @@ from . import MeasureError
 from .errors import compare, read_words
 from .eye import DATA_CLOCKS, label_edges, measure_eye, sampling_instants, traces
 from .prbs import PERIOD, read_bits
-from .waves import read_waves
+from .waves import read_waves, run_figures
 
 COLOURS = {"ck0": "tab:blue", "ck90": "tab:orange", "ck180": "tab:green", "ck270": "tab:red"}
 BIT_COLOURS = {0: "tab:purple", 1: "tab:olive"}
@@ -82,9 +82,9 @@ def main(argv=None):
                                      description="Plot the folded eye of a lane run.")
     parser.add_argument("--waves", required=True)
     parser.add_argument("--ui", type=float, required=True)
-    parser.add_argument("--start", type=float, required=True)
+    parser.add_argument("--start", type=float, default=None)
     parser.add_argument("--stop", type=float, default=None)
-    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--out", required=True)
     parser.add_argument("--title", required=True,
                         help="names the run, the schematic-level transistor lane and the corner")
@@ -92,10 +92,22 @@ def main(argv=None):
                         help="bits sent; without it the traces are drawn unlabelled and unmeasured")
     parser.add_argument("--min-bits", type=int, default=130,
                         help="fewest compared bits that fix the latency")
-    parser.add_argument("--aperture", type=float, default=0.0,
+    parser.add_argument("--aperture", type=float, default=None,
                         help="sampler aperture delay after the clock pin crossing, seconds")
+    parser.add_argument("--run-log", default=None,
+                        help="the lane bench's log, which gives vdd_v, start_s and aperture_ps")
     arguments = parser.parse_args(argv)
     try:
+        if arguments.run_log is not None:
+            if any(value is not None for value in (arguments.vdd, arguments.start, arguments.aperture)):
+                raise MeasureError("--run-log gives vdd, start and aperture, so none of them may be typed")
+            run = run_figures(arguments.run_log, ("vdd_v", "start_s", "aperture_ps"))
+            arguments.vdd, arguments.start = run["vdd_v"], run["start_s"]
+            arguments.aperture = run["aperture_ps"] * 1e-12
+        elif arguments.vdd is None or arguments.start is None:
+            raise MeasureError("give --vdd and --start, or --run-log")
+        if arguments.aperture is None:
+            arguments.aperture = 0.0
         required = ("rx_in", "vref", *DATA_CLOCKS)
         if arguments.sent is not None:
             required += WORD_COLUMNS

@@ -165,3 +165,22 @@ def edges(waves, name, level, direction, start=None, stop=None):
     if stop is not None:
         times = times[times <= stop]
     return times
+
+
+def run_figures(path, names):
+    """Figures printed once each as name = number in a bench's log."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    found = {}
+    for name in names:
+        values = [line.split("=", 1)[1].strip() for line in lines
+                  if re.match(rf"^\s*{re.escape(name)}\s*=", line)]
+        if len(values) != 1:
+            raise MeasureError(f"{path} prints {name} {len(values)} times, not once")
+        if not _is_number(values[0]) or not np.isfinite(float(values[0])):
+            raise MeasureError(f"{path}: {name} = {values[0]} is not a number")
+        found[name] = float(values[0])
+    return found

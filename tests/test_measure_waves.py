@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.waves import canonical_name, crossings, edges, read_waves
+from measure.waves import canonical_name, crossings, edges, read_waves, run_figures
 
 CASES = Path(__file__).parent / "cases"
 
@@ -80,3 +80,28 @@ def test_edges_keep_window():
     assert edges(waves, "rx_in", 0.2, "rising") == pytest.approx([0.5e-9])
     assert edges(waves, "rx_in", 0.2, "rising", start=0.6e-9).size == 0
     assert edges(waves, "rx_in", 0.2, "falling").size == 0
+
+
+def test_run_figures_reads_each_name_once(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("lane: aperture 81.8 ps\naperture_ps = 81.8\nvdd_v = 1.14\nstart_s = 1.35e-08\n")
+    assert run_figures(log, ("vdd_v", "start_s", "aperture_ps")) == {
+        "vdd_v": 1.14, "start_s": 1.35e-08, "aperture_ps": 81.8}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("vdd_v = 1.14\n", "prints aperture_ps 0 times"),
+    ("aperture_ps = 81.8\naperture_ps = 60.9\n", "prints aperture_ps 2 times"),
+    ("aperture_ps = 81.8ps\n", "is not a number"),
+    ("aperture_ps = nan\n", "is not a number"),
+])
+def test_run_figures_fail_on_a_missing_repeated_or_garbled_figure(tmp_path, text, message):
+    log = tmp_path / "command.log"
+    log.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        run_figures(log, ("aperture_ps",))
+
+
+def test_run_figures_fail_without_the_log(tmp_path):
+    with pytest.raises(MeasureError):
+        run_figures(tmp_path / "none.log", ("aperture_ps",))

@@ -1,7 +1,9 @@
 """Run every logic bench case and print its figures"""
 
+import os
 import sys
 import time
+from pathlib import Path
 
 from . import LogicError
 from .figures import summarise
@@ -52,11 +54,17 @@ def figures_of(records):
     return figures
 
 
+def build_folder():
+    """Folder of this run's Icarus build, inside the sign-off run's own folder where there is one."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    return Path(folder) / "icarus" if folder else ROOT / "build" / "logic" / "bench"
+
+
 def main():
     began = time.process_time()
     progress("logic bench: building the RTL and running every case on Icarus")
     try:
-        records = run_module("logic.cases", ROOT / "build" / "logic" / "bench")
+        records = run_module("logic.cases", build_folder())
         figures = figures_of(complete(records))
     except LogicError as error:
         progress(f"logic bench: {error}")

@@ -87,11 +87,20 @@ class Bench:
         self.cycles = 0
         self.edge_override = None
         self.watch = None
+        self.clk = dut.clk
+        self.q = dut.q
+        self.e = dut.e
+        self.early = dut.early
+        self.ccw = dut.ccw
+        self.dcw = dut.dcw
+        self.state = dut.state
+        self.quarter = Timer(QUARTER_PS, unit="ps")
+        self.half = Timer(2 * QUARTER_PS, unit="ps")
 
     async def reset(self):
         dut = self.dut
         hold_in_reset(dut)
-        await Timer(2 * QUARTER_PS, unit="ps")
+        await self.half
         for _ in range(2):
             await self.clock()
         dut.rst_n.value = 1
@@ -99,22 +108,21 @@ class Bench:
 
     async def clock(self):
         """One cycle with the pin inputs held."""
-        self.dut.clk.value = 1
-        await Timer(2 * QUARTER_PS, unit="ps")
-        self.dut.clk.value = 0
-        await Timer(2 * QUARTER_PS, unit="ps")
+        self.clk.value = 1
+        await self.half
+        self.clk.value = 0
+        await self.half
 
     def codes(self):
-        bits = int(self.dut.dcw.value)
-        return int(self.dut.ccw.value), [(bits >> (6 * pin)) & 63 for pin in range(PINS)]
+        bits = int(self.dcw.value)
+        return int(self.ccw.value), [(bits >> (6 * pin)) & 63 for pin in range(PINS)]
 
     async def cycle(self):
         """One cycle with the plant: codes out, early and both words in."""
-        dut = self.dut
-        dut.clk.value = 1
-        await Timer(QUARTER_PS, unit="ps")
+        self.clk.value = 1
+        await self.quarter
         ccw, dcws = self.codes()
-        dut.early.value = self.plant.early(ccw)
+        self.early.value = self.plant.early(ccw)
         words = self.plant.step(ccw, dcws)
         if self.edge_override is not None:
             words = self.edge_override(words)
@@ -124,14 +132,14 @@ class Bench:
             e_first |= ea << (2 * pin)
             q_second |= qb << (8 * pin)
             e_second |= eb << (2 * pin)
-        dut.q.value = q_first
-        dut.e.value = e_first
-        await Timer(QUARTER_PS, unit="ps")
-        dut.clk.value = 0
-        await Timer(QUARTER_PS, unit="ps")
-        dut.q.value = q_second
-        dut.e.value = e_second
-        await Timer(QUARTER_PS, unit="ps")
+        self.q.value = q_first
+        self.e.value = e_first
+        await self.quarter
+        self.clk.value = 0
+        await self.quarter
+        self.q.value = q_second
+        self.e.value = e_second
+        await self.quarter
         self.cycles += 1
         if self.watch is not None:
             self.watch(self, ccw, dcws)
@@ -167,10 +175,10 @@ class Bench:
         start = self.cycles
         for _ in range(limit):
             await self.cycle()
-            state, cause, pin = self.status()
+            state = int(self.state.value)
             if during is not None:
                 during(self, state)
             if state in (DONE, FAIL):
-                return state, cause, pin, self.cycles - start
+                break
         state, cause, pin = self.status()
         return state, cause, pin, self.cycles - start

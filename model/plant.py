@@ -73,12 +73,41 @@ class Slice:
         self.aperture_rise = corner.aperture_rise
         self.aperture_fall = corner.aperture_fall
 
+        # Constants of every step
+        self.origin = self.corner.launch + self.skews[:, None] * self.ui
+        self.lowest_skew = float(np.min(self.skews))
+        self.ages = np.arange(self.memory + 2)
+        self._align_aggressor()
+        self.edge_tables = np.concatenate((self.victim_tables, self.aggressor_tables)).ravel()
+        self.table_length = self.victim_tables.shape[1]
+        self.apertures = np.stack((np.tile(self.aperture_rise, GROUPS_PER_STEP),
+                                   np.tile(self.aperture_fall, GROUPS_PER_STEP)))
+        self.aperture_split = self.aperture_rise - self.aperture_fall
+        self.threshold = self.corner.vref + self.offsets
+        self.bit_weights = 1 << np.arange(8)
+        self.base_key = None
+        self.base = None
+        self.instants_key = None
+        self.instants = None
+
     # Sampler timing
     def _pin_instants(self, ccw, dcws):
         """Clock pin crossings, shape (pin, phase), after the group's transmit edge."""
-        base = pin_instants(self.corner, ccw, self.corner.strobe_dcw, self.strobe_extra_s, self.route)
+        key = (ccw, self.strobe_extra_s)
+        if key != self.base_key:
+            self.base = pin_instants(self.corner, ccw, self.corner.strobe_dcw, self.strobe_extra_s,
+                                     self.route)
+            self.base_key = key
         shift = self.corner.dcdl[np.asarray(dcws)] - self.corner.dcdl[self.corner.strobe_dcw]
-        return base[None, :] + shift[:, None]
+        return self.base[None, :] + shift[:, None]
+
+    def _step_instants(self, ccw, dcws):
+        """Pin crossings of this step, kept while the codes and the extra strobe delay hold."""
+        key = (ccw, self.strobe_extra_s, dcws.tobytes())
+        if key != self.instants_key:
+            self.instants = self._pin_instants(ccw, dcws)
+            self.instants_key = key
+        return self.instants
 
     def early(self, ccw):
         if not 0 <= ccw <= 63:
@@ -97,6 +126,10 @@ class Slice:
         self.flips[pin] += int(count)
 
     # Transmitted data
+    def _align_aggressor(self):
+        """Aggressor bits at the victim line's positions, for one gather of both."""
+        self.aggressor_line = self.aggressor[(np.arange(BUFFER_BITS) + self.line_base) % 127]
+
     def _extend_line(self, last_bit):
         """Send bits up to last_bit, holding the level while idle."""
         if last_bit < self.line_end:
@@ -106,6 +139,7 @@ class Slice:
             start = self.line_end - keep - self.line_base
             self.line[:keep] = self.line[start:start + keep]
             self.line_base = self.line_end - keep
+            self._align_aggressor()
         count = last_bit + 1 - self.line_end
         new = np.arange(self.line_end, last_bit + 1)
         if self.idle:
@@ -119,29 +153,40 @@ class Slice:
     def _levels(self, times):
         """Voltage at each pin's sampler input at the given times, shape (pin, n)."""
         ui = self.ui
-        origin = self.corner.launch + self.skews[:, None] * ui
-        newest = np.floor((times - origin) / ui).astype(np.int64)
-        bits = newest[..., None] - np.arange(self.memory + 1)
-        tau = times[..., None] - (origin[..., None] + bits * ui)
-        index = bits - self.line_base
-        change = self.line[index] - self.line[index - 1]
-        start = self.line[index[..., -1] - 1]
-        level = self.response.low + self.response.swing * start + self._edges(self.victim_tables, tau, change)
+        newest = np.floor((times - self.origin) / ui).astype(np.int64)
+        index = newest - self.line_base - self.ages[:, None, None]
+        sent = self.line[index]
+        crossed = self.aggressor_line[index]
+
+        # Hold the age of each bit on the first axis, so that sums over bits are plain adds
+        tau = np.empty((2,) + index[1:].shape)
+        np.subtract(times, self.origin + (index[:-1] + self.line_base) * ui, out=tau[0])
+        change = np.empty(tau.shape, dtype=np.int8)
+        np.subtract(sent[:-1], sent[1:], out=change[0])
 
         # Add the aggressor, half a UI after the victim's launch as in the lane
-        change = self.aggressor[bits % 127] - self.aggressor[(bits - 1) % 127]
-        return level + self._edges(self.aggressor_tables, tau - 0.5 * ui, change)
+        np.subtract(tau[0], 0.5 * ui, out=tau[1])
+        np.subtract(crossed[:-1], crossed[1:], out=change[1])
+        edges = self._edges(tau, change)
+        level = self.response.low + self.response.swing * sent[-1] + edges[0]
+        return level + edges[1]
 
-    def _edges(self, tables, tau, change):
-        """Sum of rising (change 1) and falling (change -1) responses, one table lookup."""
-        length = tables.shape[1]
+    def _edges(self, tau, change):
+        """Sums of rising (change 1) and falling (change -1) responses, victim then aggressor."""
+        length = self.table_length
         position = np.clip(tau / self.response.step_s, 0.0, length - 1.0)
         index = np.minimum(position.astype(np.int64), length - 2)
         weight = position - index
-        flat = tables.ravel()
-        index = index + length * (change < 0)
-        value = flat[index] * (1.0 - weight) + flat[index + 1] * weight
-        return np.sum(value * (change != 0), axis=-1)
+        index += length * (change < 0)
+        index[1] += 2 * length
+        value = self.edge_tables[index] * (1.0 - weight) + self.edge_tables[index + 1] * weight
+        value *= change != 0
+
+        # Add the bits oldest last, in the order of a sum over the last axis
+        total = value[:, 0] + value[:, 1]
+        for age in range(2, value.shape[1]):
+            total += value[:, age]
+        return total
 
     # One 160 MHz cycle
     def step(self, ccw, dcws):
@@ -157,36 +202,35 @@ class Slice:
     def _clocks(self, ccw, dcws):
         """Clock pin crossings of this cycle's four strobe groups, shape (pin, group, phase)."""
         first_ui = 4 * (GROUPS_PER_STEP * self.step_count + self.group_shift) + self.divider_ui
-        group_edges = self.corner.launch + (first_ui + 4 * np.arange(GROUPS_PER_STEP)) * self.ui
-        clocks = group_edges[None, :, None] + self._pin_instants(ccw, dcws)[:, None, :]
+        group_edges = [self.corner.launch + (first_ui + 4 * group) * self.ui
+                       for group in range(GROUPS_PER_STEP)]
+        instants = self._step_instants(ccw, dcws)
+        clocks = np.asarray(group_edges)[None, :, None] + instants[:, None, :]
         return clocks + self.random.normal(0.0, JITTER_S, clocks.shape)
 
     def _decide(self, clocks):
         """Sampler decisions, each at its clock plus the aperture of the edge's polarity."""
-        at_rise = clocks + self.aperture_rise
-        at_fall = clocks + self.aperture_fall
-        last = max(np.max(at_rise), np.max(at_fall))
-        self._extend_line(int(np.ceil((last - self.corner.launch) / self.ui - np.min(self.skews))) + 1)
+        times = (clocks.reshape(16, 1, -1) + self.apertures).reshape(16, -1)
+        last = times.max()
+        self._extend_line(int(np.ceil((last - self.corner.launch) / self.ui - self.lowest_skew)) + 1)
 
         # Take the rise aperture's level where the input is rising
-        count = at_rise[0].size
-        levels = self._levels(np.concatenate((at_rise.reshape(16, -1), at_fall.reshape(16, -1)), axis=1))
-        level_rise = levels[:, :count].reshape(clocks.shape)
-        level_fall = levels[:, count:].reshape(clocks.shape)
-        rising = (level_rise - level_fall) * (self.aperture_rise - self.aperture_fall) > 0
+        levels = self._levels(times).reshape(16, 2, *clocks.shape[1:])
+        level_rise = levels[:, 0]
+        level_fall = levels[:, 1]
+        rising = (level_rise - level_fall) * self.aperture_split > 0
         level = np.where(rising, level_rise, level_fall)
 
-        threshold = self.corner.vref + self.offsets
         noise = self.random.normal(0.0, NOISE_V, clocks.shape)
-        return (level + noise > threshold).astype(np.int64)
+        return (level + noise > self.threshold).astype(np.int64)
 
     def _pack(self, decisions):
         """Two strobe groups a word: q0 to q7 in time order, e0 and e1 from the edge sampler."""
-        data = self._apply_flips(decisions[:, :, list(DATA_ORDER)].reshape(16, WORDS_PER_STEP, 8))
+        data = self._apply_flips(decisions[:, :, DATA_ORDER].reshape(16, WORDS_PER_STEP, 8))
         edges = decisions[:, :, EDGE_INDEX].reshape(16, WORDS_PER_STEP, 2)
-        q = (data << np.arange(8)).sum(axis=-1)
-        e = edges[..., 0] + 2 * edges[..., 1]
-        return [(int(q[pin, 0]), int(e[pin, 0]), int(q[pin, 1]), int(e[pin, 1])) for pin in range(16)]
+        q = (data @ self.bit_weights).tolist()
+        e = (edges[..., 0] + 2 * edges[..., 1]).tolist()
+        return [(q[pin][0], e[pin][0], q[pin][1], e[pin][1]) for pin in range(16)]
 
     def _apply_flips(self, data):
         pending = np.flatnonzero(self.flips)

@@ -163,3 +163,67 @@ def test_bad_arguments_fail(corner):
     plant = Slice(corner, [0.3] * 16)
     with pytest.raises(ModelError):
         plant.step(32, [64] * 16)
+
+
+def plain_levels(plant, times):
+    """Sampler input levels by the direct superposition, one bit age on the last axis."""
+    ui = plant.ui
+    origin = plant.corner.launch + plant.skews[:, None] * ui
+    newest = np.floor((times - origin) / ui).astype(np.int64)
+    bits = newest[..., None] - np.arange(plant.memory + 1)
+    tau = times[..., None] - (origin[..., None] + bits * ui)
+    index = bits - plant.line_base
+
+    def edges(tables, tau, change):
+        length = tables.shape[1]
+        position = np.clip(tau / plant.response.step_s, 0.0, length - 1.0)
+        low = np.minimum(position.astype(np.int64), length - 2)
+        weight = position - low
+        flat = tables.ravel()
+        low = low + length * (change < 0)
+        value = flat[low] * (1.0 - weight) + flat[low + 1] * weight
+        return np.sum(value * (change != 0), axis=-1)
+
+    change = plant.line[index] - plant.line[index - 1]
+    start = plant.line[index[..., -1] - 1]
+    level = plant.response.low + plant.response.swing * start + edges(plant.victim_tables, tau, change)
+    change = plant.aggressor[bits % 127] - plant.aggressor[(bits - 1) % 127]
+    return level + edges(plant.aggressor_tables, tau - 0.5 * ui, change)
+
+
+def test_step_levels_equal_the_plain_superposition(corner, codes):
+    # Run past several shifts of the line buffer, an idle stretch and a strobe ramp, and compare
+    # bit for bit, because a last-bit difference can flip a sampler near VREF.
+    ccw, dcw = codes
+    plant = Slice(corner, np.linspace(-0.3, 0.3, 16), seed=9, start_state=5)
+    evaluate = plant._levels
+    compared = []
+
+    def checked(times):
+        levels = evaluate(times)
+        assert np.array_equal(levels, plain_levels(plant, times))
+        compared.append(levels.shape)
+        return levels
+
+    plant._levels = checked
+    for step in range(260):
+        plant.idle = 100 <= step < 140
+        plant.strobe_extra_s = 0.5e-12 * step
+        plant.step(ccw, [dcw - 3 + step // 50] * 16)
+    print(f"{len(compared)} steps compared, line base now {plant.line_base}")
+    assert len(compared) == 260
+    assert plant.line_base > 0
+
+
+def test_codes_and_strobe_delay_reach_the_next_step(corner, codes):
+    ccw, dcw = codes
+    held = Slice(corner, [SKEW_UI] * 16, seed=10)
+    fresh = Slice(corner, [SKEW_UI] * 16, seed=10)
+    for step in range(40):
+        extra = 2e-12 * (step % 4)
+        dcws = [dcw + step // 10] * 16
+        held.strobe_extra_s = fresh.strobe_extra_s = extra
+        fresh.base_key = fresh.instants_key = None
+        assert held.step(ccw - step // 20, dcws) == fresh.step(ccw - step // 20, dcws)
+    assert held.sampling_error_s(3, ccw, dcw) == pytest.approx(
+        Slice(corner, [SKEW_UI] * 16).sampling_error_s(3, ccw, dcw) + extra, abs=1e-15)

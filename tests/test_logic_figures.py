@@ -3,7 +3,7 @@
 import pytest
 
 from logic import LogicError
-from logic.bench import complete, figures_of
+from logic.bench import build_folder, complete, figures_of
 from logic.figures import changes_per_10us, code_changes, summarise, worst_magnitude
 from logic.harness import spread_skews, ui_in_codes
 
@@ -122,3 +122,10 @@ def test_spread_skews_span_and_order():
     assert min(skews) == pytest.approx(-0.3) and max(skews) == pytest.approx(0.3)
     assert skews == spread_skews(3)
     assert skews != spread_skews(4)
+
+
+def test_build_lands_in_the_run_folder(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert build_folder() == tmp_path / "icarus"
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert build_folder().parts[-3:] == ("build", "logic", "bench")

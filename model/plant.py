@@ -182,7 +182,7 @@ class Slice:
         value = self.edge_tables[index] * (1.0 - weight) + self.edge_tables[index + 1] * weight
         value *= change != 0
 
-        # Add the bits oldest last, in the order of a sum over the last axis
+        # Add the bits newest first, which is the order of a sum over the last axis
         total = value[:, 0] + value[:, 1]
         for age in range(2, value.shape[1]):
             total += value[:, age]

@@ -108,10 +108,8 @@ module deser_8to16 (
             aligned <= '0;
             aligned_valid <= '0;
         end else begin
-            for (int j = 0; j < 16; j++) begin
-                aligned[j] <= window[6'(32 + j) - {1'b0, delay}];
-                aligned_valid[j] <= window_valid[6'(32 + j) - {1'b0, delay}];
-            end
+            aligned <= window[6'd32 - {1'b0, delay} +: 16];
+            aligned_valid <= window_valid[6'd32 - {1'b0, delay} +: 16];
         end
     end
 

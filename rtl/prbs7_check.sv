@@ -19,9 +19,7 @@ module prbs7_check (
 
     // Count wrong bits in the word
     always_comb begin
-        count = '0;
-        for (int k = 0; k < 16; k++)
-            count = count + {4'd0, wrong[k]};
+        count = 5'($countones(wrong));
     end
 
     // Accumulate with saturation

@@ -11,31 +11,18 @@ module prbs7_gen (
     output logic [6:0]  next_state
 );
 
-    // Advance x^7 + x^6 + 1 by a number of bits, first bit in word bit 0
-    function automatic logic [22:0] advance(input logic [6:0] start, input int count);
-        logic [6:0]  s;
-        logic [15:0] bits;
-        logic        b;
-        s = start;
-        bits = '0;
-        for (int k = 0; k < 17; k++) begin
-            if (k < count) begin
-                b = s[6] ^ s[5];
-                s = {s[5:0], b};
-                if (k < 16)
-                    bits[k] = b;
-            end
-        end
-        return {s, bits};
-    endfunction
+    logic [6:0]  chain [18];
+    logic [16:0] bits;
 
-    logic [22:0] step16;
-    logic [22:0] step17;
+    // Advance x^7 + x^6 + 1 one bit a stage, first bit in word bit 0
+    assign chain[0] = state;
+    for (genvar k = 0; k < 17; k++) begin : steps
+        assign bits[k] = chain[k][6] ^ chain[k][5];
+        assign chain[k + 1] = {chain[k][5:0], bits[k]};
+    end
 
-    assign step16 = advance(state, 16);
-    assign step17 = advance(state, 17);
-    assign word = step16[15:0];
-    assign next_state = slip ? step17[22:16] : step16[22:16];
+    assign word = bits[15:0];
+    assign next_state = slip ? chain[17] : chain[16];
 
     // Hold a nonzero state
     always_ff @(posedge clk or negedge rst_n) begin

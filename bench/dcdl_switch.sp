@@ -4,11 +4,16 @@
 vsupply vdd 0 {vdd}
 
 * Strobe phases at 640 MHz
-vclock0 clock0 0 pulse(0 {vdd} 0.3n 100p 100p 681p 1.5625n)
-vclock45 clock45 0 pulse(0 {vdd} 0.4953n 100p 100p 681p 1.5625n)
-vclock90 clock90 0 pulse(0 {vdd} 0.6906n 100p 100p 681p 1.5625n)
-vclock180 clock180 0 pulse(0 {vdd} 1.08125n 100p 100p 681p 1.5625n)
-vclock270 clock270 0 pulse(0 {vdd} 1.4719n 100p 100p 681p 1.5625n)
+* Each phase is a smooth source with the mid-rail slope of a 100 ps ramp. The corners of pulse
+* sources are breakpoints, twenty a cycle for five phases, and the step restarts small after each,
+* so a 12 ns run took 2,294 timepoints at an 8 ps maximum step against 1,517 with these sources.
+* Against pulse sources every reported delay moved by 7 to 13 ps, which is the edge shape, and the
+* worst displacement by at most 0.008 steps at tt, slow and fast.
+bclock0 clock0 0 v = {vdd}/2*(1 + tanh(5*sin(2*pi*(time - 0.35n)/1.5625n))/tanh(5))
+bclock45 clock45 0 v = {vdd}/2*(1 + tanh(5*sin(2*pi*(time - 0.5453n)/1.5625n))/tanh(5))
+bclock90 clock90 0 v = {vdd}/2*(1 + tanh(5*sin(2*pi*(time - 0.7406n)/1.5625n))/tanh(5))
+bclock180 clock180 0 v = {vdd}/2*(1 + tanh(5*sin(2*pi*(time - 1.13125n)/1.5625n))/tanh(5))
+bclock270 clock270 0 v = {vdd}/2*(1 + tanh(5*sin(2*pi*(time - 1.5219n)/1.5625n))/tanh(5))
 rclock0 clock0 in0 100
 rclock45 clock45 in45 100
 rclock90 clock90 in90 100
@@ -19,13 +24,16 @@ rclock270 clock270 in270 100
 * From code 31 the code steps to 32, 31, 47, 48, 47, 15, 16 and 15, one change
 * every fourth cycle. Each change comes 1.14 ns after a DQS0 input edge, which
 * keeps it at least 290 ps from the register clock edge for these codes at
-* every corner, as the timed logic would.
-vcode0 code0 0 pwl(0 {vdd} 9.2775n {vdd} 9.3275n 0 15.5275n 0 15.5775n {vdd} 28.0275n {vdd} 28.0775n 0 34.2775n 0 34.3275n {vdd} 46.7775n {vdd} 46.8275n 0 53.0275n 0 53.0775n {vdd})
-vcode1 code1 0 pwl(0 {vdd} 9.2775n {vdd} 9.3275n 0 15.5275n 0 15.5775n {vdd} 28.0275n {vdd} 28.0775n 0 34.2775n 0 34.3275n {vdd} 46.7775n {vdd} 46.8275n 0 53.0275n 0 53.0775n {vdd})
-vcode2 code2 0 pwl(0 {vdd} 9.2775n {vdd} 9.3275n 0 15.5275n 0 15.5775n {vdd} 28.0275n {vdd} 28.0775n 0 34.2775n 0 34.3275n {vdd} 46.7775n {vdd} 46.8275n 0 53.0275n 0 53.0775n {vdd})
-vcode3 code3 0 pwl(0 {vdd} 9.2775n {vdd} 9.3275n 0 15.5275n 0 15.5775n {vdd} 28.0275n {vdd} 28.0775n 0 34.2775n 0 34.3275n {vdd} 46.7775n {vdd} 46.8275n 0 53.0275n 0 53.0775n {vdd})
-vcode4 code4 0 pwl(0 {vdd} 9.2775n {vdd} 9.3275n 0 15.5275n 0 15.5775n {vdd} 21.7775n {vdd} 21.8275n 0 28.0275n 0 28.0775n {vdd} 34.2775n {vdd} 34.3275n 0 46.7775n 0 46.8275n {vdd} 53.0275n {vdd} 53.0775n 0)
-vcode5 code5 0 pwl(0 0 9.2775n 0 9.3275n {vdd} 15.5275n {vdd} 15.5775n 0 21.7775n 0 21.8275n {vdd} 40.5275n {vdd} 40.5775n 0)
+* every corner, as the timed logic would. The first change comes four cycles
+* after power-up, and the run ends once the last new delay is read at slow.
+* Against a run starting two cycles later and 4 ns longer, every delay held
+* within 0.05 ps and the worst displacement within 0.001 steps at tt.
+vcode0 code0 0 pwl(0 {vdd} 6.1525n {vdd} 6.2025n 0 12.4025n 0 12.4525n {vdd} 24.9025n {vdd} 24.9525n 0 31.1525n 0 31.2025n {vdd} 43.6525n {vdd} 43.7025n 0 49.9025n 0 49.9525n {vdd})
+vcode1 code1 0 pwl(0 {vdd} 6.1525n {vdd} 6.2025n 0 12.4025n 0 12.4525n {vdd} 24.9025n {vdd} 24.9525n 0 31.1525n 0 31.2025n {vdd} 43.6525n {vdd} 43.7025n 0 49.9025n 0 49.9525n {vdd})
+vcode2 code2 0 pwl(0 {vdd} 6.1525n {vdd} 6.2025n 0 12.4025n 0 12.4525n {vdd} 24.9025n {vdd} 24.9525n 0 31.1525n 0 31.2025n {vdd} 43.6525n {vdd} 43.7025n 0 49.9025n 0 49.9525n {vdd})
+vcode3 code3 0 pwl(0 {vdd} 6.1525n {vdd} 6.2025n 0 12.4025n 0 12.4525n {vdd} 24.9025n {vdd} 24.9525n 0 31.1525n 0 31.2025n {vdd} 43.6525n {vdd} 43.7025n 0 49.9025n 0 49.9525n {vdd})
+vcode4 code4 0 pwl(0 {vdd} 6.1525n {vdd} 6.2025n 0 12.4025n 0 12.4525n {vdd} 18.6525n {vdd} 18.7025n 0 24.9025n 0 24.9525n {vdd} 31.1525n {vdd} 31.2025n 0 43.6525n 0 43.7025n {vdd} 49.9025n {vdd} 49.9525n 0)
+vcode5 code5 0 pwl(0 0 6.1525n 0 6.2025n {vdd} 12.4025n {vdd} 12.4525n 0 18.6525n 0 18.7025n {vdd} 37.4025n {vdd} 37.4525n 0)
 rcode0 code0 d0 1k
 rcode1 code1 d1 1k
 rcode2 code2 d2 1k
@@ -60,24 +68,25 @@ xload270 out270 0 cparasitic c=28f
 
 .control
 * Step at 8 ps at most
-* Against 2 ps every delay that the bench reports held within 0.6 ps and the displacement within
-* 0.02 ps. A coarser step buys little, because the edges in flight keep the step near 5 ps.
+* With pulse sources, against 2 ps every delay that the bench reports held within 0.6 ps and the
+* displacement within 0.02 ps. Steps of 10, 12 and 16 ps moved the worst displacement at fast by
+* 0.03, 0.07 and 0.03 steps, so the step stays.
 set maxstep = 8p
 op
 setplot const
 let supply = op1.vdd
 let half = supply/2
-let edges = 37
+let edges = 35
 let changes = 6
 let period = 1.5625n
-let finish = 60.4n
+let finish = 56.4n
 let worst = 0
 let worst_steps = 0
-let tin = vector(37)
-let tout = vector(37)
+let tin = vector(35)
+let tout = vector(35)
 let tchange = vector(6)
 
-tran 1p 60.4n 0 $maxstep
+tran 1p 56.4n 0 $maxstep
 
 * Find when the register output moves
 * q0 moves at each one-code change of the sequence and at no other. The

@@ -3,7 +3,7 @@ Strobe receiver and quadrature divider through the long route
 .include channel/route_long.spice
 
 .param ui=390.625p
-.param launch=0.2n release=2.5n
+.param launch=0.2n release=1.7n
 
 * Supply the driver apart from the receiver and divider
 Vdrive vdd_tx 0 {vdd}
@@ -49,7 +49,7 @@ Xline_c tx_c dqs_c line_long
 Xpad_t dqs_t vdd 0 pad_esd
 Xpad_c dqs_c vdd 0 pad_esd
 
-* Hold the reset for about three strobe periods, then release it
+* Hold the reset for about two strobe periods, then release it
 Vreset source_rst 0 PWL(0 {vdd} {release} {vdd} {release+50p} 0)
 Rreset source_rst rst 1k
 
@@ -64,15 +64,16 @@ XCLIB ib 0 cparasitic c=15f
 XCLQB qb 0 cparasitic c=15f
 
 .control
-* Run at a 4 ps step
-* Against a 0.5 ps step the duty and I/Q errors moved by under 0.03 ps, with and without
-* mismatch. The phases repeat within 0.01 ps from 1 ns after the reset release, so the window
-* opens at 4 ns and holds four ck periods and two divided periods.
-tran 4p 9n 0 4p
+* Run at an 8 ps step
+* Against a 1 ps step the duty error moved by at most 0.08 ps and the I/Q error by 0.003 ps at
+* tt, slow and fast, and the delay by 0.9 ps. The phases repeat within 0.01 ps from 1 ns after
+* the reset release, and a window opened 5.5 ns after it gave the same figures within 0.003 ps,
+* so the window opens at 2.7 ns and holds four ck periods and two divided periods.
+tran 8p 7.7n 0 8p
 
 * Set the window and thresholds
 let period = 781.25e-12
-let window = 4n
+let window = 2.7n
 let cycles = 4
 let divided = 2
 let half = mean(v(vdd)) / 2
@@ -156,10 +157,10 @@ let held_i = 2
 let held_q = 2
 let held_ib = -1
 let held_qb = -1
-meas tran held_i max v(i) from=2n to=2.4n > /dev/null
-meas tran held_q max v(q) from=2n to=2.4n > /dev/null
-meas tran held_ib min v(ib) from=2n to=2.4n > /dev/null
-meas tran held_qb min v(qb) from=2n to=2.4n > /dev/null
+meas tran held_i max v(i) from=1.2n to=1.6n > /dev/null
+meas tran held_q max v(q) from=1.2n to=1.6n > /dev/null
+meas tran held_ib min v(ib) from=1.2n to=1.6n > /dev/null
+meas tran held_qb min v(qb) from=1.2n to=1.6n > /dev/null
 let worst = max(held_i, held_q)
 let lowest = min(held_ib, held_qb)
 

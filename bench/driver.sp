@@ -103,9 +103,9 @@ print rl_strong_db rl_weak_db
 print r_strong_high_ohm r_strong_low_ohm r_weak_high_ohm r_weak_low_ohm
 
 * run the serialised pattern
-* The run stops two UI after the last falling bit starts. A 4 ps step held the edge times within
-* 0.15 ps of a 1 ps run.
-tran 1p 12.7n 0 4p
+* The run stops two UI after the last falling bit starts. Against a 1 ps step, an 8 ps step held
+* the edge times within 0.7 ps and the transmit delay within 0.3 ps.
+tran 1p 12.7n 0 8p
 let vsupply = v(vdd)[0]
 let v20 = 0.2*vsupply
 let v80 = 0.8*vsupply

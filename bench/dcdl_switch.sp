@@ -7,7 +7,7 @@ vsupply vdd 0 {vdd}
 * Each phase is a smooth source with the mid-rail slope of a 100 ps ramp. The corners of pulse
 * sources are breakpoints, twenty a cycle for five phases, and the step restarts small after each,
 * so a 12 ns run took 2,294 timepoints at an 8 ps maximum step against 1,517 with these sources.
-* Against pulse sources every reported delay moved by 7 to 13 ps, which is the edge shape, and the
+* Against pulse sources every reported delay moved by 7 to 12 ps, which is the edge shape, and the
 * worst displacement by at most 0.008 steps at tt, slow and fast.
 bclock0 clock0 0 v = {vdd}/2*(1 + tanh(5*sin(2*pi*(time - 0.35n)/1.5625n))/tanh(5))
 bclock45 clock45 0 v = {vdd}/2*(1 + tanh(5*sin(2*pi*(time - 0.5453n)/1.5625n))/tanh(5))

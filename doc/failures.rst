@@ -232,6 +232,19 @@ Switch bench took the wrong steady delay
   The switching bench took the steady delay after a change from the last edge before the next change, which
   picked up the next pair's delay. It now uses the first edge that enters a full cycle after the change.
 
+Table bench reads the first edge after a change
+  The ``dcdl`` bench measures each code on the first rising edge after the code settles, 350 ps before it,
+  while the edge before it may still carry the old code. A scratch run with three cycles a code, read on
+  the middle edge, gave steps up to 0.8 ps apart from the bench's at tt and 1.6 ps at slow (smallest step
+  7.31 against 5.72 ps, largest 12.54 against 12.74 ps at slow). The bench errs on the pessimistic side of
+  both step rows, and it is kept because the longer run costs half as much again.
+
+Pulse phases cut the switch bench's time step
+  Every corner of a pulse source is a breakpoint, and the five phases of ``dcdl_switch`` put twenty of them
+  in each cycle. A 12 ns run at an 8 ps maximum step took 2,294 timepoints against 1,517 with smooth phase
+  sources of the same mid-rail slope. The bench now drives the phases from those sources, which moved every
+  reported delay by 7 to 12 ps (the edge shape) and the worst displacement by at most 0.008 steps.
+
 Deserialiser
 ------------
 
@@ -403,6 +416,31 @@ row's bench. They are listed in ``signoff/pending`` with their best figures.
   3. Matched bank timing, three times the bank drivers, and a follower pull-up to about 0.7 V: no gain.
   4. Delaying only the units that turn off by 30 to 60 ps: 0.56 to 1.05 steps. The kept line gives 1.05,
      0.88 and 1.10 steps at tt, slow and fast.
+
+``dcdl`` bench cost (an aim of 25 CPU seconds at tt, 58 today)
+  Each run is a scratch copy of the bench at tt, compared code by code with the bench or with a 2 ps run.
+  1. One rising edge a code at 640 MHz, the code settled 200 ps before it: steps moved by up to 2.2 ps at
+     tt and 25 ps at slow, where the delay at code 63 (1.78 ns) is longer than a period, so a change always
+     meets an edge in flight.
+  2. One rising edge a code with each code's period stretched to its slow delay plus 0.56 ns: 43 CPU
+     seconds, but delays moved by -1.7 to +4.0 ps and steps by 1.4 ps against the three-cycle run, because
+     the falling edge behind the measured one came 1.2 ns after it instead of 781 ps.
+  3. A 20 ps maximum step: 32 CPU seconds, delays +2.3 to +4.9 ps and steps within 1.2 ps of the 2 ps
+     run. Reading the output crossing by cubic interpolation made the steps worse, so the error is in the
+     integration. A truncation tolerance of 1 at 40 ps took 13,962 timepoints but rejected 4,795 and saved
+     no time.
+
+  The bench stays at two cycles a code and a 10 ps step.
+
+``dcdl_switch`` bench cost (an aim of 90 CPU seconds at tt)
+  The smooth phase sources and a start two cycles earlier brought the bench from 316 to 187 CPU seconds
+  at tt on a loaded machine (1.045 steps against 1.051).
+  1. Three cycles between changes: the first steady edge after a change ends too close to the next one at
+     slow. Taken from the bench's own run at slow, it would end 67, 383, 78, 2, 444 and 366 ps before the
+     next register change of the six judged changes.
+  2. A 16 ps step: 115 to 130 CPU seconds, but the worst displacement moved by 0.03 steps at slow and fast
+     against the 8 ps run of the same deck, and single edges at fast by up to 0.18 steps.
+  3. Steps of 10 and 12 ps: the worst displacement moved by 0.03 and 0.07 steps at fast.
 
 ``deser_errors`` (no wrong word in the ``deser`` bench at 10 mV)
   Each run is the bench's fast deck in a scratch copy, at fast with slow passives unless stated.

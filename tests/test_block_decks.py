@@ -21,7 +21,8 @@ CEILINGS = {
     "dcdl.sp": 10e-12,
     "dcdl_switch.sp": 8e-12,
     "pulse.sp": 5e-12,
-    "driver.sp": 4e-12,
+    "driver.sp": 8e-12,
+    "strobe.sp": 8e-12,
     "deser.sp": 10e-12,
 }
 

@@ -66,9 +66,10 @@ XCLQB qb 0 cparasitic c=15f
 .control
 * Run at an 8 ps step
 * Against a 1 ps step the duty error moved by at most 0.08 ps and the I/Q error by 0.003 ps at
-* tt, slow and fast, and the delay by 0.9 ps. The phases repeat within 0.01 ps from 1 ns after
-* the reset release, and a window opened 5.5 ns after it gave the same figures within 0.003 ps,
-* so the window opens at 2.7 ns and holds four ck periods and two divided periods.
+* tt, slow and fast, and the delay by 0.9 ps. Over the 16 mismatch samples at tt both errors held
+* within 0.14 ps of the earlier 4 ps run. The phases repeat within 0.01 ps from 1 ns after the
+* reset release, and a window opened 5.5 ns after it gave the same figures within 0.003 ps, so
+* the window opens at 2.7 ns and holds four ck periods and two divided periods.
 tran 8p 7.7n 0 8p
 
 * Set the window and thresholds

@@ -27,6 +27,8 @@
 .param search_step=12.5p
 .param check_step={search_step/4}
 .param table_step=10p
+.param weights_step=10p
+.param weights_stop={first_rise+3*ui}
 
 * Operating point
 * Plain Newton iteration never reaches the operating point of this block, so each run goes
@@ -45,6 +47,8 @@
 .csparam table_step={table_step}
 .csparam code_edge={code_edge}
 .csparam table_stop={first_rise+128*period}
+.csparam weights_stop={weights_stop}
+.csparam weights_step={weights_step}
 
 * Supply
 Vdd vdd 0 {vdd}

@@ -67,9 +67,11 @@ Xroute_short_weak tx_short_weak rx_short_weak agg_tx_short_weak agg_rx_short_wea
 .option klu
 .csparam halfq={vddq/2}
 .control
-* Step at 5 ps at most
-* Against 1 ps every sample that the model reads held within 0.4 % of the swing.
-tran 1p 14.28125n 0 5p uic
+* Step at 10 ps at most
+* Against 1 ps every sample that the model reads held within 0.4 % of the swing at 5 ps. At
+* 10 ps the samples moved by at most 4.2 mV (1.1 % of the swing) and the pad crossings by 0.7 ps
+* against 5 ps at tt, for 33 CPU s against 58.
+tran 1p 14.28125n 0 10p uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

@@ -1,12 +1,11 @@
 Strobe path delay from the receive pads to the sampler clock pins
 
 * The strobe transmitter sends 1010 on the true leg and 0101 on the complement over line_long.
-* The strobe path and one pin's receive slice run at DCW 32 and the CCW below, with DQ held low.
+* The strobe path and one pin's clock path run at DCW 32 and the CCW below, with DQ held low.
 .param ui=390.625p
 .param ccw=32
 
 .include spice/tx_slice.spice
-.include spice/rx_slice.spice
 .include spice/dqs45.spice
 .include spice/strobe_path.spice
 .include channel/route_long.spice
@@ -71,17 +70,46 @@ Rdcw5 dcw5 vdd 1k
 * Hold DQ low through the driver's resistance
 Rdq dq_rx 0 45
 
-* Place the strobe path and the receive slice
+* Clock path of one pin
+* This is the receive slice without its deserialiser, whose clock inputs on DQS0 and DQS90 are
+* the same capacitance that the slice's dummies put on the other three lines.
+.subckt strobe_delay_pin pad dqs0 dqs45 dqs90 dqs180 dqs270 dcw0 dcw1 dcw2 dcw3 dcw4 dcw5
++ vdd vddq vss deser_input_cap=3f code_reg_input_cap=3f
+Xpad pad vdd vss pad_esd
+Xref vddq vref vss vdd vss vref_ladder
+Xpadwire pad vss cparasitic c=15f
+Xcode dcw0 dcw1 dcw2 dcw3 dcw4 dcw5 sck0 code0 code1 code2 code3 top1 top2 top3 vdd vss code_reg
+Xline0 dqs0 code0 code1 code2 code3 top1 top2 top3 sck0 vdd vss dcdl
+Xline45 dqs45 code0 code1 code2 code3 top1 top2 top3 sck45 vdd vss dcdl
+Xline90 dqs90 code0 code1 code2 code3 top1 top2 top3 sck90 vdd vss dcdl
+Xline180 dqs180 code0 code1 code2 code3 top1 top2 top3 sck180 vdd vss dcdl
+Xline270 dqs270 code0 code1 code2 code3 top1 top2 top3 sck270 vdd vss dcdl
+Xs0 pad vref sck0 d0 d0b vdd vss sampler
+Xs45 pad vref sck45 e45 e45b vdd vss sampler
+Xs90 pad vref sck90 d90 d90b vdd vss sampler
+Xs180 pad vref sck180 d180 d180b vdd vss sampler
+Xs270 pad vref sck270 d270 d270b vdd vss sampler
+Xdeser0 sck0 vss cparasitic c={deser_input_cap}
+Xdeser90 sck90 vss cparasitic c={deser_input_cap}
+Xdummy45 sck45 vss cparasitic c={deser_input_cap+code_reg_input_cap}
+Xdummy90 sck90 vss cparasitic c={code_reg_input_cap}
+Xdummy180 sck180 vss cparasitic c={deser_input_cap+code_reg_input_cap}
+Xdummy270 sck270 vss cparasitic c={deser_input_cap+code_reg_input_cap}
+.ends
+
+* Place the strobe path and the pin
 Xstrobe strobe_t_rx strobe_c_rx rst ccw0 ccw1 ccw2 ccw3 ccw4 ccw5 dqs0 dqs45 dqs90 dqs180 dqs270 early ck160 parity vdd 0 strobe_path
-Xrx dq_rx dqs0 dqs45 dqs90 dqs180 dqs270 dcw0 dcw1 dcw2 dcw3 dcw4 dcw5 parity rst 0 q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 ck320 vdd vddq 0 rx_slice
+Xrx dq_rx dqs0 dqs45 dqs90 dqs180 dqs270 dcw0 dcw1 dcw2 dcw3 dcw4 dcw5 vdd vddq 0 strobe_delay_pin
+Xparity_pin parity 0 cparasitic c=3f ; word input of the pin's own deserialiser
 
 .option klu
 .csparam halfvdd={vdd/2}
 .csparam ccw_value={ccw}
 .control
-* Run at a 4.5 ps step until the latest DQS270 pin edge that a group after 5.6375 ns can need
-* Against a 4 ps step every figure moved by under 0.25 ps at the three corners.
-tran 1p 8.5n 0 4.5p uic
+* Run at an 8 ps step until the latest DQS270 pin edge that a group after 5.6375 ns can need
+* Against a 4.5 ps step at tt every figure moved by at most 1.8 ps, and the phases against one
+* another by at most 0.6 ps, for 106 CPU s against 158.
+tran 1p 8.5n 0 8p uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

@@ -188,29 +188,150 @@ def strobe_delays(folder):
     }
 
 
+# Tables from weights
+# A weights run measures the codes that a line's reconstruction needs, and a few more that
+# check it. A check code further from its reconstruction than the line's tolerance fails.
+DQS45_TOLERANCE_PS = (1.0, 1.5)
+DCDL_TOLERANCE_PS = (4.0,)
+BITS = np.arange(6)
+
+
+def code_bits(codes):
+    return (np.asarray(codes)[:, None] >> BITS) & 1
+
+
+def measured_codes(table, path):
+    measured = {int(row[0]): np.asarray(row[1:], dtype=float) for row in table}
+    if len(measured) != len(table):
+        raise ModelError(f"{path}: a code is measured twice")
+    if any(code < 0 or code > 63 for code in measured):
+        raise ModelError(f"{path}: codes must lie between 0 and 63")
+    return measured
+
+
+def require_codes(measured, needed, path):
+    missing = [code for code in needed if code not in measured]
+    if missing:
+        raise ModelError(f"{path}: codes {missing} are needed for the table but were not measured")
+
+
+def dqs45_reconstruction(measured, path):
+    """Code 0, each bit's weight, and a term in the square of the code fitted at code 63.
+
+    The line's delay grows a little faster than its load, so the bits' weights alone fall
+    short by about 4 ps at code 63. The square term takes that up, less each bit's own share,
+    which its weight already holds.
+    """
+    needed = [0, 1, 2, 4, 8, 16, 32, 63]
+    require_codes(measured, needed, path)
+    codes = np.arange(64)
+    bits = code_bits(codes)
+    weights = np.array([measured[1 << bit] - measured[0] for bit in BITS])
+    linear = measured[0] + bits @ weights
+    square = (codes ** 2 - bits @ (4 ** BITS)).astype(float)
+    curvature = (measured[63] - linear[63]) / square[63]
+    return linear + np.outer(square, curvature), needed
+
+
+def dcdl_reconstruction(measured, path):
+    """Each segment's code plus the low bits' weights at code 0, scaled to the segment's span.
+
+    A segment's span is its code 15 less its code 0, and the low bits' weights at code 0 sum to
+    within a few ps of the first segment's span, so the scale corrects both segment and sum.
+    """
+    needed = [0, 1, 2, 4, 8] + [code for anchor in range(0, 64, 16) for code in (anchor, anchor + 15)]
+    require_codes(measured, needed, path)
+    weights = np.array([measured[1 << bit] - measured[0] for bit in range(4)])
+    span = measured[15] - measured[0]
+    if np.any(np.abs(span) < 1e-9):
+        raise ModelError(f"{path}: codes 0 and 15 have the same delay")
+    rows = []
+    for code in range(64):
+        anchor, low = code - code % 16, code % 16
+        scale = (measured[anchor + 15] - measured[anchor]) / span
+        rows.append(measured[anchor] + scale * (code_bits([low])[0, :4] @ weights))
+    return np.array(rows), needed
+
+
+def weight_table(path, columns, reconstruction, tolerance_ps):
+    """Table of 64 codes from a weights run, failing on a check code outside its tolerance."""
+    table = read_table(path, columns + 1)
+    measured = measured_codes(table, path)
+    rows, needed = reconstruction(measured, path)
+    checks = {code: measured[code] - rows[code] for code in sorted(set(measured) - set(needed))}
+    if not checks:
+        raise ModelError(f"{path}: no check code beside the codes that the table is built from")
+    for code, residual in checks.items():
+        for column, (value, tolerance) in enumerate(zip(residual, tolerance_ps)):
+            print(f"extract: {Path(path).name} code {code} column {column + 1}: measured "
+                  f"{rows[code][column] + value:.2f} ps, reconstructed {rows[code][column]:.2f} ps, "
+                  f"off {value:+.2f} ps", file=sys.stderr)
+            if abs(value) > tolerance:
+                raise ModelError(f"{path}: code {code} lies {value:+.2f} ps from its reconstruction, "
+                                 f"more than {tolerance} ps")
+    return rows, checks, sorted(measured)
+
+
+def table_file(folder, name):
+    """The folder's weights file or its full table, never both."""
+    folder = Path(folder)
+    weights, full = folder / f"{name}_weights.txt", folder / f"{name}_table.txt"
+    if weights.is_file() and full.is_file():
+        raise ModelError(f"{folder} holds both {weights.name} and {full.name}")
+    if weights.is_file():
+        return weights, True
+    if full.is_file():
+        return full, False
+    raise ModelError(f"{folder}: {weights.name} and {full.name} are missing, so the run wrote no {name} table")
+
+
 def dcdl_table(folder):
-    table = read_table(Path(folder) / "dcdl_table.txt", 2)
+    path, from_weights = table_file(folder, "dcdl")
+    if from_weights:
+        rows, _, _ = weight_table(path, 1, dcdl_reconstruction, DCDL_TOLERANCE_PS)
+        return [float(value) for value in rows[:, 0]]
+    table = read_table(path, 2)
     if len(table) != 64 or np.any(table[:, 0] != np.arange(64)):
-        raise ModelError(f"{folder}/dcdl_table.txt must list codes 0 to 63 in order")
+        raise ModelError(f"{path} must list codes 0 to 63 in order")
     return [float(value) for value in table[:, 1]]
 
 
 def dqs45_table(folder):
-    """DQS45 offset and replica gap at every code, codes the bench skipped interpolated."""
-    path = Path(folder) / "dqs45_table.txt"
-    if not path.is_file():
-        raise ModelError(f"{path} is missing: the dqs45 bench of this run wrote no DQS45 table")
-    table = read_table(path, 3)
-    codes = table[:, 0].astype(int)
-    if np.any(np.diff(codes) <= 0) or codes[0] < 0 or codes[-1] > 63 or len(codes) < 2:
-        raise ModelError(f"{path}: codes must rise from 0 to 63, at least two of them")
+    """DQS45 offset and replica gap at every code, from weights or from a table of rising codes."""
+    path, from_weights = table_file(folder, "dqs45")
     every = np.arange(64)
-    offset = np.interp(every, codes, table[:, 1])
-    gap = np.interp(every, codes, table[:, 2])
+    if from_weights:
+        rows, _, codes = weight_table(path, 2, dqs45_reconstruction, DQS45_TOLERANCE_PS)
+        offset, gap = rows[:, 0], rows[:, 1]
+    else:
+        table = read_table(path, 3)
+        codes = table[:, 0].astype(int)
+        if np.any(np.diff(codes) <= 0) or codes[0] < 0 or codes[-1] > 63 or len(codes) < 2:
+            raise ModelError(f"{path}: codes must rise from 0 to 63, at least two of them")
+        offset = np.interp(every, codes, table[:, 1])
+        gap = np.interp(every, codes, table[:, 2])
+        codes = codes.tolist()
     if gap[-1] <= gap[0]:
         raise ModelError(f"{path}: the replica gap does not grow with CCW")
-    return {"code": every.tolist(), "measured_code": codes.tolist(),
-            "dqs45_minus_dqs0_ps": offset.tolist(), "replica_gap_ps": gap.tolist()}
+    return {"code": every.tolist(), "measured_code": codes,
+            "dqs45_minus_dqs0_ps": [float(value) for value in offset],
+            "replica_gap_ps": [float(value) for value in gap]}
+
+
+def lock_code(gap):
+    """Code whose replica gap lies nearest zero, the lower one of a tie."""
+    gap = np.asarray(gap, dtype=float)
+    if len(gap) != 64 or not np.all(np.isfinite(gap)):
+        raise ModelError("the replica gap must hold 64 finite values")
+    return int(np.argmin(np.abs(gap)))
+
+
+def steps(values):
+    """Largest and smallest step of a table between neighbouring codes."""
+    difference = np.diff(np.asarray(values, dtype=float))
+    if len(difference) == 0:
+        raise ModelError("a table of one code has no step")
+    return float(np.max(difference)), float(np.min(difference))
 
 
 def sampler_figures(folder, offset_folder=None):
@@ -269,8 +390,8 @@ def main(argv=None):
     parser.add_argument("--corner", required=True)
     parser.add_argument("--pulse", required=True, help="run folder of the pulse bench")
     parser.add_argument("--strobe", required=True, help="run folder of the strobe_delay bench")
-    parser.add_argument("--dcdl", required=True, help="run folder of the dcdl bench")
-    parser.add_argument("--dqs45", required=True, help="run folder of the dqs45 bench")
+    parser.add_argument("--dcdl", required=True, help="run folder of the dcdl weights or dcdl bench")
+    parser.add_argument("--dqs45", required=True, help="run folder of the DQS45 weights or line table")
     parser.add_argument("--sampler", required=True, help="run folder of the sampler bench")
     parser.add_argument("--offsets", default=None,
                         help="seeded run of the sampler_offsets bench, samplers of DQS0, DQS45, "

@@ -148,120 +148,14 @@ proc block_deck {name {overrides {}} {folder {}} {header {}}} {
     return $deck
 }
 
-# Block runs shared by the benches of one signoff run
-# The lane benches and the model bench of a corner need the same block runs. The first bench to
-# claim a run makes it and publishes its folder beside the bench folders, which signoff empties
-# at every run; the others wait for it and copy it. A run is keyed by its deck with the text of
-# every file that the deck includes from outside the kit, comments left out, so only equal decks
-# are shared.
-set shared [file join [file dirname [file dirname $work]] block_runs]
-set borrowed_cpu 0.0
-
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc expanded {path} {
-    global env
-    set kit [file normalize $env(PDK_ROOT)]
-    set lines {}
-    foreach line [split [read_text $path] \n] {
-        if {[regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> included]} {
-            set included [file normalize [file join [file dirname $path] $included]]
-            if {[string first $kit/ $included] != 0} {
-                lappend lines [expanded $included]
-                continue
-            }
-        }
-        if {![regexp {^\s*\*} $line]} {
-            lappend lines $line
-        }
-    }
-    return [join $lines \n]
-}
-
-# Write a block run's deck and find its shared entry
-proc block_prepare {name {overrides {}} {folder {}} {header {}}} {
-    global shared
+# Run a block bench of this corner in this bench's own folder and read its figures
+proc block_run {name {overrides {}} {folder {}} {header {}}} {
     set deck [block_deck $name $overrides $folder $header]
-    set digest [lindex [exec sha256sum << [expanded $deck]] 0]
-    return [list $name $deck [file join $shared $name-[string range $digest 0 15]]]
-}
-
-# Make a block run unless another bench has claimed it
-proc block_claim {run} {
-    lassign $run name deck entry
-    file mkdir [file dirname $entry]
-    if {[catch {open $entry.claim {WRONLY CREAT EXCL}} handle]} {
-        return 0
-    }
-    puts $handle [pid]
-    close $handle
     set before [cpu_seconds]
-    if {[catch {ngspice $deck} result]} {
-        set out [open $entry.failed w]
-        puts $out $result
-        close $out
-        error $result
-    }
-    lassign $result text seconds
-    set cpu [format %.1f [expr {[cpu_seconds] - $before}]]
-    set folder [file dirname $deck]
-    set out [open [file join $folder cpu_seconds.txt] w]
-    puts $out $cpu
-    close $out
-    file copy $folder $entry.part
-    file rename $entry.part $entry
-    log "$name bench in [file tail $folder]: $seconds s, $cpu CPU s"
-    return 1
-}
-
-# Wait for a block run that another bench makes, then copy it
-proc block_take {run} {
-    global borrowed_cpu
-    lassign $run name deck entry
-    while {![file isdirectory $entry]} {
-        if {[file exists $entry.failed]} {
-            error "the $name block run failed in another bench: [string trim [read_text $entry.failed]]"
-        }
-        set owner [string trim [read_text $entry.claim]]
-        if {$owner ne {} && ![file exists /proc/$owner]} {
-            error "the bench that claimed the $name block run ($owner) stopped without a result"
-        }
-        after 2000
-    }
-    set folder [file dirname $deck]
-    foreach path [glob -nocomplain -directory $entry *] {
-        file copy -force $path $folder
-    }
-    set cpu [string trim [read_text [file join $folder cpu_seconds.txt]]]
-    if {![string is double -strict $cpu]} {
-        error "$entry: unreadable CPU seconds '$cpu'"
-    }
-    set borrowed_cpu [expr {$borrowed_cpu + $cpu}]
-    log "$name bench in [file tail $folder]: taken from another bench, $cpu CPU s"
-}
-
-# Claim every run that is free first, then take the rest, so benches of a corner share the work
-proc block_runs {runs} {
-    set found [dict create]
-    set waiting {}
-    foreach run $runs {
-        if {![block_claim $run]} {
-            lappend waiting $run
-        }
-    }
-    foreach run $waiting {
-        block_take $run
-    }
-    foreach run $runs {
-        lassign $run name deck
-        dict set found $name [figures [read_text [file rootname $deck].log]]
-    }
-    return $found
+    lassign [ngspice $deck] text seconds
+    log [format "%s bench in %s: %.1f s, %.1f CPU s" $name [file tail [file dirname $deck]] $seconds \
+        [expr {[cpu_seconds] - $before}]]
+    return [figures $text]
 }
 
 # Header of this corner with the kit's mismatch sections and a fixed seed
@@ -487,28 +381,6 @@ proc count_devices {path} {
     return $count
 }
 
-# Code of the DQS45 table whose replica gap lies nearest zero
-proc table_lock {path} {
-    set handle [open $path]
-    set best {}
-    while {[gets $handle line] >= 0} {
-        if {[llength $line] != 3 || ![string is integer -strict [lindex $line 0]]
-                || ![string is double -strict [lindex $line 2]]} {
-            close $handle
-            error "$path: cannot read the table line '$line'"
-        }
-        lassign $line code lead gap
-        if {$best eq {} || abs($gap) < abs([lindex $best 1])} {
-            set best [list $code $gap]
-        }
-    }
-    close $handle
-    if {$best eq {}} {
-        error "$path holds no code"
-    }
-    return [lindex $best 0]
-}
-
 # CPU seconds of this script and every program it has waited for
 proc cpu_seconds {} {
     set handle [open /proc/[pid]/stat]
@@ -554,30 +426,38 @@ if {[catch {
     }
 
     # Block runs for the model
-    # The pin's five sampler offsets come from one seeded mismatch run.
+    # The pin's five sampler offsets come from one seeded mismatch run, and the strobe path runs
+    # at the lock code of the DQS45 line table.
+    set aperture_ps [require [block_run sampler_aperture] aperture_ps]
     set folder [file join $work offsets]
     file mkdir $folder
-    set runs [list [block_prepare sampler] [block_prepare dqs45_table] [block_prepare dcdl] \
-        [block_prepare pulse] \
-        [block_prepare sampler_offsets {} $folder [mismatch_header [file join $folder header.spice] 1]]]
-    set blocks [block_runs $runs]
-    set aperture_ps [require [dict get $blocks sampler] aperture_ps]
-    set lock_ccw [table_lock [file join $work dqs45_table dqs45_table.txt]]
-    log "aperture $aperture_ps ps, replica lock at CCW $lock_ccw, delay-line range [require [dict get $blocks dcdl] range_ps] ps"
-    block_runs [list [block_prepare strobe_delay [dict create ccw $lock_ccw]]]
+    block_run sampler_offsets {} $folder [mismatch_header [file join $folder header.spice] 1]
+    block_run dqs45_weights
+    block_run dcdl_weights
+    block_run pulse
+    set lines [figures [python model.tables dqs45 [file join $work dqs45_weights]]]
+    set delay_line [figures [python model.tables dcdl [file join $work dcdl_weights]]]
+    set lock_ccw [expr {int([require $lines lock_ccw])}]
+    log "aperture $aperture_ps ps, replica lock at CCW $lock_ccw, delay-line range [require $delay_line range_ps] ps"
+    block_run strobe_delay [dict create ccw $lock_ccw]
+    set block_minutes [expr {[cpu_seconds] / 60.0}]
+    log [format "block runs: %.2f CPU minutes" $block_minutes]
 
     # Model of this corner
     set params [file join $work model params.json]
     file mkdir [file dirname $params]
     python model.extract --out $params --corner $corner --pulse [file join $work pulse] \
-        --strobe [file join $work strobe_delay] --dcdl [file join $work dcdl] \
-        --dqs45 [file join $work dqs45_table] --sampler [file join $work sampler] --offsets $folder
+        --strobe [file join $work strobe_delay] --dcdl [file join $work dcdl_weights] \
+        --dqs45 [file join $work dqs45_weights] --sampler [file join $work sampler_aperture] --offsets $folder
     set model [model_figures $params --route $route]
     set model_width [require $model eye_width_${route}_ui]
     if {$mode eq "model"} {
         foreach name [dict keys $model] {
             puts "$name = [dict get $model $name]"
         }
+        puts "ccw_lock = $lock_ccw"
+        puts [format "block_cpu_minutes = %.2f" $block_minutes]
+        puts [format "bench_cpu_minutes = %.2f" [expr {[cpu_seconds] / 60.0}]]
         exit 0
     }
 
@@ -636,9 +516,8 @@ if {[catch {
     puts "devices = $devices"
     puts [format "timepoints_per_bit = %.1f" [expr {double($timepoints) / $lane_bits}]]
     puts [format "cpu_seconds_per_bit = %.3f" [expr {$cpu / $lane_bits}]]
-    # Count the block runs taken from other benches, as this bench alone would have made them
-    log [format "bench CPU: %.1f s here, %.1f s of block runs taken from other benches" [cpu_seconds] $borrowed_cpu]
-    puts [format "bench_cpu_minutes = %.1f" [expr {([cpu_seconds] + $borrowed_cpu) / 60.0}]]
+    puts [format "block_cpu_minutes = %.2f" $block_minutes]
+    puts [format "bench_cpu_minutes = %.1f" [expr {[cpu_seconds] / 60.0}]]
 } message]} {
     puts stderr "lane: $message"
     exit 1

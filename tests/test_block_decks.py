@@ -20,7 +20,10 @@ CEILINGS = {
     "sampler_offsets.sp": 5e-12,
     "dcdl.sp": 10e-12,
     "dcdl_switch.sp": 8e-12,
-    "pulse.sp": 5e-12,
+    "pulse.sp": 10e-12,
+    "strobe_delay.sp": 8e-12,
+    "dcdl_weights.sp": 10e-12,
+    "sampler_aperture.sp": 5e-12,
     "driver.sp": 4e-12,
     "deser.sp": 10e-12,
 }

@@ -2,6 +2,7 @@
 
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -9,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "bench" / "dqs45.sp"
 TABLE = ROOT / "bench" / "dqs45_table.sp"
+WEIGHTS = ROOT / "bench" / "dqs45_weights.sp"
 FIXTURE = ROOT / "bench" / "dqs45_fixture.spice"
 STAND_IN = ROOT / "tests" / "cases" / "dqs45_stand_in.spice"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -135,3 +137,40 @@ def test_early_between_rails_fails(tmp_path):
     assert status != 0
     assert "early is between the rails" in log
     assert "ccw" not in figures
+
+
+def weights_table(tmp_path):
+    rows = (tmp_path / "dqs45_weights.txt").read_text().splitlines()
+    return {int(row.split()[0]): [float(value) for value in row.split()[1:]] for row in rows}
+
+
+def test_weights_rows_and_reconstruction(tmp_path):
+    status, figures, log, _ = run_bench(tmp_path, WEIGHTS, lead_odd="0.5p")
+    assert status == 0, log
+    measured = weights_table(tmp_path)
+    print(f"weights run measured codes {sorted(measured)}")
+    assert sorted(measured) == [0, 1, 2, 4, 8, 16, 31, 32, 42, 63]
+    for code, (lead_ps, gap_ps) in measured.items():
+        assert lead_ps == pytest.approx(lead(code, odd=0.5), abs=0.2)
+        assert gap_ps == pytest.approx(2 * lead(code, odd=0.5) - 400.0, abs=0.3)
+    assert figures["end_margin_ps"] > 50
+    result = subprocess.run([sys.executable, "-m", "model.tables", "dqs45", str(tmp_path)], cwd=ROOT,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert int(printed["lock_ccw"]) == 33
+    assert float(printed["step_max_ps"]) == pytest.approx(3.5, abs=0.1)
+    assert float(printed["step_min_ps"]) == pytest.approx(2.5, abs=0.1)
+
+
+def test_weights_copy_without_an_edge_fails(tmp_path):
+    status, figures, log, _ = run_bench(tmp_path, WEIGHTS, stuck_line=16)
+    assert status != 0
+    assert "an edge of copy xw5 is missing" in log
+    assert "lead0_ps" not in figures
+
+
+def test_weights_block_without_an_edge_fails(tmp_path):
+    status, figures, log, _ = run_bench(tmp_path, WEIGHTS, stuck45=1)
+    assert status != 0
+    assert "an edge of the block is missing" in log

@@ -10,7 +10,8 @@ import pytest
 from model import ModelError
 from model.corner import CASES, PHASES, load
 from model.extract import (AGGRESSOR_FALL_BIT, AGGRESSOR_RISE_BIT, FALL_BIT, LAUNCH_PS, RISE_BIT,
-                           UI_PS, dcdl_table, dqs45_table, extract, main)
+                           UI_PS, dcdl_table, dqs45_table, extract, lock_code, main, steps)
+from model.tables import main as tables_main
 
 CASES_FOLDER = Path(__file__).parent / "cases"
 TAU_PS = 80.0
@@ -91,7 +92,7 @@ def test_round_trip_keeps_the_edges_and_tables(tmp_path):
 def test_missing_dqs45_table_fails_with_its_name(tmp_path):
     write_runs(tmp_path)
     (tmp_path / "dqs45" / "dqs45_table.txt").unlink()
-    with pytest.raises(ModelError, match="dqs45_table.txt is missing"):
+    with pytest.raises(ModelError, match="dqs45_table.txt are missing"):
         dqs45_table(tmp_path / "dqs45")
 
 
@@ -175,3 +176,130 @@ def test_offsets_need_all_five_samplers(tmp_path):
     with pytest.raises(ModelError, match="offset4_mv"):
         extract("tt", tmp_path / "pulse", tmp_path / "strobe", tmp_path / "dcdl", tmp_path / "dqs45",
                 tmp_path / "sampler", offsets)
+
+
+# Tables from weights
+DQS45_CODES = (0, 1, 2, 4, 8, 16, 32, 63, 31, 42)
+DCDL_CODES = (0, 1, 2, 4, 5, 8, 15, 16, 26, 31, 32, 37, 47, 48, 58, 63)
+
+
+def lead(code):
+    return 100.0 + 3.0 * code + 0.25 * (code & 1) + 0.002 * code ** 2
+
+
+def write_dqs45_weights(folder, shift=None):
+    """A line with 3 ps a code, 0.25 ps more on odd codes and a square term, and twice that gap."""
+    folder.mkdir(exist_ok=True)
+    lines = []
+    for code in DQS45_CODES:
+        value = lead(code) + (shift or {}).get(code, 0.0)
+        lines.append(f"{code} {value} {2 * value - 400.0}\n")
+    (folder / "dqs45_weights.txt").write_text("".join(lines))
+    return folder
+
+
+def dcdl_delay(code):
+    segment, low = divmod(code, 16)
+    return 800.0 + 150.0 * segment + 9.0 * low * (1.0 + 0.05 * segment)
+
+
+def write_dcdl_weights(folder, shift=0.0):
+    folder.mkdir(exist_ok=True)
+    rows = [f"{code} {dcdl_delay(code) + (shift if code == 37 else 0.0)}\n" for code in DCDL_CODES]
+    (folder / "dcdl_weights.txt").write_text("".join(rows))
+    return folder
+
+
+def test_dqs45_table_from_weights(tmp_path):
+    table = dqs45_table(write_dqs45_weights(tmp_path / "lines"))
+    assert table["measured_code"] == sorted(DQS45_CODES)
+    assert table["dqs45_minus_dqs0_ps"] == pytest.approx([lead(code) for code in range(64)])
+    assert table["replica_gap_ps"][45] == pytest.approx(2 * lead(45) - 400.0)
+
+
+def test_dcdl_table_from_segments_and_low_bits(tmp_path):
+    delays = dcdl_table(write_dcdl_weights(tmp_path / "line"))
+    print(f"dcdl from weights: code 0 {delays[0]}, 37 {delays[37]}, 63 {delays[63]}")
+    assert delays == pytest.approx([dcdl_delay(code) for code in range(64)])
+
+
+def test_check_code_outside_its_tolerance_fails(tmp_path):
+    write_dqs45_weights(tmp_path / "lines", {31: 1.1})
+    with pytest.raises(ModelError, match="code 31 lies \\+1.10 ps"):
+        dqs45_table(tmp_path / "lines")
+    write_dcdl_weights(tmp_path / "line", -4.5)
+    with pytest.raises(ModelError, match="code 37 lies -4.50 ps"):
+        dcdl_table(tmp_path / "line")
+
+
+def test_check_code_inside_its_tolerance_passes(tmp_path):
+    table = dqs45_table(write_dqs45_weights(tmp_path / "lines", {42: 0.7}))
+    assert table["dqs45_minus_dqs0_ps"][42] == pytest.approx(lead(42))
+    assert dcdl_table(write_dcdl_weights(tmp_path / "line", 3.5))[37] == pytest.approx(dcdl_delay(37))
+
+
+def test_weights_without_a_needed_or_a_check_code_fail(tmp_path):
+    folder = write_dqs45_weights(tmp_path / "lines")
+    path = folder / "dqs45_weights.txt"
+    rows = path.read_text().splitlines()
+    path.write_text("\n".join(row for row in rows if not row.startswith("16 ")) + "\n")
+    with pytest.raises(ModelError, match="codes \\[16\\] are needed"):
+        dqs45_table(folder)
+    path.write_text("\n".join(row for row in rows if row.split()[0] not in ("31", "42")) + "\n")
+    with pytest.raises(ModelError, match="no check code"):
+        dqs45_table(folder)
+    path.write_text("\n".join(rows + [rows[1]]) + "\n")
+    with pytest.raises(ModelError, match="measured twice"):
+        dqs45_table(folder)
+    folder = write_dcdl_weights(tmp_path / "line")
+    path = folder / "dcdl_weights.txt"
+    path.write_text("".join(row + "\n" for row in path.read_text().splitlines() if not row.startswith("47 ")))
+    with pytest.raises(ModelError, match="codes \\[47\\] are needed"):
+        dcdl_table(folder)
+
+
+def test_garbled_weights_and_two_tables_fail(tmp_path):
+    folder = write_dqs45_weights(tmp_path / "lines")
+    path = folder / "dqs45_weights.txt"
+    path.write_text(path.read_text().replace("16 ", "1б ", 1))
+    with pytest.raises(ModelError, match="cannot read"):
+        dqs45_table(folder)
+    write_dqs45_weights(folder)
+    (folder / "dqs45_table.txt").write_text("0 100 -200\n63 289 178\n")
+    with pytest.raises(ModelError, match="both"):
+        dqs45_table(folder)
+    with pytest.raises(ModelError, match="are missing"):
+        dcdl_table(folder)
+
+
+@pytest.mark.parametrize("gap, code", [((-3.0, 1.0), 1), ((-1.0, 3.0), 0)])
+def test_lock_code_nearest_zero_in_both_orders(gap, code):
+    values = np.concatenate([[-50.0], gap, np.linspace(10.0, 300.0, 61)])
+    assert lock_code(values) == code + 1
+
+
+@pytest.mark.parametrize("values, largest, smallest", [([0, 4, 6], 4, 2), ([0, 2, 6], 4, 2)])
+def test_steps_in_both_orders(values, largest, smallest):
+    assert steps(values) == (largest, smallest)
+
+
+def test_lock_code_and_steps_refuse_bad_tables():
+    with pytest.raises(ModelError, match="64 finite"):
+        lock_code([0.0] * 63)
+    with pytest.raises(ModelError, match="64 finite"):
+        lock_code([0.0] * 63 + [float("nan")])
+    with pytest.raises(ModelError, match="no step"):
+        steps([1.0])
+
+
+def test_tables_command_prints_lock_and_steps(tmp_path, capsys):
+    folder = write_dqs45_weights(tmp_path / "lines")
+    assert tables_main(["dqs45", str(folder)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    print(f"tables printed {printed}")
+    assert int(printed["lock_ccw"]) == 33
+    assert float(printed["step_max_ps"]) == pytest.approx(3.5)
+    assert float(printed["step_min_ps"]) == pytest.approx(2.756)
+    write_dcdl_weights(tmp_path / "line", 5.0)
+    assert tables_main(["dcdl", str(tmp_path / "line")]) == 1
+    assert "code 37" in capsys.readouterr().err

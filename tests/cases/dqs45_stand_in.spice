@@ -19,6 +19,8 @@ C1 plus minus {c}
 .param span=400p
 .param stuck45=0
 .param early_mid=0
+.param line_delay=120p
+.param stuck_line=-1
 
 .func level(d, e) {vdd*max(0, min(1, 0.5 + (0.25 - abs((time - first_rise - d)/period - 0.25 - floor((time - first_rise - d)/period + 0.25)))*period/e))}
 
@@ -33,4 +35,31 @@ B270 dqs270 vss v={level(fixed_delay + 2*ui + span, edge270)}
 Brequest_r request_r vss v={level(2*fixed_delay + 2*1e-12*v(lead), out_edge)}
 Brequest_q request_q vss v={level(2*fixed_delay + span, out_edge)}
 Bearly early vss v={early_mid*vdd/2 + (1 - early_mid)*vdd*u(span - 2*1e-12*v(lead))}
+Bline45 line45 vss v={level(line_delay + 1e-12*v(lead), out_edge)}
+Breplica2 replica2 vss v={level(2*line_delay + 2*1e-12*v(lead), out_edge)}
+Cload_i i vss 6f ; the weights bench's copies put 6 fF on their i
+.ends
+
+* Lines of a known code, for the weights bench
+* The lines see the same lead as the block. A copy whose code is stuck_line has no line45 edge.
+.subckt dqs45_lines i c0 c1 c2 c3 c4 c5 line45 replica1 replica2 vdd vss
+Bcode code vss v={u(v(c0)-vdd/2) + 2*u(v(c1)-vdd/2) + 4*u(v(c2)-vdd/2) + 8*u(v(c3)-vdd/2) + 16*u(v(c4)-vdd/2) + 32*u(v(c5)-vdd/2)}
+Blead lead vss v={1e12*(lead0 + lead_step*v(code) + lead_odd*(v(code) - 2*floor(v(code)/2)))}
+Bline45 line45 vss v={(abs(v(code) - stuck_line) < 0.5 ? 0 : 1)*level(line_delay + 1e-12*v(lead), out_edge)}
+Breplica1 replica1 vss v={level(line_delay + 1e-12*v(lead), out_edge)}
+Breplica2 replica2 vss v={level(2*line_delay + 2*1e-12*v(lead), out_edge)}
+.ends
+
+* Code buffers and loads of the block's schematic leaf
+.subckt dqs45_invs a y vdd vss
+B1 y vss v={vdd*u(vdd/2 - v(a))}
+.ends
+.subckt dqs45_inv1 a y vdd vss
+B1 y vss v={vdd*u(vdd/2 - v(a))}
+.ends
+.subckt dqs45_dummy_stage in vdd vss
+C1 in vss 1f
+.ends
+.subckt dqs45_dummy_buffer in vdd vss
+C1 in vss 2f
 .ends

@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 .PHONY: all setup layout extract lane lane_short model test measure-test signoff pending plots clean \
         channel driver sampler sampler_offsets strobe dqs45 dqs45_table dcdl dcdl_switch deser \
-        pulse strobe_delay step-study aggressor-sweep lane-words crossed
+        pulse strobe_delay step-study aggressor-sweep lane-words crossed table-study
 
 all: test
 
@@ -95,6 +95,21 @@ CROSSED := slow_cold,fast_hot_low,slow_fast_passives,fast_slow_passives
 crossed:
 	signoff sim studies/crossed.toml sampler strobe dqs45 dcdl driver deser --corner $(CROSSED) \
 	    --samples 0 -j 4 --out $(STUDY_RUNS)/crossed
+
+# Line tables from weights against the full 64-code sweeps, and the codes that the logic trains on each
+# signoff sim exits non-zero on a missed row; model.table_study fails on any file that a run did not write.
+TABLE_RUNS := $(STUDY_RUNS)/tables
+
+table-study:
+	-signoff sim studies/tables.toml model dqs45_sweep dqs45_table dcdl dcdl_weights --corner tt,slow,fast \
+	    --samples 0 -j 2 --out $(TABLE_RUNS)
+	for corner in tt slow fast; do \
+	    runs=$(TABLE_RUNS)/spec; \
+	    echo "table study at $$corner:"; \
+	    $(PYTHON) -m model.table_study --full-dqs45 $$runs/dqs45_sweep/$$corner \
+	        --weights-dqs45 $$runs/dqs45_table/$$corner --full-dcdl $$runs/dcdl/$$corner \
+	        --weights-dcdl $$runs/dcdl_weights/$$corner --params $$runs/model/$$corner/model/params.json || exit 1; \
+	done
 
 # Measurement tests, then the whole sign-off
 test: measure-test signoff

@@ -27,8 +27,11 @@
 .param search_step=12.5p
 .param check_step={search_step/4}
 .param table_step=10p
+
+* The weights run keeps 10 ps too. At 20 ps it took 69 CPU s against 94 at tt, but its check code
+* 42 moved 1.26 ps off its reconstruction and the table up to 3.2 ps off the 64-code sweep.
 .param weights_step=10p
-.param weights_stop={first_rise+3*ui}
+.param weights_stop={first_rise+period+3.25*ui}
 
 * Operating point
 * Plain Newton iteration never reaches the operating point of this block, so each run goes

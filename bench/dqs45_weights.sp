@@ -4,7 +4,10 @@
 
 * Copies of the drawn lines at fixed codes
 * Each copy has the block's loads on i, on its code nets and on its three line outputs, so its
-* delays from i differ from the block's only by the code. One transient runs every copy.
+* delays from i differ from the block's only by the code. One transient runs every copy, and
+* every edge is taken on the second rise of i. On the first rise after the operating point the
+* loaded nodes' plates have not yet settled, and at slow code 63 read 3.3 ps early on the line
+* and 8.2 ps on the replica against the 64-code sweep.
 .subckt dqs45_weight_lines phase vdd vss code=0
 Rphase phase i 100
 Xwire_i i vss cparasitic c=5f ; phase wire as in the block
@@ -80,13 +83,13 @@ let request_q = -1
 let edge_i = -1
 let edge_line = -1
 let edge_replica = -1
-meas tran edge0 when v(dqs0)=$&halfvdd rise=1 td=$&first_rise > /dev/null
-meas tran edge45 when v(dqs45)=$&halfvdd rise=1 td=$&first_rise > /dev/null
-meas tran request_r when v(xdqs45.request_r)=$&halfvdd rise=1 td=$&first_rise > /dev/null
-meas tran request_q when v(xdqs45.request_q)=$&halfvdd rise=1 td=$&first_rise > /dev/null
-meas tran edge_i when v(i)=$&halfvdd rise=1 td=$&first_rise > /dev/null
-meas tran edge_line when v(xdqs45.line45)=$&halfvdd rise=1 td=$&first_rise > /dev/null
-meas tran edge_replica when v(xdqs45.replica2)=$&halfvdd rise=1 td=$&first_rise > /dev/null
+meas tran edge0 when v(dqs0)=$&halfvdd rise=2 td=$&first_rise > /dev/null
+meas tran edge45 when v(dqs45)=$&halfvdd rise=2 td=$&first_rise > /dev/null
+meas tran request_r when v(xdqs45.request_r)=$&halfvdd rise=2 td=$&first_rise > /dev/null
+meas tran request_q when v(xdqs45.request_q)=$&halfvdd rise=2 td=$&first_rise > /dev/null
+meas tran edge_i when v(i)=$&halfvdd rise=2 td=$&first_rise > /dev/null
+meas tran edge_line when v(xdqs45.line45)=$&halfvdd rise=2 td=$&first_rise > /dev/null
+meas tran edge_replica when v(xdqs45.replica2)=$&halfvdd rise=2 td=$&first_rise > /dev/null
 if edge0 < first_rise or edge45 < first_rise or request_r < first_rise or request_q < first_rise
   echo line weights: an edge of the block is missing
   quit 1
@@ -112,9 +115,9 @@ foreach cell xw1 xw2 xw3 xw4 xw5 xw6 xw7 xw8 xw9
   let edge_i = -1
   let edge_line = -1
   let edge_replica = -1
-  meas tran edge_i when v({$cell}.i)=$&halfvdd rise=1 td=$&first_rise > /dev/null
-  meas tran edge_line when v({$cell}.line45)=$&halfvdd rise=1 td=$&first_rise > /dev/null
-  meas tran edge_replica when v({$cell}.replica2)=$&halfvdd rise=1 td=$&first_rise > /dev/null
+  meas tran edge_i when v({$cell}.i)=$&halfvdd rise=2 td=$&first_rise > /dev/null
+  meas tran edge_line when v({$cell}.line45)=$&halfvdd rise=2 td=$&first_rise > /dev/null
+  meas tran edge_replica when v({$cell}.replica2)=$&halfvdd rise=2 td=$&first_rise > /dev/null
   if edge_i < first_rise or edge_line < edge_i or edge_replica < edge_line
     echo line weights: an edge of copy $cell is missing
     quit 1

@@ -154,19 +154,21 @@ These targets run studies outside the sign-off, each recorded in [doc/studies.rs
 | `make lane-words` | two short lanes with DCW early and late, written as the logic bench's replay table |
 | `make crossed` | the block benches at the crossed corners of `studies/crossed.toml` |
 | `make model-cases` | the block benches at tt, slow and fast, written as the logic bench's model parameters |
+| `make table-study` | the DQS45 and delay-line tables from weights against their 64-code sweeps at tt, slow and fast, with the codes that the logic trains on each |
 
 ## How the lane runs
 
 `scripts/lane.tcl` serves the benches `lane_long`, `lane_short` and `model`. At the corner that `signoff`
-gives it, it runs the block benches that the model reads: `sampler` (aperture delay), `sampler_offsets`
-(one seeded mismatch run of the pin's five samplers), `dqs45_table`, `dcdl`, `pulse` (edge responses of the
-transistor driver, route and pads) and `strobe_delay` (the whole strobe path from the pads to the sampler
-clock pins). The benches of one sign-off run share these block runs: the first bench of a corner to
-claim a run makes it, and the others wait for it and copy its folder. A run is shared only between equal
-decks, compared with every project file that they include, and each bench still counts the CPU of the
-runs that it took in its own cost. `python3 -m model.extract` turns their outputs into the corner's
-parameters, and `python3 -m model.eye` gives the model's eye, timing margin and budget. The `model` bench
-stops there.
+gives it, and in its own run folder, it makes every block run that the model reads: `sampler_aperture`
+(the sampler's aperture delay for both data steps), `sampler_offsets` (one seeded mismatch run of the
+pin's five samplers), `dqs45_weights` (the DQS45 block at code 0 beside copies of its drawn lines at
+their bit codes and check codes), `dcdl_weights` (the delay line at its segment codes, bit codes and
+check codes), `pulse` (edge responses of the transistor driver, route and pads) and `strobe_delay` (the
+strobe path from the pads to one pin's sampler clock pins, at the lock code of the DQS45 table). No bench
+reads another bench's runs, and each bench counts only its own CPU. `python3 -m model.extract` builds the
+64-code tables from the weights, fails when a check code lies outside its tolerance, and turns the runs
+into the corner's parameters. `python3 -m model.eye` gives the model's eye, timing margin and budget. The
+`model` bench stops there.
 
 The lane benches then train the slice logic on the model in Icarus (`python3 -m logic.train`), with pin 0
 at 0.3 UI of skew and the other fifteen spread within 0.3 UI. The script stops with no figure unless

@@ -288,10 +288,10 @@ Sign-off over CI's time limit
   With the extracted DQS45 leaf, the landing CI of ea39060 was stopped at 7,200 s during the lane
   configuration's faults. Each lane bench and the model bench made its own block runs for the model,
   so every corner ran them three times (and three more under the model fault), 25.5 CPU minutes each
-  time. The benches of one sign-off run now share them: the first bench to claim a block run makes it,
-  the others wait and copy it, keyed by the deck and every project file it includes. A bench still
-  reports the CPU of the runs that it took as its own. The lanes also moved from a 5 ps to a 10 ps
-  maximum step after the time-step study.
+  time. The benches of one sign-off run were then made to share them: the first bench to claim a block
+  run made it, the others waited and copied it, and a bench reported the CPU of the runs that it took as
+  its own. That sharing was a cache between benches and has been removed (see the model's entries). The
+  lanes also moved from a 5 ps to a 10 ps maximum step after the time-step study.
 
 Start-up kick on VREF
   Started at its settled level by ``.ic``, VREF still rose by about 18 mV during the supply ramp and the
@@ -345,6 +345,35 @@ Pad fault too small, then too large
   A pad capacitor ten times too large moved the model's eye only from 0.90 to 0.84 UI. A hundred times
   (9.7 pF) closed the eye but also stopped the strobe path, so the model bench could not run at all. The
   planted fault uses thirty times (2.9 pF), which gives 0.53 UI at tt with the strobe still running.
+
+Shared block runs were a cache between benches
+  The benches of one sign-off run shared the model's block runs through a folder beside the bench
+  folders, so a bench's figures rested on another bench's runs, which the sign-off excludes. Made by the
+  bench alone, the block runs of f265149 took 20.9 CPU minutes of a scratch model run at tt (1,253 CPU s,
+  800 of them in the DQS45 line table), on a loaded machine. Each bench now makes every block run in its
+  own folder, from tables built from weights and from lighter decks, and counts only its own CPU.
+
+Bit weights alone missed the line's curvature
+  Copies of the drawn lines at code 0, at each bit alone and at codes 31 and 63 read within 0.8 ps of the
+  64-code sweep at the codes they measured, but the sum of the bits' weights fell short of code 63 by
+  4.9 ps on the line and 7.9 ps on the replica at tt, since the delay grows a little faster than the
+  load. The table adds a term in the square of the code, less each bit's own share, fitted at code 63,
+  and codes 31 and 42 check it.
+
+Line copies read high codes early at slow
+  Taken on the first rise of i after the operating point, the copies read code 63 at slow 3.3 ps early on
+  the line and 8.2 ps on the replica against the sweep, the reconstruction's largest step reached
+  4.06 ps against the sweep's 3.50, beyond the fine-step row, and check code 31 lay 1.25 ps from its
+  reconstruction, outside the 1 ps tolerance, which stopped the model bench. The loaded nodes' plates
+  have not settled on that edge. Taken on the second rise, every measured code lies within 0.15 ps of
+  the sweep on the line and 0.8 ps on the replica at slow, for 122 CPU s against 68.
+
+Delay-line bits not additive
+  The delay line's segment codes plus its low bits' weights at code 0 missed codes 15, 31, 47 and 63 by
+  1.8, -1.2, 4.6 and -6.1 ps at tt, because the low bits sit at different places along the line beside
+  the segments' units. The table now scales the low bits' weights to each segment's own span from its
+  code 0 to its code 15, and codes 5, 26, 37 and 58 check it, within 3.1 ps at tt against a tolerance
+  of 4 ps, under half the sweep's smallest step of 5.6 ps.
 
 Logic
 -----

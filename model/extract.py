@@ -191,7 +191,7 @@ def strobe_delays(folder):
 # Tables from weights
 # A weights run measures the codes that a line's reconstruction needs, and a few more that
 # check it. A check code further from its reconstruction than the line's tolerance fails.
-DQS45_TOLERANCE_PS = (1.5, 3.0)
+DQS45_TOLERANCE_PS = (1.0, 1.5)
 DCDL_TOLERANCE_PS = (4.0,)
 BITS = np.arange(6)
 

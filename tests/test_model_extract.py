@@ -224,8 +224,8 @@ def test_dcdl_table_from_segments_and_low_bits(tmp_path):
 
 
 def test_check_code_outside_its_tolerance_fails(tmp_path):
-    write_dqs45_weights(tmp_path / "lines", {31: 1.6})
-    with pytest.raises(ModelError, match="code 31 lies \\+1.60 ps"):
+    write_dqs45_weights(tmp_path / "lines", {31: 1.1})
+    with pytest.raises(ModelError, match="code 31 lies \\+1.10 ps"):
         dqs45_table(tmp_path / "lines")
     write_dcdl_weights(tmp_path / "line", -4.5)
     with pytest.raises(ModelError, match="code 37 lies -4.50 ps"):

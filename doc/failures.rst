@@ -194,6 +194,14 @@ Line table still two cycles a code
   2 ps, a 12.5 ps step moved the gap at CCW 0 by 0.57 ps at fast, and KLU left the run at 740 CPU s
   against 765. The table keeps 128 cycles at 10 ps.
 
+Replica search above 30 CPU s
+  The dqs45 bench took 67 CPU s at tt under ``signoff sim``: three search runs, four operating points
+  and the time-step check over 2.8 ns at 3.125 ps. KLU (55 CPU s in a scratch run), the phase edges taken
+  from the search runs and the check ended 100 ps after its DQS45 edge left 42.6 CPU s, with every row's
+  figure unchanged at tt and the edge figure 0.85 ps slower (44.96 against 44.11 ps). The search runs
+  themselves, about 9 CPU s each, are the rest, and a coarser search step would move the time-step
+  check towards its 1 ps row (0.62 ps at tt).
+
 Delay line and code register
 ----------------------------
 
@@ -374,6 +382,20 @@ Delay-line bits not additive
   the segments' units. The table now scales the low bits' weights to each segment's own span from its
   code 0 to its code 15, and codes 5, 26, 37 and 58 check it, within 3.1 ps at tt against a tolerance
   of 4 ps, under half the sweep's smallest step of 5.6 ps.
+
+Block runs above 3 CPU minutes
+  A lane or model bench's own block runs are meant to take at most 3 CPU minutes at tt. Three attempts
+  missed it, each measured with a scratch model bench at tt on a machine shared with other runs:
+
+  1. Ten copies of the DQS45 lines, a code-0 copy among them, with the block's code set by a reset:
+     155 CPU s for the DQS45 weights alone, 127 under KLU.
+  2. The block as the code-0 copy with its code set by ``alter``, KLU, the run ended after its last edge,
+     the strobe path without the deserialiser at an 8 ps step (104 CPU s against 226), the pulse deck at
+     10 ps (30 against 59), an aperture-only sampler deck (17 against 37) and 16 delay-line codes (13
+     against 66): 4.71 CPU minutes, the DQS45 weights 76 CPU s.
+  3. The DQS45 weights at a 20 ps step: 69 CPU s against 94 at 10 ps, rejected for accuracy (see the
+     fixture's note). With the second rise of ``i`` that the slow corner needs, the weights take 128 CPU s
+     and the block runs 5.58 CPU minutes at tt, 5.62 at slow and 6.05 at fast.
 
 Logic
 -----

@@ -1,8 +1,8 @@
 Studies of the lane
 ===================
 
-These runs sit outside the sign-off, in ``studies/lane.toml`` and ``studies/crossed.toml``, and each has a
-make target. Every figure here is from the schematic.
+These runs sit outside the sign-off, in ``studies/lane.toml``, ``studies/crossed.toml`` and
+``studies/tables.toml``, and each has a make target. Every figure here is from the schematic.
 
 Crossed corners
 ---------------
@@ -174,3 +174,116 @@ The phase moves the height by 59 mV and the width by 0.019 UI. At slow the long-
 140 mV above its height limit and 0.34 UI above its width limit, so the 59 mV that 0.25 UI takes from the
 height is the larger share of margin. The lanes now run at 0.25 UI. The first lane's 0.5 UI was the best of
 the four phases for the height. The sweep ran at tt only.
+
+Line tables from weights
+------------------------
+
+The model's DQS45 and delay-line tables are built from weights rather than swept over 64 codes. The
+DQS45 weights run (``bench/dqs45_weights.sp``) puts nine copies of the drawn lines, at codes 1, 2, 4, 8,
+16, 32 and 63 and the check codes 31 and 42, beside the whole DQS45 block at code 0, in one transient.
+Each copy carries the block's loads, and every edge is taken on the second rise of ``i``. The table is
+code 0 plus the weights of the code's bits, plus a term in the square of the code, less each bit's own
+share, fitted at code 63. The delay-line run (``bench/dcdl_weights.sp``) steps one line through 16 codes,
+and its table is each segment's code 0 plus the low bits' weights at code 0, scaled to the segment's span
+from its code 0 to its code 15. A check code further from its reconstruction than 1 ps on the DQS45 line,
+1.5 ps on the replica gap or 4 ps on the delay line stops the run.
+
+``python3 -m model.table_study`` compares each table with the 64-code sweep of the same corner, and
+trains the logic (``python3 -m logic.train``, long route, 0.3 UI of skew) on one parameter file with
+either pair of tables. The figures below are from the schematic with the extracted DQS45 leaf. The
+sweeps are the ``dqs45_table`` and ``dcdl`` block runs of a scratch model bench on e537c5b, before this
+change (``signoff sim signoff/lane.toml model --corner C --samples 0 --out build/scratch/old_model_C``),
+and the weights and the parameter file are the block runs of the same command on this change
+(``--out build/scratch/new_model_C``). Each comparison was made with::
+
+    python3 -m model.table_study --full-dqs45 build/scratch/old_model_C/spec/model/C/dqs45_table \
+        --weights-dqs45 build/scratch/new_model_C/spec/model/C/dqs45_weights \
+        --full-dcdl build/scratch/old_model_C/spec/model/C/dcdl \
+        --weights-dcdl build/scratch/new_model_C/spec/model/C/dcdl_weights \
+        --params build/scratch/new_model_C/spec/model/C/model/params.json
+
+``make table-study`` makes the same comparison on runs of its own (``studies/tables.toml``), and was not
+run in full here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Worst DQS45 line difference (ps, at code)
+     - -0.93 (30)
+     - -0.64 (46)
+     - 0.80 (15)
+   * - Worst replica gap difference (ps, at code)
+     - -0.56 (42)
+     - -1.95 (48)
+     - -1.07 (30)
+   * - Largest DQS45 step, sweep and weights (ps)
+     - 2.90, 2.98
+     - 3.50, 3.69
+     - 2.50, 2.35
+   * - Replica lock code, sweep and weights
+     - 33, 33
+     - 6, 6
+     - 55, 55
+   * - Worst delay-line difference (ps, at code)
+     - -3.03 (39)
+     - -3.34 (58)
+     - -2.29 (38)
+   * - Largest delay-line step, sweep and weights (ps)
+     - 9.72, 9.27
+     - 12.74, 13.19
+     - 8.05, 8.02
+   * - CCW and DCW trained on the sweeps
+     - 33, 16
+     - 7, 22
+     - 56, 26
+   * - CCW and DCW trained on the weights
+     - 33, 16
+     - 7, 22
+     - 56, 25
+
+Every trained code stays within one step of the code trained on the sweeps. The DQS45 reconstruction
+holds within 1 ps on the line and 2 ps on the replica gap, about a third of a code step, so the
+``dqs45_table`` bench's fine-step row now reads the table built from its weights (2.98 ps at tt in
+``signoff sim signoff/lane.toml dqs45_table --corner tt``, 129 CPU s against about 800 for the sweep).
+Its largest step comes out 0.19 ps above the sweep's at slow. The delay-line table stays within 3.4 ps,
+a third of its mean step. Its smallest step reads larger than the sweep's (7.50 against 5.58 ps at tt),
+because the reconstruction smooths the alternation of the low bits' steps, so the ``dcdl`` bench's
+step rows keep the full sweep.
+
+The bench's other block runs changed as well: the sampler's aperture comes from a deck of its own with
+both data steps in one transient, the strobe path runs without the deserialiser (its clock inputs stay as
+capacitance) at an 8 ps step, and the pulse deck runs at 10 ps. With all of it the model bench's own
+figures moved as below. CPU is from ``/usr/bin/time`` around ``signoff sim``, on a machine shared with
+other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Eye width, before and after (UI)
+     - Timing margin, before and after (UI)
+     - Lock code, before and after
+     - Bench CPU, before and after (s)
+   * - tt
+     - 0.8960, 0.8958
+     - 0.3129, 0.3173
+     - 33, 33
+     - 1,253, 340
+   * - slow
+     - 0.8497, 0.8498
+     - 0.2718, 0.2762
+     - 6, 6
+     - 1,253, 342
+   * - fast
+     - 0.9185, 0.9187
+     - 0.3365, 0.3375
+     - 55, 55
+     - 1,204, 368
+
+The block runs took 5.58, 5.62 and 6.05 CPU minutes at tt, slow and fast. At tt they split into the
+DQS45 weights (128 CPU s), the strobe path (101), the sampler offsets (45), the pulse deck (31), the
+delay-line weights (16) and the aperture (14). That is above the 3 CPU minutes that the bench aims at.

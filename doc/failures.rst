@@ -197,10 +197,11 @@ Line table still two cycles a code
 Replica search above 30 CPU s
   The dqs45 bench took 67 CPU s at tt under ``signoff sim``: three search runs, four operating points
   and the time-step check over 2.8 ns at 3.125 ps. KLU (55 CPU s in a scratch run), the phase edges taken
-  from the search runs and the check ended 100 ps after its DQS45 edge left 42.6 CPU s, with every row's
-  figure unchanged at tt and the edge figure 0.85 ps slower (44.96 against 44.11 ps). The search runs
-  themselves, about 9 CPU s each, are the rest, and a coarser search step would move the time-step
-  check towards its 1 ps row (0.62 ps at tt).
+  from the search runs and the check ended 100 ps after its DQS45 edge left 43.2 CPU s at tt and 52.9 at
+  fast (five search runs). Every row's figure came out unchanged at tt, slow and fast, and the edge
+  figure, which only the search runs' 12.5 ps step now measures, reads 0.85, 0.57 and 1.53 ps slower
+  (44.96, 66.47 and 32.42 ps). The search runs themselves, about 9 CPU s each, are the rest, and a
+  coarser search step would move the time-step check towards its 1 ps row (0.78 ps at fast).
 
 Delay line and code register
 ----------------------------

@@ -488,9 +488,9 @@ if {[catch {
     set devices [count_devices [file join $work lane devices.txt]]
     log "lane run: $seconds s wall, $cpu s CPU, $timepoints timepoints, $devices transistors, $lane_bits bits"
 
+    set start [expr {$launch + $startup_bits * $ui}]
     set arguments [list measure.lane --waves $waves --sent $sent --ui $ui --vdd $vdd \
-        --start [expr {$launch + $startup_bits * $ui}] --min-bits $min_bits \
-        --aperture [expr {$aperture_ps * 1e-12}]]
+        --start $start --min-bits $min_bits --aperture [expr {$aperture_ps * 1e-12}]]
     foreach {supply share} $supplies {
         set volts [expr {[string match vddq* $supply] ? $vddq : $vdd}]
         lappend arguments --supply "v$supply#branch:$volts:$share"
@@ -498,6 +498,11 @@ if {[catch {
     set result [python {*}$arguments]
     set lane [figures $result]
     puts $result
+
+    # Print what the eye plot needs to fold these waves again
+    puts "vdd_v = $vdd"
+    puts [format "start_s = %.6e" $start]
+    puts "aperture_ps = $aperture_ps"
 
     # Model beside the transistors
     set width [require $lane eye_width_ui]

@@ -7,7 +7,7 @@ XRTOP vddq vref vss rppd w=1u l=58u b=0 ; 15 kohm keeps the draw under 20 uA at 
 XRBOTTOM vref vss vss rppd w=1u l=58u b=0 ; equal to the top leg for vddq/2
 
 * Hold vref against sampler kickback
-XCREF vref vss cap_cmim w=28u l=28u ; 1 pF at the low cap corner
+XCREF vref vss cap_cmim w=40u l=40u ; 2 pF at the low cap corner, 1,600 um2
 
 * Settle vref fast while settle is high
 * Supply start and the samplers' first decisions kick vref by about 20 mV, which the 7.5 kohm

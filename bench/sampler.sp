@@ -39,8 +39,11 @@ Xqload q 0 cparasitic c=13f
 Xqbload qb 0 cparasitic c=13f
 
 .control
-* Step at MAXSTEP at most
+* Step at 10 ps at most, and at 5 ps in the resolve and kick run
+* Against a run at 2 ps at tt, 10 ps kept both trip levels, moved the resolve by 0.6 ps and each
+* aperture by one search step, but read the pad's kick 0.2 mV low, which 5 ps halves.
 set max_step = 10p
+set kick_step = 5p
 
 * Keep the search state in the constants plot, because each analysis opens its own plot
 let period = 1.5625e-9
@@ -134,7 +137,7 @@ alterparam level6 = $&level_value
 alterparam step_height = 0
 reset
 let stop = first_edge + 6 * period + 900e-12
-tran 2p $&stop 0 $max_step
+tran 2p $&stop 0 $kick_step
 
 * Interpolate every threshold crossing between neighbouring points
 let points = length(time)
@@ -297,9 +300,10 @@ let pad_kick = $pad_swing_value
 let five_power = 5 * $current_value * $supply_value
 
 * Bisect the aperture delay of each data step at the first edge
-* The data sits 20 mV on one side of VREF and steps across it near the first edge. A search that
-* ends at either end of its 128 ps span found no flip, which an offset beyond the 20 mV step gives,
-* so the run then prints no aperture figure.
+* The data sits 40 mV on one side of VREF and steps across it near the first edge. The mean of both
+* polarities leaves out the sampler's offset, and at 20 mV two of 30 seeded samplers, with offsets of
+* -17.7 and -18.9 mV, found no flip. A search that ends at either end of its 128 ps span found none,
+* which an offset beyond the 40 mV step gives, so the run then prints no aperture figure.
 let first_cross = first_edge + 40e-12
 let stop = first_cross + period - 90e-12
 let polarity = 0
@@ -308,10 +312,10 @@ let aperture_fall = 0
 let flips = 1
 while polarity < 2
   let direction = 1 - 2 * polarity
-  let start_level = reference - 0.02 * direction
+  let start_level = reference - 0.04 * direction
   alterparam level1 = $&start_level
   alterparam level2 = $&start_level
-  let height = 0.04 * direction
+  let height = 0.08 * direction
   alterparam step_height = $&height
   let early = -30e-12
   let late = 98e-12

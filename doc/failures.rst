@@ -110,6 +110,51 @@ Coarse time step moved the seeded offsets
   kept its trip level, so the nominal run alone would have hidden this. Both sampler benches now step
   at 5 ps at most, which matched 1 ps.
 
+Kick through the input pair
+  The StrongARM's input pair hung straight on the pad and on VREF. In a scratch run at fast with the
+  input held at VREF, the tail rose from 0.5 to 1.2 V within 60 ps of each edge and kicked the pad by
+  11.4 mV and VREF by 8 mV through the pair's gate capacitance. The pad's 50 ohm took its part away
+  within 70 ps, but the ladder's 1 pF held VREF's part through the regeneration, so a common-mode kick
+  reached the decision as a difference between ``in`` and ``ref``. This gave the nominal offset (9.1 mV
+  at fast, 4.3 mV at tt) and the deserialiser's wrong words at fast. The pins now drive a static
+  preamplifier instead, as described in the next entry.
+
+Static preamplifier ahead of the StrongARM
+  The sampler's first stage is now a PMOS pair with rppd loads that runs all the time, so its sources
+  and drains hold still while the StrongARM behind it switches, and the pins see only the pair's gate
+  overlap of the latch's kick. The design was reached one change at a time in the sampler bench, in
+  scratch runs at tt unless a corner is named. The first three rows read VREF's kick over the whole run,
+  the later ones over one cycle at a constant input, both as five times one sampler's kick.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Change
+       - Result
+     * - Preamplifier (8 um pair, 1.6 kohm loads) ahead of the StrongARM with 4 um inputs, output
+         pull-downs on the latch nodes
+       - offset -0.3 mV, history 3.4 mV, kick 4.4 mV on VREF and 1.6 mV on the pad, resolve 369 ps
+     * - Pull-downs driven by a second inverter from the set and clear inverters
+       - history 0.3 mV, but 2.8 mV and 541 ps at slow
+     * - Latch and drain equalisers through reset
+       - history 0.3 mV at slow
+     * - Cascodes with their gates at vss on the pair's drains
+       - kick 2.0 mV on VREF and 0.1 mV on the pad, but a gain of 0.6 and 552 ps at slow. Not kept.
+     * - An NMOS StrongARM behind loads of 5.4 kohm (0.5 V output)
+       - latch nodes still at 1.02 and 0.76 V 500 ps after the edge. Not kept.
+     * - StrongARM inputs of 8 um at 0.13 um, a 12 um tail, 3 um output drivers, 16 um pair
+       - 302 ps, 433 ps at slow, but kick 10.4 mV on VREF and 3.1 mV on the pad
+     * - Pair back to 8 um, VREF capacitor from 784 to 1,600 um2
+       - kick 1.4 mV on VREF and 1.8 mV on the pad, 315 ps, 452 ps at slow (kept)
+
+  The history came from the output pull-downs, whose gate load on the latch nodes followed q, and at
+  slow from the tail. While the clock is low the tail discharges through the latch into the reset
+  devices, and at slow its current left the latch nodes 10 mV apart in the last decision's direction
+  100 ps before the next edge. The equalisers bring this to 0.03 mV. The cascodes starved the pair, whose
+  drains they held 0.15 V below its sources at slow. In an NMOS StrongARM fed at 0.5 V the input pair is
+  barely above threshold. The VREF kick grew with the pair's width through its gate overlap, and the pad
+  kick at fast peaks 80 ps after the edge, when the StrongARM's tail has risen.
+
 Strobe receiver and divider
 ---------------------------
 
@@ -396,6 +441,11 @@ row's bench. They are listed in ``signoff/pending`` with their best figures.
   5. The mirror arrangement with an NMOS tail, analysed by a DC sweep only: a PMOS with its gate at
      0.2 V passes current only with its source above about 0.7 V at slow, so the NMOS pair above it
      never turns fully on.
+  6. The static preamplifier ahead of the StrongARM (kept, see the sampler entries), with inputs of
+     8 um at 0.13 um behind it and the output latch buffered: 315, 452 and 224 ps at tt, slow and fast,
+     the worst of the decisions with and against the last one. A 16 um pair with 2.6 kohm loads,
+     about twice the gain of the kept 8 um pair with 1.6 kohm, saved only 20 ps at slow, so the time
+     goes into the StrongARM's own integration and regeneration rather than into its input.
 
 ``dcdl_code_switch`` (half a step while the code changes)
   1. Both bank lines held at mid-rail: the static delay dips 84 ps below either code.

@@ -294,7 +294,7 @@ end
 * VREF's ladder and capacitor are linear, so the pin's five samplers move it by the sum of their
 * own kicks, at most five times the kick of this one. A scratch run of five samplers on one pad
 * and one ladder, clocked on their five phases with 10 mV of toggling data, moved VREF by 0.44 mV
-* at fast, where this bound gave 3.5 mV.
+* at fast, where this bound gives 1.9 mV.
 let ref_kick = 5 * $ref_swing_value
 let pad_kick = $pad_swing_value
 let five_power = 5 * $current_value * $supply_value

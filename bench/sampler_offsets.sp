@@ -72,8 +72,8 @@ let stop = first_edge + 4 * period - 50e-12
 
 * Bisect every trip level at once
 * Each step judges the fourth decision just before the next edge. Eight steps over 80 mV
-* leave 0.3 mV, and the static inputs need no finer time step than 5 ps. Keep it there,
-* since 10 ps moved two trip levels of a seeded run by 4 mV.
+* leave 0.3 mV. With the preamplifier ahead of the StrongARM, two seeded runs at 10 ps kept eight
+* of their ten trip levels and moved two by one search step against 5 ps, at about half the cost.
 while step < 8
   let middle = (low + high) / 2
   let middle0 = middle[0]
@@ -87,7 +87,7 @@ while step < 8
   let middle4 = middle[4]
   alterparam level4 = $&middle4
   reset
-  tran 5p $&stop 0 5p
+  tran 5p $&stop 0 10p
   let points = length(time)
   let decision0 = v(q0)[points - 1]
   set decision0 = "$&decision0"

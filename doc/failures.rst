@@ -107,8 +107,10 @@ Coarse time step moved the seeded offsets
   maximum steps of 1, 5, 10 and 20 ps. At 1 and 5 ps the five trip levels were the same, but 10 ps moved
   the 21.4 mV one to 17.3 mV and the -15.5 mV one by a search step, and 20 ps moved three of them by 1.3
   to 3.8 mV. Only the samplers with offsets above 15 mV moved. A nominal sampler bench at 20 ps had
-  kept its trip level, so the nominal run alone would have hidden this. Both sampler benches now step
-  at 5 ps at most, which matched 1 ps.
+  kept its trip level, so the nominal run alone would have hidden this. Both sampler benches then
+  stepped at 5 ps at most, which matched 1 ps. With the preamplifier ahead of the StrongARM they step at
+  10 ps again. The sampler bench kept its trip levels against 2 ps, and two seeded runs of the
+  five-sampler bench moved two of their ten trip levels by one 0.3 mV search step against 5 ps.
 
 Kick through the input pair
   The StrongARM's input pair hung straight on the pad and on VREF. In a scratch run at fast with the
@@ -145,7 +147,7 @@ Static preamplifier ahead of the StrongARM
      * - StrongARM inputs of 8 um at 0.13 um, a 12 um tail, 3 um output drivers, 16 um pair
        - 302 ps, 433 ps at slow, but kick 10.4 mV on VREF and 3.1 mV on the pad
      * - Pair back to 8 um, VREF capacitor from 784 to 1,600 um2
-       - kick 1.4 mV on VREF and 1.8 mV on the pad, 315 ps, 452 ps at slow (kept)
+       - kick 1.4 mV on VREF and 1.9 mV on the pad, 316 ps, 452 ps at slow (kept)
 
   The history came from the output pull-downs, whose gate load on the latch nodes followed q, and at
   slow from the tail. While the clock is low the tail discharges through the latch into the reset
@@ -153,7 +155,17 @@ Static preamplifier ahead of the StrongARM
   100 ps before the next edge. The equalisers bring this to 0.03 mV. The cascodes starved the pair, whose
   drains they held 0.15 V below its sources at slow. In an NMOS StrongARM fed at 0.5 V the input pair is
   barely above threshold. The VREF kick grew with the pair's width through its gate overlap, and the pad
-  kick at fast peaks 80 ps after the edge, when the StrongARM's tail has risen.
+  kick at fast peaks 80 ps after the edge, when the StrongARM's tail has risen. The pair's static
+  current costs power. The sampler bench gives 1.93 mW for a pin's five samplers at tt (1.42 mW at slow,
+  2.63 mW at fast), where a scratch run of the former sampler on the same input gave 0.60 mW, so the pin
+  spends about 0.52 pJ more a bit at 2.56 Gb/s. Each sampler loads the pad with about 11.7 fF at 1 GHz
+  in both clock states, against 6.6 fF in reset and 15.8 fF in evaluation before.
+
+Aperture step smaller than two seeded offsets
+  The aperture search steps the data 20 mV either side of VREF. Over 30 seeded samples at tt, two
+  samplers with offsets of -17.7 and -18.9 mV never flipped inside the search span, so the run printed
+  no aperture figure and the spread row could not be judged. The step now goes 40 mV either side, and
+  the mean of both polarities still leaves the offset out (aperture sigma 0.89 ps over the 30 samples).
 
 Strobe receiver and divider
 ---------------------------
@@ -291,7 +303,10 @@ Sampler repeats a one badly at fast
   passives); after a low decision every bit is right. The bench fed VREF through 100 ohm with no
   capacitance, so the samplers' kickback swung it by 25 mV during each decision. It now holds VREF on
   the ladder's 1 pF and loads DQ with the pad's 150 fF, as the slice and the sampler bench do, which left
-  the count at 11. The attempts are recorded below, and the own row ``deser_errors`` stays open.
+  the count at 11. The three attempts recorded below, on the output stage, reset, keepers and clocks,
+  left 9 to 15. The cause was the kick through the sampler's input pair (see the sampler entries). With
+  the static preamplifier ahead of the StrongARM the bench reads no wrong word at tt, slow and fast, and
+  the own row ``deser_errors`` holds.
 
 Time step too small in flop characterisation
   A run with a 1 ps maximum step stopped with "timestep too small" at a clock edge. A coarser step ran
@@ -426,8 +441,8 @@ Reserved word as an instance name
 Recorded attempts
 -----------------
 
-These own rows stay unmet after the attempts below, each run on the schematic in scratch copies of the
-row's bench. They are listed in ``signoff/pending`` with their best figures.
+These own rows stayed unmet after the attempts below, each run on the schematic in scratch copies of the
+row's bench. Those still unmet are listed in ``signoff/pending`` with their best figures.
 
 ``sampler_resolve`` (10 mV within 250 ps at slow)
   1. The first StrongARM, sized for speed with wide latch pairs, a larger and a starved tail and larger
@@ -442,7 +457,7 @@ row's bench. They are listed in ``signoff/pending`` with their best figures.
      0.2 V passes current only with its source above about 0.7 V at slow, so the NMOS pair above it
      never turns fully on.
   6. The static preamplifier ahead of the StrongARM (kept, see the sampler entries), with inputs of
-     8 um at 0.13 um behind it and the output latch buffered: 315, 452 and 224 ps at tt, slow and fast,
+     8 um at 0.13 um behind it and the output latch buffered: 316, 452 and 225 ps at tt, slow and fast,
      the worst of the decisions with and against the last one. A 16 um pair with 2.6 kohm loads,
      about twice the gain of the kept 8 um pair with 1.6 kohm, saved only 20 ps at slow, so the time
      goes into the StrongARM's own integration and regeneration rather than into its input.
@@ -464,8 +479,10 @@ row's bench. They are listed in ``signoff/pending`` with their best figures.
      instead of 4 um, a quarter of the state-dependent load on the set and clear inverters: 11.
 
   In the waves of a right and a wrong case with the same input, the latch nodes differ by under 0.5 mV
-  until 40 ps after the clock, and the decision then follows that difference. Where it comes from is
-  not found yet.
+  until 40 ps after the clock, and the decision then follows that difference.
+
+  4. The static preamplifier ahead of the StrongARM (kept, see the sampler entries): no wrong word at
+     tt, slow and fast, and none at the four crossings of the studies. The row is met.
 
 ``lane_cpu`` (25 CPU minutes a long-route lane bench at tt)
   1. The first lane's 2,667 transistors cut to about 2,160 (delay lines of 8 stages with one decoder per

@@ -17,7 +17,7 @@ SETTING = re.compile(r"^\s*set\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULT
 # Coarsest maximum step that each deck's figures were compared at against a finer run
 CEILINGS = {
     "sampler.sp": 10e-12,
-    "sampler_offsets.sp": 5e-12,
+    "sampler_offsets.sp": 10e-12,
     "dcdl.sp": 10e-12,
     "dcdl_switch.sp": 8e-12,
     "pulse.sp": 5e-12,

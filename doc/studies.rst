@@ -42,24 +42,33 @@ fast resistors and capacitors (ss, 1.14 V, 105 C) and fast transistors with slow
      - 1.3, 0.05 ps
      - 0.5, 0.01 ps
    * - Sampler resolve at 10 mV, aperture delay
-     - 494, 84 ps
-     - 290, 58 ps
-     - 467, 81 ps
-     - 245, 51 ps
+     - 468, 65 ps
+     - 278, 34 ps
+     - 455, 59 ps
+     - 227, 32 ps
+   * - Sampler offset and history
+     - 0.5, 0 mV
+     - 0.8, 0 mV
+     - 0.5, 0.6 mV
+     - 0.8, 0 mV
+   * - Sampler kick on the pad and on VREF
+     - 1.5, 0.9 mV
+     - 1.9, 1.7 mV
+     - 1.4, 1.1 mV
+     - 2.4, 1.6 mV
    * - Deserialiser retime slack, wrong words of 17
      - 196.2 ps, 0
-     - 453.5 ps, 0
+     - 479.1 ps, 0
      - 226.5 ps, 0
-     - 472.0 ps, 11
+     - 525.9 ps, 0
 
 Every block row held at every crossing except the sampler's resolve time, which is already open at the
-three corners. The strong code's return loss was at least 19.5 dB. The deserialiser rows came from a
-second run of its bench alone (``signoff sim studies/crossed.toml deser``), while that bench still fed
-VREF through 100 ohm with no capacitance. Its retime slack held at every crossing, but at fast
-transistors with slow passives 11 of 17 words were wrong. The same bench at the locked fast corner gave
-the same 11, before and after VREF was put on its 1 pF, so the failure is not the crossing's: it is the
-sampler's repeat of a one at fast, recorded in the design failures and held by the own row
-``deser_errors``, which stays in ``signoff/pending``.
+three corners. The strong code's return loss was at least 19.5 dB. The sampler and deserialiser rows
+come from later runs of those benches alone (``signoff sim studies/crossed.toml sampler --corner NAME``
+and the same for ``deser``), with the sampler's static preamplifier of commit a96cb0e. The sampler's
+nominal offset, history and kickback rows held at every crossing, and its resolve time stayed within the
+476 ps that the former sampler took at slow. The deserialiser read no wrong word at any crossing, where
+the former sampler gave 11 of 17 at fast transistors with slow passives, and its retime slack held.
 
 The long-route lane ran once at slow and -10 C (``signoff sim studies/crossed.toml lane_long --corner
 slow_cold``) on commit 09d0edb's circuits, with the VREF ladder's fast-settle path, the 5 ps step and

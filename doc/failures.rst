@@ -117,16 +117,16 @@ Kick through the input pair
   input held at VREF, the tail rose from 0.5 to 1.2 V within 60 ps of each edge and kicked the pad by
   11.4 mV and VREF by 8 mV through the pair's gate capacitance. The pad's 50 ohm took its part away
   within 70 ps, but the ladder's 1 pF held VREF's part through the regeneration, so a common-mode kick
-  reached the decision as a difference between ``in`` and ``ref``. This gave the nominal offset (9.1 mV
-  at fast, 4.3 mV at tt) and the deserialiser's wrong words at fast. The pins now drive a static
-  preamplifier instead, as described in the next entry.
+  reached the decision as a difference between ``in`` and ``ref``. The pins now drive a static
+  preamplifier instead (next entry), and with the kick taken off them the nominal offset at fast fell
+  from 9.1 to 0.8 mV and the deserialiser's wrong words at fast from 11 to none.
 
 Static preamplifier ahead of the StrongARM
   The sampler's first stage is now a PMOS pair with rppd loads that runs all the time, so its sources
   and drains hold still while the StrongARM behind it switches, and the pins see only the pair's gate
   overlap of the latch's kick. The design was reached one change at a time in the sampler bench, in
-  scratch runs at tt unless a corner is named. The first three rows read VREF's kick over the whole run,
-  the later ones over one cycle at a constant input, both as five times one sampler's kick.
+  scratch runs at tt unless a corner is named. Every row but the last reads VREF's kick over the whole
+  run and the last over one cycle at a constant input, both as five times one sampler's kick.
 
   .. list-table::
      :header-rows: 1
@@ -471,6 +471,7 @@ row's bench. Those still unmet are listed in ``signoff/pending`` with their best
 
 ``deser_errors`` (no wrong word in the ``deser`` bench at 10 mV)
   Each run is the bench's fast deck in a scratch copy, at fast with slow passives unless stated.
+
   1. The output pull-downs driven through an inverter from the set and clear inverters, so that no
      output state loads a latch node: 10 wrong words. Pull-downs at 3/0.26 um: 15.
   2. Reset devices four times wider: 11 (17 of 32 repeated ones decided low). Keepers at 0.15/1 um: 9.

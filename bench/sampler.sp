@@ -30,6 +30,7 @@ Vin data_base 0 pwl(0 {level1}
 Vstep data_source data_base pwl(0 0 {step_time-15p} 0 {step_time+15p} {step_height})
 Rin data_source in 50
 Xpad in 0 cparasitic c=150f
+Xpadwire in 0 cparasitic c=15f ; route from the bump to the five samplers, as in the slice
 
 * Sampler under test
 Xsampler in ref ck q qb vdd 0 sampler

@@ -147,7 +147,8 @@ Static preamplifier ahead of the StrongARM
      * - StrongARM inputs of 8 um at 0.13 um, a 12 um tail, 3 um output drivers, 16 um pair
        - 302 ps, 433 ps at slow, but kick 10.4 mV on VREF and 3.1 mV on the pad
      * - Pair back to 8 um, VREF capacitor from 784 to 1,600 um2
-       - kick 1.4 mV on VREF and 1.9 mV on the pad, 316 ps, 452 ps at slow (kept)
+       - kick 1.4 mV on VREF and 1.8 mV on the pad, 315 ps, 453 ps at slow (kept, with the 15 fF route
+         wire on the pad)
 
   The history came from the output pull-downs, whose gate load on the latch nodes followed q, and at
   slow from the tail. While the clock is low the tail discharges through the latch into the reset
@@ -457,7 +458,7 @@ row's bench. Those still unmet are listed in ``signoff/pending`` with their best
      0.2 V passes current only with its source above about 0.7 V at slow, so the NMOS pair above it
      never turns fully on.
   6. The static preamplifier ahead of the StrongARM (kept, see the sampler entries), with inputs of
-     8 um at 0.13 um behind it and the output latch buffered: 316, 452 and 225 ps at tt, slow and fast,
+     8 um at 0.13 um behind it and the output latch buffered: 315, 453 and 225 ps at tt, slow and fast,
      the worst of the decisions with and against the last one. A 16 um pair with 2.6 kohm loads,
      about twice the gain of the kept 8 um pair with 1.6 kohm, saved only 20 ps at slow, so the time
      goes into the StrongARM's own integration and regeneration rather than into its input.

@@ -5,10 +5,10 @@
 * Amplify in against ref
 * The pair runs all the time, so its sources and drains hold still while the latch behind it
 * switches, and the pad and VREF see only the pair's gate overlap of the latch's kick.
-XMPTAIL common vss vdd vdd sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; gate at vss, about 200 uA at tt
+XMPTAIL common vss vdd vdd sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; gate at vss, about 230 uA at tt and 150 uA at slow
 XMPIN minus in common vdd sg13_lv_pmos w=8u l=0.15u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; two fingers, a wide single finger loses current
 XMPREF plus ref common vdd sg13_lv_pmos w=8u l=0.15u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; matches the in device
-XRMINUS minus vss vss rppd w=1u l=6u b=0 ; about 1.6 kohm, output near 0.2 V and settled within 60 ps
+XRMINUS minus vss vss rppd w=1u l=6u b=0 ; about 1.6 kohm, gain 1.3 and 7.7 GHz at tt, output near 0.2 V
 XRPLUS plus vss vss rppd w=1u l=6u b=0 ; matches the minus load
 
 * Invert the clock

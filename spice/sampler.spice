@@ -66,11 +66,9 @@ XMKEEPQBN qb q vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1 as=0.102p ad=0.102p ps=1
 
 * Estimate the wire loads
 Xwire_common common vss cparasitic c=1f ; joins three wide devices
-
-
 Xwire_plus plus vss cparasitic c=1f ; from the preamplifier to the latch pair
 Xwire_minus minus vss cparasitic c=1f ; matches the plus side
-Xwire_clock clock_bar vss cparasitic c=2f ; reaches the tail and four reset gates
+Xwire_clock clock_bar vss cparasitic c=2f ; reaches the tail, four reset and two equaliser gates
 Xwire_tail tail vss cparasitic c=1f ; joins three wide devices
 Xwire_drain_in drain_in vss cparasitic c=0.5f ; short, shared diffusion
 Xwire_drain_ref drain_ref vss cparasitic c=0.5f ; matches the in side

@@ -159,8 +159,10 @@ Static preamplifier ahead of the StrongARM
   kick at fast peaks 80 ps after the edge, when the StrongARM's tail has risen. The pair's static
   current costs power. The sampler bench gives 1.93 mW for a pin's five samplers at tt (1.42 mW at slow,
   2.63 mW at fast), where a scratch run of the former sampler on the same input gave 0.60 mW, so the pin
-  spends about 0.52 pJ more a bit at 2.56 Gb/s. Each sampler loads the pad with about 11.7 fF at 1 GHz
-  in both clock states, against 6.6 fF in reset and 15.8 fF in evaluation before.
+  spends about 0.52 pJ more a bit at 2.56 Gb/s. A long-route lane at tt on the circuits of commit
+  a96cb0e measured 3.14 pJ/bit against the 2.53 pJ/bit of the sign-off run of f265149, with 0 errors in
+  144 bits and 0.6 mV of VREF drift. Each sampler loads the pad with about 11.7 fF at 1 GHz in both
+  clock states, against 6.6 fF in reset and 15.8 fF in evaluation before.
 
 Aperture step smaller than two seeded offsets
   The aperture search steps the data 20 mV either side of VREF. Over 30 seeded samples at tt, two

@@ -203,7 +203,7 @@ control_text = "\n".join(c) + "\n"
 period = 1562.5
 ui = period / 4
 t0 = 2000.0
-cycles = 36
+cycles = 24
 shared_lead = 600.0
 phases = {"0": 0.0, "45": ui / 2, "90": ui, "180": 2 * ui, "270": 3 * ui}
 

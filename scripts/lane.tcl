@@ -27,9 +27,9 @@ set route [expr {$mode eq "model" ? "long" : $mode}]
 set ui 390.625e-12
 set period [expr {4 * $ui}]
 set skew_ui 0.3
-set startup_bits 32
-set lane_bits 168
-set min_bits 130
+set startup_bits 28
+set lane_bits 153
+set min_bits 128
 set prbs_seed 0x7f
 set aggressor_seed 0x35
 set supplies {vdd_tx 1 vddq_tx 1 vdd_rx 1 vddq_rx 1 vdd_strobe 0.0625 vddq_strobe 0.0625}
@@ -321,7 +321,9 @@ proc prbs7 {seed count} {
     return $bits
 }
 
-# Piecewise-linear source text for a bit list
+# Piecewise-linear expression of a bit list for a B source
+# A B source sets no breakpoints at its corners, where a pwl source would cut the time step
+# to a tenth of the gap to its next corner at every edge.
 proc pwl {times values high edge} {
     set points [list 0 [expr {[lindex $values 0] ? $high : 0}]]
     set previous [lindex $values 0]
@@ -333,7 +335,21 @@ proc pwl {times values high edge} {
             set previous $value
         }
     }
-    return "pwl([join $points { }])"
+    set lines {}
+    for {set n 0} {$n < [llength $points]} {incr n 8} {
+        lappend lines [join [lrange $points $n [expr {$n + 7}]] {, }]
+    }
+    return "v = pwl(time, [join $lines ",\n+ "])"
+}
+
+# Clock expression for a B source: a square wave of tanh shape, low until a quarter period
+# before its first rising mid-point
+# Its 20-80 % edge matches that of a linear ramp of the given edge, and it sets no breakpoints.
+proc clock_wave {first period edge high} {
+    set sharpness [format %.4g [expr {log(4.0) * $period / (2 * acos(-1) * 0.6 * $edge)}]]
+    set gate [format %.6e [expr {$first - $period / 4}]]
+    return [format "v = time > %s ? %s/2*(1+tanh(%s*sin(2*pi*(time-%.6e)/%.6e))) : 0" \
+        $gate $high $sharpness $first $period]
 }
 
 # Whole lane deck
@@ -341,6 +357,8 @@ proc pwl {times values high edge} {
 # of this size does not reliably find a DC operating point. VREF starts at its settled
 # level, since its ladder and capacitor take about 10 ns to charge, and the ladder's fast-settle
 # path holds it there while the supplies and the first sampler decisions kick it.
+# The clocks, data and aggressor are B sources, which set no breakpoints: with pulse and pwl
+# sources about a third of the lane's timepoints were steps under 3 ps after their corners.
 proc lane_deck {name bits ccw dcw tstop waves} {
     global root work env route ui period skew_ui launch reset_release strong aggressor_seed \
         aggressor_phase ramp max_step settle_release
@@ -373,9 +391,9 @@ proc lane_deck {name bits ccw dcw tstop waves} {
     set dq_launch [expr {$launch + $skew_ui * $ui}]
     foreach phase {0 90 180 270} index {0 1 2 3} {
         foreach {prefix start} [list s $launch d $dq_launch] {
-            set delay [expr {$start + $index * $ui - 20e-12}]
-            puts $out [format "V%sck%d %sck%d_src 0 pulse(0 {vdd} %.6e 40p 40p %.6e %.6e)" \
-                $prefix $phase $prefix $phase $delay [expr {$period / 2 - 40e-12}] $period]
+            set first [expr {$start + $index * $ui}]
+            puts $out [format "B%sck%d %sck%d_src 0 %s" $prefix $phase $prefix $phase \
+                [clock_wave $first $period 40e-12 {{vdd}}]]
             puts $out [format "R%sck%d %sck%d_src %sck%d 100" $prefix $phase $prefix $phase $prefix $phase]
         }
     }
@@ -406,7 +424,7 @@ proc lane_deck {name bits ccw dcw tstop waves} {
             lappend values $value
         }
         set times [lreplace $times 0 0 0]
-        puts $out "Vdd$index dd${index}_src 0 [pwl $times $values {{vdd}} 40e-12]"
+        puts $out "Bdd$index dd${index}_src 0 [pwl $times $values {{vdd}} 40e-12]"
         puts $out "Rdd$index dd${index}_src dd$index 1k"
     }
     puts $out "Rstrong_d strong_d [expr {$strong ? {vdd_tx} : {0}}] 1k"
@@ -424,7 +442,7 @@ proc lane_deck {name bits ccw dcw tstop waves} {
         lappend times [expr {$dq_launch + $aggressor_phase * $ui + $n * $ui}]
     }
     set times [lreplace $times 0 0 0]
-    puts $out "Vagg agg_src 0 [pwl $times $aggressor {{vddq}} 60e-12]"
+    puts $out "Bagg agg_src 0 [pwl $times $aggressor {{vddq}} 60e-12]"
     puts $out "Ragg agg_src agg_rx 45"
     puts $out "Xaggpad agg_tx 0 cparasitic c=150f"
     puts $out ""

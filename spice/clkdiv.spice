@@ -5,60 +5,57 @@ XMP out in vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} 
 XMN out in vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} ; width set by each instance
 .ends clkdiv_inverter
 
-* Flop whose output is held low while rst is high
-.subckt clkdiv_flop d rst ck q vdd vss
+* Clocked-inverter flop with an inverted output, held low while reset_bar is low
+* DQS0 runs whenever the words matter, so each stage holds its charge for half a 640 MHz
+* cycle at most and needs no keeper. Reset sets the slave node high itself, so the output
+* holds low after release until the next clock edge.
+.subckt clkdiv_flop d reset_bar q ck ckb vdd vss
 
-* Split the clock locally
-XMCLKP clock_bar ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 2x the NMOS for equal edges
-XMCLKN clock_bar ck vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, keeps the clock pin near 2 fF
-XMBUFP clock_true clock_bar vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 2x the NMOS for equal edges
-XMBUFN clock_true clock_bar vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; drives four gates only
+* Sample into the master while the clock is low
+XMMP1 master_up d vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 2x the NMOS for equal edges
+XMMP2 master ck master_up vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; clock device at the output
+XMMN2 master ckb master_down vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; clock device at the output
+XMMN1 master_down d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, one gate behind it
 
-* Pass the input while the clock is low
-XMINN d clock_bar master vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, one gate behind it
-XMINP d clock_true master vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u ; 1.5x the NMOS for a balanced gate
-XMFWDP master_bar master vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 2x the NMOS for equal edges
-XMFWDN master_bar master vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, drives the slave gate
-XMKEEPP master_keep master_bar vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum keeper
-XMKEEPN master_keep master_bar vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum keeper
-XMHOLDN master_keep clock_true master vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, only holds the node
-XMHOLDP master_keep clock_bar master vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, only holds the node
+* Pass the master to the slave while the clock is high, or hold it high in reset
+XMSP1 slave_up master vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 2x the NMOS for equal edges
+XMSP2 slave ckb slave_up vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; clock device at the output
+XMSN2 slave ck slave_down vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; clock device at the output
+XMSN1 slave_down master slave_reset vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, one gate behind it
+XMSN3 slave_reset reset_bar vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 2x wide, so the third device in the stack costs little
+XMRP slave reset_bar vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; reset has no timing, minimum
 
-* Pass the master while the clock is high, clear at the output
-XMPASSN master_bar clock_true slave vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, one NOR gate behind it
-XMPASSP master_bar clock_bar slave vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u ; 1.5x the NMOS for a balanced gate
-XMCLRP out_stack rst vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u ; stacked, 2x the single PMOS of a 0.8u inverter
-XMOUTP q slave out_stack vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u ; stacked, drives the next-state gates and an output buffer
-XMOUTN q slave vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; drives the next-state gates and an output buffer
-XMCLRN q rst vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; clear has no timing, half width
-XMSKEEPP slave_keep q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum keeper
-XMSKEEPN slave_keep q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum keeper
-XMSHOLDN slave_keep clock_bar slave vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, only holds the node
-XMSHOLDP slave_keep clock_true slave vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, only holds the node
+* Drive the next-state gates and an output buffer
+XMOUTP q slave vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u ; 2x the NMOS for equal edges
+XMOUTN q slave vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; next-state gates and an output buffer
 .ends clkdiv_flop
 
 .subckt clkdiv ck rst ck160 parity vdd vss
 
 * Buffer the DQS0 input
-Xckin ck clock_bar vdd vss clkdiv_inverter wn=0.5u wp=1u ; keeps the shared DQS0 load near 3 fF
-Xckdrive clock_bar clock vdd vss clkdiv_inverter wn=1u wp=2u ; drives two flops
+* The complement is taken from the true clock, so the flops see an overlap of one inverter
+* delay with the true clock leading.
+Xckin ck clock_in vdd vss clkdiv_inverter wn=0.5u wp=1u ; keeps the shared DQS0 load near 3 fF
+Xckdrive clock_in clock vdd vss clkdiv_inverter wn=1u wp=2u ; two flops and the complement
+Xckbar clock clock_bar vdd vss clkdiv_inverter wn=0.5u wp=1u ; two flops
 
 * Buffer the reset
-Xrstin rst reset_bar vdd vss clkdiv_inverter wn=0.3u wp=0.6u ; minimum load on the reset wire
-Xrstbuf reset_bar reset vdd vss clkdiv_inverter wn=0.3u wp=0.6u ; two clear gates
+Xrstin rst reset_bar vdd vss clkdiv_inverter wn=0.3u wp=0.6u ; two reset stacks
 
 * Divide by two
-Xhalf half_next reset clock half vdd vss clkdiv_flop
-Xhalfinv half half_next vdd vss clkdiv_inverter wn=0.3u wp=0.6u ; one flop input and two pass gates
+* The flop inverts, so its own output is its next state.
+Xhalf half reset_bar half clock clock_bar vdd vss clkdiv_flop
+Xhalfinv half half_bar vdd vss clkdiv_inverter wn=0.3u wp=0.6u ; two pass gates
 
 * Divide by four
-* The next state is quarter XOR half, formed by two pass gates steered by half.
-Xquarter quarter_next reset clock quarter vdd vss clkdiv_flop
+* The flop inverts, so its input is quarter XNOR half, formed by two pass gates steered by
+* half, and it steps to quarter XOR half.
+Xquarter quarter_next reset_bar quarter clock clock_bar vdd vss clkdiv_flop
 Xquarterinv quarter quarter_bar vdd vss clkdiv_inverter wn=0.3u wp=0.6u ; one pass gate
-XMTOGGLEN quarter_bar half quarter_next vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, a full cycle to settle
-XMTOGGLEP quarter_bar half_next quarter_next vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u ; 1.5x the NMOS for a balanced gate
-XMKEEPN quarter half_next quarter_next vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, a full cycle to settle
-XMKEEPP quarter half quarter_next vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u ; 1.5x the NMOS for a balanced gate
+XMSAMEN quarter half quarter_next vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, a full cycle to settle
+XMSAMEP quarter half_bar quarter_next vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u ; 1.5x the NMOS for a balanced gate
+XMFLIPN quarter_bar half_bar quarter_next vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, a full cycle to settle
+XMFLIPP quarter_bar half quarter_next vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u ; 1.5x the NMOS for a balanced gate
 
 * Drive the parity wire to sixteen pins
 Xparitypre half parity_bar vdd vss clkdiv_inverter wn=1u wp=2u ; fanout 4 into the wire driver

@@ -3,8 +3,8 @@
 from pathlib import Path
 
 # Control section
-flop_setup = 70
-word_setup = 150
+flop_setup = 160
+word_setup = 200
 groups = [
     ("stage1", "clock90", flop_setup, ["in180", "in270"]),
     ("stage2", "clock0", flop_setup, ["in0", "in45", "in90", "retimed180", "retimed270", "second0", "second45", "second90"]),

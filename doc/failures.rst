@@ -247,10 +247,20 @@ Sampler repeats a one badly at fast
   capacitance, so the samplers' kickback swung it by 25 mV during each decision. It now holds VREF on
   the ladder's 1 pF and loads DQ with the pad's 150 fF, as the slice and the sampler bench do, which left
   the count at 11. The attempts are recorded below, and the own row ``deser_errors`` stays open.
+  With the clocked-inverter flops of commit 4665347 over 24 cycles, the fast deck reads 7 of 11 words
+  wrong. In a scratch copy that writes the waves, every word equals the samplers' own decisions at the
+  found latency, and 8 of 24 cycles hold a wrong decision, mostly DQS270 deciding high.
+
+Setup allowances of the former flops
+  The bench subtracts each flop kind's setup time from the time to the next clock edge. When the flops
+  became clocked-inverter flops on shared clock buffers, it still subtracted the former 70 and 150 ps. A
+  scratch sweep at slow of a data edge against the clock, with the flop behind its own clock buffers,
+  gave 152 ps for the plain flop and 197 ps for the word flop with its load mux at 10 % clock-to-q
+  push-out. The bench now uses 160 and 200 ps, and its worst slack at slow is 229.6 ps.
 
 Time step too small in flop characterisation
   A run with a 1 ps maximum step stopped with "timestep too small" at a clock edge. A coarser step ran
-  through, and the bench now uses a 10 ps maximum step over 36 cycles. The root cause was not found.
+  through, and the bench now uses a 10 ps maximum step over 24 cycles. The root cause was not found.
 
 Stray figures from measures
   ``meas`` inside ``.control`` prints ``name = value`` lines, which would be read as figures. Every measure
@@ -312,6 +322,18 @@ Placement rule replaced
   The written placement rule put DQS45 on the DQ crossing by clock-pin timing, so every sampler decided an
   aperture delay late and every lane's edge sampler voted late. The lane now takes CCW and DCW from the
   logic's training on the model, and the eye is folded at each clock pin crossing plus the aperture delay.
+
+Time step without breakpoints
+  Pulse and pwl sources set a breakpoint at every corner, and after each one ngspice cuts the step to a
+  tenth of the gap to the next. In a 48-bit lane at tt on commit e537c5b, two fifths of the timepoints
+  after 8 ns were steps under 3 ps, most of them at the data transmitter's clock and data edges. The
+  lane's clocks, data and aggressor now come from B sources, which set no breakpoints, and nearly every
+  step runs at the maximum. A coarser maximum step was tried against a 1 ps run of the same 30-bit deck (``step_1ps`` to ``step_15ps`` of the study configuration, tt, CCW 31,
+  DCW 32, 2,219 transistors, commit 4665347). The sampling-clock crossings moved by 3.62 ps at 10 ps,
+  4.95 ps at 12 ps and 6.86 ps at 15 ps, and the DQ crossings by 1.07, 1.50 and 1.87 ps. Only 10 ps
+  stays within 1 % of a UI, so the lanes keep it. At 10 ps every sampling clock is 3.1 to 3.6 ps late,
+  where the pulse sources left 1.9 to 2.5 ps. The runs took 1,339, 209, 178 and 156 CPU s beside other
+  simulations.
 
 Model
 -----

@@ -27,9 +27,13 @@ set route [expr {$mode eq "model" ? "long" : $mode}]
 set ui 390.625e-12
 set period [expr {4 * $ui}]
 set skew_ui 0.3
+
+# Start-up ends 3.2 ns after the VREF fast-settle release. The bits after it and the run's 2 ns
+# tail span 50.9 ns, which holds at least 16 word clocks (128 bits) at every corner.
 set startup_bits 28
 set lane_bits 153
 set min_bits 128
+
 set prbs_seed 0x7f
 set aggressor_seed 0x35
 set supplies {vdd_tx 1 vddq_tx 1 vdd_rx 1 vddq_rx 1 vdd_strobe 0.0625 vddq_strobe 0.0625}
@@ -323,7 +327,8 @@ proc prbs7 {seed count} {
 
 # Piecewise-linear expression of a bit list for a B source
 # A B source sets no breakpoints at its corners, where a pwl source would cut the time step
-# to a tenth of the gap to its next corner at every edge.
+# to a tenth of the gap to its next corner at every edge. Its pwl function extrapolates the
+# last segment, so the list ends on a flat point one second on.
 proc pwl {times values high edge} {
     set points [list 0 [expr {[lindex $values 0] ? $high : 0}]]
     set previous [lindex $values 0]
@@ -335,6 +340,7 @@ proc pwl {times values high edge} {
             set previous $value
         }
     }
+    lappend points 1 [lindex $points end]
     set lines {}
     for {set n 0} {$n < [llength $points]} {incr n 8} {
         lappend lines [join [lrange $points $n [expr {$n + 7}]] {, }]

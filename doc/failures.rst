@@ -335,6 +335,14 @@ Time step without breakpoints
   where the pulse sources left 1.9 to 2.5 ps. The runs took 1,339, 209, 178 and 156 CPU s beside other
   simulations.
 
+B-source pwl past its last corner
+  The first whole lanes with B sources, at tt and slow on commit 002be05, each read one wrong bit, and
+  that one trace closed the eye. A scratch run of the data transmitter and the long route at slow gave
+  isolated ones held for two UI at bits 134 and 146. With pulse and pwl sources it gave none, with the B
+  data and pulse clocks the same two, and with the B clocks and pwl data none. The pwl function of a B
+  source extrapolates its last segment, so each serialiser input ran off below ground after its last
+  change. Each list now ends on a flat point one second on, and the scratch run gives no wrong bit.
+
 Model
 -----
 

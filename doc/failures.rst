@@ -459,6 +459,15 @@ row's bench. They are listed in ``signoff/pending`` with their best figures.
      now share the block runs, the lanes run at a 10 ps step (82.4 timepoints a bit) and the block decks
      at coarser steps: 44.8 minutes in the sign-off run of f265149, 19.4 of them block runs counted in
      full and about 25 the lane at 8.9 CPU seconds a bit, on a loaded machine.
+  5. The deserialiser and the word-clock divider moved to clocked-inverter flops on shared clock buffers
+     (564 to 314 and 68 to 48 transistors, 2,219 in the lane), the lane's clocks, data and aggressor to
+     B sources without breakpoints, and the start-up from 32 to 28 bits in a run of 153 bits, which still
+     leaves 16 words after start-up. In whole ``lane_long`` benches on commit 96175ab (scratch runs on the
+     schematic with the extracted DQS45 leaf, beside other simulations) the lane took 729 CPU s at tt,
+     4.77 s a bit at 44.9 timepoints a bit, and 667 CPU s at slow, 4.36 s a bit. The bench took 30.4
+     minutes at tt, 17.9 of them block runs for the model, so it stays over 15 minutes until those runs
+     are cut. The code registers were left as they are: ``code_reg`` sets the timing of the delay lines'
+     code change, whose own row is still open.
 
 ``strobe_duty_mismatch`` and ``strobe_iq_mismatch`` (10 ps over 16 samples)
   1. Larger mirrors (L 0.5 um at fifteen times the area, three times the tail current, with or without a

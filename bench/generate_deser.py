@@ -3,8 +3,8 @@
 from pathlib import Path
 
 # Control section
-flop_setup = 70
-word_setup = 150
+flop_setup = 160
+word_setup = 200
 groups = [
     ("stage1", "clock90", flop_setup, ["in180", "in270"]),
     ("stage2", "clock0", flop_setup, ["in0", "in45", "in90", "retimed180", "retimed270", "second0", "second45", "second90"]),
@@ -203,7 +203,7 @@ control_text = "\n".join(c) + "\n"
 period = 1562.5
 ui = period / 4
 t0 = 2000.0
-cycles = 36
+cycles = 24
 shared_lead = 600.0
 phases = {"0": 0.0, "45": ui / 2, "90": ui, "180": 2 * ui, "270": 3 * ui}
 

@@ -329,13 +329,22 @@ Sampler repeats a one badly at fast
   capacitance, so the samplers' kickback swung it by 25 mV during each decision. It now holds VREF on
   the ladder's 1 pF and loads DQ with the pad's 150 fF, as the slice and the sampler bench do, which left
   the count at 11. The three attempts recorded below, on the output stage, reset, keepers and clocks,
-  left 9 to 15. The cause was the kick through the sampler's input pair (see the sampler entries). With
-  the static preamplifier ahead of the StrongARM the bench reads no wrong word at tt, slow and fast, and
-  the own row ``deser_errors`` holds.
+  left 9 to 15. With the clocked-inverter flops of commit 4665347 over 24 cycles, the fast deck still read
+  7 of 11 words wrong, and in a scratch copy that writes the waves every word equals the samplers' own
+  decisions at the found latency. The cause was the kick through the sampler's input pair (see the
+  sampler entries). With the static preamplifier ahead of the StrongARM the bench reads no wrong word at
+  tt, slow and fast, and the own row ``deser_errors`` holds.
+
+Setup allowances of the former flops
+  The bench subtracts each flop kind's setup time from the time to the next clock edge. When the flops
+  became clocked-inverter flops on shared clock buffers, it still subtracted the former 70 and 150 ps. A
+  scratch sweep at slow of a data edge against the clock, with the flop behind its own clock buffers,
+  gave 152 ps for the plain flop and 197 ps for the word flop with its load mux at 10 % clock-to-q
+  push-out. The bench now uses 160 and 200 ps, and its worst slack at slow is 229.6 ps.
 
 Time step too small in flop characterisation
   A run with a 1 ps maximum step stopped with "timestep too small" at a clock edge. A coarser step ran
-  through, and the bench now uses a 10 ps maximum step over 36 cycles. The root cause was not found.
+  through, and the bench now uses a 10 ps maximum step over 24 cycles. The root cause was not found.
 
 Stray figures from measures
   ``meas`` inside ``.control`` prints ``name = value`` lines, which would be read as figures. Every measure
@@ -397,6 +406,26 @@ Placement rule replaced
   The written placement rule put DQS45 on the DQ crossing by clock-pin timing, so every sampler decided an
   aperture delay late and every lane's edge sampler voted late. The lane now takes CCW and DCW from the
   logic's training on the model, and the eye is folded at each clock pin crossing plus the aperture delay.
+
+Time step without breakpoints
+  Pulse and pwl sources set a breakpoint at every corner, and after each one ngspice cuts the step to a
+  tenth of the gap to the next. In a 48-bit lane at tt on commit e537c5b, two fifths of the timepoints
+  after 8 ns were steps under 3 ps, most of them at the data transmitter's clock and data edges. The
+  lane's clocks, data and aggressor now come from B sources, which set no breakpoints, and nearly every
+  step runs at the maximum. A coarser maximum step was tried against a 1 ps run of the same 30-bit deck (``step_1ps`` to ``step_15ps`` of the study configuration, tt, CCW 31,
+  DCW 32, 2,219 transistors, commit 4665347). The sampling-clock crossings moved by 3.62 ps at 10 ps,
+  4.95 ps at 12 ps and 6.86 ps at 15 ps, and the DQ crossings by 1.07, 1.50 and 1.87 ps. Only 10 ps
+  stays within 1 % of a UI, so the lanes keep it. At 10 ps every sampling clock is 3.1 to 3.6 ps late,
+  where the pulse sources left 1.9 to 2.5 ps. The runs took 1,339, 209, 178 and 156 CPU s beside other
+  simulations.
+
+B-source pwl past its last corner
+  The first whole lanes with B sources, at tt and slow on commit 002be05, each read one wrong bit, and
+  that one trace closed the eye. A scratch run of the data transmitter and the long route at slow gave
+  isolated ones held for two UI at bits 134 and 146. With pulse and pwl sources it gave none, with the B
+  data and pulse clocks the same two, and with the B clocks and pwl data none. The pwl function of a B
+  source extrapolates its last segment, so each serialiser input ran off below ground after its last
+  change. Each list now ends on a flat point one second on, and the scratch run gives no wrong bit.
 
 Model
 -----
@@ -590,6 +619,15 @@ row's bench. Those still unmet are listed in ``signoff/pending`` with their best
      now share the block runs, the lanes run at a 10 ps step (82.4 timepoints a bit) and the block decks
      at coarser steps: 44.8 minutes in the sign-off run of f265149, 19.4 of them block runs counted in
      full and about 25 the lane at 8.9 CPU seconds a bit, on a loaded machine.
+  5. The deserialiser and the word-clock divider moved to clocked-inverter flops on shared clock buffers
+     (564 to 314 and 68 to 48 transistors, 2,219 in the lane), the lane's clocks, data and aggressor to
+     B sources without breakpoints, and the start-up from 32 to 28 bits in a run of 153 bits, which still
+     leaves 16 words after start-up. In whole ``lane_long`` benches on commit 96175ab (scratch runs on the
+     schematic with the extracted DQS45 leaf, beside other simulations) the lane took 729 CPU s at tt,
+     4.77 s a bit at 44.9 timepoints a bit, and 667 CPU s at slow, 4.36 s a bit. The bench took 30.4
+     minutes at tt, 17.9 of them block runs for the model, so it stays over 15 minutes until those runs
+     are cut. The code registers were left as they are: ``code_reg`` sets the timing of the delay lines'
+     code change, whose own row is still open.
 
 ``strobe_duty_mismatch`` and ``strobe_iq_mismatch`` (10 ps over 16 samples)
   1. Larger mirrors (L 0.5 um at fifteen times the area, three times the tail current, with or without a

@@ -5,7 +5,9 @@ The architecture was reviewed before design work by reviewers who had only the r
 They worked cases by hand from the kit's Liberty and model files and simulated nothing. Each finding below
 changed the plan. A second round, also by reading, added cases S1 to S4. The first lane was then reviewed
 by reading its netlists, benches and measurement code and by runs beyond the three corners, which gave
-cases L1 to L14. The last column names the run that covers each case today, or says plainly what is still
+cases L1 to L14. The second lane was reviewed in the same way, with scratch runs of the deserialiser and
+sampler benches at fast and of the ``dqs45`` bench at the crossed corners, which gave cases M1 to M8. The
+last column names the run that covers each case today, or says plainly what is still
 open. Its figures are from the schematic, in the runs that the README's results name.
 
 .. list-table::
@@ -214,4 +216,63 @@ open. Its figures are from the schematic, in the runs that the README's results 
      - Rebudget devices, step, bits and the block runs in the bench.
      - The delay lines went from 1,094 to 546 transistors a pin, the block benches are single transients
        where they can be, and the lane compares at least 130 bits. See L4.
-
+   * - M1
+     - The lane and model benches shared their block runs through a folder beside the bench folders, so a
+       bench's figures rested on another bench's run and its CPU was no longer its own.
+     - high
+     - Every bench makes its own block runs in its own folder. The DQS45 and delay-line tables come from
+       weights (code 0, each bit alone and a few check codes) rather than 64-code sweeps.
+     - ``scripts/lane.tcl`` has no shared folder, and each lane bench prints ``block_cpu_minutes``. The
+       table study in ``doc/studies.rst`` compares the tables from weights with the full sweeps (at most
+       0.93 ps on the DQS45 line, 1.95 ps on the replica gap, 3.3 ps on the delay line) and finds the same
+       CCW and DCW within one step. The block runs take RESULT_BLOCK minutes at tt against 3, which stays
+       open under ``lane_cpu``.
+   * - M2
+     - The slice logic is 57,760 cells after the clock tree, with -8.0 ns of setup slack at slow.
+     - high
+     - A window limited to the reach, one shared PRBS phase search and a ranked ALIGN search.
+     - Open, with the flow rows in ``signoff/pending``. The PRBS7 advance is now a chain of stages and the
+       word select one part-select, which cut the ``logic`` bench from 328 to 182 CPU s with every figure
+       equal.
+   * - M3
+     - The strobe receiver and divider give up to 77 ps of duty and I-to-Q error over 16 mismatch samples.
+     - high
+     - Longer mirrors and no fighting pairs, or a duty-cycle corrector ahead of the divider.
+     - Open, rows ``strobe_duty_mismatch`` and ``strobe_iq_mismatch`` in ``signoff/pending``.
+   * - M4
+     - At fast the sampler tripped 9.1 mV off VREF and kicked VREF by 10.4 mV and the pad by 12.9 mV, so
+       the deserialiser bench read 11 of 17 words wrong.
+     - high
+     - A static PMOS preamplifier ahead of each StrongARM, the latch halves shorted through reset, the
+       output pull-downs one inverter away from the latch nodes, and twice the VREF capacitor.
+     - ``sampler`` bench at every corner, rows ``sampler_offset_nominal`` (at most 2 mV),
+       ``sampler_kick_pad`` and ``sampler_kick_ref`` (at most 3 mV) and ``deser_errors``, all met in the
+       sign-off run of RESULT_COMMIT. The ``deser`` bench at the four crossings reads no wrong word
+       (``doc/studies.rst``).
+   * - M5
+     - The ``sampler`` bench could not see a trip level or a resolve time that depends on the last
+       decision.
+     - medium
+     - Trip levels after a forced +100 mV and a forced -100 mV decision, and the resolve time as the worst
+       with and against the last decision.
+     - Row ``sampler_history`` (at most 1 mV) at every corner. The resolve row stays open at 453 ps at
+       slow against 250.
+   * - M6
+     - The DQS45 replica locks at CCW 4 to 6 at slow and 55 to 56 at fast, with little range to spare.
+     - medium
+     - Centre the range between codes 8 and 55, isolate the mismatch rise, add 16 samples at slow.
+     - Open. ``dqs45_lock_inside`` still holds 1 to 62.
+   * - M7
+     - The whole ``.ci/run`` took 426 CPU minutes, and the lane 8.9 CPU seconds a bit.
+     - high
+     - Fewer devices, no breakpoints, fewer start-up bits, cheaper block runs and benches.
+     - The README's CPU table, from ``make cost`` on RESULT_COMMIT, and rows ``lane_cpu`` and
+       ``lane_timepoints``. The lane runs at RESULT_SPB CPU seconds a bit. The lane bench and the whole
+       sign-off are still over their budgets (``lane_cpu`` and ``ci_cpu`` in ``signoff/pending``).
+   * - M8
+     - ``lane_timepoints`` was held at 130 against 82.4 reached, and the eye plot's aperture was typed into
+       the Makefile.
+     - low
+     - Rows at the value reached plus 10 %, and plots that read every figure from their run.
+     - ``lane_timepoints`` at 49.4 (44.9 reached on commit 96175ab). ``make plots`` folds the eye on the
+       supply, first compared instant and aperture that the lane printed in its own log.

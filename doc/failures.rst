@@ -502,6 +502,9 @@ Block runs above 3 CPU minutes
   3. The DQS45 weights at a 20 ps step: 69 CPU s against 94 at 10 ps, rejected for accuracy (see the
      fixture's note). With the second rise of ``i`` that the slow corner needs, the weights take 128 CPU s
      and the block runs 5.58 CPU minutes at tt, 5.62 at slow and 6.05 at fast.
+  4. The fixture's four phases from tanh-shaped B sources, which set no breakpoints, in place of pulse
+     sources: the ``dqs45_table`` bench at tt took 106 CPU s against 111 with its largest step 0.15 ps
+     lower, so the copies' devices and not the breakpoints set its cost. Not kept.
 
 Logic
 -----
@@ -628,6 +631,24 @@ row's bench. Those still unmet are listed in ``signoff/pending`` with their best
      minutes at tt, 17.9 of them block runs for the model, so it stays over 15 minutes until those runs
      are cut. The code registers were left as they are: ``code_reg`` sets the timing of the delay lines'
      code change, whose own row is still open.
+
+``ci_cpu`` (the whole sign-off within 200 CPU minutes, 20 of them for the flow)
+  ``make cost`` times each bench once at tt and scales it by its runs in CI (corners, mismatch samples
+  and fault reruns).
+
+  1. Block runs shared between the benches of a corner, the lanes at a 10 ps step and coarser block decks:
+     426 CPU minutes for the whole ``.ci/run`` of f265149 (106 minutes on 8 cores), which broke the rule
+     that every bench makes its own runs.
+  2. Every bench on its own runs, with the DQS45 and delay-line tables from weights, lighter aperture,
+     pulse and strobe-delay decks, clocked-inverter deserialiser flops, B sources in the lane, 153 lane
+     bits, the ``dcdl_switch``, ``strobe``, ``driver`` and ``deser`` benches shortened, the sampler bench
+     at 16 CPU s, and the logic bench from 328 to 182 CPU s: 248.5 CPU minutes with the flow's 20 in
+     ``make cost`` on 7119302. The lanes take 111 of them and the model benches with their fault 35.
+  3. B sources on the DQS45 fixture's phases (attempt 4 of the block runs above) and coarser steps on the
+     ``dcdl`` bench (its cost attempts above): neither held its figures or saved enough to keep.
+
+  Each lane, model and model-fault run repeats 5.6 CPU minutes of block runs, 67 minutes in all, because
+  no bench may take another's runs.
 
 ``strobe_duty_mismatch`` and ``strobe_iq_mismatch`` (10 ps over 16 samples)
   1. Larger mirrors (L 0.5 um at fifteen times the area, three times the tail current, with or without a

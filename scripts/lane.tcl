@@ -438,9 +438,10 @@ if {[catch {
         set bits [prbs7 $prbs_seed $lane_bits]
         set tstop [expr {$launch + $skew_ui * $ui + $lane_bits * $ui + 2e-9}]
         set waves [file join $work lane waves.txt]
+        set before [cpu_seconds]
         lassign [ngspice [lane_deck lane $bits $ccw $dcw $tstop $waves]] text seconds
+        set cpu [format %.1f [expr {[cpu_seconds] - $before}]]
         write_bits [file join $work lane sent.txt] $bits
-        regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> cpu
         regexp {Transient timepoints = ([0-9]+)} $text -> timepoints
         log "study run at CCW $ccw, DCW $dcw, step $max_step"
         puts "study_cpu_seconds = $cpu"
@@ -501,11 +502,11 @@ if {[catch {
     set tstop [expr {$launch + $skew_ui * $ui + $lane_bits * $ui + 2e-9}]
     set waves [file join $work lane waves.txt]
     set sent [file join $work lane sent.txt]
+    # Take the lane's CPU from the kernel, because ngspice's analysis time counts elapsed time
+    set before [cpu_seconds]
     lassign [ngspice [lane_deck lane $bits $ccw $dcw $tstop $waves]] text seconds
+    set cpu [format %.1f [expr {[cpu_seconds] - $before}]]
     write_bits $sent $bits
-    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> cpu]} {
-        error "the lane log has no analysis time"
-    }
     if {![regexp {Transient timepoints = ([0-9]+)} $text -> timepoints]} {
         error "the lane log has no timepoint count"
     }

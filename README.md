@@ -5,8 +5,9 @@ at 2.56 Gb/s (UI = 390.625 ps) and its forwarded differential strobe at 1.28 GHz
 route, with a 1.2 V core and a 0.4 V VDDQ. One bit and its strobe are built as transistors, and sixteen bits
 are built in SystemVerilog and in a Python model.
 
-Four PMOS-input StrongARM samplers take DQ directly at the pad at quarter rate, and a fifth samples the bit
-boundary on a 45-degree strobe phase (DQS45). Its early and late votes move the pin's six-bit delay lines
+Four samplers take DQ at the pad at quarter rate, and a fifth samples the bit boundary on a 45-degree
+strobe phase (DQS45). Each sampler is a PMOS-input StrongARM behind its own static PMOS preamplifier,
+which keeps the StrongARM's kick off the pad and VREF. Its early and late votes move the pin's six-bit delay lines
 until DQS45 decides on the DQ crossing, which puts DQS0 to DQS270 at the bit centres. DQS45 comes from a
 NAND delay line whose two-line replica is locked to the DQS0-DQS90 span. The slice logic closes both loops
 at 160 MHz on the model, and the transistor lane runs on the codes that the logic found.
@@ -27,19 +28,19 @@ The figures below come from the kit's transistors: the DQS45 delay pair and repl
 layout (capacitance only), every other block from its schematic with junction areas and estimated wire
 loads, which is why signoff still calls the lane rows "met on the schematic". Rows marked "extracted
 DQS45 leaf" are judged with the drawn leaf in the bench. They are from the sign-off run that `.ci/run`
-made in a fresh clone of commit f265149 (lanes on the codes that the logic found on each corner's model,
-168 bits sent). The worst figure over the corners is given, with its corner, and the model's figures are
+made in a fresh clone of commit 7119302 (lanes on the codes that the logic found on each corner's model,
+153 bits sent). The worst figure over the corners is given, with its corner, and the model's figures are
 estimates from the model.
 
 | Row of the specification | Limit | Worst figure | Where |
 |---|---|---|---|
-| PRBS7 errors, long route, 0.3 UI skew, codes from the logic on the model | 0 | 0 in 136 bits (144 at tt and fast) | every corner |
-| PRBS7 errors, short route, 0.3 UI skew, codes from the logic on the model | 0 | 0 in 136 bits (144 at tt and fast) | every corner |
-| Long-route eye height at the sampler input | at least 150 mV | 307.1 mV, extracted DQS45 leaf | slow |
-| Long-route eye width at the sampler input | at least 0.55 UI | 0.890 UI, extracted DQS45 leaf | slow |
-| Sampling point from the eye centre, after training | at most 50 ps | 10.2 ps (short route 10.0 ps at tt) | fast, long route |
-| Energy per DQ pin, strobe path shared by 16 | at most 3.6 pJ/bit | 2.53 pJ/bit | tt, long route |
-| Model against transistors, long-route eye width | at most 20 % | 4.5 % | slow |
+| PRBS7 errors, long route, 0.3 UI skew, codes from the logic on the model | 0 | 0 in 128 bits (136 at tt) | every corner |
+| PRBS7 errors, short route, 0.3 UI skew, codes from the logic on the model | 0 | 0 in 128 bits (136 at tt and fast) | every corner |
+| Long-route eye height at the sampler input | at least 150 mV | 310.8 mV, extracted DQS45 leaf | slow |
+| Long-route eye width at the sampler input | at least 0.55 UI | 0.884 UI, extracted DQS45 leaf | slow |
+| Sampling point from the eye centre, after training | at most 50 ps | 4.9 ps (short route 7.6 ps at slow) | tt, long route |
+| Energy per DQ pin, strobe path shared by 16 | at most 3.6 pJ/bit | 3.10 pJ/bit | tt, long route |
+| Model against transistors, long-route eye width | at most 20 % | 4.8 % | tt |
 | DQS45 edge from the DQS0-DQS90 midpoint | at most 30 ps | 1.15 ps extracted DQS45 leaf (`signoff/dqs45.toml` and the lane's `dqs45` bench), 16.0 ps over 16 mismatch samples | fast, tt |
 | Delay-line step | at most 14 ps | 12.7 ps, 9.9 ps over 16 samples | slow, tt |
 | Delay-line range | at least 400 ps | 424 ps | fast |
@@ -48,36 +49,38 @@ estimates from the model.
 | Insertion loss, long and short route at 1.28 GHz | 3 and 1 dB, each +-0.15 dB | 2.998 and 1.000 dB | channel model |
 | Near-end coupling, long and short route | -25 +-1 dB | -24.997 and -24.989 dB | channel model |
 | Model eye width, long route | at least 0.55 UI | 0.850 UI | slow, model |
-| Timing margin at 1e-12 (stretch), at 2 mV rms noise and 2 ps rms jitter | at least 0.25 UI | 0.272 UI | slow, model estimate |
+| Timing margin at 1e-12 (stretch), at 2 mV rms noise and 2 ps rms jitter | at least 0.25 UI | 0.277 UI | slow, model estimate |
 | Untrimmed sampler offset (stretch) | at most 30 mV | 18.9 mV over 30 samples | tt |
 | Logic training, beyond-reach cases, reset | 0 failures, at least 1 case | 0 failures, 2 cases missed 0, 0 unknowns | logic bench |
 | Flow slack and DRC | | not measured: the flow script is not in the sign-off yet | |
 
-The own rows hold the repairs of the review. The DQS45 fine step is at most 3.5 ps (slow) and the lock
-ends inside the code range at CCW 6, 33 and 55, both on the extracted leaf. The deserialiser's worst
-retime slack is 188 ps at slow.
-The delay line's sigma at code 32 is 4.7 ps over 16 samples, and the sampler's aperture-delay sigma is
-3.7 ps over 30. The strobe receiver's duty and I-to-Q errors are under 1.3 ps at every corner through
-the long route. The lane's DQS45 error at the sampler clock pins is at most 3.9 ps (long route, slow),
-VREF moves by at most 0.64 mV over the compared bits, and the model's predicted DQS45 instant against the
-DQ crossing lies within 8.2 ps of the lane's on both routes at every corner. Open, and listed in `signoff/pending`: the
-code-change displacement (1.10 steps at fast), the sampler's resolve time (476 ps at slow), the strobe
-mismatch rows (77 ps), the deserialiser bench's wrong words at fast (11 of 17) and the lane bench's CPU.
+The own rows hold the repairs of the reviews, all from the same run. The sampler trips at most 0.78 mV
+off VREF, its trip levels after a high and a low decision differ by at most 0.31 mV, and one decision
+kicks the pad by at most 2.5 mV and VREF, counted for five samplers, by at most 1.9 mV (all at fast).
+The deserialiser bench reads no wrong word at any corner, and its worst retime slack is 230 ps at slow.
+The DQS45 fine step, from the line table built from bit weights, is at most 3.7 ps (slow), and the lock
+ends inside the code range at CCW 6, 33 and 55, both on the extracted leaf. The delay line's sigma at
+code 32 is 4.7 ps over 16 samples, and the sampler's aperture-delay sigma is 0.9 ps over 30. The strobe
+receiver's duty and I-to-Q errors are under 1.3 ps at every corner through the long route. The lane's
+DQS45 error at the sampler clock pins is at most 4.0 ps (short route, slow), and VREF moves by at most
+1.77 mV over the compared bits (long route, fast). Open, and listed in `signoff/pending`: the
+code-change displacement (1.09 steps at fast), the sampler's resolve time (453 ps at slow), the strobe
+mismatch rows (77 ps) and the lane bench's CPU (18.6 minutes at tt).
 
-At tt the long-route eye is 318.0 mV high and 0.933 UI wide with the aggressor a quarter UI after the
+At tt the long-route eye is 327.5 mV high and 0.941 UI wide with the aggressor a quarter UI after the
 victim. The slow eye, folded at each clock pin crossing plus the aperture delay, is in
 [doc/eye_long_slow.png](doc/eye_long_slow.png), drawn by `measure/plot_eye.py` from the waves of that
-run's slow long-route lane. The routes' loss and coupling are in
-[doc/channel_loss.png](doc/channel_loss.png). A lane of 136 compared bits shows that the lane carries data
-at each corner. It proves no low error rate, and ngspice's devices are silent in transient. The lane at
-slow and -10 C, outside the sign-off, is in [doc/studies.rst](doc/studies.rst): 0 errors in 136 bits.
+run's slow long-route lane, with the supply, start and aperture that the lane printed. The routes' loss
+and coupling are in [doc/channel_loss.png](doc/channel_loss.png). A lane of 128 compared bits shows that
+the lane carries data at each corner. It proves no low error rate, and ngspice's devices are silent in
+transient.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, registers, operating conditions,
-training time, area and every corner's figures for both routes, from the same run; its tables are
-written by `make datasheet-doc`, and the weak code's lanes (`make datasheet`, outside CI) have not been
+training time, area and every corner's figures for both routes; its tables are written by `make
+datasheet-doc` from a sign-off run, and the weak code's lanes (`make datasheet`, outside CI) have not been
 run, so they read not run. The model's bathtub at slow is in
 [doc/bathtub_long_slow.png](doc/bathtub_long_slow.png) and a training trace of the logic bench in
-[doc/training_trace.png](doc/training_trace.png), both drawn by `make plots` from the same run.
+[doc/training_trace.png](doc/training_trace.png), both drawn by `make plots` from the run of 7119302.
 
 ## Drawn block
 
@@ -154,6 +157,7 @@ These targets run studies outside the sign-off, each recorded in [doc/studies.rs
 | `make lane-words` | two short lanes with DCW early and late, written as the logic bench's replay table |
 | `make crossed` | the block benches at the crossed corners of `studies/crossed.toml` |
 | `make model-cases` | the block benches at tt, slow and fast, written as the logic bench's model parameters |
+| `make cost` | every bench of the sign-off once at tt, timed and scaled by its runs in CI (`build/cost/table.md`) |
 | `make table-study` | the DQS45 and delay-line tables from weights against their 64-code sweeps at tt, slow and fast, with the codes that the logic trains on each |
 
 ## How the lane runs
@@ -174,12 +178,14 @@ The lane benches then train the slice logic on the model in Icarus (`python3 -m 
 at 0.3 UI of skew and the other fifteen spread within 0.3 UI. The script stops with no figure unless
 training reached DONE, and takes pin 0's DCW and the CCW into the transistor lane.
 
-The lane sends 168 bits of PRBS7 (x^7 + x^6 + 1) through the transmitter, the route and the pads, with
+The lane sends 153 bits of PRBS7 (x^7 + x^6 + 1) through the transmitter, the route and the pads, with
 0.3 UI of DQ-to-strobe skew and an aggressor driven from the receiving end a quarter UI after the
 victim's launch, the worst phase of the aggressor sweep. Every source ramps from zero with its supply and
 the run starts with `uic` at a 10 ps maximum step, with VREF started at its settled level. The VREF
 ladder's fast-settle path holds VREF through reset and the logic's first cycle, while the supplies and
-the samplers' first decisions kick it. The first 32 bits are start-up. `measure/lane.py` reads the deserialiser's words at the 320 MHz word clock, finds the
+the samplers' first decisions kick it. The transmit clocks, data and aggressor are B sources behind
+their source resistors, because every corner of a pulse or pwl source is a breakpoint that cuts the
+step. The first 28 bits are start-up, which leaves at least 128 compared bits. `measure/lane.py` reads the deserialiser's words at the 320 MHz word clock, finds the
 latency, and counts errors over every compared bit. It folds the eye at the sampler input on each data
 clock pin's crossing plus the sampler's aperture delay, which is where the sampler decides, and takes
 energy per bit from the supply currents with the strobe path shared by 16 pins. It also prints the DQS45
@@ -231,7 +237,7 @@ and decides every sampler, edge and data alike, at its clock pin crossing plus i
 | `model/` | the Python model |
 | `scripts/` | the lane script |
 | `flow/` | the stock OpenROAD flow script for the logic and its report reader |
-| `measure/` | measurement code of the lane (eye, errors, energy, timing, studies) |
+| `measure/` | measurement code of the lane (eye, errors, energy, timing, studies) and the sign-off cost |
 | `tests/` | tests, their inputs in `tests/cases/`, and deliberate faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the specification's locked rows, and the pending list |
 | `studies/` | configurations of the studies outside sign-off |

@@ -6,8 +6,9 @@ unterminated DQ bit at 2.56 Gb/s (UI = 390.625 ps), and sixteen pins share one f
 strobe at 1.28 GHz, over a short (1 mm) or long (6 mm) silicon-interposer route. One design serves both
 routes. The core runs from 1.2 V and the DQ and strobe signalling from a 0.4 V VDDQ.
 
-Four PMOS-input StrongARM samplers take DQ directly at the pad at quarter rate, against a VREF of VDDQ/2
-from a resistor ladder. They are clocked by four strobe phases one UI apart (DQS0, DQS90, DQS180 and
+Four samplers take DQ at the pad at quarter rate, against a VREF of VDDQ/2 from a resistor ladder. Each
+is a PMOS-input StrongARM behind its own static PMOS preamplifier, which keeps the StrongARM's kick off
+the pad and VREF. They are clocked by four strobe phases one UI apart (DQS0, DQS90, DQS180 and
 DQS270), which the strobe receiver and an IQ divider make from the strobe at 640 MHz. A deserialiser
 turns their decisions into an 8-bit word at 320 MHz, and the slice logic joins two words into 16 bits at
 160 MHz. The transmit side of a pin is a quarter-rate 4:1 serialiser and an N-over-N DQ driver at VDDQ
@@ -408,7 +409,7 @@ Results
 The lanes carry PRBS7 from the transmit slice through the route, the pads and the receive slice, with
 every block of the data path as transistors and the DQS45 delay pair and replica as their extracted
 layout (capacitance only). The other blocks are schematics with junction areas and estimated wire loads.
-A lane sends 168 bits, of which the first 32 are start-up, with an aggressor on the coupled line a quarter
+A lane sends 153 bits, of which the first 28 are start-up, with an aggressor on the coupled line a quarter
 UI after the victim's launch. The lane runs on the codes that the slice logic found when trained on the
 model of the same corner. A lane of this length shows that the slice carries data at each corner. It does
 not show a low error rate, and ngspice's devices are silent in transient, so the timing margin at 1e-12

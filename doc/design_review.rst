@@ -225,7 +225,7 @@ open. Its figures are from the schematic, in the runs that the README's results 
      - ``scripts/lane.tcl`` has no shared folder, and each lane bench prints ``block_cpu_minutes``. The
        table study in ``doc/studies.rst`` compares the tables from weights with the full sweeps (at most
        0.93 ps on the DQS45 line, 1.95 ps on the replica gap, 3.3 ps on the delay line) and finds the same
-       CCW and DCW within one step. The block runs take RESULT_BLOCK minutes at tt against 3, which stays
+       CCW and DCW within one step. The block runs take 5.66 minutes at tt against 3, which stays
        open under ``lane_cpu``.
    * - M2
      - The slice logic is 57,760 cells after the clock tree, with -8.0 ns of setup slack at slow.
@@ -247,7 +247,7 @@ open. Its figures are from the schematic, in the runs that the README's results 
        output pull-downs one inverter away from the latch nodes, and twice the VREF capacitor.
      - ``sampler`` bench at every corner, rows ``sampler_offset_nominal`` (at most 2 mV),
        ``sampler_kick_pad`` and ``sampler_kick_ref`` (at most 3 mV) and ``deser_errors``, all met in the
-       sign-off run of RESULT_COMMIT. The ``deser`` bench at the four crossings reads no wrong word
+       sign-off run of 7119302. The ``deser`` bench at the four crossings reads no wrong word
        (``doc/studies.rst``).
    * - M5
      - The ``sampler`` bench could not see a trip level or a resolve time that depends on the last
@@ -266,8 +266,8 @@ open. Its figures are from the schematic, in the runs that the README's results 
      - The whole ``.ci/run`` took 426 CPU minutes, and the lane 8.9 CPU seconds a bit.
      - high
      - Fewer devices, no breakpoints, fewer start-up bits, cheaper block runs and benches.
-     - The README's CPU table, from ``make cost`` on RESULT_COMMIT, and rows ``lane_cpu`` and
-       ``lane_timepoints``. The lane runs at RESULT_SPB CPU seconds a bit. The lane bench and the whole
+     - The README's CPU table, from ``make cost`` on 7119302, and rows ``lane_cpu`` and
+       ``lane_timepoints``. The lane runs at 4.45 CPU seconds a bit at tt in a run alone on the machine (16.6 minutes for the bench). The lane bench and the whole
        sign-off are still over their budgets (``lane_cpu`` and ``ci_cpu`` in ``signoff/pending``).
    * - M8
      - ``lane_timepoints`` was held at 130 against 82.4 reached, and the eye plot's aperture was typed into

@@ -631,6 +631,10 @@ row's bench. Those still unmet are listed in ``signoff/pending`` with their best
      minutes at tt, 17.9 of them block runs for the model, so it stays over 15 minutes until those runs
      are cut. The code registers were left as they are: ``code_reg`` sets the timing of the delay lines'
      code change, whose own row is still open.
+  6. With every bench on its own block runs from weights and lighter decks (5.66 CPU minutes at tt) and
+     the preamplified sampler (2,274 transistors, 43.6 timepoints a bit): 18.6 minutes at tt in the
+     sign-off run of 7119302. That run printed 6.65 CPU seconds a bit from ngspice's analysis time,
+     which counts elapsed time on a loaded machine; the lane now takes its CPU from the kernel.
 
 ``ci_cpu`` (the whole sign-off within 200 CPU minutes, 20 of them for the flow)
   ``make cost`` times each bench once at tt and scales it by its runs in CI (corners, mismatch samples

@@ -142,6 +142,12 @@ instants move together and hardly move against the eye. The runs were made on th
 798 at 5 ps, 560 at 10 ps) are inflated by the load and are given only to compare them. An earlier
 study on the schematic leaf had chosen 5 ps, with 1 ps as its bound on the clock shift.
 
+The lane's sources are now B sources, which set no breakpoints, and the study was repeated on a 30-bit
+deck of commit 4665347 at tt (CCW 31, DCW 32, 2,219 transistors) against a 1 ps run. The sampling-clock
+crossings moved by 3.62, 4.95 and 6.86 ps at 10, 12 and 15 ps, and the DQ crossings by 1.07, 1.50 and
+1.87 ps, so the lanes keep 10 ps. The entry "Time step without breakpoints" in the design failures has
+the runs.
+
 Aggressor phase
 ---------------
 

@@ -90,7 +90,7 @@ def main(argv=None):
                         help="names the run, the schematic-level transistor lane and the corner")
     parser.add_argument("--sent", default=None,
                         help="bits sent; without it the traces are drawn unlabelled and unmeasured")
-    parser.add_argument("--min-bits", type=int, default=130,
+    parser.add_argument("--min-bits", type=int, default=127,
                         help="fewest compared bits that fix the latency")
     parser.add_argument("--aperture", type=float, default=None,
                         help="sampler aperture delay after the clock pin crossing, seconds")

@@ -102,24 +102,46 @@ drawn lines. Over 16 mismatch samples at tt the error reaches 16.0 ps against 8.
 leaf before the trim; the cause of the rise is not isolated. [doc/layout.rst](doc/layout.rst) has the drawing, the figures and the runs that made them,
 and [doc/layout_dqs45.png](doc/layout_dqs45.png) the picture.
 
-## Cost of a lane
+## Cost of the sign-off
 
-A long-route lane bench at tt cost 44.8 CPU minutes in the sign-off run that `.ci/run` made of f265149:
-19.4 minutes of block runs for the model (the DQS45 line table 13.0 of them), counted in full although
-other benches made the table and the strobe delay, under a minute of model and training, and about 25
-minutes for 168 bits of transistor lane, 8.9 CPU seconds a bit, for 2,493 PSP transistors at 82.4
-timepoints a bit with a 10 ps maximum step. The lane's own log reports 33.5 minutes, because ngspice's
-analysis time counts elapsed time, and the six lanes ran at once beside the block benches and another
-flow run, on cores that share their execution units. The lanes' timepoints fell by 30 % from the 5 ps
-step. The benches of a corner now share their block runs, so each corner runs them once, and the block
-decks run at coarser steps where finer runs agreed, which brought the sampler, delay-line, pulse and
-strobe benches down two to seven times in scratch runs. The DQS45 line table kept its cost, because no
-coarser step or shorter sweep held its figures.
+Every bench makes the block runs that it uses in its own folder, and no bench reads another's. `make
+cost` times each bench of `signoff/lane.toml` once at tt with `signoff sim` and scales it by its runs in
+one sign-off: its corners, the mismatch samples of its rows and the reruns of its faults. The table is
+its output on commit 7119302, measured beside a whole `.ci/run` on 8 cores, with the layout, the tests
+and the `signoff/dqs45.toml` run as CI runs them.
 
-The whole `.ci/run` of f265149 took 106 minutes on 8 cores, for 426 CPU minutes of user and system
-time, beside other simulations for part of the time: 65 minutes for the rows of `signoff/lane.toml` and
-38 for its three faults, all caught. That fits CI's 120 minutes on 8 cores, but not a 2-core machine, which allows about 200 CPU
-minutes in all.
+| Bench | CPU s a run at tt | Runs in CI | CPU minutes |
+|---|---|---|---|
+| lane_short | 1126 | 3 | 56.3 |
+| lane_long | 1094 | 3 | 54.7 |
+| model | 349 | 6 (3 corners, 3 under the model fault) | 34.9 |
+| dcdl | 61 | 22 (3 corners, 16 samples, 3 under the fault) | 22.5 |
+| dqs45 | 42 | 19 (3 corners, 16 samples) | 13.4 |
+| dcdl_switch | 182 | 3 | 9.1 |
+| sampler | 16 | 33 (3 corners, 30 samples) | 8.9 |
+| deser | 150 | 3 | 7.5 |
+| dqs45_table | 138 | 3 | 6.9 |
+| logic | 189 | 2 (once, once under the fault) | 6.3 |
+| strobe | 9 | 19 (3 corners, 16 samples) | 2.7 |
+| driver, channel, layout | | | 1.1 |
+| tests (pytest) | 64 | 1 | 1.1 |
+| `signoff run signoff/dqs45.toml` | 197 | 1 | 3.3 |
+| flow (reserved) | | | 20.0 |
+| total | | | 248.5 |
+
+A lane bench at tt spends 5.7 CPU minutes on its block runs for the model, under a minute on the model
+and the training, and about 12 minutes on 153 bits of transistor lane at 43.6 timepoints a bit, for
+2,274 PSP transistors at a 10 ps maximum step. Run alone on the machine (`signoff sim signoff/lane.toml
+lane_long --corner tt` after 7119302, with the lane's CPU taken from the kernel), the bench took 16.6
+CPU minutes, 5.0 of them block runs, and the lane 4.45 CPU seconds a bit. The DQS45 weights (128 CPU s) and the strobe path
+(101 CPU s) are most of the block runs. Each corner pays them three times, in `model`, `lane_long` and
+`lane_short`, and three more under the model fault, 67 CPU minutes in all.
+
+The whole `.ci/run` of 7119302, timed with `/usr/bin/time` in a fresh clone, took 228 CPU minutes of user
+and system time and 47 minutes on 8 cores, beside the `make cost` run above. With the flow's 20 minutes
+that is over the 200 CPU minutes that a 2-core CI machine allows, so the item `ci_cpu` stays open in
+`signoff/pending`, with the lane bench's `lane_cpu` (18.6 minutes at tt against 15). The attempts are
+recorded in [doc/failures.rst](doc/failures.rst).
 
 ## Commands
 
@@ -210,18 +232,17 @@ and decides every sampler, edge and data alike, at its clock pin crossing plus i
 
 ## Known limits
 
-- The sampler resolves 10 mV in 476 ps at slow against 250 ps, and its offset sigma is 9.4 mV over 30
-  samples at tt (mean -3.8 mV) against 5 mV, after the attempts recorded in
-  [doc/failures.rst](doc/failures.rst). The deserialiser's retime slack holds with it.
-- At fast, a sampler decides a +10 mV input low straight after it decided high, so the deserialiser
-  bench reads 11 of 17 words wrong there (row `deser_errors`). The lanes' eyes, 290 mV high or more,
-  carried no error at fast, but the effect takes from the sampler's offset budget there.
+- The sampler resolves 10 mV in 453 ps at slow against 250 ps, after the attempts recorded in
+  [doc/failures.rst](doc/failures.rst). The deserialiser's retime slack holds with it. Its static
+  preamplifiers draw 1.9 mW for the five samplers at tt, which brought the energy from 2.53 to
+  3.10 pJ/bit against 3.6.
 - The strobe receiver meets its duty and I-to-Q rows at every corner, but with the kit's mismatch 16
   samples give up to 77 ps, against 10 ps. This is the largest open term of the sampling-centre budget.
 - An edge in flight when DCW changes lands about one step from both codes' delays, against half a step.
-- A lane bench cost 44.8 CPU minutes at tt against 25 (see "Cost of a lane"), and the whole sign-off
-  takes more CPU than the about 200 minutes that a 2-core CI machine allows. CI fits its 120 minutes on
-  8 cores only.
+- The VREF capacitor is twice its former size, and the lane's VREF drift over the compared bits rose from
+  0.64 to 1.77 mV at fast, against 2 mV.
+- A lane bench costs 18.6 CPU minutes at tt against 15, and the whole sign-off about 228 CPU minutes
+  before the flow's reserve (see "Cost of the sign-off"). CI fits its 120 minutes on 8 cores, not on 2.
 - The five delay lines draw about 5 mW a pin at tt, five times the first lines, because their delay spread
   at code 32 needed 0.2 um channels and wider stages.
 

@@ -138,8 +138,10 @@ CPU minutes, 5.0 of them block runs, and the lane 4.45 CPU seconds a bit. The DQ
 `lane_short`, and three more under the model fault, 67 CPU minutes in all.
 
 The whole `.ci/run` of 7119302, timed with `/usr/bin/time` in a fresh clone, took 228 CPU minutes of user
-and system time and 47 minutes on 8 cores, beside the `make cost` run above. With the flow's 20 minutes
-that is over the 200 CPU minutes that a 2-core CI machine allows, so the item `ci_cpu` stays open in
+and system time and 47 minutes on 8 cores, beside the `make cost` run above. The `.ci/run` of dc3a0f1,
+alone on the machine, took 244 CPU minutes and 45 minutes, with the lane's 4.45 CPU seconds a bit
+rising to 5.0 at tt while eight runs shared the cores. With the flow's 20 minutes either is over the 200
+CPU minutes that a 2-core CI machine allows, so the item `ci_cpu` stays open in
 `signoff/pending`, with the lane bench's `lane_cpu` (18.6 minutes at tt against 15). The attempts are
 recorded in [doc/failures.rst](doc/failures.rst).
 
@@ -241,7 +243,7 @@ and decides every sampler, edge and data alike, at its clock pin crossing plus i
 - An edge in flight when DCW changes lands about one step from both codes' delays, against half a step.
 - The VREF capacitor is twice its former size, and the lane's VREF drift over the compared bits rose from
   0.64 to 1.77 mV at fast, against 2 mV.
-- A lane bench costs 18.6 CPU minutes at tt against 15, and the whole sign-off about 228 CPU minutes
+- A lane bench costs 18.6 CPU minutes at tt against 15, and the whole sign-off 228 to 244 CPU minutes
   before the flow's reserve (see "Cost of the sign-off"). CI fits its 120 minutes on 8 cores, not on 2.
 - The five delay lines draw about 5 mW a pin at tt, five times the first lines, because their delay spread
   at code 32 needed 0.2 um channels and wider stages.

@@ -538,6 +538,20 @@ Reserved word as an instance name
   ``checker`` is a SystemVerilog keyword, and Icarus stopped on an instance of that name. It is now
   ``compare``.
 
+Measurement
+-----------
+
+Lane CPU from ngspice's analysis time
+  The lane's ``cpu_seconds_per_bit`` came from ngspice's "Total analysis time", which counts elapsed
+  time, so the sign-off run of 7119302 printed 6.65 CPU seconds a bit at tt while eight runs shared the
+  cores, where the bench's own kernel CPU gave about 4.9. The lane now takes its CPU from the kernel's
+  counts of the script and the programs it waited for, as the bench total already did.
+
+Eye plot refused the shorter lane
+  ``make plots`` stopped on the slow lane of 7119302 because ``measure.plot_eye`` still needed 130
+  compared bits, the former lane's floor, and the 153-bit lane compares 128 at slow. Its default is now
+  the specification's 127.
+
 Recorded attempts
 -----------------
 

@@ -234,6 +234,9 @@ and decides every sampler, edge and data alike, at its clock pin crossing plus i
 
 ## Known limits
 
+The figures below are from the schematic with the extracted DQS45 leaf, in the sign-off run of 7119302
+unless another run is named.
+
 - The sampler resolves 10 mV in 453 ps at slow against 250 ps, after the attempts recorded in
   [doc/failures.rst](doc/failures.rst). The deserialiser's retime slack holds with it. Its static
   preamplifiers draw 1.9 mW for the five samplers at tt, which brought the energy from 2.53 to

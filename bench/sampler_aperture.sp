@@ -1,8 +1,6 @@
 Sampler aperture delay of both data steps
 
 .param period=1.5625n
-.param level_rise={vddq/2-0.02} level_fall={vddq/2+0.02}
-.param step_rise=2n step_fall=2n
 
 * Power the samplers
 Vvdd vdd 0 {vdd}
@@ -13,7 +11,7 @@ Xladder_rise vddq ref_rise 0 vdd 0 vref_ladder ; settle low, as after start-up
 Xladder_fall vddq ref_fall 0 vdd 0 vref_ladder ; settle low, as after start-up
 
 * Drive ck from a delay line edge
-Vck clock_source 0 pulse(0 {vdd} {0.4n} 80p 80p {period/2-80p} {period})
+Vck clock_source 0 pulse(0 {vdd} {0.1n} 80p 80p {period/2-80p} {period})
 Rck_rise clock_source ck_rise 100
 Rck_fall clock_source ck_fall 100
 Xckwire_rise ck_rise 0 cparasitic c=5f
@@ -21,9 +19,9 @@ Xckwire_fall ck_fall 0 cparasitic c=5f
 
 * Drive each input through 50 ohm onto its pad
 * The data sits 20 mV on one side of VREF through the first decision and steps 40 mV across
-* it near the second.
-Vin_rise source_rise 0 pwl(0 {level_rise} {step_rise-15p} {level_rise} {step_rise+15p} {level_rise+0.04})
-Vin_fall source_fall 0 pwl(0 {level_fall} {step_fall-15p} {level_fall} {step_fall+15p} {level_fall-0.04})
+* it near the second. The control section writes both sources' corners before each run.
+Vin_rise source_rise 0 pwl(0 {vddq/2-0.02} 1 {vddq/2-0.02})
+Vin_fall source_fall 0 pwl(0 {vddq/2+0.02} 1 {vddq/2+0.02})
 Rin_rise source_rise in_rise 50
 Rin_fall source_fall in_fall 50
 Xpad_rise in_rise 0 cparasitic c=150f
@@ -40,10 +38,12 @@ Xqload_fall q_fall 0 cparasitic c=13f
 Xqbload_fall qb_fall 0 cparasitic c=13f
 
 .control
-* Step at 5 ps at most, as the sampler bench does
-set max_step = 5p
+* Step at 7 ps at most
+* Against the former 5 ps, 7 ps moved each aperture by at most 0.07 ps at tt, slow and fast, and
+* 8 ps moved the rising one by 0.7 ps at fast.
+set max_step = 7p
 let period = 1.5625e-9
-let first_edge = 0.4e-9
+let first_edge = 0.1e-9
 
 * Set both data levels from the ladder before any decision
 op
@@ -52,38 +52,34 @@ set ladder_value = "$&v(ref_rise)"
 setplot const
 let half = $supply_value / 2
 let reference = $ladder_value
-let level = reference - 0.02
-alterparam level_rise = $&level
-let level = reference + 0.02
-alterparam level_fall = $&level
+let level_rise = reference - 0.02
+let level_rise_end = level_rise + 0.04
+let level_fall = reference + 0.02
+let level_fall_end = level_fall - 0.04
 
 * Bisect both step times at once
 * The second decision is final once its clock phase has ended, so each run stops 100 ps after
-* the clock falls. A step 150 ps ahead of the edge must flip the decision and one 250 ps after
-* it must not. Nine halvings close the 400 ps span to under 1 ps.
+* the clock falls. The step lies between 150 ps ahead of the edge and 250 ps after it, and a
+* search whose early or late end never moved found no flip on that side. Nine halvings close the
+* 400 ps span to under 1 ps.
 let second_edge = first_edge + period + 40e-12
 let stop = second_edge + period / 2 + 100e-12
 let early = unitvec(2) * -150e-12
 let late = unitvec(2) * 250e-12
 let early_cross = unitvec(2) * 0
 let late_cross = unitvec(2) * 0
+let early_moved = unitvec(2) * 0
+let late_moved = unitvec(2) * 0
 let offset = unitvec(2) * 0
 let run = 0
-while run < 11
-  if run = 0
-    let offset = early
-  else
-    if run = 1
-      let offset = late
-    else
-      let offset = (early + late) / 2
-    end
-  end
-  let step_at = second_edge + offset[0]
-  alterparam step_rise = $&step_at
-  let step_at = second_edge + offset[1]
-  alterparam step_fall = $&step_at
-  reset
+while run < 9
+  let offset = (early + late) / 2
+  let step_from = second_edge + offset[0] - 15e-12
+  let step_to = step_from + 30e-12
+  alter vin_rise pwl = [ 0 $&level_rise $&step_from $&level_rise $&step_to $&level_rise_end ]
+  let step_from = second_edge + offset[1] - 15e-12
+  let step_to = step_from + 30e-12
+  alter vin_fall pwl = [ 0 $&level_fall $&step_from $&level_fall $&step_to $&level_fall_end ]
   tran 2p $&stop 0 $max_step
 
   * Time each pad's VREF crossing against its clock pin's crossing
@@ -122,27 +118,21 @@ while run < 11
   let delay = vector(2)
   let delay[0] = $pad_rise - $clock_rise
   let delay[1] = $pad_fall - $clock_fall
-  if run = 0
-    if flipped[0] = 0 or flipped[1] = 0
-      echo a step 150 ps ahead of the edge did not flip the decision
-      quit 1
-    end
-    let early_cross = delay
-  else
-    if run = 1
-      if flipped[0] = 1 or flipped[1] = 1
-        echo a step 250 ps after the edge flipped the decision
-        quit 1
-      end
-      let late_cross = delay
-    else
-      let early = flipped * offset + (1 - flipped) * early
-      let early_cross = flipped * delay + (1 - flipped) * early_cross
-      let late = flipped * late + (1 - flipped) * offset
-      let late_cross = flipped * late_cross + (1 - flipped) * delay
-    end
-  end
+  let early = flipped * offset + (1 - flipped) * early
+  let early_cross = flipped * delay + (1 - flipped) * early_cross
+  let early_moved = flipped + (1 - flipped) * early_moved
+  let late = flipped * late + (1 - flipped) * offset
+  let late_cross = flipped * late_cross + (1 - flipped) * delay
+  let late_moved = (1 - flipped) + flipped * late_moved
   let run = run + 1
+end
+if vecmin(early_moved) < 1
+  echo no step inside the span flipped the decision
+  quit 1
+end
+if vecmin(late_moved) < 1
+  echo every step inside the span flipped the decision
+  quit 1
 end
 if vecmax(late - early) > 1e-12
   echo the aperture search did not close to 1 ps

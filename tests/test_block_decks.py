@@ -8,6 +8,9 @@ from pathlib import Path
 
 import pytest
 
+from model.extract import (AGGRESSOR_FALL_BIT, AGGRESSOR_RISE_BIT, FALL_BIT, LAUNCH_PS, RISE_BIT,
+                           UI_PS)
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "bench"
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
@@ -23,7 +26,7 @@ CEILINGS = {
     "pulse.sp": 10e-12,
     "strobe_delay.sp": 8e-12,
     "dcdl_weights.sp": 10e-12,
-    "sampler_aperture.sp": 5e-12,
+    "sampler_aperture.sp": 7e-12,
     "driver.sp": 8e-12,
     "strobe.sp": 8e-12,
     "deser.sp": 10e-12,
@@ -66,6 +69,19 @@ def test_driver_run_covers_the_last_timed_bit():
     stop = max(seconds(match.group(2)) for match in TRAN.finditer(text))
     print(f"driver: last timed bit {max(bits)}, run ends {(stop - start) / ui:.2f} UI after t0")
     assert stop >= start + (max(bits) + 2) * ui - 1e-15
+
+
+def test_pulse_deck_edges_match_the_extraction():
+    text = (BENCH / "pulse.sp").read_text()
+    edges = {name: int(bit) for name, bit in
+             re.findall(r"^let (rise|fall)_edge = 1n \+ (\d+)\*390\.625p$", text, re.M)}
+    assert edges == {"rise": RISE_BIT, "fall": FALL_BIT}, f"pulse deck edges {edges}"
+    corners = re.search(r"^Vagg agg_src 0 pwl\((.*)\)$", text, re.M).group(1).split()
+    starts = [seconds(corners[index]) for index in (2, 6)]
+    expected = [(LAUNCH_PS + bit * UI_PS) * 1e-12 for bit in (AGGRESSOR_RISE_BIT, AGGRESSOR_FALL_BIT)]
+    print(f"pulse: victim edges at bits {RISE_BIT} and {FALL_BIT}, aggressor from "
+          f"{starts[0] * 1e9:g} and {starts[1] * 1e9:g} ns")
+    assert starts == pytest.approx(expected, abs=1e-15)
 
 
 def test_deser_deck_matches_its_generator(tmp_path):

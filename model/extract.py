@@ -17,10 +17,10 @@ STEP_PS = 2.0
 WINDOW_UI = 7
 
 # Edge timing of the pulse bench, as bit numbers after its launch
-RISE_BIT = 6
-FALL_BIT = 13
-AGGRESSOR_RISE_BIT = 20
-AGGRESSOR_FALL_BIT = 27
+RISE_BIT = 2
+FALL_BIT = 9
+AGGRESSOR_RISE_BIT = 16
+AGGRESSOR_FALL_BIT = 23
 
 _FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 _INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)

@@ -1,8 +1,6 @@
 Sampler offset, history, resolution, kickback and aperture delay
 
-.param period=1.5625n first_edge=0.4n
-.param level1={vddq/2} level2={vddq/2} level3={vddq/2} level4={vddq/2} level5={vddq/2} level6={vddq/2} level7={vddq/2}
-.param step_time=2n step_height=0
+.param period=1.5625n first_edge=0.1n
 
 * Power the sampler and the ladder
 Vvdd vdd 0 {vdd}
@@ -17,17 +15,10 @@ Rck clock_source ck 100
 Xckwire ck 0 cparasitic c=5f
 
 * Drive in through 50 ohm onto the pad
-* Level k holds from 1 ns after edge k-1 to 1 ns after edge k, so every change falls in a reset phase
-* and settles 560 ps ahead of the next edge. The step source adds one 30 ps data step for the
-* aperture search and is zero otherwise.
-Vin data_base 0 pwl(0 {level1}
-+ {first_edge+1n} {level1} {first_edge+1n+30p} {level2}
-+ {first_edge+period+1n} {level2} {first_edge+period+1n+30p} {level3}
-+ {first_edge+2*period+1n} {level3} {first_edge+2*period+1n+30p} {level4}
-+ {first_edge+3*period+1n} {level4} {first_edge+3*period+1n+30p} {level5}
-+ {first_edge+4*period+1n} {level5} {first_edge+4*period+1n+30p} {level6}
-+ {first_edge+5*period+1n} {level6} {first_edge+5*period+1n+30p} {level7})
-Vstep data_source data_base pwl(0 0 {step_time-15p} 0 {step_time+15p} {step_height})
+* The control section writes both sources' corners before each run. The step source adds one
+* 30 ps data step for the aperture search and is zero otherwise.
+Vin data_base 0 pwl(0 {vddq/2} 1 {vddq/2})
+Vstep data_source data_base pwl(0 0 1 0)
 Rin data_source in 50
 Xpad in 0 cparasitic c=150f
 Xpadwire in 0 cparasitic c=15f ; route from the bump to the five samplers, as in the slice
@@ -48,7 +39,7 @@ set kick_step = 5p
 
 * Keep the search state in the constants plot, because each analysis opens its own plot
 let period = 1.5625e-9
-let first_edge = 0.4e-9
+let first_edge = 0.1e-9
 
 * Read the ladder level before any decision
 op
@@ -57,6 +48,20 @@ set ladder_value = "$&v(ref)"
 setplot const
 let half = $supply_value / 2
 let reference = $ladder_value
+
+* Time the input's level changes
+* Level k holds from 1 ns after edge k-1 to 1 ns after edge k, so every change falls in a reset phase
+* and settles 560 ps ahead of the next edge. Each run alters the source's corners rather than its
+* parameters, because alterparam needs a reset, which reloads the netlist for about 0.12 CPU s.
+let corners = vector(26) * 0
+let k = 0
+while k < 6
+  let slot = 4 * k + 2
+  let corners[slot] = first_edge + k * period + 1e-9
+  let slot = slot + 2
+  let corners[slot] = first_edge + k * period + 1e-9 + 30e-12
+  let k = k + 1
+end
 
 * Bisect the trip levels after a high and after a low decision
 * Edge 1 is forced high at +100 mV and edge 2 sees the first search level, edge 3 is forced low
@@ -75,14 +80,20 @@ let step = 0
 while step < 8
   let middle_after_high = (low_after_high + high_after_high) / 2
   let middle_after_low = (low_after_low + high_after_low) / 2
-  alterparam level1 = $&force_high
-  alterparam level2 = $&middle_after_high
-  alterparam level3 = $&force_low
-  alterparam level4 = $&middle_after_low
-  alterparam level5 = $&middle_after_low
-  alterparam level6 = $&middle_after_low
-  alterparam level7 = $&middle_after_low
-  reset
+  let levels = vector(7) * 0 + middle_after_low
+  let levels[0] = force_high
+  let levels[1] = middle_after_high
+  let levels[2] = force_low
+  let corners[1] = levels[0]
+  let k = 0
+  while k < 6
+    let slot = 4 * k + 3
+    let corners[slot] = levels[k]
+    let slot = slot + 2
+    let corners[slot] = levels[k + 1]
+    let k = k + 1
+  end
+  alter vin pwl = [ $&corners ]
   tran 2p $&stop 0 $max_step
 
   * Read both decisions
@@ -124,19 +135,21 @@ let trip = (trip_after_high + trip_after_low) / 2
 * turn q against the last decision, after a forced, a 10 mV and a forced one. Edges 3 and 5 repeat
 * the last decision, so q holds; their time is the set or clear inverter's falling crossing plus
 * that inverter's delay to q at edge 2 or 4.
-let level_value = trip - 0.1
-alterparam level1 = $&level_value
-let level_value = trip + 0.01
-alterparam level2 = $&level_value
-alterparam level3 = $&level_value
-let level_value = trip - 0.01
-alterparam level4 = $&level_value
-alterparam level5 = $&level_value
-alterparam level7 = $&level_value
-let level_value = trip + 0.1
-alterparam level6 = $&level_value
-alterparam step_height = 0
-reset
+let levels = vector(7) * 0 + trip - 0.01
+let levels[0] = trip - 0.1
+let levels[1] = trip + 0.01
+let levels[2] = trip + 0.01
+let levels[5] = trip + 0.1
+let corners[1] = levels[0]
+let k = 0
+while k < 6
+  let slot = 4 * k + 3
+  let corners[slot] = levels[k]
+  let slot = slot + 2
+  let corners[slot] = levels[k + 1]
+  let k = k + 1
+end
+alter vin pwl = [ $&corners ]
 let stop = first_edge + 6 * period + 900e-12
 tran 2p $&stop 0 $kick_step
 
@@ -305,8 +318,10 @@ let five_power = 5 * $current_value * $supply_value
 * polarities leaves out the sampler's offset, and at 20 mV two of 30 seeded samplers, with offsets of
 * -17.7 and -18.9 mV, found no flip. A search that ends at either end of its 128 ps span found none,
 * which an offset beyond the 40 mV step gives, so the run then prints no aperture figure.
+* The clock starts to fall at first_edge + period / 2, and the output latch holds the decision
+* through reset, so each run stops 150 ps later.
 let first_cross = first_edge + 40e-12
-let stop = first_cross + period - 90e-12
+let stop = first_edge + period / 2 + 150e-12
 let polarity = 0
 let aperture_rise = 0
 let aperture_fall = 0
@@ -314,10 +329,8 @@ let flips = 1
 while polarity < 2
   let direction = 1 - 2 * polarity
   let start_level = reference - 0.04 * direction
-  alterparam level1 = $&start_level
-  alterparam level2 = $&start_level
+  alter vin pwl = [ 0 $&start_level 1 $&start_level ]
   let height = 0.08 * direction
-  alterparam step_height = $&height
   let early = -30e-12
   let late = 98e-12
   let early_cross = 0
@@ -326,8 +339,9 @@ while polarity < 2
   while run < 8
     let offset = (early + late) / 2
     let step_at = first_cross + offset
-    alterparam step_time = $&step_at
-    reset
+    let step_from = step_at - 15e-12
+    let step_to = step_at + 15e-12
+    alter vstep pwl = [ 0 0 $&step_from 0 $&step_to $&height ]
     tran 2p $&stop 0 $max_step
 
     * Find the pad's VREF crossing and the clock pin's crossing

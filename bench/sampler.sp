@@ -1,6 +1,6 @@
 Sampler offset, history, resolution, kickback and aperture delay
 
-.param period=1.5625n first_edge=0.1n
+.param period=1.5625n first_edge=0.4n
 
 * Power the sampler and the ladder
 Vvdd vdd 0 {vdd}
@@ -16,9 +16,11 @@ Xckwire ck 0 cparasitic c=5f
 
 * Drive in through 50 ohm onto the pad
 * The control section writes both sources' corners before each run. The step source adds one
-* 30 ps data step for the aperture search and is zero otherwise.
+* 30 ps data step for the aperture search and is zero otherwise. Its idle corners at 2 ns stay,
+* because the time steps that they set keep the trip runs as they were, and without them two of
+* 30 seeded trip levels at tt moved by a search step.
 Vin data_base 0 pwl(0 {vddq/2} 1 {vddq/2})
-Vstep data_source data_base pwl(0 0 1 0)
+Vstep data_source data_base pwl(0 0 1.985n 0 2.015n 0)
 Rin data_source in 50
 Xpad in 0 cparasitic c=150f
 Xpadwire in 0 cparasitic c=15f ; route from the bump to the five samplers, as in the slice
@@ -39,7 +41,7 @@ set kick_step = 5p
 
 * Keep the search state in the constants plot, because each analysis opens its own plot
 let period = 1.5625e-9
-let first_edge = 0.1e-9
+let first_edge = 0.4e-9
 
 * Read the ladder level before any decision
 op
@@ -318,10 +320,13 @@ let five_power = 5 * $current_value * $supply_value
 * polarities leaves out the sampler's offset, and at 20 mV two of 30 seeded samplers, with offsets of
 * -17.7 and -18.9 mV, found no flip. A search that ends at either end of its 128 ps span found none,
 * which an offset beyond the 40 mV step gives, so the run then prints no aperture figure.
-* The clock starts to fall at first_edge + period / 2, and the output latch holds the decision
-* through reset, so each run stops 150 ps later.
-let first_cross = first_edge + 40e-12
-let stop = first_edge + period / 2 + 150e-12
+* Each run has only the one edge, which comes 100 ps after the operating point. The clock
+* starts to fall half a period later, and the output latch holds the decision through reset, so
+* each run stops 150 ps after that.
+let aperture_edge = 0.1e-9
+alter vck pulse = [ 0 $supply_value $&aperture_edge 80e-12 80e-12 701.25e-12 $&period ]
+let first_cross = aperture_edge + 40e-12
+let stop = aperture_edge + period / 2 + 150e-12
 let polarity = 0
 let aperture_rise = 0
 let aperture_fall = 0
@@ -355,7 +360,7 @@ while polarity < 2
     let near_step = (time_now gt const.step_at - 40e-12) * (time_now lt const.step_at + 80e-12)
     let pad_crossing = (pad_now * const.direction ge 0) * (pad_before * const.direction lt 0) * near_step
     let pad_cross = time_before - pad_before / (pad_now - pad_before + (pad_now eq pad_before)) * (time_now - time_before)
-    let near_edge = (time_now gt const.first_edge - 0.2e-9) * (time_now lt const.first_edge + 0.3e-9)
+    let near_edge = (time_now gt const.aperture_edge - 0.2e-9) * (time_now lt const.aperture_edge + 0.3e-9)
     let clock_rising = (clock_now ge const.half) * (clock_before lt const.half) * near_edge
     let clock_cross = time_before + (const.half - clock_before) / (clock_now - clock_before + (clock_now eq clock_before)) * (time_now - time_before)
     let pad_count = mean(pad_crossing) * (points - 1)

@@ -78,7 +78,20 @@ Direct pull-downs from the latch nodes
 Five seeded runs for five offsets
   The model first took each sampler's offset from a seeded run of the whole sampler bench, five runs of
   about a minute in every lane bench. One seeded run of five samplers, each with its own input and a
-  shared ladder, now gives all five offsets in about 36 s.
+  shared ladder, then gave all five offsets in about 36 s, with a transient of four decisions for
+  each of the eight search steps. The search now runs as one transient that stops after each judged
+  decision (next entry).
+
+Offset search in one transient
+  The ``sampler_offsets`` deck holds its first level for four decisions and each later level for one,
+  and sets the next level on an idle source while the transient is stopped. It gives the five offsets
+  of seed 1 unchanged at fast, and moves the DQS45 sampler's by one 0.31 mV step at tt (-0.78 to
+  -0.47 mV) and at slow (-2.03 to -2.34 mV), in about a third of the CPU. That trip level lies
+  within a small part of a step of a search boundary. Two decisions at each level, the first to
+  settle it, gave the same trip levels at tt for 63 % more timepoints, so the step does not come
+  from the last decision's history. A clock from a B source moved the DQS45 sampler by a step at fast
+  for 6 % fewer timepoints, and judging the first level on its first decision as well moved the
+  DQS270 sampler by a step at fast. None of these was kept.
 
 Tail kick on VREF
   The clocked tail stepped the reference by about 6 mV, which the 7.5 kohm ladder holds only weakly. Dummy
@@ -169,6 +182,22 @@ Aperture step smaller than two seeded offsets
   samplers with offsets of -17.7 and -18.9 mV never flipped inside the search span, so the run printed
   no aperture figure and the spread row could not be judged. The step now goes 40 mV either side, and
   the mean of both polarities still leaves the offset out (aperture sigma 0.89 ps over the 30 samples).
+
+Breakpoint-free sources moved the aperture
+  To cut the aperture decks' cost, their sources were made B sources, which set no breakpoints. In the
+  ``sampler_aperture`` deck at tt, B-source data steps moved the falling aperture by 0.9 ps, beyond
+  the search's 0.78 ps. In the sampler bench a B-source clock of the same trapezoid moved the falling
+  aperture by 0.59 ps, beyond the search's 0.5 ps, and the pad's kick by 0.07 mV. Both keep their
+  pulse and pwl sources. Stepping the ``sampler_aperture`` deck at 8 ps moved the rising aperture by
+  0.7 ps at fast, so it steps at 7 ps.
+
+Sampler bench steps
+  Three coarser steps were tried in the sampler bench against its own runs at tt and slow. The trip
+  search at 15 or 20 ps moved the trip level after a high decision at slow by one 0.31 mV step. The
+  resolve and kick run at 7 ps moved the resolve time by 0.14 ps and the pad's kick by 0.05 mV at
+  tt. None was kept. Starting every run 300 ps sooner and dropping the step source's idle corners
+  moved the trip level after a high decision by one step in seeded samples 19 and 24 of 30 at tt,
+  and either change alone did the same, so only the aperture runs start sooner.
 
 Strobe receiver and divider
 ---------------------------
@@ -436,7 +465,21 @@ Pulse deck lost its waveform
 
 First pulse edge before start-up settled
   The first rising edge came before the weak driver had settled and sat 20 mV above its low level. The
-  edges now start at bit 6 with windows of 7 UI, and the responses settle within 3 UI.
+  edges then started at bit 6 with windows of 7 UI, and the responses settle within 3 UI. The deck now
+  starts from its operating point, and its edges start at bit 2. With the planted pad fault's 2.9 pF
+  the supply ramp had left the pads 3 to 8.5 mV high at bit 6, and the model's eye from those
+  responses, with the other block runs nominal, came out 0.525 UI at tt against 0.509 UI from the
+  operating point.
+
+Pulse deck without breakpoints
+  To cut the pulse deck's cost, its sources were made B sources, which set no breakpoints. Against a
+  run of the same deck at a 2 ps step at tt, the 10 ps deck's pad crossings lie 0.66 to 0.91 ps late.
+  Clocks of the same trapezoid from B sources made that 1.2 to 1.6 ps, and clocks of tanh shape, as
+  the lane has, 2.7 to 3.1 ps with samples up to 18 mV apart. A B-source aggressor put the crosstalk
+  samples 4.4 mV from the 2 ps run, against 0.4 mV for the deck itself. The clocks, data and aggressor
+  keep their pulse and pwl sources. A weak driver's serial input differs from a strong one's by
+  0.8 mV, and one serialiser for all four cases moved the samples by up to 1.4 mV, where one for each
+  code left every sample as it was, so each code keeps a serialiser of its own.
 
 Strobe path longer than its periods
   The strobe path takes 1.9 to 2.6 ns, more than a strobe period, so tracing a crossing back to the last
@@ -505,6 +548,12 @@ Block runs above 3 CPU minutes
   4. The fixture's four phases from tanh-shaped B sources, which set no breakpoints, in place of pulse
      sources: the ``dqs45_table`` bench at tt took 106 CPU s against 111 with its largest step 0.15 ps
      lower, so the copies' devices and not the breakpoints set its cost. Not kept.
+  5. The sampler offsets bisected in one transient, the aperture deck without its two end runs or
+     reloads at a 7 ps step, and the pulse deck from its operating point with a serialiser for each
+     code instead of each case. In model benches on the decks of b630977 (``signoff sim`` beside
+     other runs) the block runs took 4.33, 4.22 and 4.47 CPU minutes at tt, slow and fast, against
+     6.09, 5.92 and 5.78 on b45725f, and the three decks 37, 37 and 34 CPU s against 93, 96 and 86.
+     The DQS45 weights and the strobe path, 205 CPU s at tt, keep the block runs above 3 minutes.
 
 Logic
 -----
@@ -664,9 +713,15 @@ row's bench. Those still unmet are listed in ``signoff/pending`` with their best
      ``make cost`` on 7119302. The lanes take 111 of them and the model benches with their fault 35.
   3. B sources on the DQS45 fixture's phases (attempt 4 of the block runs above) and coarser steps on the
      ``dcdl`` bench (its cost attempts above): neither held its figures or saved enough to keep.
+  4. Cheaper sampler and pulse block runs (attempt 5 of the block runs above), and a sampler bench
+     that sets its inputs with ``alter`` rather than reloading the netlist for each of its 26 runs,
+     whose every figure is unchanged at tt, slow, fast and over the 30 seeded samples. In scratch
+     runs of the generated decks at tt, one at a time on the decks of 1b7b4aa against b45725f and
+     the best of three each, the sampler bench took 8.3 CPU s against 14.0, the offsets 8.1 against
+     26.4, the aperture 7.6 against 14.3 and the pulse deck 12.3 against 27.6.
 
-  Each lane, model and model-fault run repeats 5.6 CPU minutes of block runs, 67 minutes in all, because
-  no bench may take another's runs.
+  Each lane, model and model-fault run repeats about 4.3 CPU minutes of block runs, about 52 minutes
+  in all, because no bench may take another's runs.
 
 ``strobe_duty_mismatch`` and ``strobe_iq_mismatch`` (10 ps over 16 samples)
   1. Larger mirrors (L 0.5 um at fifteen times the area, three times the tail current, with or without a

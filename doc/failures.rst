@@ -86,9 +86,10 @@ Offset search in one transient
   The ``sampler_offsets`` deck holds its first level for four decisions and each later level for one,
   and sets the next level on an idle source while the transient is stopped. It gives the five offsets
   of seed 1 unchanged at fast, and moves the DQS45 sampler's by one 0.31 mV step at tt (-0.78 to
-  -0.47 mV) and at slow (-2.03 to -2.34 mV), in about a third of the CPU. That trip level lies
-  within a small part of a step of a search boundary. Two decisions at each level, the first to
-  settle it, gave the same trip levels at tt for 63 % more timepoints, so the step does not come
+  -0.47 mV) and at slow (-2.03 to -2.34 mV), in about a third of the CPU. A search of 12 steps in the
+  former runs put that trip level at tt 0.01 mV below the boundary that it crossed. Seed 2 at tt moved
+  the same sampler by a step as well, and seed 3 kept all five. Two decisions at each level, the first
+  to settle it, gave the same trip levels at tt for 63 % more timepoints, so the step does not come
   from the last decision's history. A clock from a B source moved the DQS45 sampler by a step at fast
   for 6 % fewer timepoints, and judging the first level on its first decision as well moved the
   DQS270 sampler by a step at fast. None of these was kept.

@@ -39,8 +39,8 @@ Xqbload_fall qb_fall 0 cparasitic c=13f
 
 .control
 * Step at 7 ps at most
-* Against the former 5 ps, 7 ps moved each aperture by at most 0.07 ps at tt, slow and fast, and
-* 8 ps moved the rising one by 0.7 ps at fast.
+* Against the former deck at 5 ps, this one moves each aperture by at most 0.05 ps at tt, slow and
+* fast, and at 8 ps it moved the rising one by 0.7 ps at fast.
 set max_step = 7p
 let period = 1.5625e-9
 let first_edge = 0.1e-9

@@ -135,7 +135,9 @@ and the training, and about 12 minutes on 153 bits of transistor lane at 43.6 ti
 lane_long --corner tt` after 7119302, with the lane's CPU taken from the kernel), the bench took 16.6
 CPU minutes, 5.0 of them block runs, and the lane 4.45 CPU seconds a bit. The DQS45 weights (128 CPU s) and the strobe path
 (101 CPU s) are most of the block runs. Each corner pays them three times, in `model`, `lane_long` and
-`lane_short`, and three more under the model fault, 67 CPU minutes in all.
+`lane_short`, and three more under the model fault, 67 CPU minutes in all. With the sampler and pulse
+decks of b630977, a model bench at tt beside other runs (`signoff sim signoff/lane.toml model --corner
+tt`) spent 4.33 CPU minutes on its block runs, against 6.09 on b45725f.
 
 The whole `.ci/run` of 7119302, timed with `/usr/bin/time` in a fresh clone, took 228 CPU minutes of user
 and system time and 47 minutes on 8 cores, beside the `make cost` run above. The `.ci/run` of dc3a0f1,

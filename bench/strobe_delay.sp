@@ -145,7 +145,8 @@ let release_end = 0.9875n
 * Run to the DQS0 pin edge of the third strobe cycle after the release
 * Each stage is faster than the period of its input edges, so the first rise of a stage after
 * a rise of its input, once the stage has been low, is the one that the input caused. Against a
-* 4.5 ps step at tt the 8 ps step moved every figure by at most 1.8 ps.
+* 4.5 ps step at tt the 8 ps step moves every figure by at most 1.3 ps, and the phases against one
+* another by at most 0.2 ps.
 stop when time > $&release_end when v(dqs0) > $&half
 tran 1p 8n 0 8p uic
 delete all

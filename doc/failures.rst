@@ -451,6 +451,44 @@ Strobe delay window could not open a period sooner
   earlier with it. A 5 ps step then moved the transmit figures at fast by up to 0.48 ps against 4 ps,
   so the bench runs at 4.5 ps (0.22 ps).
 
+Strobe delay run held by its registers
+  The ``strobe_delay`` deck took its group after 5.64 ns and ran to 8.5 ns, because the CCW register
+  takes the code only on the first fall of DQS270 after the reset, the DQS45 line needs one more edge
+  after that, and the pin's code register loads on the pin's own DQS0. The deck now holds CCW on the
+  DQS45 block and DCW 32 on the delay lines at their sources from the start. Of the CCW register, the
+  word-clock divider, the code register and the five samplers it keeps the inverter on each phase, with
+  a capacitor for the gates behind it, so the strobe path has 808 devices instead of 928 and the pin 402
+  instead of 721. The group is the second strobe cycle after the reset, the settle change is taken to
+  the next cycle, and the run stops on that cycle's DQS0 pin edge, at 5.66 ns at tt.
+
+  In the model bench on commit 8fd0ec7 (schematic with the extracted DQS45 leaf) every figure came within
+  0.15 ps of the model bench on b45725f at tt, slow and fast, and both of the bench's rows held. A scratch
+  copy of the deck with the real registers, divider, samplers, pad and VREF ladder as loads gave the same
+  figures within 0.14 ps at the three corners.
+
+  These attempts were not kept, each run in scratch copies of the model bench's deck at the lock code of
+  each corner, on the circuits of b45725f:
+
+  1. ``.ic`` on the CCW register's master and slave nodes, with the supplies ramped or stepped. The
+     dynamic nodes lost their levels while the register's clock was low at power-up, the code read 0
+     until the first fall of DQS270, and the DQS45 edge of the second strobe cycle stayed 3.3 to 4.6 ps
+     early at tt.
+  2. The reset released as the receiver's first clock pulse after 1 ns ends, so that the divider starts
+     on the first clean strobe crossing, with the group on the first strobe cycle and the run ending at
+     5.08 ns at tt. Every figure held within 0.41 ps at tt and fast, but at slow DQS0 came 2.1 ps late,
+     DQS90 1.5 ps, and the settle change read -2.3 ps against -0.08. Of the DQS0 error, 1.3 ps is the
+     delay line's first edge after the reset and 0.7 ps the first clean ck edge.
+  3. The DQS45 block without the replica loop's second fixed paths, the loads on the replica outputs, the
+     arbiter and its capture flop, 84 devices fewer and within 0.03 ps of the whole block. The netlist of
+     the bench's own ``signoff sim`` run carries only the cells that the deck names, so the inner
+     subcircuits of ``dqs45_phases`` were missing.
+  4. Maximum steps of 8.5, 9 and 10 ps, with 4, 8 and 15 % fewer iterations, moved figures by up to 0.44,
+     0.93 and 1.68 ps at fast. The deck stays at the 8 ps that it was compared at against a finer run.
+  5. A 50 ps supply ramp with the transmit clocks 150 ps earlier ended the run 150 ps sooner, but the
+     faster ramp cut the first steps, and the run took only 1.2 % fewer timepoints.
+  6. ``.option minbreak=45p``, meant to merge the two corners of each transmit clock edge, left the 832
+     timepoints at tt unchanged.
+
 Aggressor phase chosen by the narrowest eye
   Choosing one aggressor phase by the narrowest eye picked an arbitrary phase where crosstalk did not move
   the width. The eye takes the worst phase at each instant.
@@ -505,6 +543,10 @@ Block runs above 3 CPU minutes
   4. The fixture's four phases from tanh-shaped B sources, which set no breakpoints, in place of pulse
      sources: the ``dqs45_table`` bench at tt took 106 CPU s against 111 with its largest step 0.15 ps
      lower, so the copies' devices and not the breakpoints set its cost. Not kept.
+  5. The strobe-delay deck with its codes held at their sources and only the clock inputs of its
+     registers, divider and samplers (see the strobe delay entries of the model): 45 CPU s against 117
+     for the former deck, and the block runs 4.63 CPU minutes against 6.2, in model benches at tt on
+     8fd0ec7 and b45725f, each beside a second run.
 
 Logic
 -----

@@ -135,7 +135,11 @@ and the training, and about 12 minutes on 153 bits of transistor lane at 43.6 ti
 lane_long --corner tt` after 7119302, with the lane's CPU taken from the kernel), the bench took 16.6
 CPU minutes, 5.0 of them block runs, and the lane 4.45 CPU seconds a bit. The DQS45 weights (128 CPU s) and the strobe path
 (101 CPU s) are most of the block runs. Each corner pays them three times, in `model`, `lane_long` and
-`lane_short`, and three more under the model fault, 67 CPU minutes in all.
+`lane_short`, and three more under the model fault, 67 CPU minutes in all. On 8fd0ec7 the strobe path's deck holds
+its codes at their sources, keeps only the clock inputs of the registers, the word-clock divider and the
+samplers, and stops on its last needed edge. In a `model` bench at tt on that commit (schematic with the
+extracted DQS45 leaf, beside a second run) it took 45 CPU s and the block runs 4.6 CPU minutes, with every strobe figure within 0.15 ps
+of the former deck's (Design failures, Model).
 
 The whole `.ci/run` of 7119302, timed with `/usr/bin/time` in a fresh clone, took 228 CPU minutes of user
 and system time and 47 minutes on 8 cores, beside the `make cost` run above. The `.ci/run` of dc3a0f1,

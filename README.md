@@ -138,6 +138,11 @@ CPU minutes, 5.0 of them block runs, and the lane 4.45 CPU seconds a bit. The DQ
 `lane_short`, and three more under the model fault, 67 CPU minutes in all. With the sampler and pulse
 decks of b630977, a model bench at tt beside other runs (`signoff sim signoff/lane.toml model --corner
 tt`) spent 4.33 CPU minutes on its block runs, against 6.09 on b45725f.
+On 8fd0ec7 the strobe path's deck holds
+its codes at their sources, keeps only the clock inputs of the registers, the word-clock divider and the
+samplers, and stops on its last needed edge. In a `model` bench at tt on that commit (schematic with the
+extracted DQS45 leaf, beside a second run) it took 45 CPU s and the block runs 4.6 CPU minutes, with every strobe figure within 0.15 ps
+of the former deck's (Design failures, Model).
 
 The whole `.ci/run` of 7119302, timed with `/usr/bin/time` in a fresh clone, took 228 CPU minutes of user
 and system time and 47 minutes on 8 cores, beside the `make cost` run above. The `.ci/run` of dc3a0f1,

@@ -21,21 +21,19 @@ rclock180 clock180 in180 100
 rclock270 clock270 in270 100
 
 * Code from the slice logic
-* From code 31 the code steps to 32, 31, 47, 48, 47, 15, 16 and 15. Each change
-* comes 1.14 ns after a DQS0 input edge, which keeps it at least 290 ps from the
-* register clock edge for these codes at every corner, as the timed logic would.
-* The first change comes four cycles after power-up, and the run ends once the
-* last new delay is read at slow. Every change is four cycles after the one
-* before, except that 47/48 and 15/16 start three cycles after the jump to 47
-* and 15, which no edge is judged on. Against a run starting two cycles later
-* and 4 ns longer, every delay held within 0.05 ps and the worst displacement
-* within 0.001 steps at tt.
-vcode0 code0 0 pwl(0 {vdd} 6.1525n {vdd} 6.2025n 0 12.4025n 0 12.4525n {vdd} 23.34n {vdd} 23.39n 0 29.59n 0 29.64n {vdd} 40.5275n {vdd} 40.5775n 0 46.7775n 0 46.8275n {vdd})
-vcode1 code1 0 pwl(0 {vdd} 6.1525n {vdd} 6.2025n 0 12.4025n 0 12.4525n {vdd} 23.34n {vdd} 23.39n 0 29.59n 0 29.64n {vdd} 40.5275n {vdd} 40.5775n 0 46.7775n 0 46.8275n {vdd})
-vcode2 code2 0 pwl(0 {vdd} 6.1525n {vdd} 6.2025n 0 12.4025n 0 12.4525n {vdd} 23.34n {vdd} 23.39n 0 29.59n 0 29.64n {vdd} 40.5275n {vdd} 40.5775n 0 46.7775n 0 46.8275n {vdd})
-vcode3 code3 0 pwl(0 {vdd} 6.1525n {vdd} 6.2025n 0 12.4025n 0 12.4525n {vdd} 23.34n {vdd} 23.39n 0 29.59n 0 29.64n {vdd} 40.5275n {vdd} 40.5775n 0 46.7775n 0 46.8275n {vdd})
-vcode4 code4 0 pwl(0 {vdd} 6.1525n {vdd} 6.2025n 0 12.4025n 0 12.4525n {vdd} 18.6525n {vdd} 18.7025n 0 23.34n 0 23.39n {vdd} 29.59n {vdd} 29.64n 0 40.5275n 0 40.5775n {vdd} 46.7775n {vdd} 46.8275n 0)
-vcode5 code5 0 pwl(0 0 6.1525n 0 6.2025n {vdd} 12.4025n {vdd} 12.4525n 0 18.6525n 0 18.7025n {vdd} 35.84n {vdd} 35.89n 0)
+* From code 31 the code steps to 32, 31, 47, 48, 47, 15, 16 and 15, one change
+* every fourth cycle. Each change comes 1.14 ns after a DQS0 input edge, which
+* keeps it at least 290 ps from the register clock edge for these codes at
+* every corner, as the timed logic would. The first change comes four cycles
+* after power-up, and the run ends once the last new delay is read at slow.
+* Against a run starting two cycles later and 4 ns longer, every delay held
+* within 0.05 ps and the worst displacement within 0.001 steps at tt.
+vcode0 code0 0 pwl(0 {vdd} 6.1525n {vdd} 6.2025n 0 12.4025n 0 12.4525n {vdd} 24.9025n {vdd} 24.9525n 0 31.1525n 0 31.2025n {vdd} 43.6525n {vdd} 43.7025n 0 49.9025n 0 49.9525n {vdd})
+vcode1 code1 0 pwl(0 {vdd} 6.1525n {vdd} 6.2025n 0 12.4025n 0 12.4525n {vdd} 24.9025n {vdd} 24.9525n 0 31.1525n 0 31.2025n {vdd} 43.6525n {vdd} 43.7025n 0 49.9025n 0 49.9525n {vdd})
+vcode2 code2 0 pwl(0 {vdd} 6.1525n {vdd} 6.2025n 0 12.4025n 0 12.4525n {vdd} 24.9025n {vdd} 24.9525n 0 31.1525n 0 31.2025n {vdd} 43.6525n {vdd} 43.7025n 0 49.9025n 0 49.9525n {vdd})
+vcode3 code3 0 pwl(0 {vdd} 6.1525n {vdd} 6.2025n 0 12.4025n 0 12.4525n {vdd} 24.9025n {vdd} 24.9525n 0 31.1525n 0 31.2025n {vdd} 43.6525n {vdd} 43.7025n 0 49.9025n 0 49.9525n {vdd})
+vcode4 code4 0 pwl(0 {vdd} 6.1525n {vdd} 6.2025n 0 12.4025n 0 12.4525n {vdd} 18.6525n {vdd} 18.7025n 0 24.9025n 0 24.9525n {vdd} 31.1525n {vdd} 31.2025n 0 43.6525n 0 43.7025n {vdd} 49.9025n {vdd} 49.9525n 0)
+vcode5 code5 0 pwl(0 0 6.1525n 0 6.2025n {vdd} 12.4025n {vdd} 12.4525n 0 18.6525n 0 18.7025n {vdd} 37.4025n {vdd} 37.4525n 0)
 rcode0 code0 d0 1k
 rcode1 code1 d1 1k
 rcode2 code2 d2 1k
@@ -75,17 +73,17 @@ xload270 out270 0 cparasitic c=28f
 * 0.03, 0.07 and 0.03 steps, so the step stays.
 set maxstep = 8p
 setplot const
-let edges = 33
+let edges = 35
 let changes = 6
 let period = 1.5625n
-let finish = 53.275n
+let finish = 56.4n
 let worst = 0
 let worst_steps = 0
-let tin = vector(33)
-let tout = vector(33)
+let tin = vector(35)
+let tout = vector(35)
 let tchange = vector(6)
 
-tran 1p 53.275n 0 $maxstep
+tran 1p 56.4n 0 $maxstep
 let supply = v(vdd)[0]
 let half = supply/2
 
@@ -133,22 +131,23 @@ foreach line 0 45 90 180 270
     if k < changes - 1
       let next = tchange[k + 1]
     end
+    * Count edges rather than loop over them
+    * The edge times rise with their index, so counts give the last edge out before the
+    * change, the first edge in a full cycle after it and the span of edges in flight. A
+    * loop over every edge at every change spent about 12 CPU seconds in the interpreter.
+    let out_before = floor(mean(tout lt (moment - 100p))*edges + 0.5)
+    let in_before = floor(mean(tin le (moment + period))*edges + 0.5)
+    let flight_start = floor(mean(tout le (moment - 100p))*edges + 0.5)
     let old = -1
     let new = -1
-    let i = 0
-    while i < edges
-      if tout[i] < moment - 100p
-        let old = tout[i] - tin[i]
+    if out_before > 0
+      let old = tout[out_before - 1] - tin[out_before - 1]
+    end
+    if in_before < edges
+      let new = tout[in_before] - tin[in_before]
+      if tout[in_before] > next - 100p
+        let new = -1
       end
-      if tin[i] > moment + period
-        if new < 0
-          let new = tout[i] - tin[i]
-          if tout[i] > next - 100p
-            let new = -1
-          end
-        end
-      end
-      let i = i + 1
     end
     if old <= 0
       echo dcdl_switch has no steady edge before change $&k on line $line
@@ -171,8 +170,9 @@ foreach line 0 45 90 180 270
     end
 
     * Judge the edges in flight and the first cycle after the change
-    let i = 0
-    while i < edges
+    let i = flight_start
+    let flight_end = floor(mean(tin lt (moment + period))*edges + 0.5)
+    while i < flight_end
       if tin[i] < moment + period
         if tout[i] > moment - 100p
           let delay = tout[i] - tin[i]

@@ -657,6 +657,19 @@ row's bench. Those still unmet are listed in ``signoff/pending`` with their best
   2. A 16 ps step: 115 to 130 CPU seconds, but the worst displacement moved by 0.03 steps at slow and fast
      against the 8 ps run of the same deck, and single edges at fast by up to 0.18 steps.
   3. Steps of 10 and 12 ps: the worst displacement moved by 0.03 and 0.07 steps at fast.
+  4. The 47/48 and 15/16 pairs started three cycles after the jumps to 47 and 15 instead of four, which
+     no edge is judged on, so the run ended 3.1 ns sooner with 33 edges a line (schematic, commit
+     98bde82). The steady delays before those changes moved by up to 0.07 ps at tt, 0.03 ps at slow and
+     0.08 ps at fast, and the worst displacement from 0.87476 to 0.87838 steps at slow and from 1.0883
+     to 1.0844 at fast. The 8 ps step holds the displacement within 0.02 ps of a 2 ps run, so this is a
+     change of measurement. Not kept.
+  5. No separate operating point ahead of the transient, and the steady and judged edges of each change
+     found by counting edge times instead of looping over every edge (schematic, commit 0c13f5b). In
+     scratch runs at tt made side by side on a loaded machine, the bench took 168.2 CPU s against 190.0,
+     and its reading after the transient 4.4 s against 16.0. Every delay that it reports and the worst
+     displacement are unchanged at tt, slow and fast (1.04499, 0.87476 and 1.0883 steps). Kept, but the
+     aim is missed. The run takes 7,107 timepoints at its 8 ps maximum step with 3.4 Newton iterations
+     each, and every change keeps its four cycles.
 
 ``deser_errors`` (no wrong word in the ``deser`` bench at 10 mV)
   Each run is the bench's fast deck in a scratch copy, at fast with slow passives unless stated.
@@ -720,6 +733,15 @@ row's bench. Those still unmet are listed in ``signoff/pending`` with their best
      runs of the generated decks at tt, one at a time on the decks of 1b7b4aa against b45725f and
      the best of three each, the sampler bench took 8.3 CPU s against 14.0, the offsets 8.1 against
      26.4, the aperture 7.6 against 14.3 and the pulse deck 12.3 against 27.6.
+  5. The ``deser`` bench with its operating point found by source stepping, gmin stepping off, and its
+     six clocks, data and edge input as B sources that draw the same 40 ps edges without breakpoints,
+     and the ``dcdl_switch`` bench as in its attempt 5 above. In scratch runs at tt made side by side
+     on the generated schematic decks of 0c13f5b against e86da16, ``deser`` took 95.6 CPU s against
+     135.7 (4,434 timepoints against 5,958, and 174 Newton iterations for the operating point against
+     2,516) and ``dcdl_switch`` 168.2 against 190.0. The ``deser`` bench reads no wrong word and the
+     same 11 words and latency at tt, slow and fast. Its worst setup slack moved from 377.93 to
+     378.08 ps at tt, from 229.53 to 229.50 ps at slow and from 451.85 to 451.16 ps at fast, and no
+     figure moved by more than 0.71 ps or 0.1 % of power.
 
   Each lane, model and model-fault run repeats about 4.3 CPU minutes of block runs, about 52 minutes
   in all, because no bench may take another's runs.

@@ -72,10 +72,7 @@ xload270 out270 0 cparasitic c=28f
 * displacement within 0.02 ps. Steps of 10, 12 and 16 ps moved the worst displacement at fast by
 * 0.03, 0.07 and 0.03 steps, so the step stays.
 set maxstep = 8p
-op
 setplot const
-let supply = op1.vdd
-let half = supply/2
 let edges = 35
 let changes = 6
 let period = 1.5625n
@@ -87,6 +84,8 @@ let tout = vector(35)
 let tchange = vector(6)
 
 tran 1p 56.4n 0 $maxstep
+let supply = v(vdd)[0]
+let half = supply/2
 
 * Find when the register output moves
 * q0 moves at each one-code change of the sequence and at no other. The
@@ -132,22 +131,23 @@ foreach line 0 45 90 180 270
     if k < changes - 1
       let next = tchange[k + 1]
     end
+    * Count edges rather than loop over them
+    * The edge times rise with their index, so counts give the last edge out before the
+    * change, the first edge in a full cycle after it and the span of edges in flight. A
+    * loop over every edge at every change spent about 12 CPU seconds in the interpreter.
+    let out_before = floor(mean(tout lt (moment - 100p))*edges + 0.5)
+    let in_before = floor(mean(tin le (moment + period))*edges + 0.5)
+    let flight_start = floor(mean(tout le (moment - 100p))*edges + 0.5)
     let old = -1
     let new = -1
-    let i = 0
-    while i < edges
-      if tout[i] < moment - 100p
-        let old = tout[i] - tin[i]
+    if out_before > 0
+      let old = tout[out_before - 1] - tin[out_before - 1]
+    end
+    if in_before < edges
+      let new = tout[in_before] - tin[in_before]
+      if tout[in_before] > next - 100p
+        let new = -1
       end
-      if tin[i] > moment + period
-        if new < 0
-          let new = tout[i] - tin[i]
-          if tout[i] > next - 100p
-            let new = -1
-          end
-        end
-      end
-      let i = i + 1
     end
     if old <= 0
       echo dcdl_switch has no steady edge before change $&k on line $line
@@ -170,8 +170,9 @@ foreach line 0 45 90 180 270
     end
 
     * Judge the edges in flight and the first cycle after the change
-    let i = 0
-    while i < edges
+    let i = flight_start
+    let flight_end = floor(mean(tin lt (moment + period))*edges + 0.5)
+    while i < flight_end
       if tin[i] < moment + period
         if tout[i] > moment - 100p
           let delay = tout[i] - tin[i]

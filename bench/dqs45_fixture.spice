@@ -28,10 +28,12 @@
 .param check_step={search_step/4}
 .param table_step=10p
 
-* The weights run keeps 10 ps too. At 20 ps it took 69 CPU s against 94 at tt, but its check code
-* 42 moved 1.26 ps off its reconstruction and the table up to 3.2 ps off the 64-code sweep.
+* The weights run keeps 10 ps too. At 20 ps its check code 42 moved 1.26 ps off its
+* reconstruction and the table up to 3.2 ps off the 64-code sweep, and at 12.5 ps check code 31
+* lay 1.04 ps from its reconstruction at fast. The run ends after its latest edge, 3.25 UI after
+* the first rise at most.
 .param weights_step=10p
-.param weights_stop={first_rise+period+3.25*ui}
+.param weights_stop={first_rise+3.25*ui}
 
 * Operating point
 * Plain Newton iteration never reaches the operating point of this block, so each run goes

@@ -452,12 +452,13 @@ if {[catch {
 
     # Block runs for the model
     # The pin's five sampler offsets come from one seeded mismatch run, and the strobe path runs
-    # at the lock code of the DQS45 line table.
+    # at the lock code of the DQS45 line table. The DQS45 weights run checks its table at one code,
+    # where the dqs45_table bench checks it at two.
     set aperture_ps [require [block_run sampler_aperture] aperture_ps]
     set folder [file join $work offsets]
     file mkdir $folder
     block_run sampler_offsets {} $folder [mismatch_header [file join $folder header.spice] 1]
-    block_run dqs45_weights
+    block_run dqs45_weights [dict create checks 1]
     block_run dcdl_weights
     block_run pulse
     set lines [figures [python model.tables dqs45 [file join $work dqs45_weights]]]

@@ -163,6 +163,29 @@ def test_weights_rows_and_reconstruction(tmp_path):
     assert float(printed["step_min_ps"]) == pytest.approx(2.5, abs=0.1)
 
 
+def test_weights_model_run_checks_one_code(tmp_path):
+    deck = tmp_path / "weights.sp"
+    deck.write_text(WEIGHTS.read_text().replace(".param checks=2\n", ".param checks=1\n"))
+    status, figures, log, _ = run_bench(tmp_path, deck, lead_odd="0.5p")
+    assert status == 0, log
+    measured = weights_table(tmp_path)
+    print(f"model's weights run measured codes {sorted(measured)}")
+    assert sorted(measured) == [0, 1, 2, 4, 8, 16, 31, 32, 63]
+    result = subprocess.run([sys.executable, "-m", "model.tables", "dqs45", str(tmp_path)], cwd=ROOT,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert "code 31" in result.stderr and "code 42" not in result.stderr
+
+
+def test_weights_run_ends_after_its_latest_edge(tmp_path):
+    # The replica of code 63 rises 819 ps after the first rise of i and is the latest edge, and
+    # the run goes on until 50 ps after it has passed 80 % of vdd.
+    status, figures, log, _ = run_bench(tmp_path, WEIGHTS, lead_odd="0.5p")
+    assert status == 0, log
+    print(f"the run ends {figures['end_margin_ps']:.1f} ps after its latest edge")
+    assert 50 < figures["end_margin_ps"] < 100
+
+
 def test_weights_copy_without_an_edge_fails(tmp_path):
     status, figures, log, _ = run_bench(tmp_path, WEIGHTS, stuck_line=16)
     assert status != 0

@@ -30,61 +30,37 @@ compose bit_weight values 1 2 4 8 16 32
 compose rise_offset values 0 0 1 2 3
 compose fall_offset values 2 2 3 0 1
 
-* Aim at the zero of the replica gap, then run the neighbours of the nearer code
+* Aim at the zero of the replica gap
 * Codes below the reversal read early and codes above it do not. Each run moves one end of the
-* bracket (low, high), so the search closes on the same reversal whichever codes it tries. The
-* gap is close to linear in the code, and a secant through the last two runs lands next to the
-* reversal. A nominal gap of 5 ps a code aims the second run, and runs from the seventh on
-* bisect. A search run that lacks an edge or reads early between the rails stops the bench.
+* bracket (low, high), so the search closes on the same reversal whichever codes it tries, and
+* it ends when the bracket holds two neighbouring codes. The gap is close to linear in the code,
+* and a secant through the last two runs lands next to the reversal. A nominal gap of 5 ps a code
+* aims the second run, and runs from the seventh on bisect. A search run that lacks an edge or
+* reads early between the rails stops the bench.
 let gap_per_code = 5
 while runs < 12
-  let code = -1
-  if high - low > 1
-    let code = floor((low + high) / 2)
-    if runs = 0
-      let code = 32
-    end
-    if runs > 0 and runs < 6
-      let slope = gap_per_code
-      if runs > 1
-        let slope = (gap_at[last] - gap_at[previous]) / (last - previous)
-        if slope < 1
-          let slope = gap_per_code
-        end
-      end
-      let code = floor(last - gap_at[last] / slope + 0.5)
-    end
-    if code <= low
-      let code = low + 1
-    end
-    if code >= high
-      let code = high - 1
-    end
-  else
-    if found < 0
-      let found = high
-      if high > 63
-        let found = 63
-      end
-      if low >= 0 and high <= 63
-        if abs(gap_at[low]) < abs(gap_at[high])
-          let found = low
-        end
-      end
-    end
-    if found > 0
-      if tried[found - 1] = 0
-        let code = found - 1
-      end
-    end
-    if code < 0 and found < 63
-      if tried[found + 1] = 0
-        let code = found + 1
-      end
-    end
-  end
-  if code < 0
+  if high - low < 2
     break
+  end
+  let code = floor((low + high) / 2)
+  if runs = 0
+    let code = 32
+  end
+  if runs > 0 and runs < 6
+    let slope = gap_per_code
+    if runs > 1
+      let slope = (gap_at[last] - gap_at[previous]) / (last - previous)
+      if slope < 1
+        let slope = gap_per_code
+      end
+    end
+    let code = floor(last - gap_at[last] / slope + 0.5)
+  end
+  if code <= low
+    let code = low + 1
+  end
+  if code >= high
+    let code = high - 1
   end
 
   * Run one code
@@ -166,9 +142,20 @@ while runs < 12
   let runs = runs + 1
   destroy all
 end
-if found < 0
+if high - low > 1
   echo search: no code found in $&runs runs
   quit 1
+end
+
+* Take the code of the pair nearer zero gap
+let found = high
+if high > 63
+  let found = 63
+end
+if low >= 0 and high <= 63
+  if abs(gap_at[low]) < abs(gap_at[high])
+    let found = low
+  end
 end
 
 * Judge the reversal
@@ -219,8 +206,8 @@ foreach source vccw0 vccw1 vccw2 vccw3 vccw4 vccw5
   alter $source pulse = [ $&bit_level $&bit_level 1u $&code_edge $&code_edge 1u 2u ]
   let bit = bit + 1
 end
-* The run stops 100 ps after the DQS45 edge of the search run, which the check only needs.
-let check_stop = edge45_at[found] * 1e-12 + 100e-12
+* The run stops 30 ps after the DQS45 edge of the search run, which the check only needs.
+let check_stop = edge45_at[found] * 1e-12 + 30e-12
 tran $&check_step $&check_stop
 let edge45_fine = -1
 meas tran edge45_fine when v(dqs45)=$&halfvdd rise=1 td=$&first_rise > /dev/null

@@ -20,7 +20,6 @@ let edge45_at = vector(64) * 0
 let edge_at = vector(64) * 0
 let low = -1
 let high = 64
-let found = -1
 let runs = 0
 let code = -1
 let last = -1

@@ -263,6 +263,23 @@ Replica search above 30 CPU s
   (44.96, 66.47 and 32.42 ps). The search runs themselves, about 9 CPU s each, are the rest, and a
   coarser search step would move the time-step check towards its 1 ps row (0.78 ps at fast).
 
+  The search now ends when its bracket holds two neighbouring codes, which are the reversal and give
+  the step, and no longer runs the found code's other neighbour, whose only use was a message on
+  monotonicity. The time-step check stops 30 ps after its DQS45 edge. The bench of 9ff29c1 takes two
+  search runs at tt against three, and four at slow and fast against five. At tt it needs 3,956 Newton
+  iterations against 5,181 and took 36.4 CPU s against 42.4 beside a run of b45725f under ``signoff
+  sim``, and about 35 against 43 in scratch copies run in turn. At slow it took 45.4 CPU s against 52.9
+  and at fast 49.4 against 58.0. Every figure but ``search_runs`` is unchanged at tt, slow and fast and
+  over the 16 mismatch samples at tt. It is still above the 25 CPU s aimed at. Three more attempts,
+  each on scratch copies of the bench at tt, did not hold:
+
+  1. Source stepping for the operating points (``.option gminsteps=0``): 115 iterations against 214,
+     but the arbiter's flop came out in the other state at slow, fast and three crossed corners, and
+     source stepping failed at slow_cold at codes 6 and 55.
+  2. A gmin stepping factor of 100: gmin stepping failed at tt at code 33 and at two crossed corners.
+  3. Each search run paused once DQS90 and DQS270 had ended the edges that the edge check takes, with
+     source stepping: 25.7 CPU s against 25.6 without the pause, run side by side.
+
 Delay line and code register
 ----------------------------
 
@@ -480,7 +497,27 @@ Line copies read high codes early at slow
   4.06 ps against the sweep's 3.50, beyond the fine-step row, and check code 31 lay 1.25 ps from its
   reconstruction, outside the 1 ps tolerance, which stopped the model bench. The loaded nodes' plates
   have not settled on that edge. Taken on the second rise, every measured code lies within 0.15 ps of
-  the sweep on the line and 0.8 ps on the replica at slow, for 122 CPU s against 68.
+  the sweep on the line and 0.8 ps on the replica at slow, for 122 CPU s against 68. The run now starts
+  from rest and takes the first rise again (next entry).
+
+Plates charged by the operating point
+  Scratch copies of the weights run of b45725f at slow, on the schematic with the extracted DQS45 leaf,
+  compared each copy's first rise of i with its later ones. The later rises agreed within 0.01 ps, and
+  the first read code 63 3.5 ps early on the line and 8.3 ps on the replica, and code 42 0.7 and
+  1.8 ps. At the operating point the plates behind the switches of the nodes that rest high sit at
+  0.99 V, where half a period of a running clock leaves them at 0.64 V, and at slow the replica is
+  longer than half a period, so its last stages still hold that charge when the first rise reaches
+  them. The run now starts from rest (``uic``), with i high for 400 ps before it first falls, and the
+  first rise then reads codes 32, 42 and 63 within 0.15 ps on the line and 0.6 ps on the replica of
+  their later rises at slow. These start-ups did not hold:
+
+  1. i low from rest, with the first rise 500 or 800 ps after the start: code 32 read 16.7 and 3.5 ps
+     early on the line at slow.
+  2. i high from rest for 300 ps: code 63's replica read 1.34 ps late at slow, against 0.57 ps after
+     400 ps.
+  3. The operating point with the code off and the code switched on 10 ps into the run: code 32 read
+     3.0 ps early on the line at slow with i falling at 100 ps. With i falling at 400 ps it matched the
+     start from rest, at 1,131 Newton iterations against 1,041.
 
 Delay-line bits not additive
   The delay line's segment codes plus its low bits' weights at code 0 missed codes 15, 31, 47 and 63 by
@@ -490,8 +527,8 @@ Delay-line bits not additive
   of 4 ps, under half the sweep's smallest step of 5.6 ps.
 
 Block runs above 3 CPU minutes
-  A lane or model bench's own block runs are meant to take at most 3 CPU minutes at tt. Three attempts
-  missed it, each measured with a scratch model bench at tt on a machine shared with other runs:
+  A lane or model bench's own block runs are meant to take at most 3 CPU minutes at tt. The attempts
+  below missed it, each measured with a model bench at tt on a machine shared with other runs:
 
   1. Ten copies of the DQS45 lines, a code-0 copy among them, with the block's code set by a reset:
      155 CPU s for the DQS45 weights alone, 127 under KLU.
@@ -505,6 +542,33 @@ Block runs above 3 CPU minutes
   4. The fixture's four phases from tanh-shaped B sources, which set no breakpoints, in place of pulse
      sources: the ``dqs45_table`` bench at tt took 106 CPU s against 111 with its largest step 0.15 ps
      lower, so the copies' devices and not the breakpoints set its cost. Not kept.
+  5. The DQS45 weights from rest on the first rise of i, ended 50 ps after their latest edge, with check
+     code 31 alone in the model's own run (the ``dqs45_table`` bench keeps 31 and 42). In model benches
+     of e73dfbb run beside those of b45725f, the weights took 63.9 CPU s against 116.4 at tt, 66.7
+     against 117.8 at slow and 65.4 against 130.1 at fast, and the block runs 4.49, 4.43 and 4.70 CPU
+     minutes against 5.71, 5.00 and 5.52. Of the model's figures only the DQS45 quantisation moved, by
+     0.0006 ps at most, and the timing margin in its fifth decimal.
+
+DQS45 weights above 50 CPU s
+  The model's DQS45 weights run is meant to take at most 50 CPU s at tt. From rest it needs 979 Newton
+  iterations over 262 timepoints for about 4,560 PSP devices, and about 10 CPU s go to reading the
+  netlist, where each of the kit's transistor subcircuits carries its own parameter library. Each
+  attempt below is a scratch copy of the run of e73dfbb at tt unless a corner is named, on the schematic
+  with the extracted DQS45 leaf, held against the tables of b45725f within 1 ps on the line and 1.5 ps on
+  the replica gap. Its iterations are counted up to the pause before the last 50 ps:
+
+  1. A 12.5 ps step: 821 iterations against 959 with both check codes, but check code 31 lay 1.04 ps
+     from its reconstruction on the line at fast, which stops the run, and the largest step came out
+     0.36 ps lower at slow.
+  2. Phases from tanh-shaped B sources with the pulses' 20-80 % edge, which set no breakpoints: 874
+     iterations against 956, but leads up to 0.86 ps higher and the lock at code 32 in place of 33. A
+     brace expression such as ``{first_rise+edge/2}`` inside the B source's expression came out 40 ps
+     early, so such times were set on ``.param`` lines.
+  3. Phases from B-source pwl waves with the pulses' own corners: 877 iterations against 959, but leads
+     moved by up to 0.74 ps at tt and 0.81 ps at fast, and the largest step came out 0.40 ps lower at
+     slow.
+  4. A relative tolerance of 2e-3, or abstol 1e-10 with vntol 1e-5: 1,093 and 1,077 iterations against
+     1,108 on an earlier copy, with every edge within 0.01 ps, which saves nothing.
 
 Logic
 -----
@@ -664,6 +728,10 @@ row's bench. Those still unmet are listed in ``signoff/pending`` with their best
      ``make cost`` on 7119302. The lanes take 111 of them and the model benches with their fault 35.
   3. B sources on the DQS45 fixture's phases (attempt 4 of the block runs above) and coarser steps on the
      ``dcdl`` bench (its cost attempts above): neither held its figures or saved enough to keep.
+  4. The DQS45 weights from rest and a replica search of fewer runs (their entries above): 63.9 CPU s
+     against 116.4 for the weights in a model bench at tt, 36.4 against 42.4 for the ``dqs45`` bench at
+     tt, and 74.5 against 108.7 for the ``dqs45_table`` bench at tt, each pair run side by side.
+     ``make cost`` was not run again.
 
   Each lane, model and model-fault run repeats 5.6 CPU minutes of block runs, 67 minutes in all, because
   no bench may take another's runs.

@@ -194,18 +194,20 @@ Line tables from weights
 ------------------------
 
 The model's DQS45 and delay-line tables are built from weights rather than swept over 64 codes. The
-DQS45 weights run (``bench/dqs45_weights.sp``) puts nine copies of the drawn lines, at codes 1, 2, 4, 8,
-16, 32 and 63 and the check codes 31 and 42, beside the whole DQS45 block at code 0, in one transient.
-Each copy carries the block's loads, and every edge is taken on the second rise of ``i``. The table is
-code 0 plus the weights of the code's bits, plus a term in the square of the code, less each bit's own
-share, fitted at code 63. The delay-line run (``bench/dcdl_weights.sp``) steps one line through 16 codes,
+DQS45 weights run (``bench/dqs45_weights.sp``) puts copies of the drawn lines at codes 1, 2, 4, 8, 16, 32
+and 63 and the check code 31 beside the whole DQS45 block at code 0, in one transient, and the
+``dqs45_table`` bench's run adds the check code 42. Each copy carries the block's loads. The run starts
+from rest with ``i`` high, ``i`` first falls 400 ps later, every edge is taken on the first rise of
+``i``, and the run ends 50 ps after its latest edge. The table is code 0 plus the weights of the code's
+bits, plus a term in the square of the code, less each bit's own share, fitted at code 63. The delay-line run (``bench/dcdl_weights.sp``) steps one line through 16 codes,
 and its table is each segment's code 0 plus the low bits' weights at code 0, scaled to the segment's span
 from its code 0 to its code 15. A check code further from its reconstruction than 1 ps on the DQS45 line,
 1.5 ps on the replica gap or 4 ps on the delay line stops the run.
 
 ``python3 -m model.table_study`` compares each table with the 64-code sweep of the same corner, and
 trains the logic (``python3 -m logic.train``, long route, 0.3 UI of skew) on one parameter file with
-either pair of tables. The figures below are from the schematic with the extracted DQS45 leaf. The
+either pair of tables. The figures below are from the schematic with the extracted DQS45 leaf, and
+from the weights run of that time, which took the second rise of ``i`` after an operating point. The
 sweeps are the ``dqs45_table`` and ``dcdl`` block runs of a scratch model bench on e537c5b, before this
 change (``signoff sim signoff/lane.toml model --corner C --samples 0 --out build/scratch/old_model_C``),
 and the weights and the parameter file are the block runs of the same command on this change
@@ -302,3 +304,53 @@ other runs.
 The block runs took 5.58, 5.62 and 6.05 CPU minutes at tt, slow and fast. At tt they split into the
 DQS45 weights (128 CPU s), the strobe path (101), the sampler offsets (45), the pulse deck (31), the
 delay-line weights (16) and the aperture (14). That is above the 3 CPU minutes that the bench aims at.
+
+The DQS45 weights run now starts from rest and takes the first rise of ``i`` (commit e73dfbb), because
+an operating point charges the plates of the nodes that rest high beyond a running clock's level. Its
+tables were compared with those of the second-rise run of b45725f, each from ``signoff sim
+signoff/lane.toml dqs45_table --corner C`` on the schematic with the extracted DQS45 leaf:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Worst DQS45 line difference (ps, at code)
+     - -0.08 (4)
+     - -0.09 (32)
+     - 0.01 (53)
+   * - Worst replica gap difference (ps, at code)
+     - 0.24 (39)
+     - 0.21 (63)
+     - -0.46 (16)
+   * - Largest DQS45 step, before and after (ps)
+     - 2.98, 2.99
+     - 3.69, 3.53
+     - 2.35, 2.35
+   * - Replica lock code, before and after
+     - 33, 33
+     - 6, 6
+     - 55, 55
+   * - Check code 31 off its reconstruction, line and gap (ps)
+     - 0.50, 0.49
+     - 0.49, 0.77
+     - -0.23, 1.07
+   * - Check code 42 off its reconstruction, line and gap (ps)
+     - 0.27, 0.42
+     - 0.34, 1.13
+     - -0.06, 0.51
+
+One corner of ``make table-study`` was run, at tt on 9ff29c1. Against the 64-code sweep the table from
+rest lies within 1.01 ps on the line (code 30) and 0.57 ps on the replica gap (code 63), its largest
+step reads 2.99 ps against the sweep's 2.90, both lock at code 33, and the logic trains CCW 33 on either
+table, with DCW 19 on the weights and 18 on the sweep. Slow and fast were not run.
+
+The model's own run keeps only the check code 31, and the ``dqs45_table`` bench, which holds the
+table's row, checks both. In model benches of e73dfbb run beside those of b45725f, the DQS45 weights took
+63.9, 66.7 and 65.4 CPU s at tt, slow and fast against 116.4, 117.8 and 130.1, and the block runs 4.49,
+4.43 and 4.70 CPU minutes against 5.71, 5.00 and 5.52. Of the model's figures only the DQS45
+quantisation moved, by 0.0006 ps at most, and the timing margin in its fifth decimal. The
+``dqs45_table`` bench took 74.5 CPU s at tt against 108.7 beside it. The weights stay above the
+50 CPU s aimed at, and the block runs above 3 CPU minutes.

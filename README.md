@@ -190,7 +190,7 @@ These targets run studies outside the sign-off, each recorded in [doc/studies.rs
 gives it, and in its own run folder, it makes every block run that the model reads: `sampler_aperture`
 (the sampler's aperture delay for both data steps), `sampler_offsets` (one seeded mismatch run of the
 pin's five samplers), `dqs45_weights` (the DQS45 block at code 0 beside copies of its drawn lines at
-their bit codes and check codes), `dcdl_weights` (the delay line at its segment codes, bit codes and
+their bit codes, code 63 and one check code), `dcdl_weights` (the delay line at its segment codes, bit codes and
 check codes), `pulse` (edge responses of the transistor driver, route and pads) and `strobe_delay` (the
 strobe path from the pads to one pin's sampler clock pins, at the lock code of the DQS45 table). No bench
 reads another bench's runs, and each bench counts only its own CPU. `python3 -m model.extract` builds the

@@ -83,8 +83,11 @@ open. Its figures are from the schematic, in the runs that the README's results 
      - The model's error in the 1 ns strobe-path delay lands one for one on the sampling point.
      - medium
      - The model takes the strobe-path delay from one transistor run of the whole strobe path.
-     - The ``strobe_delay`` bench runs the whole strobe path at each corner for the model, and the lane
-       prints ``predicted_dqs45_offset_ps`` from the model beside ``measured_dqs45_offset_ps``.
+     - The ``strobe_delay`` bench runs the strobe path from the pads to one pin's sampler clock pins at
+       each corner for the model, with the registers, the word-clock divider and the samplers reduced to
+       their clock inputs (within 0.14 ps of a copy with all of them, at tt, slow and fast). The lane,
+       which runs every block, prints ``predicted_dqs45_offset_ps`` from the model beside
+       ``measured_dqs45_offset_ps``.
    * - R12
      - The DQS0 line also clocks the deserialiser and arrives 20 to 25 ps late.
      - medium
@@ -225,8 +228,8 @@ open. Its figures are from the schematic, in the runs that the README's results 
      - ``scripts/lane.tcl`` has no shared folder, and each lane bench prints ``block_cpu_minutes``. The
        table study in ``doc/studies.rst`` compares the tables from weights with the full sweeps (at most
        0.93 ps on the DQS45 line, 1.95 ps on the replica gap, 3.3 ps on the delay line) and finds the same
-       CCW and DCW within one step. The block runs take 5.66 minutes at tt against 3, which stays
-       open under ``lane_cpu``.
+       CCW and DCW within one step. In the sign-off run of 279ebe2 the lane benches' block runs took
+       2.52 to 2.71 CPU minutes at every corner, against 3.
    * - M2
      - The slice logic is 57,760 cells after the clock tree, with -8.0 ns of setup slack at slow.
      - high
@@ -266,9 +269,10 @@ open. Its figures are from the schematic, in the runs that the README's results 
      - The whole ``.ci/run`` took 426 CPU minutes, and the lane 8.9 CPU seconds a bit.
      - high
      - Fewer devices, no breakpoints, fewer start-up bits, cheaper block runs and benches.
-     - The README's CPU table, from ``make cost`` on 7119302, and rows ``lane_cpu`` and
-       ``lane_timepoints``. The lane runs at 4.45 CPU seconds a bit at tt in a run alone on the machine (16.6 minutes for the bench). The lane bench and the whole
-       sign-off are still over their budgets (``lane_cpu`` and ``ci_cpu`` in ``signoff/pending``).
+     - The README's CPU table, from ``make cost`` on 279ebe2 (196.1 CPU minutes with the flow's 20), and
+       rows ``lane_cpu`` and ``lane_timepoints``. In the sign-off run of 279ebe2 the ``lane_long`` bench
+       took 14.6 CPU minutes at tt and the lane 4.64 CPU seconds a bit. The flow bench, whose 20 minutes
+       are reserved, is not in the sign-off yet (``ci_cpu`` in ``signoff/pending``).
    * - M8
      - ``lane_timepoints`` was held at 130 against 82.4 reached, and the eye plot's aperture was typed into
        the Makefile.

@@ -641,6 +641,10 @@ Block runs above 3 CPU minutes
      minutes against 5.71, 5.00 and 5.52. Of the model's figures only the DQS45 quantisation moved, by
      0.0006 ps at most, and the timing margin in its fifth decimal.
 
+  Attempts 5 to 7 together met the aim: in a ``model`` bench at tt on 279ebe2, run alone, the block
+  runs took 2.20 CPU minutes, and in the sign-off run of that commit the lane benches' block runs took
+  2.52 to 2.71 CPU minutes at every corner, with other benches on the machine.
+
 DQS45 weights above 50 CPU s
   The model's DQS45 weights run is meant to take at most 50 CPU s at tt. From rest it needs 979 Newton
   iterations over 262 timepoints for about 4,560 PSP devices, and about 10 CPU s go to reading the
@@ -818,6 +822,8 @@ row's bench. Those still unmet are listed in ``signoff/pending`` with their best
      the preamplified sampler (2,274 transistors, 43.6 timepoints a bit): 18.6 minutes at tt in the
      sign-off run of 7119302. That run printed 6.65 CPU seconds a bit from ngspice's analysis time,
      which counts elapsed time on a loaded machine; the lane now takes its CPU from the kernel.
+  7. The block runs of attempts 5 to 7 above (2.64 CPU minutes at tt): 14.6 CPU minutes at tt in the
+     sign-off run of 279ebe2, the lane at 4.64 CPU seconds a bit. The row is met.
 
 ``ci_cpu`` (the whole sign-off within 200 CPU minutes, 20 of them for the flow)
   ``make cost`` times each bench once at tt and scales it by its runs in CI (corners, mismatch samples
@@ -851,10 +857,11 @@ row's bench. Those still unmet are listed in ``signoff/pending`` with their best
   6. The DQS45 weights from rest and a replica search of fewer runs (their entries above): 63.9 CPU s
      against 116.4 for the weights in a model bench at tt, 36.4 against 42.4 for the ``dqs45`` bench at
      tt, and 74.5 against 108.7 for the ``dqs45_table`` bench at tt, each pair run side by side.
-     ``make cost`` was not run again.
 
-  Each lane, model and model-fault run repeats about 4.3 CPU minutes of block runs, about 52 minutes
-  in all, because no bench may take another's runs.
+  With attempts 4 to 6 and the strobe-delay deck with only the clock inputs of its registers, divider and
+  samplers, ``make cost`` on 279ebe2 (two benches at a time beside a whole ``.ci/run``) adds up to 196.1
+  CPU minutes with the flow's 20. Each lane, model and model-fault run still repeats about 2.6 CPU
+  minutes of block runs, about 31 minutes in all, because no bench may take another's runs.
 
 ``strobe_duty_mismatch`` and ``strobe_iq_mismatch`` (10 ps over 16 samples)
   1. Larger mirrors (L 0.5 um at fifteen times the area, three times the tail current, with or without a

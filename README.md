@@ -107,50 +107,36 @@ and [doc/layout_dqs45.png](doc/layout_dqs45.png) the picture.
 Every bench makes the block runs that it uses in its own folder, and no bench reads another's. `make
 cost` times each bench of `signoff/lane.toml` once at tt with `signoff sim` and scales it by its runs in
 one sign-off: its corners, the mismatch samples of its rows and the reruns of its faults. The table is
-its output on commit 7119302, measured beside a whole `.ci/run` on 8 cores, with the layout, the tests
-and the `signoff/dqs45.toml` run as CI runs them.
+its output on commit 279ebe2, measured with two benches at a time beside a whole `.ci/run` on 8 cores,
+with the layout, the tests and the `signoff/dqs45.toml` run as CI runs them.
 
 | Bench | CPU s a run at tt | Runs in CI | CPU minutes |
 |---|---|---|---|
-| lane_short | 1126 | 3 | 56.3 |
-| lane_long | 1094 | 3 | 54.7 |
-| model | 349 | 6 (3 corners, 3 under the model fault) | 34.9 |
-| dcdl | 61 | 22 (3 corners, 16 samples, 3 under the fault) | 22.5 |
-| dqs45 | 42 | 19 (3 corners, 16 samples) | 13.4 |
-| dcdl_switch | 182 | 3 | 9.1 |
-| sampler | 16 | 33 (3 corners, 30 samples) | 8.9 |
-| deser | 150 | 3 | 7.5 |
-| dqs45_table | 138 | 3 | 6.9 |
-| logic | 189 | 2 (once, once under the fault) | 6.3 |
-| strobe | 9 | 19 (3 corners, 16 samples) | 2.7 |
-| driver, channel, layout | | | 1.1 |
-| tests (pytest) | 64 | 1 | 1.1 |
-| `signoff run signoff/dqs45.toml` | 197 | 1 | 3.3 |
+| lane_short | 897 | 3 | 44.8 |
+| lane_long | 888 | 3 | 44.4 |
+| dcdl | 53 | 22 (3 corners, 16 samples, 3 under the fault) | 19.4 |
+| model | 176 | 6 (3 corners, 3 under the model fault) | 17.6 |
+| dqs45 | 37 | 19 (3 corners, 16 samples) | 11.6 |
+| dcdl_switch | 181 | 3 | 9.1 |
+| deser | 139 | 3 | 7.0 |
+| sampler | 11 | 33 (3 corners, 30 samples) | 6.2 |
+| logic | 160 | 2 (once, once under the fault) | 5.3 |
+| dqs45_table | 79 | 3 | 4.0 |
+| strobe | 9 | 19 (3 corners, 16 samples) | 2.8 |
+| driver, channel, layout | | | 0.9 |
+| tests (pytest) | 53 | 1 | 0.9 |
+| `signoff run signoff/dqs45.toml` | 129 | 1 | 2.1 |
 | flow (reserved) | | | 20.0 |
-| total | | | 248.5 |
+| total | | | 196.1 |
 
-A lane bench at tt spends 5.7 CPU minutes on its block runs for the model, under a minute on the model
-and the training, and about 12 minutes on 153 bits of transistor lane at 43.6 timepoints a bit, for
-2,274 PSP transistors at a 10 ps maximum step. Run alone on the machine (`signoff sim signoff/lane.toml
-lane_long --corner tt` after 7119302, with the lane's CPU taken from the kernel), the bench took 16.6
-CPU minutes, 5.0 of them block runs, and the lane 4.45 CPU seconds a bit. The DQS45 weights (128 CPU s) and the strobe path
-(101 CPU s) are most of the block runs. Each corner pays them three times, in `model`, `lane_long` and
-`lane_short`, and three more under the model fault, 67 CPU minutes in all. With the sampler and pulse
-decks of b630977, a model bench at tt beside other runs (`signoff sim signoff/lane.toml model --corner
-tt`) spent 4.33 CPU minutes on its block runs, against 6.09 on b45725f.
-On 8fd0ec7 the strobe path's deck holds
-its codes at their sources, keeps only the clock inputs of the registers, the word-clock divider and the
-samplers, and stops on its last needed edge. In a `model` bench at tt on that commit (schematic with the
-extracted DQS45 leaf, beside a second run) it took 45 CPU s and the block runs 4.6 CPU minutes, with every strobe figure within 0.15 ps
-of the former deck's (Design failures, Model).
-
-The whole `.ci/run` of 7119302, timed with `/usr/bin/time` in a fresh clone, took 228 CPU minutes of user
-and system time and 47 minutes on 8 cores, beside the `make cost` run above. The `.ci/run` of dc3a0f1,
-alone on the machine, took 244 CPU minutes and 45 minutes, with the lane's 4.45 CPU seconds a bit
-rising to 5.0 at tt while eight runs shared the cores. With the flow's 20 minutes either is over the 200
-CPU minutes that a 2-core CI machine allows, so the item `ci_cpu` stays open in
-`signoff/pending`, with the lane bench's `lane_cpu` (18.6 minutes at tt against 15). The attempts are
-recorded in [doc/failures.rst](doc/failures.rst).
+A lane bench at tt spends about 2.6 CPU minutes on its block runs for the model, a few seconds on the
+model and the training, and about 12 minutes on 153 bits of transistor lane at 43.6 timepoints a bit, for
+2,274 PSP transistors at a 10 ps maximum step. In the sign-off run of 279ebe2 the `lane_long` bench at tt
+took 14.6 CPU minutes, 2.64 of them block runs, and the lane 4.64 CPU seconds a bit. In a `model` bench
+at tt on the same commit, run alone, the block runs took 2.20 CPU minutes: the DQS45 weights 51 CPU s,
+the strobe path 42, the pulse deck 12, the delay-line weights 10, the sampler offsets 8 and the aperture
+8. Each corner pays them three times, in `model`, `lane_long` and `lane_short`, and three more under the
+model fault.
 
 ## Commands
 
@@ -199,7 +185,11 @@ gives it, and in its own run folder, it makes every block run that the model rea
 pin's five samplers), `dqs45_weights` (the DQS45 block at code 0 beside copies of its drawn lines at
 their bit codes, code 63 and one check code), `dcdl_weights` (the delay line at its segment codes, bit codes and
 check codes), `pulse` (edge responses of the transistor driver, route and pads) and `strobe_delay` (the
-strobe path from the pads to one pin's sampler clock pins, at the lock code of the DQS45 table). No bench
+strobe path from the pads to one pin's sampler clock pins, at the lock code of the DQS45 table). The
+`strobe_delay` deck wires the strobe path and the pin's delay lines itself, with the code and CCW
+registers, the word-clock divider and the samplers reduced to the inverter on each clock input and a
+capacitor for the gates behind it, so a change to the wiring of `spice/strobe_path.spice` or
+`spice/rx_slice.spice` must be made in that deck too. No bench
 reads another bench's runs, and each bench counts only its own CPU. `python3 -m model.extract` builds the
 64-code tables from the weights, fails when a check code lies outside its tolerance, and turns the runs
 into the corner's parameters. `python3 -m model.eye` gives the model's eye, timing margin and budget. The
@@ -253,8 +243,13 @@ unless another run is named.
 - An edge in flight when DCW changes lands about one step from both codes' delays, against half a step.
 - The VREF capacitor is twice its former size, and the lane's VREF drift over the compared bits rose from
   0.64 to 1.77 mV at fast, against 2 mV.
-- A lane bench costs 18.6 CPU minutes at tt against 15, and the whole sign-off 228 to 244 CPU minutes
-  before the flow's reserve (see "Cost of the sign-off"). CI fits its 120 minutes on 8 cores, not on 2.
+- The sign-off adds up to 196.1 CPU minutes with the flow's 20 reserved (see "Cost of the sign-off"),
+  which leaves under 4 minutes for a 2-core CI machine. The flow bench is not in the sign-off yet.
+- In the weak code the stack nodes of the driver's boost legs float, so their voltage depends on how a
+  run starts. In the `pulse` deck a supply ramp left one at 1.03 V where the operating point puts it at
+  0.41 V, which moved the weak code's samples by up to 0.7 mV (scratch runs at slow on b630977).
+- ngspice 45 in batch mode exits with status 0 after `quit 1`. A deck that stops on a failed measure
+  is still caught, because its figures are missing and the script or `signoff` fails on that.
 - The five delay lines draw about 5 mW a pin at tt, five times the first lines, because their delay spread
   at code 32 needed 0.2 um channels and wider stages.
 

@@ -138,6 +138,11 @@ the strobe path 42, the pulse deck 12, the delay-line weights 10, the sampler of
 8. Each corner pays them three times, in `model`, `lane_long` and `lane_short`, and three more under the
 model fault.
 
+The whole `.ci/run` of d65240d, timed with `/usr/bin/time` in a fresh clone alone on the machine, took
+166 CPU minutes of user and system time and 26 minutes on 8 cores, which leaves 14 minutes beside the
+flow's 20 for a 2-core machine. In that run the `lane_long` bench took 14.8 CPU minutes at tt, the lane
+4.64 CPU seconds a bit, and the lane benches' block runs 2.59 to 2.91 CPU minutes at every corner.
+
 ## Commands
 
 You need the `signoff` command, which is installed on the design machines. It is the project's sign-off
@@ -243,8 +248,9 @@ unless another run is named.
 - An edge in flight when DCW changes lands about one step from both codes' delays, against half a step.
 - The VREF capacitor is twice its former size, and the lane's VREF drift over the compared bits rose from
   0.64 to 1.77 mV at fast, against 2 mV.
-- The sign-off adds up to 196.1 CPU minutes with the flow's 20 reserved (see "Cost of the sign-off"),
-  which leaves under 4 minutes for a 2-core CI machine. The flow bench is not in the sign-off yet.
+- The sign-off took 166 CPU minutes in the `.ci/run` of d65240d, and `make cost` adds up to 196.1 with
+  the flow's 20 reserved (see "Cost of the sign-off"). The flow bench is not in the sign-off yet, so
+  its own cost is not known, and a lane bench sits within a few percent of its 15 CPU minutes.
 - In the weak code the stack nodes of the driver's boost legs float, so their voltage depends on how a
   run starts. In the `pulse` deck a supply ramp left one at 1.03 V where the operating point puts it at
   0.41 V, which moved the weak code's samples by up to 0.7 mV (scratch runs at slow on b630977).

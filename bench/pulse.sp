@@ -10,13 +10,12 @@ DQ edge and crosstalk responses at the receive pad
 .include channel/route_long.spice
 .include channel/route_short.spice
 
-* Hold the supplies from the operating point
-* The run starts settled, so the first edge needs no start-up ahead of it, and edges at bit 2 read
-* the same as edges at bit 6. In the weak code the stack nodes of the driver's boost legs float.
-* The operating point leaves them where leakage holds them, where a supply ramp left them about
-* 0.6 V away, which moved the weak cases' samples by up to 0.7 mV.
-Vvdd vdd 0 {vdd}
-Vvddq vddq 0 {vddq}
+* Ramp the supplies
+* The deck starts from zero with uic, as every long deck does. In the weak code the stack nodes
+* of the driver's boost legs float, so their level, and the weak cases' samples to about 0.7 mV,
+* depend on the start.
+Vvdd vdd 0 pwl(0 0 200p {vdd})
+Vvddq vddq 0 pwl(0 0 200p {vddq})
 
 * Run the transmit clocks from the start, ck0 rising at 1 ns and the others one UI apart
 Vck0 ck0_src 0 pulse(0 {vdd} -582.5p 40p 40p {2*ui-40p} {4*ui})
@@ -89,7 +88,7 @@ Xroute_short_weak tx_short_weak rx_short_weak agg_tx_short_weak agg_rx_short_wea
 * Against 1 ps every sample that the model reads held within 0.4 % of the swing at 5 ps. At
 * 10 ps the samples moved by at most 4.2 mV (1.1 % of the swing) and the pad crossings by 0.7 ps
 * against 5 ps at tt, for 33 CPU s against 58.
-tran 1p 12.71875n 0 10p
+tran 1p 12.71875n 0 10p uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

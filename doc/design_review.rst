@@ -85,7 +85,8 @@ open. Its figures are from the schematic, in the runs that the README's results 
      - The model takes the strobe-path delay from one transistor run of the whole strobe path.
      - The ``strobe_delay`` bench runs the strobe path from the pads to one pin's sampler clock pins at
        each corner for the model, with the registers, the word-clock divider and the samplers reduced to
-       their clock inputs (within 0.14 ps of a copy with all of them, at tt, slow and fast). The lane,
+       their clock inputs (within 0.14 ps of a copy with all of them, at tt, slow and fast), and a test
+       holds its wiring to the netlists'. The lane,
        which runs every block, prints ``predicted_dqs45_offset_ps`` from the model beside
        ``measured_dqs45_offset_ps``.
    * - R12

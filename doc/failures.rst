@@ -483,11 +483,12 @@ Pulse deck lost its waveform
 
 First pulse edge before start-up settled
   The first rising edge came before the weak driver had settled and sat 20 mV above its low level. The
-  edges then started at bit 6 with windows of 7 UI, and the responses settle within 3 UI. The deck now
-  starts from its operating point, and its edges start at bit 2. With the planted pad fault's 2.9 pF
-  the supply ramp had left the pads 3 to 8.5 mV high at bit 6, and the model's eye from those
-  responses, with the other block runs nominal, came out 0.525 UI at tt against 0.509 UI from the
-  operating point.
+  edges then started at bit 6 with windows of 7 UI, and the responses settle within 3 UI. With its
+  transmit clocks running from the start, the deck's edges now start at bit 2. A start from the
+  operating point was tried and dropped, because a long deck must not rest on one: from the ramp with
+  ``uic`` the strong cases lie within 0.13 mV and 0.01 ps of the former deck at tt, slow and fast,
+  and the weak cases within 0.7 mV and 0.21 ps, which is the spread that the weak driver's floating
+  stack nodes give (``driver_weak_stack`` in the pending list).
 
 Pulse deck without breakpoints
   To cut the pulse deck's cost, its sources were made B sources, which set no breakpoints. Against a
@@ -625,7 +626,7 @@ Block runs above 3 CPU minutes
      sources: the ``dqs45_table`` bench at tt took 106 CPU s against 111 with its largest step 0.15 ps
      lower, so the copies' devices and not the breakpoints set its cost. Not kept.
   5. The sampler offsets bisected in one transient, the aperture deck without its two end runs or
-     reloads at a 7 ps step, and the pulse deck from its operating point with a serialiser for each
+     reloads at a 7 ps step, and the pulse deck with its edges four UI sooner and a serialiser for each
      code instead of each case. In model benches on the decks of b630977 (``signoff sim`` beside
      other runs) the block runs took 4.33, 4.22 and 4.47 CPU minutes at tt, slow and fast, against
      6.09, 5.92 and 5.78 on b45725f, and the three decks 37, 37 and 34 CPU s against 93, 96 and 86.

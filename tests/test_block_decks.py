@@ -90,3 +90,65 @@ def test_deser_deck_matches_its_generator(tmp_path):
     subprocess.run([sys.executable, "generate_deser.py"], cwd=tmp_path, check=True, timeout=60)
     assert (tmp_path / "deser.sp").read_text() == (BENCH / "deser.sp").read_text(), \
         "bench/deser.sp differs from what bench/generate_deser.py writes; run make bench/deser.sp"
+
+
+# Strobe-delay deck against the netlists that it wires again
+SPICE = ROOT / "spice"
+# The deck holds CCW at its sources, so the CCW register's outputs become its inputs.
+CCW_HELD = {f"code{bit}": f"ccw{bit}" for bit in range(6)}
+STROBE_DELAY_COPIES = [
+    ("strobe_path.spice", "strobe_path", "strobe_delay_path", {"ccw_reg", "clkdiv"}, CCW_HELD),
+    ("rx_slice.spice", "rx_slice", "strobe_delay_pin", {"code_reg", "sampler", "deser", "vref_ladder", "pad_esd"},
+     {}),
+]
+
+
+def subckt_instances(text, name):
+    """Instance lines of one subcircuit, continuation lines joined and spacing normalised."""
+    joined = re.sub(r"\n\+", " ", text)
+    body = re.search(rf"^\.subckt\s+{name}\b.*?$(.*?)^\.ends\b", joined, re.M | re.S | re.I)
+    assert body, f"no subcircuit {name}"
+    lines = []
+    for line in body.group(1).splitlines():
+        line = line.split(";")[0].strip()
+        if line.lower().startswith("x"):
+            lines.append(" ".join(line.split()))
+    return lines
+
+
+def missing_instances(netlist, name, deck, copy, replaced, held=None):
+    """Instances of the netlist's subcircuit that the deck's copy drops without replacing their cell."""
+    held = held or {}
+    kept = set(subckt_instances(deck, copy))
+    missing = []
+    for line in subckt_instances(netlist, name):
+        words = line.split()
+        cell = [word for word in words[1:] if "=" not in word][-1]
+        if cell in replaced or (cell == "cparasitic" and words[1] in {"parity", "ck160", "pad"}):
+            continue
+        line = " ".join(held.get(word, word) for word in words)
+        if line not in kept:
+            missing.append(line)
+    return missing
+
+
+@pytest.mark.parametrize("netlist,name,copy,replaced,held", STROBE_DELAY_COPIES)
+def test_strobe_delay_deck_keeps_the_netlist_wiring(netlist, name, copy, replaced, held):
+    print(f"comparing {copy} in strobe_delay.sp with {name}")
+    missing = missing_instances((SPICE / netlist).read_text(), name, (BENCH / "strobe_delay.sp").read_text(),
+                                copy, replaced, held)
+    assert missing == [], f"strobe_delay.sp no longer follows {netlist}: {missing}"
+
+
+def test_strobe_delay_comparison_finds_a_changed_net():
+    netlist = (SPICE / "strobe_path.spice").read_text().replace(
+        "Xdiv ck ckb rst i q ib qb vdd vss iq_divider", "Xdiv ckb ck rst i q ib qb vdd vss iq_divider")
+    missing = missing_instances(netlist, "strobe_path", (BENCH / "strobe_delay.sp").read_text(),
+                                "strobe_delay_path", {"ccw_reg", "clkdiv"}, CCW_HELD)
+    print(f"a swapped divider input leaves {missing}")
+    assert missing == ["Xdiv ckb ck rst i q ib qb vdd vss iq_divider"]
+
+
+def test_strobe_delay_comparison_fails_on_a_missing_subcircuit():
+    with pytest.raises(AssertionError, match="no subcircuit"):
+        subckt_instances("* empty\n", "strobe_path")

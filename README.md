@@ -193,8 +193,8 @@ check codes), `pulse` (edge responses of the transistor driver, route and pads) 
 strobe path from the pads to one pin's sampler clock pins, at the lock code of the DQS45 table). The
 `strobe_delay` deck wires the strobe path and the pin's delay lines itself, with the code and CCW
 registers, the word-clock divider and the samplers reduced to the inverter on each clock input and a
-capacitor for the gates behind it, so a change to the wiring of `spice/strobe_path.spice` or
-`spice/rx_slice.spice` must be made in that deck too. No bench
+capacitor for the gates behind it. A change to the wiring of `spice/strobe_path.spice` or
+`spice/rx_slice.spice` must be made in that deck too, and `tests/test_block_decks.py` fails until it is. No bench
 reads another bench's runs, and each bench counts only its own CPU. `python3 -m model.extract` builds the
 64-code tables from the weights, fails when a check code lies outside its tolerance, and turns the runs
 into the corner's parameters. `python3 -m model.eye` gives the model's eye, timing margin and budget. The

@@ -864,7 +864,8 @@ row's bench. Those still unmet are listed in ``signoff/pending`` with their best
   CPU minutes with the flow's 20. Each lane, model and model-fault run still repeats about 2.6 CPU
   minutes of block runs, about 31 minutes in all, because no bench may take another's runs.
   The whole ``.ci/run`` of d65240d in a fresh clone took 166 CPU minutes and 26 minutes on 8 cores,
-  186 with the flow's reserve, so the aim is met while the flow bench is not in the sign-off.
+  and that of efdd737, with the pulse deck back on a ramped start, 175 CPU minutes and 28 minutes, 195
+  with the flow's reserve. The aim is met while the flow bench is not in the sign-off, with little room.
 
 ``strobe_duty_mismatch`` and ``strobe_iq_mismatch`` (10 ps over 16 samples)
   1. Larger mirrors (L 0.5 um at fifteen times the area, three times the tail current, with or without a

@@ -138,10 +138,12 @@ the strobe path 42, the pulse deck 12, the delay-line weights 10, the sampler of
 8. Each corner pays them three times, in `model`, `lane_long` and `lane_short`, and three more under the
 model fault.
 
-The whole `.ci/run` of d65240d, timed with `/usr/bin/time` in a fresh clone alone on the machine, took
-166 CPU minutes of user and system time and 26 minutes on 8 cores, which leaves 14 minutes beside the
-flow's 20 for a 2-core machine. In that run the `lane_long` bench took 14.8 CPU minutes at tt, the lane
-4.64 CPU seconds a bit, and the lane benches' block runs 2.59 to 2.91 CPU minutes at every corner.
+The whole `.ci/run` of efdd737, timed with `/usr/bin/time` in a fresh clone alone on the machine, took
+175 CPU minutes of user and system time and 28 minutes on 8 cores, 195 with the flow's 20. In that run
+the `lane_long` bench took 15.0 CPU minutes at tt, at its limit, the lane 4.73 CPU seconds a bit, and
+the lane benches' block runs 2.73 to 3.05 CPU minutes (2.79 and 3.01 at tt). The `.ci/run` of d65240d,
+with the pulse deck started from its operating point, took 166 CPU minutes and gave 14.8 for the lane
+bench. Both figures move by several percent with the load on the machine.
 
 ## Commands
 
@@ -248,9 +250,10 @@ unless another run is named.
 - An edge in flight when DCW changes lands about one step from both codes' delays, against half a step.
 - The VREF capacitor is twice its former size, and the lane's VREF drift over the compared bits rose from
   0.64 to 1.77 mV at fast, against 2 mV.
-- The sign-off took 166 CPU minutes in the `.ci/run` of d65240d, and `make cost` adds up to 196.1 with
+- The sign-off took 175 CPU minutes in the `.ci/run` of efdd737, and `make cost` adds up to 196.1 with
   the flow's 20 reserved (see "Cost of the sign-off"). The flow bench is not in the sign-off yet, so
-  its own cost is not known, and a lane bench sits within a few percent of its 15 CPU minutes.
+  its own cost is not known. The lane bench sits at its 15 CPU minutes, and a lane bench's block runs
+  at about 3.
 - In the weak code the stack nodes of the driver's boost legs float, so their voltage depends on how a
   run starts. In the `pulse` deck a supply ramp left one at 1.03 V where the operating point puts it at
   0.41 V, which moved the weak code's samples by up to 0.7 mV (scratch runs at slow on b630977).

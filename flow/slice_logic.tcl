@@ -129,7 +129,7 @@ export PLATFORM = ihp-sg13g2
 
 export VERILOG_FILES = $verilog
 export SYNTH_HDL_FRONTEND = slang
-export SYNTH_HIERARCHICAL = 1
+export SYNTH_HIERARCHICAL = 0
 export ABC_AREA = 1
 export SDC_FILE = $work/slice_logic.sdc
 export SLICE_SDC = $work/slice_logic.sdc

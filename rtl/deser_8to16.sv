@@ -1,4 +1,4 @@
-// Pin word capture and alignment
+// Pin word capture, PRBS phase and bit offset
 
 module deser_8to16 (
     input  logic        clk,
@@ -12,27 +12,17 @@ module deser_8to16 (
     output logic        searching,
     output logic        found,
     output logic [6:0]  phase,
+    output logic [15:0] expected,
     input  logic        delay_load,
     input  logic [4:0]  delay_value,
     output logic [4:0]  delay,
     input  logic        hop_earlier,
     input  logic        hop_later,
-    output logic        at_limit,
-    output logic [15:0] aligned,
-    output logic [15:0] aligned_valid
+    output logic        at_limit
 );
 
     logic [7:0]  first_q;
     logic [1:0]  first_e;
-    logic [31:0] older;
-    logic [31:0] older_valid;
-    logic [31:0] shifted;
-    logic [31:0] shifted_valid;
-    logic [47:0] window;
-    logic [47:0] window_valid;
-    logic [15:0] search_word;
-    logic [6:0]  search_state;
-    logic [6:0]  search_next;
     logic        match;
     logic        hop_allowed_earlier;
     logic        hop_allowed_later;
@@ -59,73 +49,27 @@ module deser_8to16 (
         end
     end
 
-    // Keep two older words, re-packed by one bit when a hop lands
-    // A hop one UI earlier repeats the last bit of the old code, which is dropped. A hop one UI
-    // later skips a bit that no sampler took, which is marked as erased so no checker counts it.
-    assign shifted = {raw, older[31:16]};
-    assign shifted_valid = {16'hffff, older_valid[31:16]};
+    // Follow the pin's PRBS phase with a local copy
+    // While searching, the copy slips one bit a cycle until it matches the pin's word; from then
+    // on it gives the word that the pin should carry, which the checker compares. A hop one UI
+    // earlier makes the next word repeat the last bit of this one, so the copy steps 15 bits; a
+    // hop one UI later skips a bit that no sampler took, so the copy steps 17.
     assign hop_allowed_earlier = hop_earlier && (delay != 5'd0);
     assign hop_allowed_later = hop_later && (delay != 5'd31);
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            older <= '0;
-            older_valid <= '0;
-            delay <= 5'd16;
-            at_limit <= 1'b0;
-        end else begin
-            if (hop_allowed_earlier) begin
-                older <= {shifted[30:0], 1'b0};
-                older_valid <= {shifted_valid[30:0], 1'b0};
-            end else if (hop_allowed_later) begin
-                older <= {1'b0, shifted[31:1]};
-                older_valid <= {1'b0, shifted_valid[31:1]};
-            end else begin
-                older <= shifted;
-                older_valid <= shifted_valid;
-            end
-
-            if (delay_load)
-                delay <= delay_value;
-            else if (hop_allowed_earlier)
-                delay <= delay - 5'd1;
-            else if (hop_allowed_later)
-                delay <= delay + 5'd1;
-
-            if (delay_load)
-                at_limit <= 1'b0;
-            else if ((hop_earlier && !hop_allowed_earlier) || (hop_later && !hop_allowed_later))
-                at_limit <= 1'b1;
-        end
-    end
-
-    // Select sixteen bits at the pin's delay
-    assign window = {raw, older};
-    assign window_valid = {16'hffff, older_valid};
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            aligned <= '0;
-            aligned_valid <= '0;
-        end else begin
-            aligned <= window[6'd32 - {1'b0, delay} +: 16];
-            aligned_valid <= window_valid[6'd32 - {1'b0, delay} +: 16];
-        end
-    end
-
-    // Find the pin's PRBS phase by slipping a local copy one bit a cycle
-    prbs7_gen search (
+    prbs7_gen copy (
         .clk(clk),
         .rst_n(rst_n),
         .load(search_start),
         .seed(reference_next),
-        .slip(searching && !match),
-        .word(search_word),
-        .state(search_state),
-        .next_state(search_next)
+        .slip((searching && !match) || hop_allowed_later),
+        .back(hop_allowed_earlier),
+        .word(expected),
+        .state(),
+        .next_state()
     );
 
-    assign match = (raw == search_word);
+    assign match = (raw == expected);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -145,6 +89,28 @@ module deser_8to16 (
             end else begin
                 phase <= phase + 7'd1;
             end
+        end
+    end
+
+    // Keep the pin's bit offset from the median pin, moved by one bit with each hop
+    // Its range of 0 to 31 bits bounds the hops: a hop beyond it is not followed by the copy and
+    // is reported through at_limit.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            delay <= 5'd16;
+            at_limit <= 1'b0;
+        end else begin
+            if (delay_load)
+                delay <= delay_value;
+            else if (hop_allowed_earlier)
+                delay <= delay - 5'd1;
+            else if (hop_allowed_later)
+                delay <= delay + 5'd1;
+
+            if (delay_load)
+                at_limit <= 1'b0;
+            else if ((hop_earlier && !hop_allowed_earlier) || (hop_later && !hop_allowed_later))
+                at_limit <= 1'b1;
         end
     end
 

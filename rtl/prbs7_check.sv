@@ -4,7 +4,6 @@ module prbs7_check (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [15:0] data,
-    input  logic [15:0] valid,
     input  logic [15:0] expected,
     input  logic        enable,
     input  logic        clear,
@@ -15,7 +14,7 @@ module prbs7_check (
     logic [15:0] wrong;
     logic [4:0]  count;
 
-    assign wrong = (data ^ expected) & valid;
+    assign wrong = data ^ expected;
 
     // Count wrong bits in the word
     always_comb begin

@@ -6,6 +6,7 @@ module prbs7_gen (
     input  logic        load,
     input  logic [6:0]  seed,
     input  logic        slip,
+    input  logic        back,
     output logic [15:0] word,
     output logic [6:0]  state,
     output logic [6:0]  next_state
@@ -15,6 +16,7 @@ module prbs7_gen (
     logic [16:0] bits;
 
     // Advance x^7 + x^6 + 1 one bit a stage, first bit in word bit 0
+    // A word steps 16 bits, 17 with slip and 15 with back.
     assign chain[0] = state;
     for (genvar k = 0; k < 17; k++) begin : steps
         assign bits[k] = chain[k][6] ^ chain[k][5];
@@ -22,7 +24,7 @@ module prbs7_gen (
     end
 
     assign word = bits[15:0];
-    assign next_state = slip ? chain[17] : chain[16];
+    assign next_state = slip ? chain[17] : back ? chain[15] : chain[16];
 
     // Hold a nonzero state
     always_ff @(posedge clk or negedge rst_n) begin

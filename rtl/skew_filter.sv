@@ -31,16 +31,12 @@ module skew_filter #(
     logic signed [11:0] window_sum;
     localparam logic signed [11:0] LIMIT = 12'(THRESHOLD);
     logic [10:0]        window_count;
-    logic signed [5:0]  accumulator;
-    logic signed [11:0] window_net;
-    logic [10:0]        window_votes;
+    logic signed [11:0] sum;
+    logic [10:0]        count;
     logic               last_up;
     logic               last_valid;
-    logic [2:0]         reversals;
-    logic [9:0]         dwell;
-    logic               track_last_up;
-    logic               track_last_valid;
-    logic [5:0]         reversal_passes;
+    logic [5:0]         passes;
+    logic               was_training;
     logic               pass_up;
     logic               pass_down;
     logic               reversal;
@@ -65,52 +61,49 @@ module skew_filter #(
     end
 
     // Form the training and tracking sums
-    assign train_sum = 5'(accumulator) + 5'(net);
-    assign window_sum = window_net + 12'(net);
-    assign window_count = window_votes + 11'(votes);
+    // Training and tracking never run at once, so they share their registers: the net vote sum,
+    // the vote count, the last step's direction and the count of reversals or passes. The
+    // registers clear when training ends, so that tracking starts from a fresh window. The
+    // training sum stays within +-11, so its five bits are the low bits of the shared sum.
+    assign window_sum = sum + 12'(net);
+    assign train_sum = window_sum[4:0];
+    assign window_count = count + 11'(votes);
     assign pass_up = window_sum >= LIMIT;
     assign pass_down = window_sum <= -LIMIT;
-    assign reversal = track_last_valid && (pass_up != track_last_up);
-    assign step_ok = !reversal || (reversal_passes >= 6'(REVERSAL_PASSES - 1));
+    assign reversal = last_valid && (pass_up != last_up);
+    assign step_ok = !reversal || (passes >= 6'(REVERSAL_PASSES - 1));
     assign hop_up_code = {1'b0, dcw} - {1'b0, ui_codes};
     assign hop_down_code = {1'b0, dcw} + {1'b0, ui_codes};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             dcw <= 6'd32;
-            accumulator <= '0;
+            sum <= '0;
+            count <= '0;
             last_up <= 1'b0;
             last_valid <= 1'b0;
-            reversals <= '0;
-            dwell <= '0;
+            passes <= '0;
+            was_training <= 1'b0;
             locked <= 1'b0;
             rail <= 1'b0;
             voted <= 1'b0;
-            window_net <= '0;
-            window_votes <= '0;
-            track_last_up <= 1'b0;
-            track_last_valid <= 1'b0;
-            reversal_passes <= '0;
             hop_earlier <= 1'b0;
             hop_later <= 1'b0;
         end else begin
             hop_earlier <= 1'b0;
             hop_later <= 1'b0;
+            was_training <= train;
 
             if (restart || override) begin
                 // Load the start or override code
                 dcw <= override ? override_code : start_code;
-                accumulator <= '0;
+                sum <= '0;
+                count <= '0;
                 last_valid <= 1'b0;
-                reversals <= '0;
-                dwell <= '0;
+                passes <= '0;
                 locked <= 1'b0;
                 rail <= 1'b0;
                 voted <= 1'b0;
-                window_net <= '0;
-                window_votes <= '0;
-                track_last_valid <= 1'b0;
-                reversal_passes <= '0;
             end else if (train) begin
                 // Step on eight net votes while training
                 // A pin whose rising and falling crossings straddle a code gets early and late
@@ -122,32 +115,38 @@ module skew_filter #(
                 if (votes != 3'd0)
                     voted <= 1'b1;
                 if (train_sum >= 5'sd8 || train_sum <= -5'sd8) begin
-                    accumulator <= '0;
-                    dwell <= '0;
+                    sum <= '0;
+                    count <= '0;
                     if (train_sum >= 5'sd8 && dcw == 6'd63 || train_sum <= -5'sd8 && dcw == 6'd0) begin
                         rail <= 1'b1;
                     end else begin
                         dcw <= (train_sum >= 5'sd8) ? dcw + 6'd1 : dcw - 6'd1;
-                        if (last_valid && last_up != (train_sum >= 5'sd8) && reversals != 3'd4)
-                            reversals <= reversals + 3'd1;
-                        if (last_valid && last_up != (train_sum >= 5'sd8) && reversals >= 3'd3)
+                        if (last_valid && last_up != (train_sum >= 5'sd8) && passes != 6'd4)
+                            passes <= passes + 6'd1;
+                        if (last_valid && last_up != (train_sum >= 5'sd8) && passes >= 6'd3)
                             locked <= 1'b1;
                         last_up <= (train_sum >= 5'sd8);
                         last_valid <= 1'b1;
                     end
                 end else begin
-                    accumulator <= 6'(train_sum);
-                    if (dwell >= 10'd512 && last_valid) begin
+                    sum <= window_sum;
+                    if (count >= 11'd512 && last_valid) begin
                         locked <= 1'b1;
-                    end else if (dwell >= 10'd512) begin
+                    end else if (count >= 11'd512) begin
                         dcw <= (dcw == 6'd63) ? dcw - 6'd1 : dcw + 6'd1;
                         last_up <= (dcw != 6'd63);
                         last_valid <= 1'b1;
-                        dwell <= '0;
+                        count <= '0;
                     end else begin
-                        dwell <= dwell + 10'(votes);
+                        count <= window_count;
                     end
                 end
+            end else if (was_training) begin
+                // Start tracking from a fresh window
+                sum <= '0;
+                count <= '0;
+                last_valid <= 1'b0;
+                passes <= '0;
             end else if (track) begin
                 // Step through the dead band after training
                 // A step back to the code just left needs the threshold passed in 8 windows in a
@@ -155,12 +154,12 @@ module skew_filter #(
                 if (votes != 3'd0)
                     voted <= 1'b1;
                 if (pass_up || pass_down) begin
-                    window_net <= '0;
-                    window_votes <= '0;
+                    sum <= '0;
+                    count <= '0;
                     if (step_ok) begin
-                        reversal_passes <= '0;
-                        track_last_up <= pass_up;
-                        track_last_valid <= 1'b1;
+                        passes <= '0;
+                        last_up <= pass_up;
+                        last_valid <= 1'b1;
                         if (pass_up) begin
                             if (dcw < 6'(63 - RAIL_MARGIN))
                                 dcw <= dcw + 6'd1;
@@ -177,15 +176,15 @@ module skew_filter #(
                             end
                         end
                     end else begin
-                        reversal_passes <= reversal_passes + 6'd1;
+                        passes <= passes + 6'd1;
                     end
                 end else if (window_count >= 11'(WINDOW_VOTES)) begin
-                    window_net <= '0;
-                    window_votes <= '0;
-                    reversal_passes <= '0;
+                    sum <= '0;
+                    count <= '0;
+                    passes <= '0;
                 end else begin
-                    window_net <= window_sum;
-                    window_votes <= window_count;
+                    sum <= window_sum;
+                    count <= window_count;
                 end
             end
         end

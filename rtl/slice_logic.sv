@@ -40,18 +40,11 @@ module slice_logic (
     logic         filter_train;
     logic         filter_track;
     logic         search_start;
-    logic         delay_load;
-    logic [79:0]  delay_value;
+    logic [15:0]  delay_load;
+    logic [4:0]   delay_value;
     logic [79:0]  delay;
-    logic         expected_load;
-    logic         expected_slip;
     logic         check_enable;
-    logic [15:0]  reference_word;
-    logic [6:0]   reference_state;
     logic [6:0]   reference_next;
-    logic [15:0]  expected_word;
-    logic [6:0]   expected_state;
-    logic [6:0]   expected_next;
     logic [15:0]  pin_locked;
     logic [15:0]  pin_rail;
     logic [15:0]  pin_voted;
@@ -132,9 +125,7 @@ module slice_logic (
         .filter_track(filter_track),
         .search_start(search_start),
         .delay_load(delay_load),
-        .delay(delay_value),
-        .expected_load(expected_load),
-        .expected_slip(expected_slip),
+        .delay_value(delay_value),
         .check_enable(check_enable)
     );
 
@@ -153,27 +144,17 @@ module slice_logic (
         .at_rail(replica_rail)
     );
 
-    // Reference and expected sequences
+    // Reference sequence, from which every pin's phase is counted
     prbs7_gen reference (
         .clk(clk),
         .rst_n(rst_n),
         .load(1'b0),
         .seed(7'h7f),
         .slip(1'b0),
-        .word(reference_word),
-        .state(reference_state),
+        .back(1'b0),
+        .word(),
+        .state(),
         .next_state(reference_next)
-    );
-
-    prbs7_gen expected (
-        .clk(clk),
-        .rst_n(rst_n),
-        .load(expected_load),
-        .seed(reference_next),
-        .slip(expected_slip),
-        .word(expected_word),
-        .state(expected_state),
-        .next_state(expected_next)
     );
 
     // Pins
@@ -182,8 +163,7 @@ module slice_logic (
     for (p = 0; p < 16; p++) begin : pins
         logic [15:0] raw;
         logic [3:0]  raw_edges;
-        logic [15:0] aligned;
-        logic [15:0] aligned_valid;
+        logic [15:0] expected;
 
         deser_8to16 capture (
             .clk(clk),
@@ -197,14 +177,13 @@ module slice_logic (
             .searching(pin_searching[p]),
             .found(pin_found[p]),
             .phase(pin_phase[7 * p +: 7]),
-            .delay_load(delay_load),
-            .delay_value(delay_value[5 * p +: 5]),
+            .expected(expected),
+            .delay_load(delay_load[p]),
+            .delay_value(delay_value),
             .delay(delay[5 * p +: 5]),
             .hop_earlier(hop_earlier[p]),
             .hop_later(hop_later[p]),
-            .at_limit(pin_at_limit[p]),
-            .aligned(aligned),
-            .aligned_valid(aligned_valid)
+            .at_limit(pin_at_limit[p])
         );
 
         skew_filter filter (
@@ -230,9 +209,8 @@ module slice_logic (
         prbs7_check compare (
             .clk(clk),
             .rst_n(rst_n),
-            .data(aligned),
-            .valid(aligned_valid),
-            .expected(expected_word),
+            .data(raw),
+            .expected(expected),
             .enable(check_enable || (state == 3'd5 && count_errors)),
             .clear(clear_errors || filter_restart),
             .error_now(pin_error_now[p]),

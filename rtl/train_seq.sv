@@ -27,10 +27,8 @@ module train_seq (
     output logic         filter_train,
     output logic         filter_track,
     output logic         search_start,
-    output logic         delay_load,
-    output logic [79:0]  delay,
-    output logic         expected_load,
-    output logic         expected_slip,
+    output logic [15:0]  delay_load,
+    output logic [4:0]   delay_value,
     output logic         check_enable
 );
 
@@ -38,89 +36,88 @@ module train_seq (
                            CHECK = 3'd4, DONE = 3'd5, FAIL = 3'd6;
     localparam logic [2:0] CAUSE_NONE = 3'd0, CAUSE_REPLICA = 3'd1, CAUSE_DESKEW_TIMEOUT = 3'd2,
                            CAUSE_DESKEW_RAIL = 3'd3, CAUSE_REACH = 3'd4, CAUSE_PRBS = 3'd5;
-    localparam logic [2:0] SEARCH = 3'd0, MEDIAN = 3'd1, REACH = 3'd2, LOAD = 3'd3, SLIP = 3'd4,
+    localparam logic [2:0] SEARCH = 3'd0, PICK = 3'd1, RANK = 3'd2, REACH = 3'd3, LOAD = 3'd4,
                            SETTLE = 3'd5;
 
     logic [15:0]        timer;
     logic [2:0]         step;
     logic [3:0]         candidate;
-    logic signed [7:0]  relative [16];
-    logic signed [13:0] position [16];
-    logic signed [13:0] lower_middle;
-    logic signed [13:0] upper_middle;
-    logic signed [7:0]  median_offset;
+    logic [3:0]         scan;
+    logic               ready;
+    logic [6:0]         scan_phase;
+    logic [5:0]         scan_dcw;
+    logic signed [8:0]  difference;
+    logic signed [7:0]  relative;
+    logic signed [13:0] position;
+    logic signed [13:0] scan_position;
+    logic signed [7:0]  scan_relative;
+    logic signed [13:0] candidate_position;
+    logic signed [7:0]  candidate_relative;
     logic [4:0]         below;
     logic [4:0]         at_or_below;
-    logic [15:0]        beyond;
+    logic [4:0]         below_next;
+    logic [4:0]         at_or_below_next;
+    logic signed [13:0] lower_middle;
+    logic signed [13:0] upper_middle;
+    logic signed [14:0] middle_sum;
+    logic signed [7:0]  median_offset;
+    logic signed [15:0] distance;
+    logic signed [15:0] magnitude;
+    logic signed [8:0]  bits;
     logic signed [14:0] reach_limit;
-    logic [9:0]         slip_target;
-    logic [6:0]         slip_count;
-    logic [3:0]         first_beyond;
-    logic [3:0]         first_rail;
-    logic [3:0]         first_silent;
-    logic [3:0]         first_unlocked;
-    logic [3:0]         first_missing;
-    logic [3:0]         first_error;
+    logic               beyond;
+    logic [15:0]        flags;
+    logic [3:0]         first_flag;
 
-    // Find each pin's offset from pin 0, and its position in codes
-    genvar i;
-    generate
-        for (i = 0; i < 16; i++) begin : offsets
-            logic signed [8:0] difference;
+    // Find one pin's offset from pin 0, and its position in codes
+    // The search is spread over cycles and shares one multiplier: the pin under scan is chosen
+    // by a multiplexer and its position is registered, so that no path spans more than one
+    // pin's position or one comparison. Each pin of a scan takes two cycles: the first
+    // registers its position, the second uses it.
+    assign scan_phase = pin_phase[7 * scan +: 7];
+    assign scan_dcw = dcw[6 * scan +: 6];
+    assign difference = $signed({2'b00, pin_phase[6:0]}) - $signed({2'b00, scan_phase});
+    assign relative = (difference > 9'sd63) ? 8'(difference - 9'sd127) :
+                      (difference < -9'sd63) ? 8'(difference + 9'sd127) : difference[7:0];
+    assign position = 14'(relative) * $signed({8'd0, ui_codes}) + $signed({8'd0, scan_dcw});
 
-            assign difference = $signed({2'b00, pin_phase[6:0]}) - $signed({2'b00, pin_phase[7 * i +: 7]});
-            assign relative[i] = (difference > 9'sd63) ? 8'(difference - 9'sd127) :
-                                 (difference < -9'sd63) ? 8'(difference + 9'sd127) : difference[7:0];
-            assign position[i] = 14'(relative[i]) * $signed({8'd0, ui_codes}) +
-                                 $signed({8'd0, dcw[6 * i +: 6]});
-        end
-    endgenerate
-
-    // Rank the candidate position among all pins
-    always_comb begin
-        below = '0;
-        at_or_below = '0;
-        for (int j = 0; j < 16; j++) begin
-            if (position[j] < position[candidate])
-                below = below + 5'd1;
-            if (position[j] <= position[candidate])
-                at_or_below = at_or_below + 5'd1;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            scan_position <= '0;
+            scan_relative <= '0;
+            reach_limit <= '0;
+        end else begin
+            scan_position <= position;
+            scan_relative <= relative;
+            reach_limit <= 15'(ui_codes) * 15'sd9;
         end
     end
 
-    // Judge reach against the median in codes
+    // Rank the candidate's position against the pin under scan
+    assign below_next = below + ((scan_position < candidate_position) ? 5'd1 : 5'd0);
+    assign at_or_below_next = at_or_below + ((scan_position <= candidate_position) ? 5'd1 : 5'd0);
+
+    // Judge the pin under scan against the median in codes
     // Positions are bit offsets times the UI in codes plus DCW, so the limit of 4 bits is taken
     // at 4.5 UI, halfway to the next bit.
-    assign reach_limit = 15'(ui_codes) * 15'sd9;
+    assign distance = 16'(scan_position) * 16'sd2 - 16'(middle_sum);
+    assign magnitude = (distance < 0) ? -distance : distance;
+    assign bits = 9'(scan_relative) - 9'(median_offset);
+    assign beyond = (magnitude > 16'(reach_limit)) || (bits > 9'sd6) || (bits < -9'sd6);
 
+    // Pick the lowest pin of the kind that the state names
     always_comb begin
-        for (int i = 0; i < 16; i++) begin
-            logic signed [15:0] distance;
-            logic signed [8:0]  bits;
-            distance = 16'(position[i]) * 16'sd2 - 16'(lower_middle) - 16'(upper_middle);
-            if (distance < 0)
-                distance = -distance;
-            bits = 9'(relative[i]) - 9'(median_offset);
-            beyond[i] = (distance > 16'(reach_limit)) || (bits > 9'sd6) || (bits < -9'sd6);
-        end
-    end
-
-    // Pick the lowest pin of each kind
-    function automatic logic [3:0] lowest(input logic [15:0] flags);
-        logic [3:0] index;
-        index = '0;
+        case (state)
+            DESKEW: flags = (pin_rail != 16'd0) ? pin_rail :
+                            (pin_voted != 16'hffff) ? ~pin_voted : ~pin_locked;
+            ALIGN: flags = ~pin_found;
+            default: flags = pin_error_now;
+        endcase
+        first_flag = '0;
         for (int i = 15; i >= 0; i--)
             if (flags[i])
-                index = 4'(i);
-        return index;
-    endfunction
-
-    assign first_beyond = lowest(beyond);
-    assign first_rail = lowest(pin_rail);
-    assign first_silent = lowest(~pin_voted);
-    assign first_unlocked = lowest(~pin_locked);
-    assign first_missing = lowest(~pin_found);
-    assign first_error = lowest(pin_error_now);
+                first_flag = 4'(i);
+    end
 
     // Drive the loops from the state
     assign replica_restart = (state == RESET);
@@ -129,8 +126,6 @@ module train_seq (
     assign filter_train = (state == DESKEW);
     assign filter_track = (state == DONE) && track;
     assign check_enable = (state == CHECK);
-    assign expected_slip = (state == ALIGN) && (step == SLIP) && (slip_target < 10'd127) &&
-                           (slip_count != slip_target[6:0]);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -140,19 +135,22 @@ module train_seq (
             timer <= '0;
             step <= SEARCH;
             candidate <= '0;
+            scan <= '0;
+            ready <= 1'b0;
+            candidate_position <= '0;
+            candidate_relative <= '0;
+            below <= '0;
+            at_or_below <= '0;
             lower_middle <= '0;
             upper_middle <= '0;
+            middle_sum <= '0;
             median_offset <= '0;
-            slip_target <= '0;
-            slip_count <= '0;
             search_start <= 1'b0;
-            delay_load <= 1'b0;
-            delay <= {16{5'd16}};
-            expected_load <= 1'b0;
+            delay_load <= '0;
+            delay_value <= 5'd16;
         end else begin
             search_start <= 1'b0;
-            delay_load <= 1'b0;
-            expected_load <= 1'b0;
+            delay_load <= '0;
             timer <= (timer == 16'hffff) ? timer : timer + 16'd1;
 
             if (!train) begin
@@ -181,7 +179,7 @@ module train_seq (
                         if (pin_rail != 16'd0) begin
                             state <= FAIL;
                             cause <= CAUSE_DESKEW_RAIL;
-                            pin <= first_rail;
+                            pin <= first_flag;
                         end else if (pin_locked == 16'hffff) begin
                             state <= ALIGN;
                             step <= SEARCH;
@@ -190,7 +188,7 @@ module train_seq (
                         end else if (timer >= deskew_timeout) begin
                             state <= FAIL;
                             cause <= CAUSE_DESKEW_TIMEOUT;
-                            pin <= (pin_voted != 16'hffff) ? first_silent : first_unlocked;
+                            pin <= first_flag;
                         end
                     end
 
@@ -202,57 +200,77 @@ module train_seq (
                                     if (pin_found != 16'hffff) begin
                                         state <= FAIL;
                                         cause <= CAUSE_PRBS;
-                                        pin <= first_missing;
+                                        pin <= first_flag;
                                     end else begin
-                                        step <= MEDIAN;
+                                        step <= PICK;
                                         candidate <= '0;
+                                        scan <= '0;
+                                        ready <= 1'b0;
                                     end
                                 end
                             end
 
-                            MEDIAN: begin
-                                // Keep the eighth and ninth smallest positions
-                                if (below < 5'd8 && at_or_below >= 5'd8) begin
-                                    lower_middle <= position[candidate];
-                                    median_offset <= relative[candidate];
+                            PICK: begin
+                                // Hold the candidate's position, then rank it against all 16
+                                ready <= !ready;
+                                if (ready) begin
+                                    candidate_position <= scan_position;
+                                    candidate_relative <= scan_relative;
+                                    below <= '0;
+                                    at_or_below <= '0;
+                                    scan <= '0;
+                                    step <= RANK;
                                 end
-                                if (below < 5'd9 && at_or_below >= 5'd9)
-                                    upper_middle <= position[candidate];
-                                candidate <= candidate + 4'd1;
-                                if (candidate == 4'd15)
-                                    step <= REACH;
+                            end
+
+                            RANK: begin
+                                // Keep the eighth and ninth smallest positions
+                                ready <= !ready;
+                                if (ready) begin
+                                    below <= below_next;
+                                    at_or_below <= at_or_below_next;
+                                    if (scan == 4'd15) begin
+                                        if (below_next < 5'd8 && at_or_below_next >= 5'd8) begin
+                                            lower_middle <= candidate_position;
+                                            median_offset <= candidate_relative;
+                                        end
+                                        if (below_next < 5'd9 && at_or_below_next >= 5'd9)
+                                            upper_middle <= candidate_position;
+                                        candidate <= candidate + 4'd1;
+                                        scan <= candidate + 4'd1;
+                                        step <= (candidate == 4'd15) ? REACH : PICK;
+                                    end else begin
+                                        scan <= scan + 4'd1;
+                                    end
+                                end
                             end
 
                             REACH: begin
-                                if (beyond != 16'd0) begin
+                                // Fail on the lowest pin beyond reach
+                                ready <= !ready;
+                                middle_sum <= 15'(lower_middle) + 15'(upper_middle);
+                                if (ready && beyond) begin
                                     state <= FAIL;
                                     cause <= CAUSE_REACH;
-                                    pin <= first_beyond;
-                                end else begin
-                                    step <= LOAD;
+                                    pin <= scan;
+                                end else if (ready) begin
+                                    scan <= scan + 4'd1;
+                                    if (scan == 4'd15)
+                                        step <= LOAD;
                                 end
                             end
 
                             LOAD: begin
-                                // Delay each pin to the median's offset, and find the expected phase
-                                for (int i = 0; i < 16; i++)
-                                    delay[5 * i +: 5] <= 5'(8'sd16 + median_offset - relative[i]);
-                                delay_load <= 1'b1;
-                                expected_load <= 1'b1;
-                                slip_target <= 10'd254 + {3'd0, pin_phase[6:0]} - 10'd32 -
-                                               10'(median_offset);
-                                slip_count <= '0;
-                                step <= SLIP;
-                            end
-
-                            SLIP: begin
-                                if (slip_target >= 10'd127)
-                                    slip_target <= slip_target - 10'd127;
-                                else if (slip_count != slip_target[6:0])
-                                    slip_count <= slip_count + 7'd1;
-                                else begin
-                                    step <= SETTLE;
-                                    timer <= '0;
+                                // Delay each pin to the median's offset
+                                ready <= !ready;
+                                if (ready) begin
+                                    delay_load <= 16'd1 << scan;
+                                    delay_value <= 5'(8'sd16 + median_offset - scan_relative);
+                                    scan <= scan + 4'd1;
+                                    if (scan == 4'd15) begin
+                                        step <= SETTLE;
+                                        timer <= '0;
+                                    end
                                 end
                             end
 
@@ -269,7 +287,7 @@ module train_seq (
                         if (pin_error_now != 16'd0) begin
                             state <= FAIL;
                             cause <= CAUSE_PRBS;
-                            pin <= first_error;
+                            pin <= first_flag;
                         end else if (timer >= check_cycles + 16'd2) begin
                             state <= DONE;
                         end

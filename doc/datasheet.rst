@@ -40,7 +40,8 @@ Training runs in the states of the sequencer:
      - Each pin steps DCW on 8 net votes until every pin has four reversals or 512 votes without a step.
    * - ALIGN
      - 3
-     - Each pin finds its PRBS7 phase, pins beyond reach are found, and every pin is delayed to the median pin.
+     - Each pin finds its PRBS7 phase, pins beyond reach are found, and each pin's alignment delay to the
+       median pin is loaded. Every pin is then checked against its own PRBS7 copy.
    * - CHECK
      - 4
      - Every pin is checked against PRBS7 for CHECK_CYCLES cycles.
@@ -354,7 +355,7 @@ Registers
    * - 0x01 STATUS, read only
      - 10, 11, 12
      - 0, 0, 0
-     - Replica locked, CCW at a rail, a pin's bit delay at its limit
+     - Replica locked, CCW at a rail, a pin's alignment delay at its limit (a hop not followed)
    * - 0x02 CCW
      - 5:0
      - 32
@@ -394,7 +395,7 @@ Registers
    * - 0x30 + p OFFSET, read only
      - 4:0, 14:8
      - 16, 0
-     - Pin p's delay in bits and its PRBS7 phase
+     - Pin p's alignment delay in bits (16 at the median pin's offset) and its PRBS7 phase
 
 The error counters also clear when the sequencer enters RESET. After DONE a pin within 2 codes of a rail
 hops one UI of codes the other way and moves its word by one bit, and HOPS counts these cycles.

@@ -13,6 +13,7 @@ module prbs7_check (
 
     logic [15:0] wrong;
     logic [4:0]  count;
+    logic [16:0] total;
 
     assign wrong = data ^ expected;
 
@@ -22,16 +23,18 @@ module prbs7_check (
     end
 
     // Accumulate with saturation
+    assign total = {1'b0, errors} + {12'd0, count};
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             errors <= '0;
             error_now <= 1'b0;
         end else begin
-            error_now <= enable && (count != 5'd0);
+            error_now <= enable && (wrong != 16'd0);
             if (clear)
                 errors <= '0;
-            else if (enable && count != 5'd0)
-                errors <= ({1'b0, errors} + {12'd0, count} > 17'h0ffff) ? 16'hffff : errors + {11'd0, count};
+            else if (enable)
+                errors <= total[16] ? 16'hffff : total[15:0];
         end
     end
 

@@ -41,8 +41,10 @@ module skew_filter #(
     logic               pass_down;
     logic               reversal;
     logic               step_ok;
-    logic [6:0]         hop_up_code;
-    logic [6:0]         hop_down_code;
+    logic               up;
+    logic               hop;
+    logic [6:0]         offset;
+    logic [6:0]         moved;
 
     // Vote on each edge bit between two differing data bits
     // An edge bit equal to the earlier bit means the clocks are early, so DCW must rise.
@@ -72,8 +74,20 @@ module skew_filter #(
     assign pass_down = window_sum <= -LIMIT;
     assign reversal = last_valid && (pass_up != last_up);
     assign step_ok = !reversal || (passes >= 6'(REVERSAL_PASSES - 1));
-    assign hop_up_code = {1'b0, dcw} - {1'b0, ui_codes};
-    assign hop_down_code = {1'b0, dcw} + {1'b0, ui_codes};
+
+    // Move DCW by one code, or hop by one UI of codes near a rail
+    // Every step shares one adder. Its seventh bit is set where a hop would leave the range.
+    always_comb begin
+        if (train) begin
+            up = (train_sum >= 5'sd8 || train_sum <= -5'sd8) ? (train_sum >= 5'sd8) : (dcw != 6'd63);
+            hop = 1'b0;
+        end else begin
+            up = pass_up;
+            hop = pass_up ? (dcw >= 6'(63 - RAIL_MARGIN)) : (dcw <= 6'(RAIL_MARGIN));
+        end
+        offset = hop ? {1'b0, ui_codes} : 7'd1;
+        moved = (up != hop) ? {1'b0, dcw} + offset : {1'b0, dcw} - offset;
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -120,7 +134,7 @@ module skew_filter #(
                     if (train_sum >= 5'sd8 && dcw == 6'd63 || train_sum <= -5'sd8 && dcw == 6'd0) begin
                         rail <= 1'b1;
                     end else begin
-                        dcw <= (train_sum >= 5'sd8) ? dcw + 6'd1 : dcw - 6'd1;
+                        dcw <= moved[5:0];
                         if (last_valid && last_up != (train_sum >= 5'sd8) && passes != 6'd4)
                             passes <= passes + 6'd1;
                         if (last_valid && last_up != (train_sum >= 5'sd8) && passes >= 6'd3)
@@ -133,7 +147,7 @@ module skew_filter #(
                     if (count >= 11'd512 && last_valid) begin
                         locked <= 1'b1;
                     end else if (count >= 11'd512) begin
-                        dcw <= (dcw == 6'd63) ? dcw - 6'd1 : dcw + 6'd1;
+                        dcw <= moved[5:0];
                         last_up <= (dcw != 6'd63);
                         last_valid <= 1'b1;
                         count <= '0;
@@ -162,16 +176,16 @@ module skew_filter #(
                         last_valid <= 1'b1;
                         if (pass_up) begin
                             if (dcw < 6'(63 - RAIL_MARGIN))
-                                dcw <= dcw + 6'd1;
-                            else if (!hop_up_code[6]) begin
-                                dcw <= hop_up_code[5:0];
+                                dcw <= moved[5:0];
+                            else if (!moved[6]) begin
+                                dcw <= moved[5:0];
                                 hop_earlier <= 1'b1;
                             end
                         end else begin
                             if (dcw > 6'(RAIL_MARGIN))
-                                dcw <= dcw - 6'd1;
-                            else if (!hop_down_code[6]) begin
-                                dcw <= hop_down_code[5:0];
+                                dcw <= moved[5:0];
+                            else if (!moved[6]) begin
+                                dcw <= moved[5:0];
                                 hop_later <= 1'b1;
                             end
                         end

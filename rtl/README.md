@@ -1,18 +1,18 @@
 # Slice logic
 
 The slice logic serves 16 DQ pins and their shared strobe path at 160 MHz. It locks the replica line
-(CCW), trains each pin's delay lines (DCW) on the edge sampler's votes, aligns the pins' words from the
-PRBS7 they carry, checks PRBS7, and keeps both loops tracking after training. Every flop has an
+(CCW), trains each pin's delay lines (DCW) on the edge sampler's votes, finds each pin's word offset from
+the PRBS7 it carries, checks PRBS7, and keeps both loops tracking after training. Every flop has an
 asynchronous active-low reset, and CCW and DCW leave the logic straight from registers.
 
 | Module | Function |
 |---|---|
 | `slice_logic` | top level, 16 pins, one strobe path, register port |
-| `deser_8to16` | both-edge word capture, PRBS phase search, 0 to 31 bits of delay, hop re-packing |
+| `deser_8to16` | both-edge word capture, the pin's PRBS7 copy (phase search, then the expected word), alignment delay |
 | `skew_filter` | per-pin vote filter, training steps, dead-band tracking and rail hops |
 | `replica_lock` | synchroniser on `early`, one CCW step per 8 cycles, dead-band tracking after lock |
-| `prbs7_gen` | x^7 + x^6 + 1 on 16-bit words, loadable, with a one-bit slip |
-| `prbs7_check` | bit errors against the expected word, masked by the valid bits |
+| `prbs7_gen` | x^7 + x^6 + 1 on 16-bit words, loadable, stepping 16 bits, 17 with slip, 15 with back |
+| `prbs7_check` | bit errors of the pin's word against its PRBS7 copy |
 | `train_seq` | RESET, REPLICA, DESKEW, ALIGN, CHECK, DONE and FAIL |
 | `regs` | mode, strength, codes, time-outs, status and counters |
 
@@ -36,7 +36,7 @@ asynchronous active-low reset, and CCW and DCW leave the logic straight from reg
 The word delivered in the first half of a cycle is taken on the falling edge of `clk`, and the second
 on the rising edge, which joins both into 16 bits in time order. Edge bit k of that word lies between
 data bits 4k and 4k+1. A DCW change reaches the words captured on the next rising edge, which is where
-`deser_8to16` re-packs its history after a hop.
+`deser_8to16` steps its PRBS7 copy by one bit more or less after a hop.
 
 ## Registers
 
@@ -53,7 +53,7 @@ data bits 4k and 4k+1. A DCW change reaches the words captured on the next risin
 | 0x08 | HOPS | r | bits 7:0 cycles in which a pin hopped one UI earlier, bits 15:8 one UI later |
 | 0x10 + p | DCW p | rw | read: pin p's DCW, write: its override (32) |
 | 0x20 + p | ERRORS p | r | pin p's bit errors, saturating |
-| 0x30 + p | OFFSET p | r | bits 4:0 pin p's delay in bits, bits 14:8 its PRBS phase |
+| 0x30 + p | OFFSET p | r | bits 4:0 pin p's alignment delay in bits (16 at the median pin's offset), bits 14:8 its PRBS phase |
 
 Writing train = 1 starts training from RESET, and writing 0 returns to RESET. Error counters clear at
 RESET and on a write of bit 5.
@@ -65,7 +65,7 @@ RESET and on a write of bit 5.
 | RESET | codes at their start values | REPLICA when train is set |
 | REPLICA | one CCW step per 8 cycles toward `early` | DESKEW after four reversals, FAIL on time-out |
 | DESKEW | each pin steps DCW on 8 net votes | ALIGN when every pin has four reversals or 512 votes without a step |
-| ALIGN | phase search, median, reach, delays, expected phase | CHECK |
+| ALIGN | phase search, median, reach, delays | CHECK |
 | CHECK | PRBS7 check of every pin for CHECK_CYCLES | DONE without errors |
 | DONE | both loops track through their dead band, errors counted | |
 | FAIL | codes hold their last values | |
@@ -79,16 +79,22 @@ RESET and on a write of bit 5.
 | 5 | PRBS errors, naming the first pin with errors in CHECK or without a PRBS phase in ALIGN |
 
 In ALIGN each pin slips a local PRBS7 copy one bit a cycle until it matches the pin's word, which
-gives the pin's phase against a free-running reference. Each pin's offset from pin 0, wrapped to
+gives the pin's phase against a free-running reference. From then on the copy gives the word that the
+pin should carry, and the pin's checker compares against it. Each pin's offset from pin 0, wrapped to
 plus or minus 63 bits, is its full bit offset. Its position in codes is that offset times UI_CODES
 plus its DCW. A pin more than 4.5 UI of codes from the median position (the mean of the 8th and 9th
 smallest) is beyond reach. The half bit keeps the limit of 4 bits independent of where the strobe
-path puts the sampling instant within a UI. Each pin is then delayed to the median pin's offset,
-and the expected sequence is slipped to the aligned words' phase.
+path puts the sampling instant within a UI. Each pin's alignment delay, the bits that would bring its
+word to the median pin's offset, is then loaded.
+
+The search shares one multiplier and one comparator among the pins. A pin's position is registered
+in one cycle and used in the next, and the median takes 16 passes over the pins, one for each
+candidate, so ALIGN lasts about 600 cycles.
 
 After DONE a pin steps only when the net vote since its last step or window start reaches 100, within
 a window of 1,024 votes. A step back to the code just left needs the threshold passed in 8 windows in a
 row, so a crossing that lies between two codes does not make the code dither. A pin within 2 codes of a
-rail hops one UI of codes the other way and its delay moves by one bit in the same word. A hop toward
-earlier sampling repeats one bit, which is dropped. A hop toward later sampling skips one bit that no
-sampler took, which is marked invalid so that the checker does not count it.
+rail hops one UI of codes the other way and its alignment delay moves by one bit in the same word. A
+hop toward earlier sampling repeats one bit, so the pin's PRBS7 copy steps 15 bits instead of 16. A
+hop toward later sampling skips one bit that no sampler took, so the copy steps 17. A hop that would
+take the delay beyond 0 or 31 bits is not followed and sets STATUS bit 12.

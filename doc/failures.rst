@@ -692,8 +692,24 @@ False lock half a UI off
   UI to the crossing.
 
 Bottom-rail hop skips a bit
-  A hop at the bottom rail moves sampling one UI later, so one bit is never sampled. The deserialiser marks
-  that bit as an erasure that the checker does not count, and a register counts the hops.
+  A hop at the bottom rail moves sampling one UI later, so one bit is never sampled. The deserialiser first
+  marked that bit as an erasure that the checker did not count. The pin's PRBS7 copy now steps 17 bits in
+  that word instead, and a register counts the hops.
+
+Logic too large for the flow
+  The logic was 53,156 cells after synthesis and 57,760 after the clock tree, with -8.0 ns of setup slack
+  at slow, and the stock flow's detailed router did not finish in two hours. The sequencer (10,464 cells
+  alone in a flat synthesis at tt) ranked 16 positions, each a multiply and an add, against one another in
+  one cycle. Each pin kept 48 bits of history with valid bits and a 32-way word select whose only reader
+  was the checker. The sequencer now ranks one pin a pass through one shared multiplier, with each
+  position registered before it is compared. Each pin's checker compares the word with the pin's own
+  PRBS7 copy, which the phase search leaves in step, so the history, the select and the expected-sequence
+  generator are gone. The skew filter's training and tracking registers are shared, since the two never
+  run at once, and every DCW move goes through one adder. A flat synthesis at tt (Yosys and ABC on the
+  typical Liberty) gives 15,887 cells with 2,187 flops. Every figure of the ``logic`` bench is unchanged
+  except the training time, 1,384 cycles against 849, because ALIGN takes about 600 cycles. CCW at DONE
+  can differ by a step, because the replica loop keeps tracking through the longer ALIGN (10 against 9 in
+  a ``logic.train`` run on the slow corner's model parameters).
 
 Reserved word as an instance name
   ``checker`` is a SystemVerilog keyword, and Icarus stopped on an instance of that name. It is now

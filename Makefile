@@ -179,13 +179,14 @@ flow:
 
 # Datasheet results tables from the last sign-off run (make signoff)
 # RUN_COMMIT names the commit that the run was made from, the work tree's by default.
-# WEAK_RUN, when given, is the run folder of the lanes on the weak code.
+# WEAK_RUN, when given, is the run folder of the lanes on the weak code, made from WEAK_COMMIT.
 RUN_COMMIT ?= $(shell git rev-parse --short HEAD)
+WEAK_COMMIT ?= $(RUN_COMMIT)
 
 .PHONY: datasheet-doc datasheet
 datasheet-doc:
 	$(PYTHON) doc/datasheet.py --run build/signoff/lane --commit $(RUN_COMMIT) --out doc/datasheet_results.rst \
-	    $(if $(WEAK_RUN),--weak-run $(WEAK_RUN))
+	    $(if $(WEAK_RUN),--weak-run $(WEAK_RUN) --weak-commit $(WEAK_COMMIT))
 
 # Lanes and model on the weak code at every corner, outside CI, then the tables with both codes
 # A missed row still leaves its figures, which the tables record.

@@ -14,9 +14,9 @@ datasheet = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(datasheet)
 
 
-def generate(run=CASE / "lane", weak=None, layout=None):
+def generate(run=CASE / "lane", weak=None, layout=None, weak_commit="def5678"):
     return datasheet.generate(str(run), "abc1234", "python3 doc/datasheet.py --test", weak and str(weak),
-                              layout and str(layout), CASE / "config.toml")
+                              layout and str(layout), CASE / "config.toml", weak and weak_commit)
 
 
 def tables(text):
@@ -105,6 +105,16 @@ def test_header_names_generator_command_run_and_commit():
     assert lines[1] == ".. Command: python3 doc/datasheet.py --test"
     assert lines[2] == f".. Sign-off run: {CASE / 'lane'}, commit abc1234, verdict OPEN"
     assert lines[3] == ".. Weak-code run: none"
+
+
+def test_weak_run_names_its_commit():
+    lines = generate(weak=CASE / "weak").splitlines()
+    assert lines[3] == f".. Weak-code run: {CASE / 'weak'}, commit def5678"
+    print("weak run without its commit")
+    with pytest.raises(datasheet.DatasheetError, match="needs the commit"):
+        generate(weak=CASE / "weak", weak_commit=None)
+    with pytest.raises(datasheet.DatasheetError, match="not a hexadecimal hash"):
+        generate(weak=CASE / "weak", weak_commit="tip")
 
 
 def test_worst_in_both_orders():

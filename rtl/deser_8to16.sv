@@ -5,9 +5,8 @@ module deser_8to16 (
     input  logic        rst_n,
     input  logic [7:0]  q,
     input  logic [1:0]  e,
-    output logic [15:0] word,
-    output logic [3:0]  word_edges,
     output logic [15:0] raw,
+    output logic [3:0]  raw_edges,
     input  logic        search_start,
     input  logic [6:0]  reference_next,
     output logic        searching,
@@ -40,14 +39,14 @@ module deser_8to16 (
     end
 
     // Join both words in time order on the rising edge
-    assign word = {q, first_q};
-    assign word_edges = {e, first_e};
-
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
             raw <= '0;
-        else
-            raw <= word;
+            raw_edges <= '0;
+        end else begin
+            raw <= {q, first_q};
+            raw_edges <= {e, first_e};
+        end
     end
 
     // Follow the pin's PRBS phase with a local copy

@@ -13,6 +13,7 @@ module prbs7_check (
 
     logic [15:0] wrong;
     logic [4:0]  count;
+    logic [4:0]  word_errors;
     logic [16:0] total;
 
     assign wrong = data ^ expected;
@@ -23,14 +24,17 @@ module prbs7_check (
     end
 
     // Accumulate with saturation
-    assign total = {1'b0, errors} + {12'd0, count};
+    // The word's count is registered first, so that the count and the sum each get a cycle.
+    assign total = {1'b0, errors} + {12'd0, word_errors};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             errors <= '0;
+            word_errors <= '0;
             error_now <= 1'b0;
         end else begin
-            error_now <= enable && (wrong != 16'd0);
+            word_errors <= count;
+            error_now <= enable && (word_errors != 5'd0);
             if (clear)
                 errors <= '0;
             else if (enable)

@@ -41,6 +41,8 @@ module regs (
                            CHECK_CYCLES = 8'h07, HOPS = 8'h08, DCW = 8'h10, ERRORS = 8'h20,
                            OFFSET = 8'h30;
 
+    logic [7:0] read_address;
+
     // Write the control and setting registers
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -89,32 +91,37 @@ module regs (
     end
 
     // Read back registers, codes and counters
+    // The address is registered and the selection follows it within the cycle, so the wide
+    // selection starts from a register rather than from the port.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            read_data <= '0;
-        end else begin
-            case (address[7:4])
-                DCW[7:4]: read_data <= {10'd0, dcw[6 * address[3:0] +: 6]};
-                ERRORS[7:4]: read_data <= errors[16 * address[3:0] +: 16];
-                OFFSET[7:4]: read_data <= {1'b0, phase[7 * address[3:0] +: 7], 3'd0,
-                                           delay[5 * address[3:0] +: 5]};
-                default: begin
-                    case (address)
-                        CONTROL: read_data <= {11'd0, strength, count_errors, override, track, train};
-                        STATUS: read_data <= {3'd0, offset_limit, replica_rail, replica_locked, pin,
-                                              cause, state};
-                        CCW: read_data <= {10'd0, ccw};
-                        UI_CODES: read_data <= {10'd0, ui_codes};
-                        START: read_data <= {2'd0, ccw_start, 2'd0, dcw_start};
-                        REPLICA_TIMEOUT: read_data <= replica_timeout;
-                        DESKEW_TIMEOUT: read_data <= deskew_timeout;
-                        CHECK_CYCLES: read_data <= check_cycles;
-                        HOPS: read_data <= {hops_later, hops_earlier};
-                        default: read_data <= '0;
-                    endcase
-                end
-            endcase
-        end
+        if (!rst_n)
+            read_address <= '0;
+        else
+            read_address <= address;
+    end
+
+    always_comb begin
+        case (read_address[7:4])
+            DCW[7:4]: read_data = {10'd0, dcw[6 * read_address[3:0] +: 6]};
+            ERRORS[7:4]: read_data = errors[16 * read_address[3:0] +: 16];
+            OFFSET[7:4]: read_data = {1'b0, phase[7 * read_address[3:0] +: 7], 3'd0,
+                                      delay[5 * read_address[3:0] +: 5]};
+            default: begin
+                case (read_address)
+                    CONTROL: read_data = {11'd0, strength, count_errors, override, track, train};
+                    STATUS: read_data = {3'd0, offset_limit, replica_rail, replica_locked, pin,
+                                         cause, state};
+                    CCW: read_data = {10'd0, ccw};
+                    UI_CODES: read_data = {10'd0, ui_codes};
+                    START: read_data = {2'd0, ccw_start, 2'd0, dcw_start};
+                    REPLICA_TIMEOUT: read_data = replica_timeout;
+                    DESKEW_TIMEOUT: read_data = deskew_timeout;
+                    CHECK_CYCLES: read_data = check_cycles;
+                    HOPS: read_data = {hops_later, hops_earlier};
+                    default: read_data = '0;
+                endcase
+            end
+        endcase
     end
 
 endmodule

@@ -27,8 +27,6 @@ module skew_filter #(
 
     logic signed [3:0]  net;
     logic [2:0]         votes;
-    logic signed [3:0]  word_net;
-    logic [2:0]         word_votes;
     logic signed [4:0]  train_sum;
     logic signed [11:0] window_sum;
     localparam logic signed [11:0] LIMIT = 12'(THRESHOLD);
@@ -64,27 +62,14 @@ module skew_filter #(
         end
     end
 
-    // Register the votes beside the word
-    // The filter gets the word as it is captured, not the captured word, so that the vote logic lies
-    // ahead of the register. The votes act in the same cycle as before.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            word_net <= '0;
-            word_votes <= '0;
-        end else begin
-            word_net <= net;
-            word_votes <= votes;
-        end
-    end
-
     // Form the training and tracking sums
     // Training and tracking never run at once, so they share their registers: the net vote sum,
     // the vote count, the last step's direction and the count of reversals or passes. The
     // registers clear when training ends, so that tracking starts from a fresh window. The
     // training sum stays within +-11, so its five bits are the low bits of the shared sum.
-    assign window_sum = sum + 12'(word_net);
+    assign window_sum = sum + 12'(net);
     assign train_sum = window_sum[4:0];
-    assign window_count = count + 11'(word_votes);
+    assign window_count = count + 11'(votes);
     assign pass_up = window_sum >= LIMIT;
     assign pass_down = window_sum <= -LIMIT;
     assign reversal = last_valid && (pass_up != last_up);
@@ -141,7 +126,7 @@ module skew_filter #(
                 // not stepped yet may instead sit half a UI off, with its data samplers between
                 // the rising and falling crossings, where the balance is unstable, so it takes one
                 // step instead and lets the votes decide.
-                if (word_votes != 3'd0)
+                if (votes != 3'd0)
                     voted <= 1'b1;
                 if (train_sum >= 5'sd8 || train_sum <= -5'sd8) begin
                     sum <= '0;
@@ -180,7 +165,7 @@ module skew_filter #(
                 // Step through the dead band after training
                 // A step back to the code just left needs the threshold passed in 8 windows in a
                 // row, so a crossing that lies between two codes does not make the code dither.
-                if (word_votes != 3'd0)
+                if (votes != 3'd0)
                     voted <= 1'b1;
                 if (pass_up || pass_down) begin
                     sum <= '0;

@@ -161,9 +161,8 @@ module slice_logic (
     genvar p;
     generate
     for (p = 0; p < 16; p++) begin : pins
-        logic [15:0] word;
-        logic [3:0]  word_edges;
         logic [15:0] raw;
+        logic [3:0]  raw_edges;
         logic [15:0] expected;
 
         deser_8to16 capture (
@@ -171,9 +170,8 @@ module slice_logic (
             .rst_n(rst_n),
             .q(q[8 * p +: 8]),
             .e(e[2 * p +: 2]),
-            .word(word),
-            .word_edges(word_edges),
             .raw(raw),
+            .raw_edges(raw_edges),
             .search_start(search_start),
             .reference_next(reference_next),
             .searching(pin_searching[p]),
@@ -191,8 +189,8 @@ module slice_logic (
         skew_filter filter (
             .clk(clk),
             .rst_n(rst_n),
-            .data(word),
-            .edges(word_edges),
+            .data(raw),
+            .edges(raw_edges),
             .restart(filter_restart),
             .start_code(dcw_start),
             .train(filter_train),

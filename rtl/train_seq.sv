@@ -43,7 +43,12 @@ module train_seq (
     logic [2:0]         step;
     logic [3:0]         candidate;
     logic [3:0]         scan;
-    logic               ready;
+    logic [1:0]         stage;
+    logic [6:0]         held_phase;
+    logic [5:0]         held_dcw;
+    logic               scan_below;
+    logic               scan_at_or_below;
+    logic               scan_beyond;
     logic [6:0]         scan_phase;
     logic [5:0]         scan_dcw;
     logic signed [8:0]  difference;
@@ -70,32 +75,41 @@ module train_seq (
     logic [3:0]         first_flag;
 
     // Find one pin's offset from pin 0, and its position in codes
-    // The search is spread over cycles and shares one multiplier: the pin under scan is chosen
-    // by a multiplexer and its position is registered, so that no path spans more than one
-    // pin's position or one comparison. Each pin of a scan takes two cycles: the first
-    // registers its position, the second uses it.
+    // The search is spread over cycles and shares one multiplier. Each pin of a scan takes four
+    // cycles, which register in turn its phase and DCW, its position and its comparisons, and
+    // the fourth acts on them, so that no path spans more than one of these steps.
     assign scan_phase = pin_phase[7 * scan +: 7];
     assign scan_dcw = dcw[6 * scan +: 6];
-    assign difference = $signed({2'b00, pin_phase[6:0]}) - $signed({2'b00, scan_phase});
+    assign difference = $signed({2'b00, pin_phase[6:0]}) - $signed({2'b00, held_phase});
     assign relative = (difference > 9'sd63) ? 8'(difference - 9'sd127) :
                       (difference < -9'sd63) ? 8'(difference + 9'sd127) : difference[7:0];
-    assign position = 14'(relative) * $signed({8'd0, ui_codes}) + $signed({8'd0, scan_dcw});
+    assign position = 14'(relative) * $signed({8'd0, ui_codes}) + $signed({8'd0, held_dcw});
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            held_phase <= '0;
+            held_dcw <= '0;
             scan_position <= '0;
             scan_relative <= '0;
+            scan_below <= 1'b0;
+            scan_at_or_below <= 1'b0;
+            scan_beyond <= 1'b0;
             reach_limit <= '0;
         end else begin
+            held_phase <= scan_phase;
+            held_dcw <= scan_dcw;
             scan_position <= position;
             scan_relative <= relative;
+            scan_below <= scan_position < candidate_position;
+            scan_at_or_below <= scan_position <= candidate_position;
+            scan_beyond <= beyond;
             reach_limit <= 15'(ui_codes) * 15'sd9;
         end
     end
 
     // Rank the candidate's position against the pin under scan
-    assign below_next = below + ((scan_position < candidate_position) ? 5'd1 : 5'd0);
-    assign at_or_below_next = at_or_below + ((scan_position <= candidate_position) ? 5'd1 : 5'd0);
+    assign below_next = below + (scan_below ? 5'd1 : 5'd0);
+    assign at_or_below_next = at_or_below + (scan_at_or_below ? 5'd1 : 5'd0);
 
     // Judge the pin under scan against the median in codes
     // Positions are bit offsets times the UI in codes plus DCW, so the limit of 4 bits is taken
@@ -136,7 +150,7 @@ module train_seq (
             step <= SEARCH;
             candidate <= '0;
             scan <= '0;
-            ready <= 1'b0;
+            stage <= '0;
             candidate_position <= '0;
             candidate_relative <= '0;
             below <= '0;
@@ -205,15 +219,15 @@ module train_seq (
                                         step <= PICK;
                                         candidate <= '0;
                                         scan <= '0;
-                                        ready <= 1'b0;
+                                        stage <= '0;
                                     end
                                 end
                             end
 
                             PICK: begin
                                 // Hold the candidate's position, then rank it against all 16
-                                ready <= !ready;
-                                if (ready) begin
+                                stage <= stage + 2'd1;
+                                if (stage == 2'd3) begin
                                     candidate_position <= scan_position;
                                     candidate_relative <= scan_relative;
                                     below <= '0;
@@ -225,8 +239,8 @@ module train_seq (
 
                             RANK: begin
                                 // Keep the eighth and ninth smallest positions
-                                ready <= !ready;
-                                if (ready) begin
+                                stage <= stage + 2'd1;
+                                if (stage == 2'd3) begin
                                     below <= below_next;
                                     at_or_below <= at_or_below_next;
                                     if (scan == 4'd15) begin
@@ -247,13 +261,13 @@ module train_seq (
 
                             REACH: begin
                                 // Fail on the lowest pin beyond reach
-                                ready <= !ready;
+                                stage <= stage + 2'd1;
                                 middle_sum <= 15'(lower_middle) + 15'(upper_middle);
-                                if (ready && beyond) begin
+                                if (stage == 2'd3 && scan_beyond) begin
                                     state <= FAIL;
                                     cause <= CAUSE_REACH;
                                     pin <= scan;
-                                end else if (ready) begin
+                                end else if (stage == 2'd3) begin
                                     scan <= scan + 4'd1;
                                     if (scan == 4'd15)
                                         step <= LOAD;
@@ -262,8 +276,8 @@ module train_seq (
 
                             LOAD: begin
                                 // Delay each pin to the median's offset
-                                ready <= !ready;
-                                if (ready) begin
+                                stage <= stage + 2'd1;
+                                if (stage == 2'd3) begin
                                     delay_load <= 16'd1 << scan;
                                     delay_value <= 5'(8'sd16 + median_offset - scan_relative);
                                     scan <= scan + 4'd1;

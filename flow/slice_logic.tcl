@@ -34,6 +34,7 @@ set seed 17
 set cores 2
 set hold_margin 0.1
 set repair_iterations 1000
+set route_iterations 20
 
 # Start from an empty work folder, so that make repeats no stale step
 file mkdir $work
@@ -87,7 +88,12 @@ append tracks "make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46
 append tracks "make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0\n"
 write_file [file join $work tracks.tcl] $tracks
 
-write_file [file join $work fastroute.tcl] {set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+# Derate Metal2 far more than the layers above
+# Every cell column has pin access vias on its Metal2 track, so long vertical wires there short
+# to them. With 0.3 on every layer, global routing put 40% of the wire on Metal2 and the detailed
+# router's first pass left 10,945 violations, most of them Metal2 shorts at access points.
+write_file [file join $work fastroute.tcl] {set_global_routing_layer_adjustment Metal2 0.75
+set_global_routing_layer_adjustment Metal3-$::env(MAX_ROUTING_LAYER) 0.3
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
 }
 
@@ -153,10 +159,13 @@ export POST_CTS_TCL = $work/post_cts.tcl
 export SKIP_INCREMENTAL_REPAIR = 1
 
 export PRE_GLOBAL_ROUTE_TCL = $work/pin_access.tcl
-export DETAILED_ROUTE_ARGS = -or_seed $seed -verbose 1 -drc_report_iter_step 5 -min_access_points 1
+export DETAILED_ROUTE_ARGS = -or_seed $seed -verbose 1 -drc_report_iter_step 5 -min_access_points 1 -droute_end_iter $route_iterations
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export POST_FINAL_REPORT_TCL = $work/corners.tcl
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
 
 export SKIP_REPORT_METRICS = 1
 export NUM_CORES = $cores

@@ -699,6 +699,37 @@ Reserved word as an instance name
   ``checker`` is a SystemVerilog keyword, and Icarus stopped on an instance of that name. It is now
   ``compare``.
 
+Slice logic flow
+----------------
+
+Each run below is a scratch run of ``flow/slice_logic.tcl`` on the 21,067-cell logic, or a session of
+the detailed router by hand on a database of such a run, on two threads.
+
+Metal2 shorts at the access vias
+  With a global-routing layer adjustment of 0.3 on Metal2 to Metal5, global routing put 40% of the wire
+  on Metal2 and reported 48% of its capacity in use with no overflow. On the script of 69861cc (run
+  ``/tmp/flowx/run1``), the detailed router's first pass by hand on its global routing left 10,945
+  violations, 8,000 of them Metal2 shorts and spacing. Its second pass left 3,097, after 1,510 CPU s
+  for the session, nearly all at the access vias of small cells (0.81 a cell on a221oi, 0.16 on nand2). Every
+  Metal2 track crosses an access via in each cell column, so long vertical wires there run into them.
+  Metal2 is now derated by 0.75: a first pass by hand on the same clock tree database left 4,311, with
+  569 Metal2 shorts against 5,088, in 418 CPU s against 730.
+
+Metal2 derated by 0.9
+  On the same database, a first pass with 0.9 on Metal2 left 4,226 violations in 389 CPU s against
+  4,311 in 418 with 0.75. Metal2 shorts fell from 569 to 281, but Metal3 and Metal4 rechecks and
+  shorts rose, so 0.75 was kept.
+
+Platform's own tracks
+  With the platform's ``make_tracks.tcl`` (Metal2 at 0.42 um, Metal1 at 0.48 um) on the clock tree
+  database of run 1, pin access found 1,727 unique instances against 87 on the cells' grid, and no valid
+  access pattern for about 90 of them. It was stopped in pin access after about 2 minutes.
+
+Three access points a pin
+  With the router's default number of access points, pin access on the clock tree database of run 1 had
+  not finished its instance groups after 4 minutes on two threads, where one access point a pin takes
+  33 s, so it was stopped.
+
 Measurement
 -----------
 

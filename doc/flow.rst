@@ -13,10 +13,9 @@ How it runs
 
 ``make flow`` runs the script by hand (``tclsh flow/slice_logic.tcl``), which works in
 ``build/flow``. It is written to serve a command bench ``flow`` too, working in the run's own folder
-under signoff, but that bench is not in ``signoff/lane.toml`` yet, because the flow does not close or
-finish within a bench's time (see Results). It empties the flow's
-``results``, ``logs``, ``reports`` and ``objects`` there first, so that every run starts from the
-RTL.
+under signoff, but that bench is not in ``signoff/lane.toml`` yet, because the flow neither closes
+setup at the slow corner nor fits CI's CPU for it (see Results). It empties the flow's ``results``,
+``logs``, ``reports`` and ``objects`` there first, so that every run starts from the RTL.
 
 ``flow/reports.py`` reads the figures from the flow's own files of the final, routed design:
 
@@ -55,9 +54,8 @@ Settings
      - ``slang``
      - Yosys reads the SystemVerilog with its built-in ``read_slang``
    * - ``SYNTH_HIERARCHICAL``, ``ABC_AREA``
-     - 1, 1
-     - flat synthesis with ABC's speed script gave 92,440 cells, about half of them buffers, in
-       341 CPU s; hierarchical area mapping gives 53,156 in 143
+     - 0, 1
+     - flat synthesis with ABC's area script gives 21,067 cells in 58 CPU s
    * - ``CORNERS``
      - ``slow fast``, with ``SLOW_LIB_FILES`` and ``FAST_LIB_FILES``
      - the flow repairs and reports both corners (1.08 V 125 C and 1.32 V -40 C)
@@ -77,19 +75,34 @@ Settings
    * - ``CTS_CLUSTER_SIZE``, ``CTS_BUF_DISTANCE``
      - 8, 100 um
      - the Liberty fanout limit of 8 binds the tree's leaves, and the root needs a buffer distance
-   * - ``MAKE_TRACKS``, ``FASTROUTE_TCL``
-     - 0.48 um in x and 0.42 um in y on Metal1 to Metal5, layer adjustment 0.3
-     - the platform's tracks miss the cells' grid
+   * - ``MAKE_TRACKS``
+     - 0.48 um in x and 0.42 um in y on Metal1 to Metal5
+     - the platform's tracks miss the cells' grid, so pin access sees 1,727 unique instances
+       instead of 87 and finds no valid pattern for some of them
+   * - ``FASTROUTE_TCL``
+     - layer adjustment 0.75 on Metal2, 0.3 on Metal3 to Metal5
+     - every Metal2 track crosses an access via in each cell column, so global routing keeps long
+       vertical wires on Metal4. With 0.3 on Metal2 the detailed router's first pass left 10,945
+       violations, most of them Metal2 shorts at access vias, and now leaves about 4,500
    * - ``PRE_GLOBAL_ROUTE_TCL``, ``DETAILED_ROUTE_ARGS``
-     - one access point a pin
+     - one access point a pin, at most 20 passes of the detailed router
      - pin access with the default of three took 952 s of wall time in global routing and 838 s
-       in detailed routing; with one it took 62 s in global routing
+       in detailed routing on the former 58,000-cell logic, and with one it takes 36 s on the present
+       logic. ``DETAILED_ROUTE_END_ITERATION`` is not read once ``DETAILED_ROUTE_ARGS`` is set, so
+       the bound is ``-droute_end_iter``
+   * - ``SKIP_ANTENNA_REPAIR_POST_DRT``
+     - 1
+     - each antenna pass after routing runs the detailed router again. Global routing's antenna
+       repair stays, and the router's own check (``drt_antennas.log``) is still written
    * - ``FILL_CELLS``
      - ``sg13g2_fill_1 sg13g2_fill_2``
      - no decap cells
+   * - ``PWR_NETS_VOLTAGES``, ``GND_NETS_VOLTAGES``
+     - empty
+     - the final report skips its IR-drop analysis, which no figure reads
    * - ``CORE_UTILIZATION``, ``PLACE_DENSITY``
      - 50%, 0.65
-     - a square core of about 1.1 mm a side
+     - a square core of about 0.74 mm a side
    * - ``GPL_TIMING_DRIVEN``, ``SKIP_REPORT_METRICS``
      - 0, 1
      - placement by wire length alone, and no timing reports between the steps, which cost 100 to
@@ -98,11 +111,9 @@ Settings
      - 2, 17
      - the CPU budget of a CI bench, and a fixed router seed
 
-The setup repair after the tree stops after 1,000 iterations. The sequencer's median search (the
-rank of each pin's position, from the 16 positions that ``UI_CODES`` and each pin's phase and DCW
-give) is several periods deep at the slow corner. An open-ended repair spent most of the flow's time
-on it and gained little after about 1,000 iterations, which bring the same path to a small positive
-slack at the fast corner.
+The setup repair after the tree stops after 1,000 iterations, which take about 130 s. On the
+present logic it starts from -4.08 ns at the slow corner, on paths from the pins' capture registers
+into their skew filters and error counters, and ends at -1.69 ns with 995 endpoints still failing.
 
 Constraints
 -----------
@@ -123,15 +134,9 @@ one period by ``set_max_delay -ignore_clock_latency``, and their removal and hol
 Results
 -------
 
-The figures below come from three runs. The first, ``tclsh flow/slice_logic.tcl`` in
-``build/flow``, ran before pin access was limited to one access point a pin and before the script
-set a short ``TMPDIR``, and is otherwise the script as it stands. It was stopped by hand after 2
-hours 10 minutes, in the second pass of the detailed router. The second is the sign-off bench,
-``signoff sim signoff/lane.toml flow --out build/flow_runs/1``, with the script as it stands.
-signoff stopped it at the bench's limit of 30 minutes, in the first pass of the detailed router.
-The third took the second's folder on from its global routing with the same ``make`` command, and
-was stopped by hand after the detailed router's third pass, 50 minutes later. No run reached the
-routed design's reports, so no run printed a figure and every row of the flow stays unmeasured.
+The figures below come from one run of the script on commit 07c049e,
+``SIGNOFF_DIR=/tmp/flowx/run2 tclsh flow/slice_logic.tcl``, on two cores of a shared machine. It ran
+from the RTL to the final reports and the GDS, and ``flow/reports.py`` read every figure.
 
 .. list-table::
    :header-rows: 1
@@ -140,34 +145,28 @@ routed design's reports, so no run printed a figure and every row of the flow st
      - Value
      - Where it was read
    * - Cells after synthesis
-     - 53,156 (3,534 flip-flops), 611,897 um\ :sup:`2`
-     - ``synth_stat.txt`` of ``build/flow_runs/1``
-   * - Cells after the tree and its repair
-     - 57,760, 686,874 um\ :sup:`2` (56% of the core)
-     - ``4_cts.odb`` of ``build/flow_runs/1``
-   * - Worst setup slack after the tree, slow
-     - -8.00 ns
-     - repair log of ``4_1_cts.log``, both runs, placement parasitics
-   * - Worst setup slack after the tree, fast
-     - +0.19 ns
-     - ``report_checks`` on ``4_cts.odb`` of ``build/flow``, placement parasitics
-   * - Worst hold slack after the tree, both corners
-     - +0.11 ns
-     - repair log of ``4_1_cts.log``, both runs, placement parasitics
-   * - Setup and hold slack of the routed design, slow and fast
-     - not measured
-     - neither run reached the final report
+     - 21,067, 275,275 um\ :sup:`2`
+     - ``synth_stat.txt``
+   * - Cells of the routed design, fill left out
+     - 23,883, 321,114 um\ :sup:`2`
+     - ``6_report.log``
+   * - Worst setup slack, slow and fast
+     - -2.184 ns and +1.287 ns
+     - ``6_setup_slow.rpt``, ``6_setup_fast.rpt``
+   * - Worst hold slack, slow and fast
+     - +0.274 ns and +0.112 ns
+     - ``6_hold_slow.rpt``, ``6_hold_fast.rpt``
    * - Detailed-route violations
-     - not measured (26,591, 7,851 and 6,953 after the router's first three passes)
-     - ``5_2_route.log`` of ``build/flow_runs/1``, third run
-   * - CPU and wall time to global routing
-     - 2,259 CPU s, 1,260 s
-     - ``flow.log`` of ``build/flow_runs/1``
-   * - CPU and wall time until stopped
-     - about 14,600 CPU s, 2 hours 10 minutes
-     - ``flow.log`` and ``5_2_route.log`` of ``build/flow``, and the router's CPU time when stopped
+     - 0 (4,556, 519, 401, 11 and 0 after the five passes)
+     - ``5_2_route.log``
+   * - Antenna violations after routing
+     - 0 nets, 0 pins (30 diodes from global routing)
+     - ``5_2_route.log``
+   * - CPU and wall time
+     - 2,227 CPU s (37 minutes), 1,276 s
+     - ``/usr/bin/time`` around ``make``
 
-CPU and wall time of each step of ``build/flow_runs/1``:
+CPU and wall time of each step, from the step logs:
 
 .. list-table::
    :header-rows: 1
@@ -176,47 +175,45 @@ CPU and wall time of each step of ``build/flow_runs/1``:
      - CPU s
      - Wall s
    * - synthesis (Yosys, ABC)
-     - 143
-     - 142
-   * - floorplan, grid
-     - 28
-     - 19
+     - 60
+     - 57
+   * - floorplan, tap cells, grid
+     - 14
+     - 11
    * - global placement (with the pass without pins)
-     - 123
-     - 96
+     - 44
+     - 32
    * - resizing, detailed placement
-     - 111
-     - 95
+     - 39
+     - 34
    * - clock tree and its repair
-     - 1,402
-     - 664
-   * - global routing, antenna repair
-     - 452
      - 246
+     - 155
+   * - global routing, antenna repair
+     - 223
+     - 121
    * - detailed routing
-     - stopped
-     - about 540 s before the limit
+     - 1,498
+     - 775
+   * - fill cells, final report with extraction, GDS
+     - 56
+     - 47
 
-In the third run the detailed router's pin access took 127 CPU s (64 s) and each of its first
-three passes about 1,750 CPU s (15 minutes). In the first run, with three access points a pin, its
-pin access took 1,663 CPU s (838 s) and its first pass 7,489 CPU s (3,793 s), after which 23,661
-violations were left.
+Of the detailed router's 1,498 CPU s, pin access took 72 and its five passes 377, 325, 358, 300 and
+under 1. The second to fourth passes took about as long as the first, although the third started from
+519 violations and the fourth from 401.
 
 What stands open
 ----------------
 
-The setup slack at the slow corner misses by about 8 ns. Its paths run through the sequencer's
-median search in ALIGN. ``UI_CODES``, every pin's phase and every pin's DCW make the 16 positions (a
-multiply and an add each), the candidate's position is compared with all 16, the comparisons are
-counted, and the counts load ``lower_middle``, ``upper_middle`` and ``median_offset``, all in one
-cycle. After placement and before any repair this path was 21 ns long at the slow corner (-15.1 ns
-of slack), and the path from ``candidate`` alone 14 ns (-7.7 ns). The flow's repair took it to
--8.0 ns and no further. The logic would need the positions held in registers, or the search spread
-over more cycles.
+The setup slack at the slow corner misses by 2.18 ns. The worst path runs from
+``pins[2].capture.raw[1]`` through 40 gates to the pin's skew filter (``hop_later``). One ``nand4_1`` on it
+drives a 272 um wire of 94 fF with a 1.69 ns transition and takes 1.39 ns of it. The repair after the
+tree works on 5% of the failing endpoints with placement parasitics, and the incremental repair after
+global routing is skipped, so no step buffers that wire. Even without it the path would miss at the
+slow corner, so the compare logic needs fewer levels a cycle.
 
-The flow does not finish within the bench's 30 minutes on two cores, nor within the CPU that CI
-has for the whole sign-off. The clock tree step spends most of its 23 CPU minutes in the setup
-repair of that same path. The detailed router takes about 15 minutes of wall time and half an hour
-of CPU a pass, and its third pass still left 6,953 violations, 898 fewer than the second. The
-logic is about 58,000 cells, of which the sequencer is 14,300 and the 16 pins' word capture 19,400,
-so the flow rows need a smaller logic or a far larger budget for this bench.
+The flow takes 37 CPU minutes against CI's 20. Detailed routing alone takes 25, because its first
+pass still leaves about 4,500 violations at the access vias of small cells, with one access point a
+pin. The steps ahead of it take 10.4 CPU minutes, of which the repair after the tree and global
+routing (with its own pin access) take 7.8.

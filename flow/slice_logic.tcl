@@ -89,9 +89,8 @@ append tracks "make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y
 write_file [file join $work tracks.tcl] $tracks
 
 # Derate Metal2 far more than the layers above
-# Every cell column has pin access vias on its Metal2 track, so long vertical wires there short
-# to them. With 0.3 on every layer, global routing put 40% of the wire on Metal2 and the detailed
-# router's first pass left 10,945 violations, most of them Metal2 shorts at access points.
+# Each cell column puts its access vias on a Metal2 track, and long vertical wires there short to
+# them. With 0.3 on every layer the detailed router's first pass left 10,945 violations.
 write_file [file join $work fastroute.tcl] {set_global_routing_layer_adjustment Metal2 0.75
 set_global_routing_layer_adjustment Metal3-$::env(MAX_ROUTING_LAYER) 0.3
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

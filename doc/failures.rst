@@ -720,15 +720,22 @@ Metal2 derated by 0.9
   4,311 in 418 with 0.75. Metal2 shorts fell from 569 to 281, but Metal3 and Metal4 rechecks and
   shorts rose, so 0.75 was kept.
 
+One empty site beside each cell
+  With ``set_placement_padding -global -right 1`` and ``detailed_placement`` on the same database
+  (1.3 um of mean displacement), a first pass with Metal2 at 0.75 left 4,492 violations in 305 CPU s
+  against 4,311 in 418. The violations lie inside the cells, at their own access vias, so room between
+  cells does not remove them. Not kept.
+
 Platform's own tracks
   With the platform's ``make_tracks.tcl`` (Metal2 at 0.42 um, Metal1 at 0.48 um) on the clock tree
   database of run 1, pin access found 1,727 unique instances against 87 on the cells' grid, and no valid
-  access pattern for about 90 of them. It was stopped in pin access after about 2 minutes.
+  access pattern for 81 of them. It was stopped in pin access after about 2 minutes.
 
-Three access points a pin
-  With the router's default number of access points, pin access on the clock tree database of run 1 had
-  not finished its instance groups after 4 minutes on two threads, where one access point a pin takes
-  33 s, so it was stopped.
+More than one access point a pin
+  With the router's default number of access points, pin access on the clock tree database of run 1
+  had not finished its instance groups after 4 minutes on two threads, where one access point a pin
+  takes 33 s for all of pin access. With two, it took about 3 minutes for 10,000 of the 11,782 groups.
+  Both were stopped.
 
 Measurement
 -----------

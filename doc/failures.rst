@@ -707,9 +707,23 @@ Logic too large for the flow
   generator are gone. The skew filter's training and tracking registers are shared, since the two never
   run at once, and every DCW move goes through one adder. A flat synthesis at tt (Yosys and ABC on the
   typical Liberty) gives 15,887 cells with 2,187 flops. Every figure of the ``logic`` bench is unchanged
-  except the training time, 1,384 cycles against 849, because ALIGN takes about 600 cycles. CCW at DONE
+  except the training time, 1,384 cycles against 849, because ALIGN took about 600 cycles. CCW at DONE
   can differ by a step, because the replica loop keeps tracking through the longer ALIGN (10 against 9 in
-  a ``logic.train`` run on the slow corner's model parameters).
+  a ``logic.train`` run on the slow corner's model parameters, 32 against 31 at tt and 50 against 51 at
+  fast, with the same DCW). The ``lane_long`` bench at slow on these codes met every row.
+
+Slow-corner paths after the shrink
+  The stock flow's repair after the clock tree still ended at -1.95 ns at slow, on the sequencer's pin
+  scan (multiplexer, multiply and compare in one cycle), the error counters (compare, bit count and
+  saturating sum in one cycle), the register read (address port to a 256-bit selection) and the skew
+  filters. The scan now registers a pin's phase and DCW, its position and its comparisons in turn, four
+  cycles a pin. Each word's error count is registered before it is summed, which gives the same two
+  cycles from capture to ``error_now`` as the former aligned word. The read address is registered and the
+  selection follows it. Training now takes at most 1,992 cycles in the ``logic`` bench, and every other
+  figure of the bench is unchanged. After that only the skew filters fail at slow (-2.24 ns after the
+  repair), from the captured word through the votes, the window sum, the threshold compare and the DCW
+  adder in one cycle. Computing the votes on the word ahead of its register put them on a half-cycle
+  path from the falling-edge half word, and gained nothing, so it was undone.
 
 Reserved word as an instance name
   ``checker`` is a SystemVerilog keyword, and Icarus stopped on an instance of that name. It is now

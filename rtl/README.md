@@ -30,7 +30,7 @@ asynchronous active-low reset, and CCW and DCW leave the logic straight from reg
 | `strength` | 1 | out | DQ driver strength code |
 | `vref_settle` | 1 | out | the VREF ladders' fast-settle switches, high through reset and the first cycle after it |
 | `address`, `write_data`, `write_enable` | 8, 16, 1 | in | register write, taken on the rising edge |
-| `read_data` | 16 | out | register read, one cycle after the address |
+| `read_data` | 16 | out | register read, one cycle after the address (the address is registered and the read selection follows it) |
 | `state`, `cause`, `pin` | 3, 3, 4 | out | sequencer state, failure cause and pin |
 
 The word delivered in the first half of a cycle is taken on the falling edge of `clk`, and the second
@@ -87,9 +87,10 @@ smallest) is beyond reach. The half bit keeps the limit of 4 bits independent of
 path puts the sampling instant within a UI. Each pin's alignment delay, the bits that would bring its
 word to the median pin's offset, is then loaded.
 
-The search shares one multiplier and one comparator among the pins. A pin's position is registered
-in one cycle and used in the next, and the median takes 16 passes over the pins, one for each
-candidate, so ALIGN lasts about 600 cycles.
+The search shares one multiplier and one comparator among the pins. Each pin of a pass takes four
+cycles, which register in turn its phase and DCW, its position and its comparisons, and the median
+takes 16 passes over the pins, one for each candidate. ALIGN therefore lasts about 1,300 cycles, and
+training from RESET to DONE took at most 1,992 cycles (12.5 us) in the logic bench at tt.
 
 After DONE a pin steps only when the net vote since its last step or window start reaches 100, within
 a window of 1,024 votes. A step back to the code just left needs the threshold passed in 8 windows in a

@@ -725,6 +725,14 @@ Slow-corner paths after the shrink
   adder in one cycle. Computing the votes on the word ahead of its register put them on a half-cycle
   path from the falling-edge half word, and gained nothing, so it was undone.
 
+Skew filter with one pipeline register
+  Registering only the votes left the filter's longest path at slow at 5.29 ns, and registering only the
+  step request left it at 5.72 ns, against 7.28 ns before (OpenSTA with a 5% late derate on a Yosys
+  netlist of the filter alone). Neither halved the path, so the filter now registers both, which gives
+  3.72 ns. The two cycles of added loop latency moved the trained DCW by one code in two of six
+  ``logic.train`` runs on pin 0 (43 to 44 at tt and 60 to 59 at fast, both at -0.2 UI), and the ``logic``
+  bench's worst centre in the drift case went from 19 ps to 21.6 ps at tt.
+
 Reserved word as an instance name
   ``checker`` is a SystemVerilog keyword, and Icarus stopped on an instance of that name. It is now
   ``compare``.

@@ -27,6 +27,8 @@ module skew_filter #(
 
     logic signed [3:0]  net;
     logic [2:0]         votes;
+    logic signed [3:0]  held_net;
+    logic [2:0]         held_votes;
     logic signed [4:0]  train_sum;
     logic signed [11:0] window_sum;
     localparam logic signed [11:0] LIMIT = 12'(THRESHOLD);
@@ -45,6 +47,9 @@ module skew_filter #(
     logic               hop;
     logic [6:0]         offset;
     logic [6:0]         moved;
+    logic               step_valid;
+    logic               step_up;
+    logic               step_hop;
 
     // Vote on each edge bit between two differing data bits
     // An edge bit equal to the earlier bit means the clocks are early, so DCW must rise.
@@ -66,17 +71,18 @@ module skew_filter #(
     // Training and tracking never run at once, so they share their registers: the net vote sum,
     // the vote count, the last step's direction and the count of reversals or passes. The
     // registers clear when training ends, so that tracking starts from a fresh window. The
-    // training sum stays within +-11, so its five bits are the low bits of the shared sum.
-    assign window_sum = sum + 12'(net);
+    // training sum stays within +-11, so its five bits are the low bits of the shared sum. The
+    // sums take each word's votes a cycle late from a register, which keeps the vote logic out of
+    // the step's path.
+    assign window_sum = sum + 12'(held_net);
     assign train_sum = window_sum[4:0];
-    assign window_count = count + 11'(votes);
+    assign window_count = count + 11'(held_votes);
     assign pass_up = window_sum >= LIMIT;
     assign pass_down = window_sum <= -LIMIT;
     assign reversal = last_valid && (pass_up != last_up);
     assign step_ok = !reversal || (passes >= 6'(REVERSAL_PASSES - 1));
 
-    // Move DCW by one code, or hop by one UI of codes near a rail
-    // Every step shares one adder. Its seventh bit is set where a hop would leave the range.
+    // Choose the step's direction, and a hop of one UI of codes near a rail
     always_comb begin
         if (train) begin
             up = (train_sum >= 5'sd8 || train_sum <= -5'sd8) ? (train_sum >= 5'sd8) : (dcw != 6'd63);
@@ -85,9 +91,12 @@ module skew_filter #(
             up = pass_up;
             hop = pass_up ? (dcw >= 6'(63 - RAIL_MARGIN)) : (dcw <= 6'(RAIL_MARGIN));
         end
-        offset = hop ? {1'b0, ui_codes} : 7'd1;
-        moved = (up != hop) ? {1'b0, dcw} + offset : {1'b0, dcw} - offset;
     end
+
+    // Move DCW one cycle after the step is chosen
+    // Every step shares one adder. Its seventh bit is set where a hop would leave the range.
+    assign offset = step_hop ? {1'b0, ui_codes} : 7'd1;
+    assign moved = (step_up != step_hop) ? {1'b0, dcw} + offset : {1'b0, dcw} - offset;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -103,10 +112,31 @@ module skew_filter #(
             voted <= 1'b0;
             hop_earlier <= 1'b0;
             hop_later <= 1'b0;
+            step_valid <= 1'b0;
+            step_up <= 1'b0;
+            step_hop <= 1'b0;
+            held_net <= '0;
+            held_votes <= '0;
         end else begin
             hop_earlier <= 1'b0;
             hop_later <= 1'b0;
+            step_valid <= 1'b0;
+            step_up <= up;
+            step_hop <= hop;
+            held_net <= net;
+            held_votes <= votes;
             was_training <= train;
+
+            // Apply the step requested in the previous cycle
+            // A decision reads DCW for its rail and hop checks, which a pending request has not
+            // moved yet. Two steps are never chosen in consecutive cycles, so no decision meets a
+            // pending request. Every training step clears the sum and the next needs 8 net votes at
+            // most 4 a cycle, and a tracking step needs 100.
+            if (step_valid && !moved[6] && !restart && !override) begin
+                dcw <= moved[5:0];
+                hop_earlier <= step_hop && step_up;
+                hop_later <= step_hop && !step_up;
+            end
 
             if (restart || override) begin
                 // Load the start or override code
@@ -126,7 +156,7 @@ module skew_filter #(
                 // not stepped yet may instead sit half a UI off, with its data samplers between
                 // the rising and falling crossings, where the balance is unstable, so it takes one
                 // step instead and lets the votes decide.
-                if (votes != 3'd0)
+                if (held_votes != 3'd0)
                     voted <= 1'b1;
                 if (train_sum >= 5'sd8 || train_sum <= -5'sd8) begin
                     sum <= '0;
@@ -134,7 +164,7 @@ module skew_filter #(
                     if (train_sum >= 5'sd8 && dcw == 6'd63 || train_sum <= -5'sd8 && dcw == 6'd0) begin
                         rail <= 1'b1;
                     end else begin
-                        dcw <= moved[5:0];
+                        step_valid <= 1'b1;
                         if (last_valid && last_up != (train_sum >= 5'sd8) && passes != 6'd4)
                             passes <= passes + 6'd1;
                         if (last_valid && last_up != (train_sum >= 5'sd8) && passes >= 6'd3)
@@ -143,15 +173,17 @@ module skew_filter #(
                         last_valid <= 1'b1;
                     end
                 end else begin
-                    sum <= window_sum;
                     if (count >= 11'd512 && last_valid) begin
+                        sum <= window_sum;
                         locked <= 1'b1;
                     end else if (count >= 11'd512) begin
-                        dcw <= moved[5:0];
+                        step_valid <= 1'b1;
                         last_up <= (dcw != 6'd63);
                         last_valid <= 1'b1;
+                        sum <= '0;
                         count <= '0;
                     end else begin
+                        sum <= window_sum;
                         count <= window_count;
                     end
                 end
@@ -165,7 +197,7 @@ module skew_filter #(
                 // Step through the dead band after training
                 // A step back to the code just left needs the threshold passed in 8 windows in a
                 // row, so a crossing that lies between two codes does not make the code dither.
-                if (votes != 3'd0)
+                if (held_votes != 3'd0)
                     voted <= 1'b1;
                 if (pass_up || pass_down) begin
                     sum <= '0;
@@ -174,21 +206,7 @@ module skew_filter #(
                         passes <= '0;
                         last_up <= pass_up;
                         last_valid <= 1'b1;
-                        if (pass_up) begin
-                            if (dcw < 6'(63 - RAIL_MARGIN))
-                                dcw <= moved[5:0];
-                            else if (!moved[6]) begin
-                                dcw <= moved[5:0];
-                                hop_earlier <= 1'b1;
-                            end
-                        end else begin
-                            if (dcw > 6'(RAIL_MARGIN))
-                                dcw <= moved[5:0];
-                            else if (!moved[6]) begin
-                                dcw <= moved[5:0];
-                                hop_later <= 1'b1;
-                            end
-                        end
+                        step_valid <= 1'b1;
                     end else begin
                         passes <= passes + 6'd1;
                     end

@@ -90,7 +90,7 @@ word to the median pin's offset, is then loaded.
 The search shares one multiplier and one comparator among the pins. Each pin of a pass takes four
 cycles, which register in turn its phase and DCW, its position and its comparisons, and the median
 takes 16 passes over the pins, one for each candidate. ALIGN therefore lasts about 1,300 cycles, and
-training from RESET to DONE took at most 1,992 cycles (12.5 us) in the logic bench at tt.
+training from RESET to DONE took at most 1,888 cycles (11.8 us) in the logic bench at tt.
 
 After DONE a pin steps only when the net vote since its last step or window start reaches 100, within
 a window of 1,024 votes. A step back to the code just left needs the threshold passed in 8 windows in a
@@ -99,3 +99,17 @@ rail hops one UI of codes the other way and its alignment delay moves by one bit
 hop toward earlier sampling repeats one bit, so the pin's PRBS7 copy steps 15 bits instead of 16. A
 hop toward later sampling skips one bit that no sampler took, so the copy steps 17. A hop that would
 take the delay beyond 0 or 31 bits is not followed and sets STATUS bit 12.
+
+Each skew filter works in two register stages. A word's votes are registered first and enter the
+sums in the next cycle. A step chosen from the sums is registered as a request (direction and hop),
+which moves DCW through the shared adder in the following cycle, together with the pin's hop flag.
+Two steps are never chosen in consecutive cycles, because every training step clears the sum and the
+next needs 8 net votes at most 4 a cycle, and a tracking step needs a net vote of 100. Each decision
+therefore sees the DCW of the step before it. A new code reaches the sums four cycles after its step
+is chosen, so the sum after a training step holds the votes of up to three words taken on the old code.
+
+The filter's longest register-to-register path at the slow corner (1.08 V, 125 C) with a 5% late
+derate is 3.72 ns, from the vote register through the window sum and threshold compare to the vote
+count, in OpenSTA on a Yosys netlist of `skew_filter` alone with its inputs taken as register
+outputs. The same check on the filter before the two stages gave 7.28 ns, from the captured word
+to DCW.

@@ -67,7 +67,7 @@ module train_seq (
     logic signed [14:0] middle_sum;
     logic signed [7:0]  median_offset;
     logic signed [15:0] distance;
-    logic signed [15:0] magnitude;
+    logic signed [15:0] reach_below;
     logic signed [8:0]  bits;
     logic signed [14:0] reach_limit;
     logic               beyond;
@@ -95,6 +95,7 @@ module train_seq (
             scan_at_or_below <= 1'b0;
             scan_beyond <= 1'b0;
             reach_limit <= '0;
+            reach_below <= '0;
         end else begin
             held_phase <= scan_phase;
             held_dcw <= scan_dcw;
@@ -104,6 +105,7 @@ module train_seq (
             scan_at_or_below <= scan_position <= candidate_position;
             scan_beyond <= beyond;
             reach_limit <= 15'(ui_codes) * 15'sd9;
+            reach_below <= -16'(15'(ui_codes) * 15'sd9);
         end
     end
 
@@ -115,9 +117,9 @@ module train_seq (
     // Positions are bit offsets times the UI in codes plus DCW, so the limit of 4 bits is taken
     // at 4.5 UI, halfway to the next bit.
     assign distance = 16'(scan_position) * 16'sd2 - 16'(middle_sum);
-    assign magnitude = (distance < 0) ? -distance : distance;
     assign bits = 9'(scan_relative) - 9'(median_offset);
-    assign beyond = (magnitude > 16'(reach_limit)) || (bits > 9'sd6) || (bits < -9'sd6);
+    assign beyond = (distance > 16'(reach_limit)) || (distance < reach_below) || (bits > 9'sd6) ||
+                    (bits < -9'sd6);
 
     // Pick the lowest pin of the kind that the state names
     always_comb begin

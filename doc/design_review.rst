@@ -235,9 +235,13 @@ open. Its figures are from the schematic, in the runs that the README's results 
      - The slice logic is 57,760 cells after the clock tree, with -8.0 ns of setup slack at slow.
      - high
      - A window limited to the reach, one shared PRBS phase search and a ranked ALIGN search.
-     - Open, with the flow rows in ``signoff/pending``. The PRBS7 advance is now a chain of stages and the
-       word select one part-select, which cut the ``logic`` bench from 328 to 182 CPU s with every figure
-       equal.
+     - Open, with the flow rows in ``signoff/pending``. The sequencer ranks one pin at a time through a
+       shared multiplier, four registered cycles a pin, each pin's checker compares against its own
+       PRBS7 copy instead of a delayed word, the skew filter shares its training and tracking
+       registers and registers its votes and step request, and the error counts and read address
+       are registered. The logic is about 20,000 cells in the stock flow, which routes it with no
+       violation. The ``flow`` bench stays out of the sign-off because the flow takes about 37 CPU
+       minutes against its 20 (``doc/flow.rst``). The ``logic`` bench passes every case.
    * - M3
      - The strobe receiver and divider give up to 77 ps of duty and I-to-Q error over 16 mismatch samples.
      - high

@@ -45,7 +45,7 @@ module skew_filter #(
     logic               step_ok;
     logic               up;
     logic               hop;
-    logic [6:0]         offset;
+    logic [6:0]         step_offset;
     logic [6:0]         moved;
     logic               step_valid;
     logic               step_up;
@@ -95,8 +95,9 @@ module skew_filter #(
 
     // Move DCW one cycle after the step is chosen
     // Every step shares one adder. Its seventh bit is set where a hop would leave the range.
-    assign offset = step_hop ? {1'b0, ui_codes} : 7'd1;
-    assign moved = (step_up != step_hop) ? {1'b0, dcw} + offset : {1'b0, dcw} - offset;
+    // The request carries its own offset, so that the adder starts from this pin's registers and
+    // not from the shared UI register across the die.
+    assign moved = (step_up != step_hop) ? {1'b0, dcw} + step_offset : {1'b0, dcw} - step_offset;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -115,6 +116,7 @@ module skew_filter #(
             step_valid <= 1'b0;
             step_up <= 1'b0;
             step_hop <= 1'b0;
+            step_offset <= 7'd1;
             held_net <= '0;
             held_votes <= '0;
         end else begin
@@ -123,6 +125,7 @@ module skew_filter #(
             step_valid <= 1'b0;
             step_up <= up;
             step_hop <= hop;
+            step_offset <= hop ? {1'b0, ui_codes} : 7'd1;
             held_net <= net;
             held_votes <= votes;
             was_training <= train;

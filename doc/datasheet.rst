@@ -296,7 +296,7 @@ asynchronous reset.
    * - ``read_data``
      - 16
      - out
-     - Register read, one cycle after the address
+     - Register read, two cycles after the address
    * - ``state``, ``cause``, ``pin``
      - 3, 3, 4
      - out

@@ -158,6 +158,7 @@ class Bench:
     async def read(self, address):
         self.dut.address.value = address
         await self.cycle()
+        await self.cycle()
         return int(self.dut.read_data.value)
 
     def status(self):

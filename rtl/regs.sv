@@ -41,7 +41,8 @@ module regs (
                            CHECK_CYCLES = 8'h07, HOPS = 8'h08, DCW = 8'h10, ERRORS = 8'h20,
                            OFFSET = 8'h30;
 
-    logic [7:0] read_address;
+    logic [7:0]  read_address;
+    logic [15:0] read_value;
 
     // Write the control and setting registers
     always_ff @(posedge clk or negedge rst_n) begin
@@ -91,34 +92,37 @@ module regs (
     end
 
     // Read back registers, codes and counters
-    // The address is registered and the selection follows it within the cycle, so the wide
-    // selection starts from a register rather than from the port.
+    // The address is registered first, so that the wide selection runs from register to register
+    // and neither from the port nor to it. A read takes two cycles.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
             read_address <= '0;
-        else
+            read_data <= '0;
+        end else begin
             read_address <= address;
+            read_data <= read_value;
+        end
     end
 
     always_comb begin
         case (read_address[7:4])
-            DCW[7:4]: read_data = {10'd0, dcw[6 * read_address[3:0] +: 6]};
-            ERRORS[7:4]: read_data = errors[16 * read_address[3:0] +: 16];
-            OFFSET[7:4]: read_data = {1'b0, phase[7 * read_address[3:0] +: 7], 3'd0,
+            DCW[7:4]: read_value = {10'd0, dcw[6 * read_address[3:0] +: 6]};
+            ERRORS[7:4]: read_value = errors[16 * read_address[3:0] +: 16];
+            OFFSET[7:4]: read_value = {1'b0, phase[7 * read_address[3:0] +: 7], 3'd0,
                                       delay[5 * read_address[3:0] +: 5]};
             default: begin
                 case (read_address)
-                    CONTROL: read_data = {11'd0, strength, count_errors, override, track, train};
-                    STATUS: read_data = {3'd0, offset_limit, replica_rail, replica_locked, pin,
+                    CONTROL: read_value = {11'd0, strength, count_errors, override, track, train};
+                    STATUS: read_value = {3'd0, offset_limit, replica_rail, replica_locked, pin,
                                          cause, state};
-                    CCW: read_data = {10'd0, ccw};
-                    UI_CODES: read_data = {10'd0, ui_codes};
-                    START: read_data = {2'd0, ccw_start, 2'd0, dcw_start};
-                    REPLICA_TIMEOUT: read_data = replica_timeout;
-                    DESKEW_TIMEOUT: read_data = deskew_timeout;
-                    CHECK_CYCLES: read_data = check_cycles;
-                    HOPS: read_data = {hops_later, hops_earlier};
-                    default: read_data = '0;
+                    CCW: read_value = {10'd0, ccw};
+                    UI_CODES: read_value = {10'd0, ui_codes};
+                    START: read_value = {2'd0, ccw_start, 2'd0, dcw_start};
+                    REPLICA_TIMEOUT: read_value = replica_timeout;
+                    DESKEW_TIMEOUT: read_value = deskew_timeout;
+                    CHECK_CYCLES: read_value = check_cycles;
+                    HOPS: read_value = {hops_later, hops_earlier};
+                    default: read_value = '0;
                 endcase
             end
         endcase

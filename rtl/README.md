@@ -30,7 +30,7 @@ asynchronous active-low reset, and CCW and DCW leave the logic straight from reg
 | `strength` | 1 | out | DQ driver strength code |
 | `vref_settle` | 1 | out | the VREF ladders' fast-settle switches, high through reset and the first cycle after it |
 | `address`, `write_data`, `write_enable` | 8, 16, 1 | in | register write, taken on the rising edge |
-| `read_data` | 16 | out | register read, one cycle after the address (the address is registered and the read selection follows it) |
+| `read_data` | 16 | out | register read, two cycles after the address |
 | `state`, `cause`, `pin` | 3, 3, 4 | out | sequencer state, failure cause and pin |
 
 The word delivered in the first half of a cycle is taken on the falling edge of `clk`, and the second

@@ -13,8 +13,8 @@ How it runs
 
 ``make flow`` runs the script by hand (``tclsh flow/slice_logic.tcl``), which works in
 ``build/flow``. It is written to serve a command bench ``flow`` too, working in the run's own folder
-under signoff, but that bench is not in ``signoff/lane.toml`` yet, because the flow neither closes
-setup at the slow corner nor fits CI's CPU for it (see Results). It empties the flow's ``results``,
+under signoff, but that bench is not in ``signoff/lane.toml`` yet, because the flow does not fit the
+CPU that CI has for it and misses setup at the slow corner by a little (see Results). It empties the flow's ``results``,
 ``logs``, ``reports`` and ``objects`` there first, so that every run starts from the RTL.
 
 ``flow/reports.py`` reads the figures from the flow's own files of the final, routed design:
@@ -55,7 +55,7 @@ Settings
      - Yosys reads the SystemVerilog with its built-in ``read_slang``
    * - ``SYNTH_HIERARCHICAL``, ``ABC_AREA``
      - 0, 1
-     - flat synthesis with ABC's area script gives 21,067 cells in 58 CPU s
+     - flat synthesis with ABC's area script gives 19,940 cells in 51 CPU s
    * - ``CORNERS``
      - ``slow fast``, with ``SLOW_LIB_FILES`` and ``FAST_LIB_FILES``
      - the flow repairs and reports both corners (1.08 V 125 C and 1.32 V -40 C)
@@ -111,9 +111,10 @@ Settings
      - 2, 17
      - the CPU budget of a CI bench, and a fixed router seed
 
-The setup repair after the tree stops after 1,000 iterations, which take about 130 s. On the
-present logic it starts from -4.08 ns at the slow corner, on paths from the pins' capture registers
-into their skew filters and error counters, and ends at -1.69 ns with 995 endpoints still failing.
+The setup repair after the tree stops after 1,000 iterations. On the logic of 07c049e it ran all of
+them, from -4.08 ns to -1.69 ns at the slow corner with 995 endpoints still failing. On 72edf6d it
+went from -4.15 ns to -0.015 ns with one failing endpoint in a skew filter. The routed design then
+misses on another path (see below), because the repair works on placement parasitics.
 
 Constraints
 -----------
@@ -134,9 +135,10 @@ one period by ``set_max_delay -ignore_clock_latency``, and their removal and hol
 Results
 -------
 
-The figures below come from one run of the script on commit 07c049e,
-``SIGNOFF_DIR=/tmp/flowx/run2 tclsh flow/slice_logic.tcl``, on two cores of a shared machine. It ran
-from the RTL to the final reports and the GDS, and ``flow/reports.py`` read every figure.
+The figures below come from one run of the script on commit 72edf6d,
+``SIGNOFF_DIR=/tmp/fl7 tclsh flow/slice_logic.tcl``, on two cores of a machine that ran another flow and
+the ``logic`` bench beside it. It ran from the RTL to the final reports and the GDS, and
+``flow/reports.py`` read every figure.
 
 .. list-table::
    :header-rows: 1
@@ -145,25 +147,22 @@ from the RTL to the final reports and the GDS, and ``flow/reports.py`` read ever
      - Value
      - Where it was read
    * - Cells after synthesis
-     - 21,067, 275,275 um\ :sup:`2`
+     - 19,940, 278,700 um\ :sup:`2`
      - ``synth_stat.txt``
    * - Cells of the routed design, fill left out
-     - 23,883, 321,114 um\ :sup:`2`
+     - 22,543, 326,853 um\ :sup:`2`
      - ``6_report.log``
    * - Worst setup slack, slow and fast
-     - -2.184 ns and +1.287 ns
+     - -0.317 ns and +1.314 ns
      - ``6_setup_slow.rpt``, ``6_setup_fast.rpt``
    * - Worst hold slack, slow and fast
-     - +0.274 ns and +0.112 ns
+     - +0.242 ns and +0.092 ns
      - ``6_hold_slow.rpt``, ``6_hold_fast.rpt``
    * - Detailed-route violations
-     - 0 (4,556, 519, 401, 11 and 0 after the five passes)
-     - ``5_2_route.log``
-   * - Antenna violations after routing
-     - 0 nets, 0 pins (30 diodes from global routing)
+     - 0 (4,250, 363, 260, 1 and 0 after the five passes)
      - ``5_2_route.log``
    * - CPU and wall time
-     - 2,227 CPU s (37 minutes), 1,276 s
+     - 2,051 CPU s (34 minutes), 1,152 s
      - ``/usr/bin/time`` around ``make``
 
 CPU and wall time of each step, from the step logs:
@@ -175,45 +174,79 @@ CPU and wall time of each step, from the step logs:
      - CPU s
      - Wall s
    * - synthesis (Yosys, ABC)
-     - 60
-     - 57
+     - 51
+     - 49
    * - floorplan, tap cells, grid
      - 14
-     - 11
+     - 12
    * - global placement (with the pass without pins)
-     - 44
-     - 32
+     - 51
+     - 38
    * - resizing, detailed placement
-     - 39
-     - 34
+     - 50
+     - 45
    * - clock tree and its repair
-     - 246
-     - 155
+     - 125
+     - 62
    * - global routing, antenna repair
-     - 223
-     - 121
+     - 228
+     - 122
    * - detailed routing
-     - 1,498
-     - 775
+     - 1,435
+     - 740
    * - fill cells, final report with extraction, GDS
-     - 56
-     - 47
+     - 45
+     - 37
 
-Of the detailed router's 1,498 CPU s, pin access took 72 and its five passes 377, 325, 358, 300 and
-under 1. The second to fourth passes took about as long as the first, although the third started from
-519 violations and the fourth from 401.
+The detailed router's five passes took 410, 422, 257 and 221 CPU s and under 1 for the last, more than
+in the run of 07c049e because the machine was busier. The passes after the first cost about as much as
+the first, although the third started from 363 violations.
+
+Earlier runs of the script, each on two cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Logic
+     - Setup slack, slow
+     - Violations
+     - CPU s
+   * - b45725f
+     - 57,760 cells after the tree, one-cycle median search
+     - -8.0 ns after the tree
+     - stopped after 2 hours in detailed routing
+     - about 14,600 when stopped
+   * - 07c049e
+     - 21,067 cells after synthesis, median search over cycles, pins checked against their own PRBS7 copy
+     - -2.184 ns, from a pin's captured word through its skew filter
+     - 0
+     - 2,227
+   * - 235f877
+     - pipelined scan, error counts and read address, skew filter votes and step request registered
+     - -0.807 ns, from the UI register to a pin's DCW adder
+     - 0
+     - 1,848
+   * - 72edf6d
+     - step offset carried in the request, read data registered
+     - -0.317 ns, from the read address through the 256-bit read selection
+     - 0
+     - 2,051
 
 What stands open
 ----------------
 
-The setup slack at the slow corner misses by 2.18 ns. The worst path runs from
-``pins[2].capture.raw[1]`` through 40 gates to the pin's skew filter (``hop_later``). One ``nand4_1`` on it
-drives a 272 um wire of 94 fF with a 1.69 ns transition and takes 1.39 ns of it. The repair after the
-tree works on 5% of the failing endpoints with placement parasitics, and the incremental repair after
-global routing is skipped, so no step buffers that wire. Even without it the path would miss at the
-slow corner, so the compare logic needs fewer levels a cycle.
+The setup slack at the slow corner misses by 0.32 ns, on the register read's selection of one of
+the 16 pins' counters, whose inputs lie across the whole core. The repair after the tree works on 5%
+of the failing endpoints on placement parasitics, and the incremental repair after global routing is
+skipped, so no step resizes the weak cells that drive its long wires. A third register stage in the
+read, or a bounded repair after global routing, would take it off.
 
-The flow takes 37 CPU minutes against CI's 20. Detailed routing alone takes 25, because its first
-pass still leaves about 4,500 violations at the access vias of small cells, with one access point a
-pin. The steps ahead of it take 10.4 CPU minutes, of which the repair after the tree and global
-routing (with its own pin access) take 7.8.
+The flow takes 34 CPU minutes against CI's 20, so its bench stays out of the sign-off. Detailed
+routing alone takes 24, in five passes of 4 to 7 minutes each, because the first pass still leaves
+about 4,200 violations at the access vias of small cells with one access point a pin. The steps ahead of
+it take 9 CPU minutes, of which global routing with its own pin access takes 4. The router's time
+follows the cell count, so the logic must come to about half its size, near the 8,000 cells that the
+plan aimed at, before the flow fits. The 16 skew filters are the largest part (426 cells each in a
+flat synthesis at slow), then the pins' capture and PRBS7 copies (about 230 each) and their error
+counters (about 200 each).

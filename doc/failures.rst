@@ -692,12 +692,88 @@ False lock half a UI off
   UI to the crossing.
 
 Bottom-rail hop skips a bit
-  A hop at the bottom rail moves sampling one UI later, so one bit is never sampled. The deserialiser marks
-  that bit as an erasure that the checker does not count, and a register counts the hops.
+  A hop at the bottom rail moves sampling one UI later, so one bit is never sampled. The deserialiser first
+  marked that bit as an erasure that the checker did not count. The pin's PRBS7 copy now steps 17 bits in
+  that word instead, and a register counts the hops.
+
+Logic too large for the flow
+  The logic was 53,156 cells after synthesis and 57,760 after the clock tree, with -8.0 ns of setup slack
+  at slow, and the stock flow's detailed router did not finish in two hours. The sequencer (10,464 cells
+  alone in a flat synthesis at tt) ranked 16 positions, each a multiply and an add, against one another in
+  one cycle. Each pin kept 48 bits of history with valid bits and a 32-way word select whose only reader
+  was the checker. The sequencer now ranks one pin a pass through one shared multiplier, with each
+  position registered before it is compared. Each pin's checker compares the word with the pin's own
+  PRBS7 copy, which the phase search leaves in step, so the history, the select and the expected-sequence
+  generator are gone. The skew filter's training and tracking registers are shared, since the two never
+  run at once, and every DCW move goes through one adder. A flat synthesis at tt (Yosys and ABC on the
+  typical Liberty) gives 15,887 cells with 2,187 flops. Every figure of the ``logic`` bench is unchanged
+  except the training time, 1,384 cycles against 849, because ALIGN took about 600 cycles. CCW at DONE
+  can differ by a step, because the replica loop keeps tracking through the longer ALIGN (10 against 9 in
+  a ``logic.train`` run on the slow corner's model parameters, 32 against 31 at tt and 50 against 51 at
+  fast, with the same DCW). The ``lane_long`` bench at slow on these codes met every row.
+
+Slow-corner paths after the shrink
+  The stock flow's repair after the clock tree still ended at -1.95 ns at slow, on the sequencer's pin
+  scan (multiplexer, multiply and compare in one cycle), the error counters (compare, bit count and
+  saturating sum in one cycle), the register read (address port to a 256-bit selection) and the skew
+  filters. The scan now registers a pin's phase and DCW, its position and its comparisons in turn, four
+  cycles a pin. Each word's error count is registered before it is summed, which gives the same two
+  cycles from capture to ``error_now`` as the former aligned word. The read address is registered and the
+  selection follows it. Training now takes at most 1,992 cycles in the ``logic`` bench, and every other
+  figure of the bench is unchanged. After that only the skew filters fail at slow (-2.24 ns after the
+  repair), from the captured word through the votes, the window sum, the threshold compare and the DCW
+  adder in one cycle. Computing the votes on the word ahead of its register put them on a half-cycle
+  path from the falling-edge half word, and gained nothing, so it was undone.
+
+Skew filter with one pipeline register
+  Registering only the votes left the filter's longest path at slow at 5.29 ns, and registering only the
+  step request left it at 5.72 ns, against 7.28 ns before (OpenSTA with a 5% late derate on a Yosys
+  netlist of the filter alone). Neither halved the path, so the filter now registers both, which gives
+  3.72 ns. The two cycles of added loop latency moved the trained DCW by one code in two of six
+  ``logic.train`` runs on pin 0 (43 to 44 at tt and 60 to 59 at fast, both at -0.2 UI), and the ``logic``
+  bench's worst centre in the drift case went from 19 ps to 21.6 ps at tt.
 
 Reserved word as an instance name
   ``checker`` is a SystemVerilog keyword, and Icarus stopped on an instance of that name. It is now
   ``compare``.
+
+Slice logic flow
+----------------
+
+Each run below is a scratch run of ``flow/slice_logic.tcl`` on the 21,067-cell logic, or a session of
+the detailed router by hand on a database of such a run, on two threads.
+
+Metal2 shorts at the access vias
+  With a global-routing layer adjustment of 0.3 on Metal2 to Metal5, global routing put 40% of the wire
+  on Metal2 and reported 48% of its capacity in use with no overflow. On the script of 69861cc (run
+  ``/tmp/flowx/run1``), the detailed router's first pass by hand on its global routing left 10,945
+  violations, 8,000 of them Metal2 shorts and spacing. Its second pass left 3,097, after 1,510 CPU s
+  for the session, nearly all at the access vias of small cells (0.81 a cell on a221oi, 0.16 on nand2). Every
+  Metal2 track crosses an access via in each cell column, so long vertical wires there run into them.
+  Metal2 is now derated by 0.75: a first pass by hand on the same clock tree database left 4,311, with
+  569 Metal2 shorts against 5,088, in 418 CPU s against 730.
+
+Metal2 derated by 0.9
+  On the same database, a first pass with 0.9 on Metal2 left 4,226 violations in 389 CPU s against
+  4,311 in 418 with 0.75. Metal2 shorts fell from 569 to 281, but Metal3 and Metal4 rechecks and
+  shorts rose, so 0.75 was kept.
+
+One empty site beside each cell
+  With ``set_placement_padding -global -right 1`` and ``detailed_placement`` on the same database
+  (1.3 um of mean displacement), a first pass with Metal2 at 0.75 left 4,492 violations in 305 CPU s
+  against 4,311 in 418. The violations lie inside the cells, at their own access vias, so room between
+  cells does not remove them. Not kept.
+
+Platform's own tracks
+  With the platform's ``make_tracks.tcl`` (Metal2 at 0.42 um, Metal1 at 0.48 um) on the clock tree
+  database of run 1, pin access found 1,727 unique instances against 87 on the cells' grid, and no valid
+  access pattern for 81 of them. It was stopped in pin access after about 2 minutes.
+
+More than one access point a pin
+  With the router's default number of access points, pin access on the clock tree database of run 1
+  had not finished its instance groups after 4 minutes on two threads, where one access point a pin
+  takes 33 s for all of pin access. With two, it took about 3 minutes for 10,000 of the 11,782 groups.
+  Both were stopped.
 
 Measurement
 -----------

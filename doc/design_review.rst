@@ -240,8 +240,9 @@ open. Its figures are from the schematic, in the runs that the README's results 
        PRBS7 copy instead of a delayed word, the skew filter shares its training and tracking
        registers and registers its votes and step request, and the error counts and read address
        are registered. The logic is about 20,000 cells in the stock flow, which routes it with no
-       violation. The ``flow`` bench stays out of the sign-off because the flow takes about 37 CPU
-       minutes against its 20 (``doc/flow.rst``). The ``logic`` bench passes every case.
+       violation and misses setup at slow by 0.32 ns. The ``flow`` bench stays out of the sign-off
+       because the flow takes 34 CPU minutes against its 20 (``doc/flow.rst``, run of 72edf6d). The
+       ``logic`` bench passes every case.
    * - M3
      - The strobe receiver and divider give up to 77 ps of duty and I-to-Q error over 16 mismatch samples.
      - high

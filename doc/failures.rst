@@ -775,6 +775,12 @@ More than one access point a pin
   takes 33 s for all of pin access. With two, it took about 3 minutes for 10,000 of the 11,782 groups.
   Both were stopped.
 
+Flow over CI's CPU
+  On the logic of about 20,000 cells the script took 2,227, 1,848 and 2,051 CPU s in its runs on 07c049e,
+  235f877 and 72edf6d (``doc/flow.rst``), against 20 CPU minutes. Each run's detailed router made five
+  passes of 4 to 7 CPU minutes, and the passes after the first cost about as much as the first. The
+  bench stays out of the sign-off until the logic is near 8,000 cells.
+
 Measurement
 -----------
 

@@ -30,7 +30,10 @@ loads, which is why signoff still calls the lane rows "met on the schematic". Ro
 DQS45 leaf" are judged with the drawn leaf in the bench. They are from the sign-off run that `.ci/run`
 made in a fresh clone of commit 7119302 (lanes on the codes that the logic found on each corner's model,
 153 bits sent). The worst figure over the corners is given, with its corner, and the model's figures are
-estimates from the model.
+estimates from the model. The sign-off run of e3ee7c2, with the smaller logic, ended SIGNOFF OPEN with 48
+of 57 items met, the same 9 open items failing (the five flow rows, the code-change displacement, the
+two strobe mismatch rows and the sampler's resolve time), and SIGNOFF PASS on the DQS45 configuration.
+Its figures are in the datasheet.
 
 | Row of the specification | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -52,7 +55,7 @@ estimates from the model.
 | Timing margin at 1e-12 (stretch), at 2 mV rms noise and 2 ps rms jitter | at least 0.25 UI | 0.277 UI | slow, model estimate |
 | Untrimmed sampler offset (stretch) | at most 30 mV | 18.9 mV over 30 samples | tt |
 | Logic training, beyond-reach cases, reset | 0 failures, at least 1 case | 0 failures, 2 cases missed 0, 0 unknowns | logic bench |
-| Flow slack and DRC | | not measured: the flow script is not in the sign-off yet | |
+| Flow slack and DRC, slow and fast, 5% derate | no negative slack, no violation | not in the sign-off: -0.317 ns of setup slack at slow, +1.314 ns at fast, hold met, 0 route violations, in a run of the flow script on 72edf6d outside it | routed logic |
 
 The own rows hold the repairs of the reviews, all from the same run. The sampler trips at most 0.78 mV
 off VREF, its trip levels after a high and a low decision differ by at most 0.31 mV, and one decision
@@ -76,11 +79,15 @@ the lane carries data at each corner. It proves no low error rate, and ngspice's
 transient.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, registers, operating conditions,
-training time, area and every corner's figures for both routes; its tables are written by `make
-datasheet-doc` from a sign-off run, and the weak code's lanes (`make datasheet`, outside CI) have not been
-run, so they read not run. The model's bathtub at slow is in
+training time, area and every corner's figures for both routes and both strength codes. Its tables are
+written by `make datasheet-doc` from the sign-off run of e3ee7c2 and from the weak code's lanes, which
+`make datasheet` runs outside CI. Those were run on 2b39006, before the logic was made smaller, at every
+corner. They compared 128 to 136 bits on each route with no error, the long-route eye at slow was
+272.7 mV and 0.874 UI, and the energy was 3.05 pJ/bit at tt and 3.89 at fast (the specification's limit of
+3.6 is at the typical corner). The logic's routed area reads not run there, because the flow bench is not
+in the sign-off. The model's bathtub at slow is in
 [doc/bathtub_long_slow.png](doc/bathtub_long_slow.png) and a training trace of the logic bench in
-[doc/training_trace.png](doc/training_trace.png), both drawn by `make plots` from the run of 7119302.
+[doc/training_trace.png](doc/training_trace.png), both drawn by `make plots` from the run of e3ee7c2.
 
 ## Drawn block
 
@@ -138,6 +145,13 @@ the strobe path 42, the pulse deck 12, the delay-line weights 10, the sampler of
 8. Each corner pays them three times, in `model`, `lane_long` and `lane_short`, and three more under the
 model fault.
 
+The whole `.ci/run` of e3ee7c2, with the smaller logic, timed with `/usr/bin/time` in a fresh clone alone
+on the machine, took 170 CPU minutes of user and system time and 27 minutes on 8 cores, 190 with the
+flow's 20. Its `lane_long` bench took 14.9 CPU minutes at tt, the lane 4.49 CPU seconds a bit, and the
+lane benches' block runs 2.94 to 3.29 CPU minutes (3.28 and 3.18 at tt), against 2.20 for the `model`
+bench's block runs run alone on 279ebe2. The flow itself, outside the sign-off, took 34 CPU minutes in
+its run of 72edf6d ([doc/flow.rst](doc/flow.rst)), so the 20 reserved for it do not hold it yet.
+
 The whole `.ci/run` of efdd737, timed with `/usr/bin/time` in a fresh clone alone on the machine, took
 175 CPU minutes of user and system time and 28 minutes on 8 cores, 195 with the flow's 20. In that run
 the `lane_long` bench took 15.0 CPU minutes at tt, at its limit, the lane 4.73 CPU seconds a bit, and
@@ -169,8 +183,8 @@ Matplotlib) and, where they are missing, Debian's `tcl` and `iverilog`, then che
 `signoff`. `make lane CORNER=slow` picks another corner, `make lane_short` runs the short route, `make model` stops
 after the model, and `make dcdl`, `make dqs45` and the other bench names run one block bench without its
 mismatch samples. `make logic` runs the logic bench. Runs land under `build/signoff/`. `make flow` takes the logic
-through the kit's stock OpenROAD flow outside the sign-off, in `build/flow`; it does not close yet
-([doc/flow.rst](doc/flow.rst)).
+through the kit's stock OpenROAD flow outside the sign-off, in `build/flow`. It routes with no violation
+but takes 34 CPU minutes and misses setup at slow by 0.32 ns ([doc/flow.rst](doc/flow.rst)).
 
 These targets run studies outside the sign-off, each recorded in [doc/studies.rst](doc/studies.rst):
 
@@ -223,7 +237,10 @@ prediction, VREF averaged over the first and the last compared cycle, and the co
 ## Logic and model
 
 The slice logic is in `rtl/` and is described in [rtl/README.md](rtl/README.md), with its ports,
-registers, states and failure causes. Its bench (`python3 -m logic.bench`) is cocotb on Icarus around the
+registers, states and failure causes. It is about 20,000 cells in the stock flow. The sequencer ranks
+the pins' positions one pin at a time through a shared multiplier, each pin's checker compares its words
+with the pin's own PRBS7 copy, and every long computation is split over registered cycles, so training
+takes up to 1,888 cycles in the logic bench. Its bench (`python3 -m logic.bench`) is cocotb on Icarus around the
 model's plant, with the model parameters of `tests/cases/model_*.json` (made by `make model-cases`). It
 trains 16 pins from every divider start state, checks reach at 4.4 and 4.6 UI, drift and a rail hop after
 DONE, the dead band at lock, an idle burst, a stopped strobe, injected errors, the replay of the lane's
@@ -251,9 +268,13 @@ unless another run is named.
 - The VREF capacitor is twice its former size, and the lane's VREF drift over the compared bits rose from
   0.64 to 1.77 mV at fast, against 2 mV.
 - The sign-off took 175 CPU minutes in the `.ci/run` of efdd737, and `make cost` adds up to 196.1 with
-  the flow's 20 reserved (see "Cost of the sign-off"). The flow bench is not in the sign-off yet, so
-  its own cost is not known. The lane bench sits at its 15 CPU minutes, and a lane bench's block runs
-  at about 3.
+  the flow's 20 reserved (see "Cost of the sign-off"). The lane bench sits at its 15 CPU minutes, and a
+  lane bench's block runs at about 3.
+- The stock flow routes the slice logic (22,543 cells) with no violation, but takes 34 CPU minutes
+  against the 20 that CI has for it and misses setup at slow by 0.32 ns, on the register read's
+  selection across the 16 pins, so its bench is not in the sign-off ([doc/flow.rst](doc/flow.rst)).
+  The logic must come to about 8,000 cells before the flow fits, and the 16 skew filters are its
+  largest part.
 - In the weak code the stack nodes of the driver's boost legs float, so their voltage depends on how a
   run starts. In the `pulse` deck a supply ramp left one at 1.03 V where the operating point puts it at
   0.41 V, which moved the weak code's samples by up to 0.7 mV (scratch runs at slow on b630977).

@@ -278,8 +278,9 @@ open. Its figures are from the schematic, in the runs that the README's results 
      - The README's CPU table, from ``make cost`` on 279ebe2 (196.1 CPU minutes with the flow's 20), and
        rows ``lane_cpu`` and ``lane_timepoints``. In the sign-off run of 279ebe2 the ``lane_long`` bench
        took 14.6 CPU minutes at tt and the lane 4.64 CPU seconds a bit, and in that of efdd737 15.0 and
-       4.73. The whole ``.ci/run`` of efdd737 took 175 CPU minutes and 28 minutes on 8 cores. The flow bench, whose 20 minutes are reserved,
-       is not in the sign-off yet.
+       4.73. The whole ``.ci/run`` of efdd737 took 175 CPU minutes and 28 minutes on 8 cores, and that of
+       e3ee7c2 170 and 27. The flow bench, whose 20 minutes are reserved, is not in the sign-off,
+       because the flow took 34 CPU minutes in its run of 72edf6d.
    * - M8
      - ``lane_timepoints`` was held at 130 against 82.4 reached, and the eye plot's aperture was typed into
        the Makefile.

@@ -781,6 +781,14 @@ Flow over CI's CPU
   passes of 4 to 7 CPU minutes, and the passes after the first cost about as much as the first. The
   bench stays out of the sign-off until the logic is near 8,000 cells.
 
+Long wires after routing at slow
+  After the pipelining, the routed design missed setup at slow by about 0.3 ns on whichever path crossed
+  the core: the UI register to the pins' DCW adders (-0.81 ns on 235f877), then the read selection of
+  the pins' counters (-0.32 ns on 72edf6d), and, in a scratch variant with a third read stage, the
+  sequencer's ``search_start`` to the pins' PRBS7 copies (-0.33 ns). The repair after the tree sees
+  these paths as met on placement parasitics, and the repair after global routing is skipped, so weak
+  cells stay on long wires. The third read stage was not kept.
+
 Measurement
 -----------
 

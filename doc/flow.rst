@@ -239,8 +239,11 @@ What stands open
 The setup slack at the slow corner misses by 0.32 ns, on the register read's selection of one of
 the 16 pins' counters, whose inputs lie across the whole core. The repair after the tree works on 5%
 of the failing endpoints on placement parasitics, and the incremental repair after global routing is
-skipped, so no step resizes the weak cells that drive its long wires. A third register stage in the
-read, or a bounded repair after global routing, would take it off.
+skipped, so no step resizes the weak cells that drive its long wires. A scratch variant with a third
+register stage in the read (every figure of the ``logic`` bench unchanged) took that path off, and the
+routed design then missed by 0.326 ns on the next long wire, from the sequencer's ``search_start`` to the
+16 pins' PRBS7 copies, in 1,565 CPU s with 0 violations. Paths that cross the core therefore need a
+bounded repair on the routed wires rather than one more register each.
 
 The flow takes 34 CPU minutes against CI's 20, so its bench stays out of the sign-off. Detailed
 routing alone takes 24, in five passes of 4 to 7 minutes each, because the first pass still leaves

@@ -420,7 +420,7 @@ The sign-off lanes run the strong code only. The weak code's lane and model figu
 that ``make datasheet`` runs outside CI, here on commit 2b39006, before the logic was made smaller. With the
 logic bench's model parameters at 0.3 UI of skew, that logic and the present one train the same DCW on
 the long route at every corner and a CCW one step apart, because the replica loop keeps tracking through
-ALIGN, which is now longer. In the weak code the slice draws 3.89 pJ/bit at fast, above the 3.6
+ALIGN, which is now longer. In the weak code the slice draws 3.89 pJ/bit at fast (schematic with the extracted DQS45 leaf), above the 3.6
 that the specification sets at the typical corner, where it draws 3.05. The Limit column gives the bound of the sign-off rows on the
 figure, with the corner where a row holds at one corner only. Energy per bit counts the driver and
 receiver of one pin and a sixteenth of the strobe path and its transmitter.

@@ -719,7 +719,7 @@ Slow-corner paths after the shrink
   filters. The scan now registers a pin's phase and DCW, its position and its comparisons in turn, four
   cycles a pin. Each word's error count is registered before it is summed, which gives the same two
   cycles from capture to ``error_now`` as the former aligned word. The read address is registered and the
-  selection follows it. Training now takes at most 1,992 cycles in the ``logic`` bench, and every other
+  selection follows it. Training then took at most 1,992 cycles in the ``logic`` bench, and every other
   figure of the bench is unchanged. After that only the skew filters fail at slow (-2.24 ns after the
   repair), from the captured word through the votes, the window sum, the threshold compare and the DCW
   adder in one cycle. Computing the votes on the word ahead of its register put them on a half-cycle

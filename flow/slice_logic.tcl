@@ -97,9 +97,8 @@ set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
 }
 
 # Repair timing once the tree is built, with the port budgets moved onto it
-# The setup repair stops after a fixed number of iterations. The sequencer's median search is
-# several periods deep at the slow corner, and an open-ended repair spends most of the flow's
-# time there for little gain.
+# The setup repair stops after a fixed number of iterations. Paths that no resizing can close
+# kept an open-ended repair busy for most of the flow's time for little gain.
 write_file [file join $work post_cts.tcl] [subst -nocommands {set ::clock_tree_built 1
 source \$::env(SLICE_SDC)
 estimate_parasitics -placement

@@ -82,7 +82,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, registers
 training time, area and every corner's figures for both routes and both strength codes. Its tables are
 written by `make datasheet-doc` from the sign-off run of e3ee7c2 and from the weak code's lanes, which
 `make datasheet` runs outside CI. Those were run on 2b39006, before the logic was made smaller, at every
-corner. They compared 128 to 136 bits on each route with no error, the long-route eye at slow was
+corner, on the schematic with the extracted DQS45 leaf. They compared 128 to 136 bits on each route with no error, the long-route eye at slow was
 272.7 mV and 0.874 UI, and the energy was 3.05 pJ/bit at tt and 3.89 at fast (the specification's limit of
 3.6 is at the typical corner). The logic's routed area reads not run there, because the flow bench is not
 in the sign-off. The model's bathtub at slow is in
@@ -240,7 +240,7 @@ The slice logic is in `rtl/` and is described in [rtl/README.md](rtl/README.md),
 registers, states and failure causes. It is about 20,000 cells in the stock flow. The sequencer ranks
 the pins' positions one pin at a time through a shared multiplier, each pin's checker compares its words
 with the pin's own PRBS7 copy, and every long computation is split over registered cycles, so training
-takes up to 1,888 cycles in the logic bench. Its bench (`python3 -m logic.bench`) is cocotb on Icarus around the
+took up to 1,888 cycles in the logic bench of the sign-off run of e3ee7c2 (RTL in Icarus on the model). Its bench (`python3 -m logic.bench`) is cocotb on Icarus around the
 model's plant, with the model parameters of `tests/cases/model_*.json` (made by `make model-cases`). It
 trains 16 pins from every divider start state, checks reach at 4.4 and 4.6 UI, drift and a rail hop after
 DONE, the dead band at lock, an idle burst, a stopped strobe, injected errors, the replay of the lane's

@@ -90,7 +90,8 @@ word to the median pin's offset, is then loaded.
 The search shares one multiplier and one comparator among the pins. Each pin of a pass takes four
 cycles, which register in turn its phase and DCW, its position and its comparisons, and the median
 takes 16 passes over the pins, one for each candidate. ALIGN therefore lasts about 1,300 cycles, and
-training from RESET to DONE took at most 1,888 cycles (11.8 us) in the logic bench at tt.
+training from RESET to DONE took at most 1,888 cycles (11.8 us) in the logic bench of the sign-off run of
+e3ee7c2.
 
 After DONE a pin steps only when the net vote since its last step or window start reaches 100, within
 a window of 1,024 votes. A step back to the code just left needs the threshold passed in 8 windows in a

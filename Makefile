@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 .PHONY: all setup layout extract lane lane_short model test measure-test signoff pending plots clean \
         channel driver sampler sampler_offsets strobe dqs45 dqs45_table dcdl dcdl_switch deser \
-        pulse strobe_delay step-study aggressor-sweep lane-words crossed table-study
+        pulse strobe_delay step-study aggressor-sweep lane-mismatch lane-words crossed table-study
 
 all: test
 
@@ -79,6 +79,20 @@ aggressor-sweep:
 	        --supply vvdd_rx#branch:1.2:1 | grep -E "^(errors|bits|eye_height_mv|eye_width_ui|centre_error_ps) =" \
 	        || exit 1; \
 	done
+
+# Long-route lanes with the kit's mismatch at three fixed seeds, at tt and slow, on codes from the
+# nominal model
+# signoff sim exits non-zero on a missed row, so the figures of every run are printed all the same.
+MISMATCH_RUNS := $(STUDY_RUNS)/mismatch
+
+lane-mismatch: $(SETUP) $(LAYOUT)
+	-signoff sim $(STUDIES) mismatch_1 mismatch_2 mismatch_3 --corner tt,slow -j 6 --out $(MISMATCH_RUNS)
+	for corner in tt slow; do for seed in 1 2 3; do \
+	    log=$(MISMATCH_RUNS)/spec/mismatch_$$seed/$$corner/command.log; \
+	    echo "seed $$seed at $$corner:"; \
+	    grep -E "^(errors|bits|eye_height_mv|eye_width_ui|centre_error_ps|dqs45_error_ps|ccw|dcw) =|^phase |^spacing " $$log \
+	        || { echo "no figures in $$log"; exit 1; }; \
+	done; done
 
 # Replay table for the logic bench, from two short lanes at tt with DCW early and late
 lane-words:

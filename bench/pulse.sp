@@ -4,16 +4,12 @@ DQ edge and crosstalk responses at the receive pad
 * The victims rise at bit 2 and fall at bit 9, then rest low while the aggressors rise at bit 16
 * and fall at bit 23, so every response settles for seven UI before the next edge.
 .param ui=390.625p
-* One sampler input draws about 6 fF of charge on average over a clock cycle (scratch ramp run at tt).
-.param sampler_input_cap=6f
 
 .include channel/route_long.spice
 .include channel/route_short.spice
 
 * Ramp the supplies
-* The deck starts from zero with uic, as every long deck does. In the weak code the stack nodes
-* of the driver's boost legs float, so their level, and the weak cases' samples to about 0.7 mV,
-* depend on the start.
+* The deck starts from zero with uic, as every long deck does.
 Vvdd vdd 0 pwl(0 0 200p {vdd})
 Vvddq vddq 0 pwl(0 0 200p {vddq})
 
@@ -63,7 +59,8 @@ Xtxpad tx vdd vss pad_esd
 Ragg agg_src agg_rx 45
 Xaggpad agg_tx vss cparasitic c=150f
 Xpad rx vdd vss pad_esd
-Xsamplers rx vss cparasitic c={5*sampler_input_cap} ; five sampler inputs as gate load
+Xsamplers rx vref vss sampler_q sampler_qb vdd vss sampler m=5 ; the five samplers' inputs, clocks held in reset
+Xref vddq vref vss vdd vss vref_ladder
 Xpadwire rx vss cparasitic c=15f ; route from the bump to the samplers, as in rx_slice
 .ends pulse_case
 
@@ -80,6 +77,12 @@ Xroute_short_strong tx_short_strong rx_short_strong agg_tx_short_strong agg_rx_s
 Xshort_weak serial_weak_copy agg_src 0
 + tx_short_weak rx_short_weak agg_tx_short_weak agg_rx_short_weak vdd vddq 0 pulse_case
 Xroute_short_weak tx_short_weak rx_short_weak agg_tx_short_weak agg_rx_short_weak route_short
+
+* Start each VREF at its settled level, as the lane does
+.ic v(xlong_strong.vref)={vddq/2} v(xlong_strong.xref.xcref.1)={vddq/2}
++ v(xlong_weak.vref)={vddq/2} v(xlong_weak.xref.xcref.1)={vddq/2}
++ v(xshort_strong.vref)={vddq/2} v(xshort_strong.xref.xcref.1)={vddq/2}
++ v(xshort_weak.vref)={vddq/2} v(xshort_weak.xref.xcref.1)={vddq/2}
 
 .option klu
 .csparam halfq={vddq/2}

@@ -112,6 +112,7 @@ BLOCKS = (
 TRAINING = Figure("logic", "train_cycles", "Longest training of the logic bench, 16 pins", "cycles", 0,
                   count=True, kind="logic")
 LOGIC_AREA = Figure("flow", "area_um2", "Slice logic (slice_logic), 16 pins", "um2", 1, kind="flow")
+LOGIC_CELLS = Figure("flow", "cells", "Slice logic cells", "cells", 0, count=True, kind="flow")
 
 # Benches without corners keep their run in the typical corner's folder
 SINGLE_CORNER = "tt"
@@ -531,8 +532,9 @@ def area_table(run, layout_folder):
               "of gate", f"{run.title} ``{LEAF_AREA}``"]]
     if (run.folder / "spec" / LOGIC_AREA.bench).is_dir():
         logic = value(run, LOGIC_AREA, "long", SINGLE_CORNER)
-        table.append([LOGIC_AREA.label, number_text(logic.number, 1), f"{logic.source}, fill cells left out",
-                      logic.run])
+        cells = value(run, LOGIC_CELLS, "long", SINGLE_CORNER)
+        table.append([LOGIC_AREA.label, number_text(logic.number, 1),
+                      f"{logic.source}, {number_text(cells.number, 0)} cells, fill cells left out", logic.run])
     else:
         table.append([LOGIC_AREA.label, "not run", "routed standard cells", "not run"])
     names = {"tx_slice": "Transmit slice (tx_slice), each",

@@ -33,7 +33,9 @@ set port_fraction 0.2
 set seed 17
 set cores 2
 set hold_margin 0.1
+set setup_margin 0.2
 set repair_iterations 1000
+set routed_repair_iterations 300
 set route_iterations 20
 
 # Start from an empty work folder, so that make repeats no stale step
@@ -107,14 +109,21 @@ detailed_placement
 check_placement -verbose
 }]
 
-# Ask pin access for one access point a pin before global routing
-# With the default of three, pin access took 952 s of wall time in global routing and about as
-# long again in detailed routing. With one it took 62 s.
-write_file [file join $work pin_access.tcl] {rename pin_access stock_pin_access
+# Before global routing, ask pin access for one access point a pin and bound the repair that
+# follows global routing
+# With the default of three access points, pin access took 952 s of wall time in global routing and
+# about as long again in detailed routing. With one it took 62 s. No flow variable bounds the repair
+# on global-route parasitics, and its stock call runs until no path improves.
+write_file [file join $work pre_global_route.tcl] [subst -nocommands {rename pin_access stock_pin_access
 proc pin_access {args} {
-    stock_pin_access {*}$args -min_access_points 1
+    stock_pin_access {*}\$args -min_access_points 1
 }
+
+rename repair_timing_helper stock_repair_timing_helper
+proc repair_timing_helper {args} {
+    stock_repair_timing_helper -max_iterations $routed_repair_iterations {*}\$args
 }
+}]
 
 # Report the routed design's worst paths at each corner
 write_file [file join $work corners.tcl] {foreach corner $::env(CORNERS) {
@@ -146,7 +155,7 @@ export TNS_END_PERCENT = 5
 
 export CORE_UTILIZATION = 50
 export PLACE_DENSITY = 0.65
-export GPL_TIMING_DRIVEN = 0
+export GPL_TIMING_DRIVEN = 1
 export MAKE_TRACKS = $work/tracks.tcl
 export FASTROUTE_TCL = $work/fastroute.tcl
 
@@ -154,9 +163,10 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $work/post_cts.tcl
-export SKIP_INCREMENTAL_REPAIR = 1
+export SKIP_INCREMENTAL_REPAIR = 0
+export SETUP_SLACK_MARGIN = $setup_margin
 
-export PRE_GLOBAL_ROUTE_TCL = $work/pin_access.tcl
+export PRE_GLOBAL_ROUTE_TCL = $work/pre_global_route.tcl
 export DETAILED_ROUTE_ARGS = -or_seed $seed -verbose 1 -drc_report_iter_step 5 -min_access_points 1 -droute_end_iter $route_iterations
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 

@@ -60,6 +60,14 @@ if {[info exists env(LANE_MAX_STEP)]} {
 }
 set study_codes [expr {[info exists env(LANE_CODES)] ? $env(LANE_CODES) : {}}]
 
+# LANE_MISMATCH_SEED runs the transistor lane with the kit's mismatch at that seed, on codes that
+# the logic found on the nominal model
+set mismatch_seed [expr {[info exists env(LANE_MISMATCH_SEED)] ? $env(LANE_MISMATCH_SEED) : {}}]
+if {$mismatch_seed ne {} && ![string is digit -strict $mismatch_seed]} {
+    puts stderr "lane: LANE_MISMATCH_SEED must be a whole number, not '$mismatch_seed'"
+    exit 2
+}
+
 # LANE_STRENGTH weak runs the transmitters, the model and the training on the weak code
 set strength [expr {[info exists env(LANE_STRENGTH)] ? $env(LANE_STRENGTH) : "strong"}]
 if {$strength ni {strong weak}} {
@@ -76,12 +84,16 @@ set reset_release 2.5e-9
 # The logic releases the VREF ladder's fast-settle path on its first 160 MHz edge after reset
 set settle_release [expr {$reset_release + 6.25e-9}]
 
+source [file join [file dirname [info script]] spice_log.tcl]
+
 proc log {text} {
     puts stderr "lane: $text"
     flush stderr
 }
 
 # Run one ngspice deck and fail on any error in its log
+# Every run's transient timepoints add up in bench_timepoints, the bench's cost in counts.
+set bench_timepoints 0
 proc ngspice {deck} {
     set logfile [file rootname $deck].log
     set folder [file dirname $deck]
@@ -102,7 +114,11 @@ proc ngspice {deck} {
     if {$status} {
         error "ngspice exited with an error on [file tail $deck]: $result (see $logfile)"
     }
-    return [list $text $seconds]
+    if {[catch {transient_timepoints $text} timepoints]} {
+        error "[file tail $deck]: $timepoints (see $logfile)"
+    }
+    incr ::bench_timepoints $timepoints
+    return [list $text $seconds $timepoints]
 }
 
 # Collect name = number lines of a log
@@ -139,6 +155,9 @@ proc block_deck {name {overrides {}} {folder {}} {header {}}} {
     puts $out ".include $env(SIGNOFF_NETLIST)"
     foreach line [lrange $lines 1 end] {
         if {[regexp -nocase {^\s*\.end\s*$} $line]} continue
+        if {[regexp -nocase {^\s*\.endc\s*$} $line]} {
+            puts $out "rusage tranpoints"
+        }
         if {[regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> path] && [file pathtype $path] eq "relative"} {
             set line ".include [file join $root $path]"
         }
@@ -261,13 +280,17 @@ proc clock_wave {first period edge high} {
 # sources about a third of the lane's timepoints were steps under 3 ps after their corners.
 proc lane_deck {name bits ccw dcw tstop waves} {
     global root work env route ui period skew_ui launch reset_release strong aggressor_seed \
-        aggressor_phase ramp max_step settle_release
+        aggressor_phase ramp max_step settle_release mismatch_seed
     set folder [file join $work $name]
     file mkdir $folder
     set deck [file join $folder $name.sp]
+    set header $env(SIGNOFF_HEADER)
+    if {$mismatch_seed ne {}} {
+        set header [mismatch_header [file join $folder header.spice] $mismatch_seed]
+    }
     set out [open $deck w]
     puts $out "* Lane $route at $env(SIGNOFF_CORNER)"
-    puts $out ".include $env(SIGNOFF_HEADER)"
+    puts $out ".include $header"
     puts $out ".include $env(SIGNOFF_NETLIST)"
     foreach level {tx_slice rx_slice dqs45 strobe_path} {
         puts $out ".include [file join $root spice $level.spice]"
@@ -431,6 +454,9 @@ proc model_figures {params args} {
 if {[catch {
     cd $work
     log "$mode bench, route $route, corner $corner, vdd $vdd V, vddq $vddq V, skew $skew_ui UI, $strength code"
+    if {$mismatch_seed ne {}} {
+        log "transistor lane with the kit's mismatch at seed $mismatch_seed"
+    }
 
     # Fixed codes of a study
     if {$study_codes ne {}} {
@@ -439,10 +465,9 @@ if {[catch {
         set tstop [expr {$launch + $skew_ui * $ui + $lane_bits * $ui + 2e-9}]
         set waves [file join $work lane waves.txt]
         set before [cpu_seconds]
-        lassign [ngspice [lane_deck lane $bits $ccw $dcw $tstop $waves]] text seconds
+        lassign [ngspice [lane_deck lane $bits $ccw $dcw $tstop $waves]] text seconds timepoints
         set cpu [format %.1f [expr {[cpu_seconds] - $before}]]
         write_bits [file join $work lane sent.txt] $bits
-        regexp {Transient timepoints = ([0-9]+)} $text -> timepoints
         log "study run at CCW $ccw, DCW $dcw, step $max_step"
         puts "study_cpu_seconds = $cpu"
         puts "study_timepoints = $timepoints"
@@ -482,6 +507,7 @@ if {[catch {
             puts "$name = [dict get $model $name]"
         }
         puts "ccw_lock = $lock_ccw"
+        puts "bench_timepoints = $bench_timepoints"
         puts [format "block_cpu_minutes = %.2f" $block_minutes]
         puts [format "bench_cpu_minutes = %.2f" [expr {[cpu_seconds] / 60.0}]]
         exit 0
@@ -505,12 +531,9 @@ if {[catch {
     set sent [file join $work lane sent.txt]
     # Take the lane's CPU from the kernel, because ngspice's analysis time counts elapsed time
     set before [cpu_seconds]
-    lassign [ngspice [lane_deck lane $bits $ccw $dcw $tstop $waves]] text seconds
+    lassign [ngspice [lane_deck lane $bits $ccw $dcw $tstop $waves]] text seconds timepoints
     set cpu [format %.1f [expr {[cpu_seconds] - $before}]]
     write_bits $sent $bits
-    if {![regexp {Transient timepoints = ([0-9]+)} $text -> timepoints]} {
-        error "the lane log has no timepoint count"
-    }
     set devices [count_devices [file join $work lane devices.txt]]
     log "lane run: $seconds s wall, $cpu s CPU, $timepoints timepoints, $devices transistors, $lane_bits bits"
 
@@ -547,6 +570,7 @@ if {[catch {
     puts "devices = $devices"
     puts [format "timepoints_per_bit = %.1f" [expr {double($timepoints) / $lane_bits}]]
     puts [format "cpu_seconds_per_bit = %.3f" [expr {$cpu / $lane_bits}]]
+    puts "bench_timepoints = $bench_timepoints"
     puts [format "block_cpu_minutes = %.2f" $block_minutes]
     puts [format "bench_cpu_minutes = %.1f" [expr {[cpu_seconds] / 60.0}]]
 } message]} {

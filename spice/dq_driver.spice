@@ -29,12 +29,14 @@ XMboost_up_n1 boost_up up_drive vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51
 XMboost_up_n2 boost_up strong_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; holds the boost leg off in the weak code
 XMboost_up_p1 boost_up_stack strong_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; 4x the NMOS for the two-high stack
 XMboost_up_p2 boost_up up_drive boost_up_stack vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; 4x the NMOS for the two-high stack
+XMboost_up_hold boost_up_stack strong_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, holds the stack node low in the weak code
 
 * drive the boost pull-down gate in the strong code
 XMboost_down_n1 boost_down down_drive vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sized with the base stage so both legs switch together
 XMboost_down_n2 boost_down strong_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the boost leg off in the weak code
 XMboost_down_p1 boost_down_stack strong_b vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 5x the NMOS for the two-high stack
 XMboost_down_p2 boost_down down_drive boost_down_stack vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 5x the NMOS for the two-high stack
+XMboost_down_hold boost_down_stack strong_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, holds the stack node low in the weak code
 
 * The rppd sits on the vddq side of each pull-up, so the NMOS source stays at the pad
 * and keeps its gate drive. About 60 % of each leg is rppd, which spreads less over

@@ -35,6 +35,15 @@ Slow, lopsided transmit path
 Output resistance off target
   The first leg sizes gave 37 to 54 ohm. The NMOS widths were resized for 42 and 55 ohm at tt.
 
+Floating stack nodes in the weak code
+  In the weak code the PMOS that enables each boost leg's gate driver is off, and the node between it
+  and the data PMOS below is left with no path to either rail. In the pulse deck at tt, started from
+  the supply ramp, the pull-up leg's node sat at 0.77 V and the pull-down leg's drifted from 0.58 to
+  0.34 V over 12 ns, so a run's weak-code edges depended on how it started. A minimum NMOS to ground,
+  gated by the inverted strength bit, now holds each node at 0 V in the weak code and is off in the
+  strong code. In scratch runs of the pulse bench at tt on 6d923bf, the strong cases' pad crossings
+  moved by less than 0.05 ps and the weak cases' by 0.9 to 1.2 ps later.
+
 Sampler
 -------
 
@@ -487,8 +496,18 @@ First pulse edge before start-up settled
   transmit clocks running from the start, the deck's edges now start at bit 2. A start from the
   operating point was tried and dropped, because a long deck must not rest on one: from the ramp with
   ``uic`` the strong cases lie within 0.13 mV and 0.01 ps of the former deck at tt, slow and fast,
-  and the weak cases within 0.7 mV and 0.21 ps, which is the spread that the weak driver's floating
-  stack nodes give (``driver_weak_stack`` in the pending list).
+  and the weak cases within 0.7 mV and 0.21 ps, which was the spread that the weak driver's floating
+  stack nodes gave before they were held (see "Floating stack nodes in the weak code").
+
+Pulse deck loaded by the former sampler's input
+  The pulse deck loaded each pad with five times 6 fF, the input of the sampler before its
+  preamplifier was added, while a preamplifier's input is 11.7 fF in both clock states. The model's
+  pad then carried about 29 fF less than the lane's, so its DQ crossing came early and DQS45 was
+  trained early by as much. The deck now loads each pad with the sampler itself, one instance with
+  ``m=5`` and its clock held low, and its own VREF ladder started at its settled level. In scratch
+  runs of the pulse bench at tt on 6d923bf the long-route crossings moved 1.6 to 1.7 ps later and the
+  short-route ones 0.9 to 1.2 ps. Five separate instances gave the same crossings within 0.01 ps at
+  47 CPU s against 20.
 
 Pulse deck without breakpoints
   To cut the pulse deck's cost, its sources were made B sources, which set no breakpoints. Against a
@@ -745,8 +764,8 @@ the detailed router by hand on a database of such a run, on two threads.
 
 Metal2 shorts at the access vias
   With a global-routing layer adjustment of 0.3 on Metal2 to Metal5, global routing put 40% of the wire
-  on Metal2 and reported 48% of its capacity in use with no overflow. On the script of 69861cc (run
-  ``/tmp/flowx/run1``), the detailed router's first pass by hand on its global routing left 10,945
+  on Metal2 and reported 48% of its capacity in use with no overflow. On the script of 69861cc (its
+  first run), the detailed router's first pass by hand on its global routing left 10,945
   violations, 8,000 of them Metal2 shorts and spacing. Its second pass left 3,097, after 1,510 CPU s
   for the session, nearly all at the access vias of small cells (0.81 a cell on a221oi, 0.16 on nand2). Every
   Metal2 track crosses an access via in each cell column, so long vertical wires there run into them.

@@ -11,11 +11,10 @@ Nothing of ORFS or the kit is copied into the repository.
 How it runs
 -----------
 
-``make flow`` runs the script by hand (``tclsh flow/slice_logic.tcl``), which works in
-``build/flow``. It is written to serve a command bench ``flow`` too, working in the run's own folder
-under signoff, but that bench is not in ``signoff/lane.toml`` yet, because the flow does not fit the
-CPU that CI has for it and misses setup at the slow corner by a little (see Results). It empties the flow's ``results``,
-``logs``, ``reports`` and ``objects`` there first, so that every run starts from the RTL.
+The script is the ``flow`` bench of ``signoff/lane.toml``, a command bench without corners whose five
+rows hold the routed design's slack at slow and fast and its detailed-route violations. It works in the
+bench's own run folder. ``make flow`` runs the same script by hand in ``build/flow``. It empties the
+flow's ``results``, ``logs``, ``reports`` and ``objects`` first, so that every run starts from the RTL.
 
 ``flow/reports.py`` reads the figures from the flow's own files of the final, routed design:
 
@@ -69,9 +68,16 @@ Settings
      - 1, hook
      - the hook sets ``clock_tree_built``, sources the constraints again so that the port budgets
        move onto the built tree, repairs setup and hold, and legalises
-   * - ``SKIP_INCREMENTAL_REPAIR``
-     - 1
-     - the stock repair after global routing has no bound on its iterations
+   * - ``SKIP_INCREMENTAL_REPAIR``, ``SETUP_SLACK_MARGIN``
+     - 0, 0.2 ns
+     - the stock flow repairs timing again on global-route parasitics, and runs no repair after
+       detailed routing, so the setup margin covers what the routed wires add. With no margin the
+       routed design missed setup at slow (see Results)
+   * - ``PRE_GLOBAL_ROUTE_TCL``
+     - hook
+     - asks pin access for one access point a pin, and bounds the repair after global routing at
+       300 iterations by wrapping ``repair_timing_helper``, because no flow variable bounds it and its
+       stock call runs until no path improves. It converged after 150 iterations in the bench's run
    * - ``CTS_CLUSTER_SIZE``, ``CTS_BUF_DISTANCE``
      - 8, 100 um
      - the Liberty fanout limit of 8 binds the tree's leaves, and the root needs a buffer distance
@@ -84,7 +90,7 @@ Settings
      - every Metal2 track crosses an access via in each cell column, so global routing keeps long
        vertical wires on Metal4. With 0.3 on Metal2 the detailed router's first pass left 10,945
        violations, most of them Metal2 shorts at access vias, and now leaves about 4,500
-   * - ``PRE_GLOBAL_ROUTE_TCL``, ``DETAILED_ROUTE_ARGS``
+   * - ``DETAILED_ROUTE_ARGS``
      - one access point a pin, at most 20 passes of the detailed router
      - pin access with the default of three took 952 s of wall time in global routing and 838 s
        in detailed routing on the former 58,000-cell logic, and with one it takes 36 s on the present
@@ -103,10 +109,14 @@ Settings
    * - ``CORE_UTILIZATION``, ``PLACE_DENSITY``
      - 50%, 0.65
      - a square core of about 0.74 mm a side
-   * - ``GPL_TIMING_DRIVEN``, ``SKIP_REPORT_METRICS``
-     - 0, 1
-     - placement by wire length alone, and no timing reports between the steps, which cost 100 to
-       180 CPU s on each placement step; the figures come from the final reports
+   * - ``GPL_TIMING_DRIVEN``
+     - 1
+     - global placement weights the critical nets, so the paths that cross the core start shorter.
+       Placed by wire length alone, the routed design missed setup at slow by 0.317 ns on 72edf6d
+   * - ``SKIP_REPORT_METRICS``
+     - 1
+     - no timing reports between the steps, which cost 100 to 180 CPU s on each placement step; the
+       figures come from the final reports
    * - ``NUM_CORES``, ``OR_SEED``
      - 2, 17
      - the CPU budget of a CI bench, and a fixed router seed

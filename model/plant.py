@@ -8,6 +8,7 @@ from .eye import NOISE_V, JITTER_S, peak_distortion_eye, pin_instants, wrap
 
 PRBS_SEED = 0x7F
 AGGRESSOR_SEED = 0x35
+AGGRESSOR_PHASE_UI = 0.25
 BUFFER_BITS = 4096
 WORDS_PER_STEP = 2
 GROUPS_PER_STEP = 4
@@ -164,8 +165,8 @@ class Slice:
         change = np.empty(tau.shape, dtype=np.int8)
         np.subtract(sent[:-1], sent[1:], out=change[0])
 
-        # Add the aggressor, half a UI after the victim's launch as in the lane
-        np.subtract(tau[0], 0.5 * ui, out=tau[1])
+        # Add the aggressor, a quarter UI after the victim's launch as in the lane
+        np.subtract(tau[0], AGGRESSOR_PHASE_UI * ui, out=tau[1])
         np.subtract(crossed[:-1], crossed[1:], out=change[1])
         edges = self._edges(tau, change)
         level = self.response.low + self.response.swing * sent[-1] + edges[0]

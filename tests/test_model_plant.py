@@ -188,7 +188,7 @@ def plain_levels(plant, times):
     start = plant.line[index[..., -1] - 1]
     level = plant.response.low + plant.response.swing * start + edges(plant.victim_tables, tau, change)
     change = plant.aggressor[bits % 127] - plant.aggressor[(bits - 1) % 127]
-    return level + edges(plant.aggressor_tables, tau - 0.5 * ui, change)
+    return level + edges(plant.aggressor_tables, tau - 0.25 * ui, change)
 
 
 def test_step_levels_equal_the_plain_superposition(corner, codes):

@@ -210,6 +210,11 @@ datasheet: $(SETUP) $(LAYOUT)
 	-signoff sim $(STUDIES) weak_long weak_short weak_model --corner tt,slow,fast -j 6 --out $(WEAK_RUN_FOLDER)
 	$(MAKE) datasheet-doc WEAK_RUN=$(WEAK_RUN_FOLDER)
 
+# Minutes of each bench in the last sign-off run (make signoff)
+.PHONY: run-cost
+run-cost:
+	$(PYTHON) -m measure.run_cost --run build/signoff/lane
+
 # CPU of the sign-off by bench, outside CI: each bench once at tt, scaled by its runs in CI
 .PHONY: cost
 cost: $(SETUP)

@@ -70,9 +70,9 @@ Settings
        move onto the built tree, repairs setup and hold, and legalises
    * - ``SKIP_INCREMENTAL_REPAIR``, ``SETUP_SLACK_MARGIN``
      - 0, 0.2 ns
-     - the stock flow repairs timing again on global-route parasitics, and runs no repair after
-       detailed routing, so the setup margin covers what the routed wires add. With no margin the
-       routed design missed setup at slow (see Results)
+     - the stock flow repairs timing again on global-route parasitics and runs no repair after
+       detailed routing, so the repair aims 0.2 ns past zero to leave room for what the routed wires
+       add. A run with no margin closed too (see Results), so the margin costs nothing today
    * - ``PRE_GLOBAL_ROUTE_TCL``
      - hook
      - asks pin access for one access point a pin, and bounds the repair after global routing at

@@ -102,8 +102,9 @@ def table(plan, measured, extras, reserve_minutes):
     for name, seconds in extras.items():
         total += seconds / 60.0
         lines.append(f"| {name} | {seconds:.0f} | 1 | {seconds / 60.0:.1f} |")
-    lines.append(f"| flow (reserved) | | | {reserve_minutes:.1f} |")
-    total += reserve_minutes
+    if reserve_minutes:
+        lines.append(f"| reserved | | | {reserve_minutes:.1f} |")
+        total += reserve_minutes
     lines.append(f"| total | | | {total:.1f} |")
     return "\n".join(lines), total
 
@@ -114,7 +115,7 @@ def main(argv=None):
     parser.add_argument("--config", required=True)
     parser.add_argument("--extra", action="append", default=[], metavar="NAME=COMMAND",
                         help="a command timed once, as CI runs it")
-    parser.add_argument("--reserve", type=float, default=20.0, help="CPU minutes reserved for the flow")
+    parser.add_argument("--reserve", type=float, default=0.0, help="CPU minutes reserved for what is not timed")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args(argv)

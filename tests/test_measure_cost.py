@@ -42,7 +42,11 @@ def test_table_sorts_by_minutes_and_adds_the_reserve():
     assert lines[2].startswith("| lane | 600 | 1 ")
     assert lines[3].startswith("| amp | 10 | 36 ")
     assert total == pytest.approx(10.0 + 6.0 + 2.0 + 2.0 + 20.0)
+    assert lines[-2] == "| reserved | | | 20.0 |"
     assert lines[-1] == f"| total | | | {total:.1f} |"
+    text, total = table(plan, {"amp": 10.0, "lane": 600.0, "logic": 60.0}, {"tests": 120.0}, 0.0)
+    assert "reserved" not in text
+    assert total == pytest.approx(10.0 + 6.0 + 2.0 + 2.0)
 
 
 def test_cpu_seconds_counts_the_children():

@@ -98,6 +98,73 @@ DCW 46, and the transistor lane, 2,167 transistors, carried 0 errors in 136 comp
 Its bench took 37.2 CPU minutes beside other runs. Every lane row held at this crossing except the lane
 bench's CPU, which is open at tt too.
 
+Lanes with the kit's mismatch
+-----------------------------
+
+``make lane-mismatch`` runs the long-route lane at tt and slow with the kit's mismatch sections on the
+whole transistor deck, at seeds 1, 2 and 3 (``LANE_MISMATCH_SEED``, benches ``mismatch_1`` to
+``mismatch_3`` of ``studies/lane.toml``). The model's block runs stay nominal, so each lane runs on the
+codes that the logic found on the nominal model of its corner (CCW 32 and DCW 19 at tt, CCW 7 and DCW 25
+at slow). The runs below are of commit 6d923bf, on the schematic with the extracted DQS45 leaf. Every
+lane carried its compared bits (136 at tt, 128 at slow) without error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, seed
+     - Centre error
+     - Centres of DQS0, 90, 180, 270
+     - Spacings from one UI, DQS0 to 90, 90 to 180, 180 to 270, 270 to 0
+     - DQS45 error
+     - Eye
+   * - tt, 1
+     - 20.3 ps
+     - +20.3, -9.7, +14.3, -17.3 ps
+     - +30.5, -24.6, +28.6, -34.5 ps
+     - 0.5 ps
+     - 313.5 mV, 0.927 UI
+   * - tt, 2
+     - 7.7 ps
+     - -6.2, +7.7, +1.7, -0.6 ps
+     - -12.0, +5.0, +0.2, +6.8 ps
+     - 10.6 ps
+     - 323.8 mV, 0.941 UI
+   * - tt, 3
+     - 8.5 ps
+     - +1.8, -4.2, -8.5, -5.0 ps
+     - +5.0, +5.3, -5.0, -5.3 ps
+     - 1.3 ps
+     - 327.0 mV, 0.932 UI
+   * - slow, 1
+     - 34.7 ps
+     - +34.7, -15.4, +22.3, -17.3 ps
+     - +47.3, -36.9, +42.6, -53.0 ps
+     - 0.2 ps
+     - 289.3 mV, 0.862 UI
+   * - slow, 2
+     - 13.7 ps
+     - -6.9, +13.7, -1.3, +10.7 ps
+     - -22.6, +12.8, -7.0, +16.8 ps
+     - 23.1 ps
+     - 303.0 mV, 0.882 UI
+   * - slow, 3
+     - 13.4 ps
+     - +5.1, -1.3, -13.4, -6.3 ps
+     - +6.4, +9.4, -6.4, -9.5 ps
+     - 4.9 ps
+     - 312.0 mV, 0.870 UI
+
+A centre is the middle of that phase's eye at VREF against its sampling instant, positive where the
+sampler decides ahead of the eye centre. The spacings of seed 1 alternate in sign, long from DQS0 to DQS90 and short from
+DQS90 to DQS180, which is the pattern of a duty error of the receiver passed on to the divider's I-to-Q
+spacing: up to 53 ps at slow, where the nominal slow lane of the same commit gave at most 5.2 ps
+(``signoff sim signoff/lane.toml lane_long --corner slow``). No training removes it, because one DCW
+moves all four data phases. Over 16 samples at slow the 50 ps row of the specification is likely to be
+crossed, so the strobe path's mismatch rows stay open (``signoff/pending``). Seed 2 shows the DQS45
+line mismatch instead, 23.1 ps at slow against the specification's 30. VREF moved by 2.15 and 2.21 mV
+over the compared bits with seed 3, above the 2 mV of the nominal lanes' own rows. Three seeds show
+the spread's shape and prove no yield.
+
 Time step
 ---------
 

@@ -186,7 +186,7 @@ model-cases:
 logic: $(SETUP)
 	signoff sim $(CONFIG) logic
 
-# Slice logic through the stock OpenROAD flow, outside the sign-off until it closes (build/flow)
+# Slice logic through the stock OpenROAD flow by hand, as the flow bench runs it (build/flow)
 .PHONY: flow
 flow:
 	tclsh flow/slice_logic.tcl

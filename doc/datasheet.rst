@@ -398,7 +398,9 @@ Registers
      - Pin p's alignment delay in bits (16 at the median pin's offset) and its PRBS7 phase
 
 The error counters also clear when the sequencer enters RESET. After DONE a pin within 2 codes of a rail
-hops one UI of codes the other way and moves its word by one bit, and HOPS counts these cycles.
+hops one UI of codes the other way, and HOPS counts these cycles. The pin's PRBS7 copy then steps 15
+or 17 bits instead of 16, for the bit that the hop repeats or skips, and its alignment delay, which
+OFFSET reads, moves by one. The logic does not yet hand out the pins' words, so no word moves.
 
 Results
 -------
@@ -417,11 +419,10 @@ not show a low error rate, and ngspice's devices are silent in transient, so the
 below is an estimate of the model at its stated noise and jitter.
 
 The sign-off lanes run the strong code only. The weak code's lane and model figures come from the lanes
-that ``make datasheet`` runs outside CI, here on commit 2b39006, before the logic was made smaller. With the
-logic bench's model parameters at 0.3 UI of skew, that logic and the present one train the same DCW on
-the long route at every corner and a CCW one step apart, because the replica loop keeps tracking through
-ALIGN, which is now longer. In the weak code the slice draws 3.89 pJ/bit at fast (schematic with the extracted DQS45 leaf), above the 3.6
-that the specification sets at the typical corner, where it draws 3.05. The Limit column gives the bound of the sign-off rows on the
+that ``make datasheet`` runs outside CI, here on commit 0637cbb, whose circuits, benches, model and logic
+are those of the sign-off run's commit. In the weak code the slice draws 3.92 pJ/bit at fast (schematic
+with the extracted DQS45 leaf), above the 3.6 that the specification sets at the typical corner, where it
+draws 3.05. The Limit column gives the bound of the sign-off rows on the
 figure, with the corner where a row holds at one corner only. Energy per bit counts the driver and
 receiver of one pin and a sixteenth of the strobe path and its transmitter.
 
@@ -462,8 +463,8 @@ Area
 ----
 
 Only the DQS45 delay pair and replica (``dqs45_lines``) are drawn so far. Their area is signoff's
-figure of the drawn leaf. The slice logic's area is the routed standard-cell area of the stock OpenROAD
-flow once its run exists. The other transistor blocks are not drawn, so their area is an estimate from the
+figure of the drawn leaf. The slice logic's area and cells are those of the routed design in the
+``flow`` bench of the sign-off run, fill cells left out. The other transistor blocks are not drawn, so their area is an estimate from the
 devices of the long-route lane at tt. Each block's device area (transistor gates, resistor and capacitor
 bodies, and the wells of the ESD diodes) is summed, and every transistor adds the area that a transistor
 of the drawn leaf takes beyond its gate. The estimate assumes that the other blocks pack like the drawn

@@ -7,7 +7,9 @@ changed the plan. A second round, also by reading, added cases S1 to S4. The fir
 by reading its netlists, benches and measurement code and by runs beyond the three corners, which gave
 cases L1 to L14. The second lane was reviewed in the same way, with scratch runs of the deserialiser and
 sampler benches at fast and of the ``dqs45`` bench at the crossed corners, which gave cases M1 to M8. The
-last column names the run that covers each case today, or says plainly what is still
+logic and the sign-off's cost were reviewed in the same way, with the logic synthesised module by module
+by the flow's own synthesis and long-route lanes run beyond the locked conditions, which gave cases N1
+to N7. The last column names the run that covers each case today, or says plainly what is still
 open. Its figures are from the schematic, in the runs that the README's results name.
 
 .. list-table::
@@ -37,7 +39,7 @@ open. Its figures are from the schematic, in the runs that the README's results 
      - high
      - Per-pin ``code_reg`` at the lines, clocked by the pin's own phase.
      - ``dcdl_switch`` bench toggles 31/32, 47/48 and 15/16 through ``code_reg`` with clocks running (row
-       ``dcdl_code_switch``, half a step at every corner). Still open at 0.88 to 1.10 steps, see L10.
+       ``dcdl_code_switch``, half a step at every corner). Still open at 0.87 to 1.09 steps, see L10.
    * - R4
      - Reach judged against a fixed latency fails 3 of 8 power-ups at 0.3 UI skew, and lets a 5 UI pin pass.
      - high
@@ -49,7 +51,7 @@ open. Its figures are from the schematic, in the runs that the README's results 
      - high
      - Two-stage retiming, DQS180 and DQS270 decisions on the next DQS90, then all on DQS0.
      - ``deser`` bench with five real samplers at 10 mV, printing each retime stage's slack at every
-       corner (row ``deser_retime_slack``). The worst is 188 ps at slow.
+       corner (row ``deser_retime_slack``). The worst is 229.5 ps at slow.
    * - R6
      - ``logic.unreachable_missed`` reads 0 when no such case runs, and the lane could use codes from a
        failed training.
@@ -94,7 +96,7 @@ open. Its figures are from the schematic, in the runs that the README's results 
      - medium
      - The deserialiser clocks through its own buffer, and the other lines carry equal dummy loads.
      - The lane prints each phase's centre error and the spacing of the four data phases at the sampler
-       clock pins. At slow the spacings are +3.7, +2.1, +0.6 and -6.6 ps from one UI.
+       clock pins. At slow the spacings are +3.3, +1.2, +0.7 and -5.2 ps from one UI.
    * - R13
      - Two routes in series in one run exceed the run time-out at 5 s a bit.
      - low
@@ -106,7 +108,7 @@ open. Its figures are from the schematic, in the runs that the README's results 
      - high
      - Both loops keep running after DONE, and the skew filter holds only while there are no votes.
      - ``logic`` bench: the strobe delay drifts by 100 ps over 20 us after DONE with no PRBS error and at
-       most 19.5 ps of sampling error on the tt model.
+       most 18.6 ps of sampling error on the tt model.
    * - S2
      - Pins one bit apart straddle rotation 15 and 0, and are reported beyond reach or misaligned by a word.
      - high
@@ -136,7 +138,7 @@ open. Its figures are from the schematic, in the runs that the README's results 
      - high
      - The sampler bench measures its aperture delay by bisecting a data step, both polarities. The lane
        folds the eye at the pin crossing plus that delay, and DCW comes from the logic on the model.
-     - ``sampler`` bench prints ``aperture_ps`` at every corner (61 to 66 ps at tt). ``measure.lane`` takes
+     - ``sampler`` bench prints ``aperture_ps`` at every corner (43.7 ps at tt). ``measure.lane`` takes
        ``--aperture``, and a measurement test moves the centre by exactly the delay given.
    * - L2
      - The strobe receiver's 1.5/0.13 um mirrors give about 17 mV of offset, and mismatch gave 30 ps of
@@ -149,22 +151,23 @@ open. Its figures are from the schematic, in the runs that the README's results 
      - The sampling-centre budget's random terms exceed their allowance where measured.
      - high
      - Rows for each term, and the model's budget from measured terms.
-     - ``dcdl_delay_spread`` (4.7 ps at code 32 over 16 samples), ``sampler_aperture_spread`` (3.7 ps
+     - ``dcdl_delay_spread`` (4.67 ps at code 32 over 16 samples), ``sampler_aperture_spread`` (0.89 ps
        over 30 samples), ``strobe_*_mismatch`` (open). The model prints each term and names the ones that are still allowances.
    * - L4
      - The lane cost 13 to 15 CPU seconds a bit and CI took 75 minutes on 8 cores.
      - high
      - A maximum step from a convergence study, fewer devices, no placement run, and cost figures.
-     - The lane prints ``devices``, ``timepoints_per_bit``, ``cpu_seconds_per_bit`` and
-       ``bench_cpu_minutes`` (rows ``lane_timepoints`` and ``lane_cpu``). 2,167 transistors, 117.6
-       timepoints and 9.3 CPU seconds a bit at tt in the sign-off run of 09d0edb. The lane bench is still
-       over its 25 minutes (37.3), see the README.
+     - The lane prints ``devices``, ``timepoints_per_bit``, ``bench_timepoints``,
+       ``cpu_seconds_per_bit`` and ``bench_cpu_minutes`` (rows ``lane_devices``, ``lane_timepoints``
+       and ``lane_bench_timepoints``). 2,280 transistors, 43.5 timepoints and 3.42 CPU seconds a bit at tt,
+       and 11.2 CPU minutes for the ``lane_long`` bench, in the sign-off run of c7ed98c. The whole
+       ``.ci/run`` of that commit took 30 minutes on 8 cores.
    * - L5
      - The samplers were a two-stage comparator, not the StrongARM of the specification, and missed their
        targets.
      - high
      - A PMOS-input StrongARM with an SR-style output, sized for 250 ps at slow.
-     - ``sampler`` bench, row ``sampler_resolve``: open at 476 ps at slow after the recorded attempts.
+     - ``sampler`` bench, row ``sampler_resolve``: open at 453 ps at slow after the recorded attempts.
    * - L6
      - The aggressor ran at one fixed phase, which may not be the worst.
      - medium
@@ -192,14 +195,14 @@ open. Its figures are from the schematic, in the runs that the README's results 
      - The +-8 vote counter dithers at lock, and every DCW step passes ``code_reg`` with edges in flight.
      - high
      - A dead band after DONE and a code-change displacement under half a step.
-     - ``logic`` bench counts DCW changes per 10 us with balanced votes (0.031 per pin). The displacement is
-       open, row ``dcdl_code_switch``.
+     - ``logic`` bench counts DCW changes per 10 us with balanced votes (none in the sign-off run of
+       c7ed98c). The displacement is open, row ``dcdl_code_switch``.
    * - L11
      - A pin trained near a rail runs into it when the strobe path slows after DONE.
      - high
      - A hop of one UI of codes with a shift of the bit offset in the same word.
-     - ``logic`` bench on the fast model: a pin trained at code 4 with +80 ps of strobe delay over 20 us hops
-       once, with no PRBS error and at most 9.9 ps of sampling error.
+     - ``logic`` bench on the fast model: a pin trained at code 5 with +80 ps of strobe delay over 20 us hops
+       once, with no PRBS error and at most 9.6 ps of sampling error.
    * - L12
      - The model closed the edge loop at the clock pins.
      - high
@@ -229,20 +232,18 @@ open. Its figures are from the schematic, in the runs that the README's results 
      - ``scripts/lane.tcl`` has no shared folder, and each lane bench prints ``block_cpu_minutes``. The
        table study in ``doc/studies.rst`` compares the tables from weights with the full sweeps (at most
        0.93 ps on the DQS45 line, 1.95 ps on the replica gap, 3.3 ps on the delay line) and finds the same
-       CCW and DCW within one step. In the sign-off run of 279ebe2 the lane benches' block runs took
-       2.52 to 2.71 CPU minutes at every corner, against 3.
+       CCW and DCW within one step. In the sign-off run of c7ed98c the lane benches' block runs took
+       2.29 to 2.48 CPU minutes at every corner, against 3.
    * - M2
      - The slice logic is 57,760 cells after the clock tree, with -8.0 ns of setup slack at slow.
      - high
      - A window limited to the reach, one shared PRBS phase search and a ranked ALIGN search.
-     - Open, with the flow rows in ``signoff/pending``. The sequencer ranks one pin at a time through a
-       shared multiplier, four registered cycles a pin, each pin's checker compares against its own
-       PRBS7 copy instead of a delayed word, the skew filter shares its training and tracking
-       registers and registers its votes and step request, and the error counts and read address
-       are registered. The logic is about 20,000 cells in the stock flow, which routes it with no
-       violation and misses setup at slow by 0.32 ns. The ``flow`` bench stays out of the sign-off
-       because the flow takes 34 CPU minutes against its 20 (``doc/flow.rst``, run of 72edf6d). The
-       ``logic`` bench passes every case.
+     - The sequencer ranks one pin at a time through a shared multiplier, four registered cycles a pin,
+       each pin's checker compares against its own PRBS7 copy instead of a delayed word, the skew filter
+       shares its training and tracking registers and registers its votes and step request, and the
+       error counts and read address are registered. The ``flow`` bench routes the 19,940 cells of the
+       flow's synthesis (21,079 routed) and meets its five rows in the sign-off run of c7ed98c (N1).
+       The ``logic`` bench passes every case. The aim of 8,000 cells stays open.
    * - M3
      - The strobe receiver and divider give up to 77 ps of duty and I-to-Q error over 16 mismatch samples.
      - high
@@ -256,7 +257,7 @@ open. Its figures are from the schematic, in the runs that the README's results 
        output pull-downs one inverter away from the latch nodes, and twice the VREF capacitor.
      - ``sampler`` bench at every corner, rows ``sampler_offset_nominal`` (at most 2 mV),
        ``sampler_kick_pad`` and ``sampler_kick_ref`` (at most 3 mV) and ``deser_errors``, all met in the
-       sign-off run of 7119302. The ``deser`` bench at the four crossings reads no wrong word
+       sign-off run of c7ed98c (0.78, 2.51 and 1.92 mV at worst, at fast). The ``deser`` bench at the four crossings reads no wrong word
        (``doc/studies.rst``).
    * - M5
      - The ``sampler`` bench could not see a trip level or a resolve time that depends on the last
@@ -275,12 +276,10 @@ open. Its figures are from the schematic, in the runs that the README's results 
      - The whole ``.ci/run`` took 426 CPU minutes, and the lane 8.9 CPU seconds a bit.
      - high
      - Fewer devices, no breakpoints, fewer start-up bits, cheaper block runs and benches.
-     - The README's CPU table, from ``make cost`` on 279ebe2 (196.1 CPU minutes with the flow's 20), and
-       rows ``lane_cpu`` and ``lane_timepoints``. In the sign-off run of 279ebe2 the ``lane_long`` bench
-       took 14.6 CPU minutes at tt and the lane 4.64 CPU seconds a bit, and in that of efdd737 15.0 and
-       4.73. The whole ``.ci/run`` of efdd737 took 175 CPU minutes and 28 minutes on 8 cores, and that of
-       e3ee7c2 170 and 27. The flow bench, whose 20 minutes are reserved, is not in the sign-off,
-       because the flow took 34 CPU minutes in its run of 72edf6d.
+     - Rows ``lane_bench_timepoints``, ``lane_devices`` and ``lane_timepoints`` gate the lane bench by
+       counts (N4). The README's cost table gives each bench's minutes from the sign-off run of
+       c7ed98c, and the whole ``.ci/run`` of that commit took 151 CPU minutes and 30 minutes
+       on 8 cores, the ``flow`` bench included.
    * - M8
      - ``lane_timepoints`` was held at 130 against 82.4 reached, and the eye plot's aperture was typed into
        the Makefile.
@@ -288,3 +287,56 @@ open. Its figures are from the schematic, in the runs that the README's results 
      - Rows at the value reached plus 10 %, and plots that read every figure from their run.
      - ``lane_timepoints`` at 49.4 (44.9 reached on commit 96175ab). ``make plots`` folds the eye on the
        supply, first compared instant and aperture that the lane printed in its own log.
+   * - N1
+     - The logic was about 20,000 cells after the flow's synthesis. The flow took 34 CPU minutes and
+       missed setup at slow by 0.32 ns on a path across the core, because placement was not timing-driven
+       and the repair after global routing was skipped, so the ``flow`` bench and five rows of the
+       specification stood outside the sign-off.
+     - high
+     - The ``flow`` bench in the sign-off with timing-driven placement, the repair after global routing
+       bounded at 300 iterations by a hook around ``repair_timing_helper``, and a 0.2 ns setup margin.
+       Then at most 8,000 cells, by sharing what is the same for every pin.
+     - The ``flow`` bench of ``signoff/lane.toml`` and its rows ``flow_setup_slow``, ``flow_hold_slow``,
+       ``flow_setup_fast``, ``flow_hold_fast`` and ``flow_drc``, met in the sign-off run of c7ed98c
+       (setup +0.569 and +1.322 ns, hold +0.265 and +0.104 ns at slow and fast, no violation). ``doc/flow.rst`` gives each setting and the runs behind it. The cell count
+       stays open: 21,079 routed cells against 8,000.
+   * - N4
+     - ``lane_cpu`` limited the lane bench by CPU seconds. With the same circuits and benches the
+       ``lane_long`` bench at tt took 15.0 CPU minutes on one machine (efdd737) and 7.7 on another
+       (c0c08c2), so a landing could pass or fail on the machine and its load.
+     - medium
+     - Count rows at tt at the value reached plus 10 %: the summed transient timepoints of every ngspice
+       run of the bench, and the lane's transistors. CPU minutes are printed and recorded, ungated.
+     - Rows ``lane_bench_timepoints`` (22,618, for 20,562 reached at tt on 6d923bf) and
+       ``lane_devices`` (2,508, for 2,280), beside ``lane_timepoints``. ``lane_cpu`` is gone. The
+       README's cost table gives each bench's minutes from the sign-off run of c7ed98c on 8 cores.
+   * - N5
+     - Long-route lanes with the kit's mismatch put the sampling point 13.6 to 36.1 ps from the eye
+       centre at tt and 37.2 and 45.7 ps at slow, with the data phases up to 74 ps from one UI apart,
+       because the strobe path's duty and I-to-Q errors pass to all four phases alike.
+     - high
+     - Duty and I-to-Q errors of the strobe path at most 10 ps over 16 samples at tt and slow.
+     - Open, rows ``strobe_duty_mismatch`` and ``strobe_iq_mismatch`` in ``signoff/pending``. ``make
+       lane-mismatch`` runs the lane study at three seeds at tt and slow (``doc/studies.rst``, commit
+       6d923bf): no error, centre errors up to 20.3 ps at tt and 34.7 ps at slow, spacings up to
+       53.0 ps from one UI.
+   * - N6
+     - The pulse deck loaded the DQ pad with 6 fF a sampler, the former sampler's input, against 11.7 fF
+       for a preamplifier, so the model's DQ crossing was 1 to 2 ps early and DQS45 was trained early
+       by as much.
+     - low
+     - The pulse deck loads each pad with the five samplers themselves.
+     - ``bench/pulse.sp`` (one sampler instance with ``m=5``, clock held low, and its VREF ladder). In
+       the sign-off run of c7ed98c the lanes' predicted and measured DQS45 offsets lie within
+       4.9 ps (short route at slow; the long route within 2.6 ps) of each other at every corner.
+   * - N7
+     - Records contradicted each other or the runs: the README's results from an older run than the
+       newest, the lane bench's CPU listed as open with no row behind it, the aperture spread given as
+       3.7 ps and as 0.9 ps, a datasheet line on a hop that moves the word by one bit, a plant comment
+       on the aggressor's phase, and generated results that named a scratch folder.
+     - low
+     - One sign-off run behind the README's table, the datasheet and this table, named by commit, and
+       each line corrected.
+     - The sign-off run of c7ed98c is behind the README's results, the datasheet's generated tables
+       and this table. The plant now puts the aggressor a quarter UI after the victim, as the lanes do,
+       and ``tests/test_model_plant.py`` holds it to that.

@@ -797,16 +797,20 @@ More than one access point a pin
 Flow over CI's CPU
   On the logic of about 20,000 cells the script took 2,227, 1,848 and 2,051 CPU s in its runs on 07c049e,
   235f877 and 72edf6d (``doc/flow.rst``), against 20 CPU minutes. Each run's detailed router made five
-  passes of 4 to 7 CPU minutes, and the passes after the first cost about as much as the first. The
-  bench stays out of the sign-off until the logic is near 8,000 cells.
+  passes of 4 to 7 CPU minutes, and the passes after the first cost about as much as the first. With
+  timing-driven placement and the bounded repair after global routing the router needed four passes,
+  and the bench now runs in the sign-off (1,203 CPU s in the sign-off run of c7ed98c). The plan's CPU
+  budget is now held by counts, and the logic's size stays the lever on the flow's cost.
 
 Long wires after routing at slow
   After the pipelining, the routed design missed setup at slow by about 0.3 ns on whichever path crossed
   the core: the UI register to the pins' DCW adders (-0.81 ns on 235f877), then the read selection of
   the pins' counters (-0.32 ns on 72edf6d), and, in a scratch variant with a third read stage, the
   sequencer's ``search_start`` to the pins' PRBS7 copies (-0.33 ns). The repair after the tree sees
-  these paths as met on placement parasitics, and the repair after global routing is skipped, so weak
-  cells stay on long wires. The third read stage was not kept.
+  these paths as met on placement parasitics, and the repair after global routing was skipped, so weak
+  cells stayed on long wires. The third read stage was not kept. Timing-driven placement and the repair
+  on global-route parasitics, bounded at 300 iterations with a 0.2 ns margin, close it: +0.569 ns at
+  slow in the sign-off run of c7ed98c, on the same logic.
 
 Measurement
 -----------
@@ -855,6 +859,7 @@ row's bench. Those still unmet are listed in ``signoff/pending`` with their best
 
 ``dcdl`` bench cost (an aim of 25 CPU seconds at tt, 58 today)
   Each run is a scratch copy of the bench at tt, compared code by code with the bench or with a 2 ps run.
+
   1. One rising edge a code at 640 MHz, the code settled 200 ps before it: steps moved by up to 2.2 ps at
      tt and 25 ps at slow, where the delay at code 63 (1.78 ns) is longer than a period, so a change always
      meets an edge in flight.
@@ -871,6 +876,7 @@ row's bench. Those still unmet are listed in ``signoff/pending`` with their best
 ``dcdl_switch`` bench cost (an aim of 90 CPU seconds at tt)
   The smooth phase sources and a start two cycles earlier brought the bench from 316 to 187 CPU seconds
   at tt on a loaded machine (1.045 steps against 1.051).
+
   1. Three cycles between changes: the first steady edge after a change ends too close to the next one at
      slow. Taken from the bench's own run at slow, it would end 67, 383, 78, 2, 444 and 366 ps before the
      next register change of the six judged changes.
@@ -935,6 +941,10 @@ row's bench. Those still unmet are listed in ``signoff/pending`` with their best
   7. The block runs of attempts 5 to 7 above (2.64 CPU minutes at tt): 14.6 CPU minutes at tt in the
      sign-off run of 279ebe2, the lane at 4.64 CPU seconds a bit. The row is met.
 
+  The row was later replaced by count rows, because the same bench took 15.0 CPU minutes on one
+  machine and 7.7 on another: ``lane_bench_timepoints`` and ``lane_devices`` (see the design review's
+  N4).
+
 ``ci_cpu`` (the whole sign-off within 200 CPU minutes, 20 of them for the flow)
   ``make cost`` times each bench once at tt and scales it by its runs in CI (corners, mismatch samples
   and fault reruns).
@@ -975,6 +985,9 @@ row's bench. Those still unmet are listed in ``signoff/pending`` with their best
   The whole ``.ci/run`` of d65240d in a fresh clone took 166 CPU minutes and 26 minutes on 8 cores,
   and that of efdd737, with the pulse deck back on a ramped start, 175 CPU minutes and 28 minutes, 195
   with the flow's reserve. The aim is met while the flow bench is not in the sign-off, with little room.
+
+  With the ``flow`` bench in the sign-off, the whole ``.ci/run`` of c7ed98c took 151 CPU minutes and
+  30 minutes on 8 cores, the flow's 20 included.
 
 ``strobe_duty_mismatch`` and ``strobe_iq_mismatch`` (10 ps over 16 samples)
   1. Larger mirrors (L 0.5 um at fifteen times the area, three times the tail current, with or without a

@@ -145,9 +145,9 @@ one period by ``set_max_delay -ignore_clock_latency``, and their removal and hol
 Results
 -------
 
-The figures below come from one run of the script on commit 72edf6d,
-``SIGNOFF_DIR=/tmp/fl7 tclsh flow/slice_logic.tcl``, on two cores of a machine that ran another flow and
-the ``logic`` bench beside it. It ran from the RTL to the final reports and the GDS, and
+The figures below come from the ``flow`` bench of the sign-off run of commit c7ed98c, in the whole
+``.ci/run`` of that commit in a fresh clone on an 8-core machine, with other benches of the sign-off
+beside it for the first half of the run. The flow ran from the RTL to the final reports and the GDS, and
 ``flow/reports.py`` read every figure.
 
 .. list-table::
@@ -157,25 +157,25 @@ the ``logic`` bench beside it. It ran from the RTL to the final reports and the 
      - Value
      - Where it was read
    * - Cells after synthesis
-     - 19,940, 278,700 um\ :sup:`2`
+     - 19,940, 278,678 um\ :sup:`2`
      - ``synth_stat.txt``
    * - Cells of the routed design, fill left out
-     - 22,543, 326,853 um\ :sup:`2`
+     - 21,079, 311,912 um\ :sup:`2`
      - ``6_report.log``
    * - Worst setup slack, slow and fast
-     - -0.317 ns and +1.314 ns
+     - +0.569 ns and +1.322 ns
      - ``6_setup_slow.rpt``, ``6_setup_fast.rpt``
    * - Worst hold slack, slow and fast
-     - +0.242 ns and +0.092 ns
+     - +0.265 ns and +0.104 ns
      - ``6_hold_slow.rpt``, ``6_hold_fast.rpt``
    * - Detailed-route violations
-     - 0 (4,250, 363, 260, 1 and 0 after the five passes)
+     - 0 (3,847, 319, 301 and 0 after the four passes)
      - ``5_2_route.log``
    * - CPU and wall time
-     - 2,051 CPU s (34 minutes), 1,152 s
+     - 1,203 CPU s (20.1 minutes), 704 s
      - ``/usr/bin/time`` around ``make``
 
-CPU and wall time of each step, from the step logs:
+CPU and wall time of the main steps, from the step logs:
 
 .. list-table::
    :header-rows: 1
@@ -184,35 +184,39 @@ CPU and wall time of each step, from the step logs:
      - CPU s
      - Wall s
    * - synthesis (Yosys, ABC)
-     - 51
-     - 49
-   * - floorplan, tap cells, grid
-     - 14
-     - 12
-   * - global placement (with the pass without pins)
-     - 51
-     - 38
-   * - resizing, detailed placement
-     - 50
-     - 45
+     - 30
+     - 29
+   * - timing-driven global placement
+     - 99
+     - 76
    * - clock tree and its repair
-     - 125
-     - 62
-   * - global routing, antenna repair
-     - 228
-     - 122
+     - 32
+     - 24
+   * - global routing, its repair and antenna repair
+     - 151
+     - 82
    * - detailed routing
-     - 1,435
-     - 740
-   * - fill cells, final report with extraction, GDS
-     - 45
-     - 37
+     - 782
+     - 399
+   * - final report with extraction
+     - 22
+     - 17
 
-The detailed router's five passes took 410, 422, 257 and 221 CPU s and under 1 for the last, more than
-in the run of 07c049e because the machine was busier. The passes after the first cost about as much as
-the first, although the third started from 363 violations.
+The repair after the tree leaves no setup violation on placement parasitics. On global-route
+parasitics, with the 0.2 ns margin, 115 endpoints started below it at -0.604 ns. The bounded repair
+stopped after 150 of its 300 iterations at +0.035 ns with 48 buffers inserted and 53 cells resized, so
+the bound was not reached. The routed design then closes with 0.569 ns to spare at slow.
 
-Earlier runs of the script, each on two cores:
+A scratch run of the same script with no setup margin (``SETUP_SLACK_MARGIN = 0``) on commit 6d923bf,
+beside six lane simulations, left -0.128 ns on global-route parasitics after its repair, and the routed
+design still closed at +0.536 ns at slow, +1.322 ns at fast, with hold at +0.275 and +0.107 ns and no
+violation, on 21,056 cells in 1,634 CPU s. Global-route parasitics overstate these paths, so the margin
+is not needed today. It stays as a guard for what the router adds on a changed logic, at no measured
+cost. The same settings on 6d923bf, beside five other simulations, took 1,726 CPU s for the same
+figures as the sign-off run, so the flow's CPU moves by about 40 % with the load on the machine.
+
+Runs of the script, each on two cores (placement by wire length alone and no repair after global
+routing before c7ed98c):
 
 .. list-table::
    :header-rows: 1
@@ -242,24 +246,17 @@ Earlier runs of the script, each on two cores:
      - -0.317 ns, from the read address through the 256-bit read selection
      - 0
      - 2,051
+   * - c7ed98c
+     - the same logic, with timing-driven placement and the bounded repair after global routing
+     - +0.569 ns
+     - 0
+     - 1,203
 
 What stands open
 ----------------
 
-The setup slack at the slow corner misses by 0.32 ns, on the register read's selection of one of
-the 16 pins' counters, whose inputs lie across the whole core. The repair after the tree works on 5%
-of the failing endpoints on placement parasitics, and the incremental repair after global routing is
-skipped, so no step resizes the weak cells that drive its long wires. A scratch variant with a third
-register stage in the read (every figure of the ``logic`` bench unchanged) took that path off, and the
-routed design then missed by 0.326 ns on the next long wire, from the sequencer's ``search_start`` to the
-16 pins' PRBS7 copies, in 1,565 CPU s with 0 violations. Paths that cross the core therefore need a
-bounded repair on the routed wires rather than one more register each.
-
-The flow takes 34 CPU minutes against CI's 20, so its bench stays out of the sign-off. Detailed
-routing alone takes 24, in five passes of 4 to 7 minutes each, because the first pass still leaves
-about 4,200 violations at the access vias of small cells with one access point a pin. The steps ahead of
-it take 9 CPU minutes, of which global routing with its own pin access takes 4. The router's time
-follows the cell count, so the logic must come to about half its size, near the 8,000 cells that the
-plan aimed at, before the flow fits. The 16 skew filters are the largest part (426 cells each in a
-flat synthesis at slow), then the pins' capture and PRBS7 copies (about 230 each) and their error
-counters (about 200 each).
+The logic is 19,940 cells after the flow's synthesis, against the 8,000 that the plan aims at. The
+routed design closes both corners, but detailed routing takes about two thirds of the flow's CPU, and its
+cost follows the cell count. The 16 skew filters are the largest part (426 cells each in a flat
+synthesis at slow), then the pins' capture and PRBS7 copies (about 230 each) and their error counters
+(about 200 each).

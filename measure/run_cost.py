@@ -41,13 +41,15 @@ def wall_span(folder, started):
 
 def run_cost(folder):
     """Seconds of one run folder and how they were measured: 'cpu' where printed, else 'wall'."""
-    commands = sorted(folder.glob("*.log.cmd"))
-    if len(commands) != 1:
-        raise MeasureError(f"{folder}: {len(commands)} command files, not one")
-    command = commands[0]
-    log = command.with_suffix("")
+    for name in ("command.log", "run.log"):
+        command = folder / f"{name}.cmd"
+        if command.is_file():
+            break
+    else:
+        raise MeasureError(f"{folder}: no command file of a run")
+    log = folder / name
     if not log.is_file():
-        raise MeasureError(f"{folder}: no {log.name}, so the run did not end")
+        raise MeasureError(f"{folder}: no {name}, so the run did not end")
     cpu = printed_cpu(log)
     if cpu is not None:
         return cpu, "cpu"

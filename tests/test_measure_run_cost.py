@@ -85,10 +85,20 @@ def test_a_garbled_cpu_figure_fails(tmp_path):
         run_cost(folder)
 
 
-def test_a_folder_with_two_command_files_fails(tmp_path):
-    folder = deck_run(tmp_path / "deser" / "tt", 1000.0, 1100.0)
+def test_a_post_step_counts_inside_its_run(tmp_path):
+    print("deck run from 1000 to 1100 s, then its post step writes at 1130 s")
+    folder = deck_run(tmp_path / "channel" / "tt", 1000.0, 1100.0)
+    for name, when in (("post.log.cmd", 1101.0), ("post.log", 1130.0)):
+        (folder / name).write_text("x\n")
+        os.utime(folder / name, (when, when))
+    assert run_cost(folder) == (pytest.approx(130.0), "wall")
+
+
+def test_a_folder_without_a_command_file_fails(tmp_path):
+    folder = tmp_path / "deser" / "tt"
+    folder.mkdir(parents=True)
     (folder / "post.log.cmd").write_text("python3\n")
-    with pytest.raises(MeasureError, match="2 command files"):
+    with pytest.raises(MeasureError, match="no command file"):
         run_cost(folder)
 
 

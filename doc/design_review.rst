@@ -300,6 +300,20 @@ open. Its figures are from the schematic, in the runs that the README's results 
        ``flow_setup_fast``, ``flow_hold_fast`` and ``flow_drc``, met in the sign-off run of c7ed98c
        (setup +0.569 and +1.322 ns, hold +0.265 and +0.104 ns at slow and fast, no violation). ``doc/flow.rst`` gives each setting and the runs behind it. The cell count
        stays open: 21,079 routed cells against 8,000.
+   * - N2
+     - The logic hands out no data. The pins' words feed the filters and checkers and never leave
+       ``slice_logic``, and each pin's alignment delay is a count that delays nothing.
+     - high
+     - A registered ``data`` port of 16 words, each aligned to the median pin over the reach and hop range.
+     - Open. No data port is built yet.
+   * - N3
+     - A hop moves the pin's PRBS7 copy in the cycle after DCW changes, while the new code reaches the
+       captured words one to three cycles later, so copy and data disagree for up to three words. The
+       logic bench's plant applies a new DCW within the same cycle, so ``rail_hop`` cannot see it.
+     - medium
+     - Move the copy and the alignment at the word where the new code lands, with the latency measured on
+       transistors, and give the plant that latency.
+     - Open. ``rail_hop`` still runs with a plant that applies DCW in the same cycle.
    * - N4
      - ``lane_cpu`` limited the lane bench by CPU seconds. With the same circuits and benches the
        ``lane_long`` bench at tt took 15.0 CPU minutes on one machine (efdd737) and 7.7 on another

@@ -509,6 +509,13 @@ Pulse deck loaded by the former sampler's input
   short-route ones 0.9 to 1.2 ps. Five separate instances gave the same crossings within 0.01 ps at
   47 CPU s against 20.
 
+Plant's aggressor half a UI after the victim
+  The logic bench's plant added the aggressor's crosstalk half a UI after the victim's launch, while the
+  lanes drive it a quarter UI after, the worst phase of the aggressor sweep, so the codes trained on the
+  model met another crosstalk than the transistors. The plant now uses a quarter UI, and the plant test's
+  own superposition is written with the same phase. The logic bench passed every case after the change,
+  and the lanes of the sign-off run of c7ed98c trained the same CCW and DCW as those of 6d923bf.
+
 Pulse deck without breakpoints
   To cut the pulse deck's cost, its sources were made B sources, which set no breakpoints. Against a
   run of the same deck at a 2 ps step at tt, the 10 ps deck's pad crossings lie 0.66 to 0.91 ps late.
@@ -820,6 +827,13 @@ Lane CPU from ngspice's analysis time
   time, so the sign-off run of 7119302 printed 6.65 CPU seconds a bit at tt while eight runs shared the
   cores, where the bench's own kernel CPU gave about 4.9. The lane now takes its CPU from the kernel's
   counts of the script and the programs it waited for, as the bench total already did.
+
+Run cost refused a bench with a post step
+  ``measure.run_cost`` first took a run folder with more than one command file for a broken one, and
+  stopped at the ``channel`` bench of the sign-off run of c7ed98c, whose post step writes
+  ``post.log.cmd`` beside ``run.log.cmd``. A run now starts at its ``run.log.cmd`` or
+  ``command.log.cmd`` and ends at the last file in its folder, the post step's included, and a test
+  covers that case.
 
 Eye plot refused the shorter lane
   ``make plots`` stopped on the slow lane of 7119302 because ``measure.plot_eye`` still needed 130

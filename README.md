@@ -91,7 +91,7 @@ long-route eye at slow was 273.2 mV and 0.871 UI, and the energy was 3.05 pJ/bit
 [doc/training_trace.png](doc/training_trace.png), both drawn by `make plots` from the run of c7ed98c.
 
 Outside CI, `make lane-mismatch` ran the long-route lane with the kit's mismatch at three seeds at tt and
-slow on 6d923bf ([doc/studies.rst](doc/studies.rst)). Every lane carried its bits without error, but
+slow on 6d923bf, on the schematic with the extracted DQS45 leaf ([doc/studies.rst](doc/studies.rst)). Every lane carried its bits without error, but
 the sampling point lay up to 34.7 ps from the eye centre at slow, with the four data phases up to 53 ps
 from one UI apart, which is the strobe path's open mismatch.
 
@@ -157,8 +157,8 @@ command file to its last file, which on 8 cores with one thread a run stands for
 
 In that run the `lane_long` bench took 11.2 CPU minutes at tt, 2.35 of them block runs, and the lane
 3.42 CPU seconds a bit at 43.5 timepoints a bit on 2,280 PSP transistors at a 10 ps maximum step. The
-flow took 1,203 CPU s there, and 1,726 CPU s in a run of the same commit's script beside five other
-simulations, so every figure in this table moves with the machine and its load. On a machine with 2
+flow took 1,203 CPU s there, and 1,726 CPU s in a `signoff sim` run of the same script on 6d923bf
+beside five other simulations, so every figure in this table moves with the machine and its load. On a machine with 2
 cores the same CPU would take about 76 minutes of CI's 120, with the flow's two threads and the longest
 lane bench (12.3 CPU minutes) as the tail.
 
@@ -272,22 +272,22 @@ unless another run is named.
 
 - The sampler resolves 10 mV in 453 ps at slow against 250 ps, after the attempts recorded in
   [doc/failures.rst](doc/failures.rst). The deserialiser's retime slack holds with it. Its static
-  preamplifiers draw 1.9 mW for the five samplers at tt, which brought the energy from 2.53 to
-  3.10 pJ/bit against 3.6.
+  preamplifiers draw 1.93 mW for the five samplers at tt (the `sampler` bench, recorded in the design
+  failures), and the pin takes 3.10 pJ/bit against 3.6.
 - The strobe receiver meets its duty and I-to-Q rows at every corner, but with the kit's mismatch 16
   samples give up to 77 ps, against 10 ps. This is the largest open term of the sampling-centre budget,
   and lanes with the kit's mismatch put the sampling point up to 34.7 ps from the eye centre at slow
   (three seeds, `make lane-mismatch` on 6d923bf).
 - An edge in flight when DCW changes lands about one step from both codes' delays, against half a step.
-- The VREF capacitor is twice its former size, and the lane's VREF drift over the compared bits rose from
-  0.64 to 1.77 mV at fast, against 2 mV.
+- The VREF capacitor is twice its former size, and the lane's VREF drift over the compared bits is
+  1.77 mV at fast, against 2 mV.
 - The logic is 19,940 cells after the flow's synthesis against the 8,000 that the plan aims at. The
   flow closes it at both corners, but its detailed routing takes about two thirds of the flow's 20 CPU
   minutes in the sign-off, and that cost follows the cell count.
 - ngspice 45 in batch mode exits with status 0 after `quit 1`. A deck that stops on a failed measure
   is still caught, because its figures are missing and the script or `signoff` fails on that.
-- The five delay lines draw about 5 mW a pin at tt, five times the first lines, because their delay spread
-  at code 32 needed 0.2 um channels and wider stages.
+- The receive slice draws 6.76 mW on its core supply at tt in the long-route lane, most of it in the five
+  delay lines, whose delay spread at code 32 needed 0.2 um channels and wider stages.
 
 ## Layout of the project
 

@@ -278,8 +278,8 @@ open. Its figures are from the schematic, in the runs that the README's results 
      - Fewer devices, no breakpoints, fewer start-up bits, cheaper block runs and benches.
      - Rows ``lane_bench_timepoints``, ``lane_devices`` and ``lane_timepoints`` gate the lane bench by
        counts (N4). The README's cost table gives each bench's minutes from the sign-off run of
-       c7ed98c, and the whole ``.ci/run`` of that commit took 151 CPU minutes and 30 minutes
-       on 8 cores, the ``flow`` bench included.
+       33e84fd, whose whole ``.ci/run`` took 165 CPU minutes and 34 minutes on 8 cores, the ``flow``
+       bench included (151 and 30 for c7ed98c, with the same figures).
    * - M8
      - ``lane_timepoints`` was held at 130 against 82.4 reached, and the eye plot's aperture was typed into
        the Makefile.
@@ -323,7 +323,7 @@ open. Its figures are from the schematic, in the runs that the README's results 
        run of the bench, and the lane's transistors. CPU minutes are printed and recorded, ungated.
      - Rows ``lane_bench_timepoints`` (22,618, for 20,562 reached at tt on 6d923bf) and
        ``lane_devices`` (2,508, for 2,280), beside ``lane_timepoints``. ``lane_cpu`` is gone. The
-       README's cost table gives each bench's minutes from the sign-off run of c7ed98c on 8 cores.
+       README's cost table gives each bench's minutes from the sign-off run of 33e84fd on 8 cores.
    * - N5
      - Long-route lanes with the kit's mismatch put the sampling point 13.6 to 36.1 ps from the eye
        centre at tt and 37.2 and 45.7 ps at slow, with the data phases up to 74 ps from one UI apart,

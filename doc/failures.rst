@@ -1001,7 +1001,7 @@ row's bench. Those still unmet are listed in ``signoff/pending`` with their best
   with the flow's reserve. The aim is met while the flow bench is not in the sign-off, with little room.
 
   With the ``flow`` bench in the sign-off, the whole ``.ci/run`` of c7ed98c took 151 CPU minutes and
-  30 minutes on 8 cores, the flow's 20 included.
+  30 minutes on 8 cores, the flow's 20 included, and that of 33e84fd 165 and 34, the flow's 25 included.
 
 ``strobe_duty_mismatch`` and ``strobe_iq_mismatch`` (10 ps over 16 samples)
   1. Larger mirrors (L 0.5 um at fifteen times the area, three times the tail current, with or without a

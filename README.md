@@ -127,40 +127,42 @@ efdd737 and 7.7 on another on c0c08c2):
 | `lane_devices`, transistors of the lane deck | 2,508 | 2,280 |
 | `lane_timepoints`, timepoints a bit of the lane | 49.4 | 43.5 |
 
-The whole `.ci/run` of c7ed98c, timed with `/usr/bin/time` in a fresh clone alone on a machine with 8
-cores, took 151 CPU minutes of user and system time (8,988 s and 85 s) and 29.6 minutes, the `flow`
-bench included. `make run-cost` reads the minutes of each bench from that run's folders. Command benches
-that print their own CPU (`bench_cpu_minutes` of the lane and model benches, `flow_cpu_s` of the flow)
-are taken as printed. The deck benches print none, so their runs count the wall time from each run's
-command file to its last file, which on 8 cores with one thread a run stands for their CPU.
+The last `.ci/run`, of 33e84fd, timed with `/usr/bin/time` in a fresh clone alone on a machine with 8
+cores, took 165 CPU minutes of user and system time (9,810 s and 107 s) and 33.8 minutes, the `flow`
+bench included. Its sign-off gave every row the same figure as the run of c7ed98c behind the results
+above, which took 151 CPU minutes and 29.6 minutes on the same kind of machine. `make run-cost` reads
+the minutes of each bench from the run's folders. Command benches that print their own CPU
+(`bench_cpu_minutes` of the lane and model benches, `flow_cpu_s` of the flow) are taken as printed. The
+deck benches print none, so their runs count the wall time from each run's command file to its last
+file, which on 8 cores with one thread a run stands for their CPU.
 
-| Bench | Runs | Minutes |
+| Bench | Runs | Minutes in the run of 33e84fd |
 |---|---|---|
-| lane_short | 3 | 34.7 CPU |
-| lane_long | 3 | 34.0 CPU |
-| flow | 1 | 20.1 CPU (704 s of wall on two threads) |
-| dcdl | 19 (3 corners, 16 samples) | 11.4 wall |
+| lane_short | 3 | 36.2 CPU |
+| lane_long | 3 | 35.3 CPU |
+| flow | 1 | 25.2 CPU (879 s of wall on two threads) |
+| dcdl | 19 (3 corners, 16 samples) | 12.4 wall |
 | dqs45 | 19 (3 corners, 16 samples) | 9.7 wall |
-| dcdl_switch | 3 | 6.6 wall |
-| model | 3 | 6.6 CPU |
-| model under its fault | 3 | 6.2 CPU |
-| deser | 3 | 5.1 wall |
-| sampler | 33 (3 corners, 30 samples) | 4.5 wall |
-| dqs45_table | 3 | 2.9 wall |
-| logic | 1 | 2.8 wall |
-| dcdl under its fault | 3 | 1.7 wall |
-| strobe | 19 (3 corners, 16 samples) | 1.5 wall |
-| logic under its fault | 1 | 0.6 wall |
-| driver, channel | 4 | 0.6 wall |
-| benches | | 148.9 |
+| model under its fault | 3 | 7.6 CPU |
+| dcdl_switch | 3 | 7.3 wall |
+| model | 3 | 7.0 CPU |
+| deser | 3 | 5.9 wall |
+| sampler | 33 (3 corners, 30 samples) | 4.7 wall |
+| logic | 1 | 3.2 wall |
+| dqs45_table | 3 | 3.1 wall |
+| dcdl under its fault | 3 | 2.0 wall |
+| strobe | 19 (3 corners, 16 samples) | 1.9 wall |
+| logic under its fault | 1 | 0.8 wall |
+| driver, channel | 4 | 0.7 wall |
+| benches | | 163.0 |
 | layout, tests, `signoff/dqs45.toml`, signoff's own work | | about 2 |
 
-In that run the `lane_long` bench took 11.2 CPU minutes at tt, 2.35 of them block runs, and the lane
-3.42 CPU seconds a bit at 43.5 timepoints a bit on 2,280 PSP transistors at a 10 ps maximum step. The
-flow took 1,203 CPU s there, and 1,726 CPU s in a `signoff sim` run of the same script on 6d923bf
-beside five other simulations, so every figure in this table moves with the machine and its load. On a machine with 2
-cores the same CPU would take about 76 minutes of CI's 120, with the flow's two threads and the longest
-lane bench (12.3 CPU minutes) as the tail.
+In that run the `lane_long` bench took 11.8 CPU minutes at tt, 2.36 of them block runs, and the lane
+3.64 CPU seconds a bit at 43.5 timepoints a bit on 2,280 PSP transistors at a 10 ps maximum step. The
+flow took 1,514 CPU s there, 1,203 in the run of c7ed98c, and 1,726 in a `signoff sim` run of the same
+script on 6d923bf beside five other simulations, so every figure in this table moves with the machine
+and its load. On a machine with 2 cores the same CPU would take about 83 minutes of CI's 120, with the
+flow's two threads and the longest lane bench (12.8 CPU minutes) as the tail.
 
 ## Commands
 

@@ -186,6 +186,11 @@ model-cases:
 logic: $(SETUP)
 	signoff sim $(CONFIG) logic
 
+# Cells and area of the slice logic after the flow's own synthesis (build/logic_cells)
+.PHONY: logic-cells
+logic-cells:
+	tclsh flow/slice_logic.tcl synth
+
 # Slice logic through the stock OpenROAD flow by hand, as the flow bench runs it (build/flow)
 .PHONY: flow
 flow:

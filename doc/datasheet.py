@@ -113,6 +113,8 @@ TRAINING = Figure("logic", "train_cycles", "Longest training of the logic bench,
                   count=True, kind="logic")
 LOGIC_AREA = Figure("flow", "area_um2", "Slice logic (slice_logic), 16 pins", "um2", 1, kind="flow")
 LOGIC_CELLS = Figure("flow", "cells", "Slice logic cells", "cells", 0, count=True, kind="flow")
+LOGIC_SYNTH = Figure("flow", "synth_cells", "Slice logic cells after synthesis", "cells", 0, count=True,
+                     kind="flow")
 
 # Benches without corners keep their run in the typical corner's folder
 SINGLE_CORNER = "tt"
@@ -533,8 +535,10 @@ def area_table(run, layout_folder):
     if (run.folder / "spec" / LOGIC_AREA.bench).is_dir():
         logic = value(run, LOGIC_AREA, "long", SINGLE_CORNER)
         cells = value(run, LOGIC_CELLS, "long", SINGLE_CORNER)
+        synth = value(run, LOGIC_SYNTH, "long", SINGLE_CORNER)
         table.append([LOGIC_AREA.label, number_text(logic.number, 1),
-                      f"{logic.source}, {number_text(cells.number, 0)} cells, fill cells left out", logic.run])
+                      f"{logic.source}, {number_text(cells.number, 0)} cells, fill cells left out "
+                      f"({number_text(synth.number, 0)} after synthesis)", logic.run])
     else:
         table.append([LOGIC_AREA.label, "not run", "routed standard cells", "not run"])
     names = {"tx_slice": "Transmit slice (tx_slice), each",

@@ -719,8 +719,17 @@ False lock half a UI off
 
 Bottom-rail hop skips a bit
   A hop at the bottom rail moves sampling one UI later, so one bit is never sampled. The deserialiser first
-  marked that bit as an erasure that the checker did not count. The pin's PRBS7 copy now steps 17 bits in
-  that word instead, and a register counts the hops.
+  marked that bit as an erasure that the checker did not count. The pin's PRBS7 copy then stepped 17 bits
+  in that word instead, and a register counts the hops.
+
+Hop followed before the code landed
+  The PRBS7 copy stepped 15 or 17 bits in the cycle after DCW changed, but the new code reaches the
+  samplers through ``code_reg`` and the captured words later, on a strobe-group boundary. The logic bench's
+  plant applied a new code in the same cycle, so its ``rail_hop`` case could not see the one to three
+  words in which copy and data disagreed. The plant now applies a new code one to three steps later at a
+  chosen strobe group, and the logic moves the pin's alignment by one bit at the captured word
+  ``HOP_WORD`` that the latency gives, leaving that word and the next unchecked, because the repeated or
+  lost bit lies in one of them after the alignment delay.
 
 Logic too large for the flow
   The logic was 53,156 cells after synthesis and 57,760 after the clock tree, with -8.0 ns of setup slack
@@ -758,6 +767,40 @@ Skew filter with one pipeline register
   3.72 ns. The two cycles of added loop latency moved the trained DCW by one code in two of six
   ``logic.train`` runs on pin 0 (43 to 44 at tt and 60 to 59 at fast, both at -0.2 UI), and the ``logic``
   bench's worst centre in the drift case went from 19 ps to 21.6 ps at tt.
+
+Shared logic still over 8,000 cells
+  The first logic with one shared filter datapath, one expected-word generator and one bit counter took
+  16,671 cells after the flow's synthesis (``make logic-cells``), against 19,940 before, although its
+  flops fell to 2,081. Each pin spent 549 cells, 280 of them on a 16-position alignment shift with two
+  extra bits and 86 on mixing the word in which a hop lands bit by bit, and the filter 5,043, most of it
+  in each pin's vote logic and vote sum. The flow's ABC area script maps every 2:1 selection onto three
+  or four NAND-type cells, so a 16-bit shift of 8 positions alone took 154 cells, against 45 with the
+  speed script and 35 with the kit's mux cells. The shift now spans 8 positions (a reach of 3 bits), the
+  hop's two uncertain words are left unchecked instead of mixed, the windows count passes over the pins
+  instead of votes a pin, and the shift and the 16-way selections are built from the kit's
+  ``sg13g2_mux4_1`` and ``sg13g2_mux2_1``. With ABC's speed script the same RTL gave 8,548 cells, 1,077
+  of them buffers, so the flow keeps its area script. Each pin's flag of votes since its last visit was
+  dropped as well, since a nonzero net vote at some visit shows the same transitions (7,859 to 7,464
+  cells).
+
+Half-cycle path through the shift
+  To save ten flops a pin, the word first joined the half taken on a rising edge with the one taken on
+  the next falling edge, so the newer half went from its falling-edge flop through the shift, the
+  comparison and the counter's pin selection in half a cycle. The ``flow`` bench on that logic ended at
+  -2.384 ns of setup slack at slow on that path (7,578 cells after synthesis, 10,562 routed). Both
+  halves now leave on the rising edge as before, which costs 160 flops and took the logic from 7,578 to
+  7,859 cells.
+
+Inverters at the mux cells
+  Each pin handed the bits that differ from the expected word to the counter's mux cells, and ABC, which
+  builds the comparison from XNOR cells, put an inverter on each of the 16 bits, because it cannot push
+  an inversion through a cell that it does not map. Each pin now hands out the bits that agree, and the
+  counter inverts the one selected word, which took 16 cells a pin off (182 to 166 for one pin alone).
+
+Pin naming through the visit counter
+  Naming a failing pin with a 16-cycle pass over the visit counter, in place of a priority encoder, and
+  lending the error counter's bit count to the phase search summed to 47 cells less over the modules
+  synthesised apart, but raised the flat synthesis from 7,984 to 8,323 cells. Both were undone.
 
 Reserved word as an instance name
   ``checker`` is a SystemVerilog keyword, and Icarus stopped on an instance of that name. It is now

@@ -12,6 +12,8 @@ CORNER = re.compile(r"^\s*Corner:\s*(\S+)")
 SLACK = re.compile(r"^\s*(\S+)\s+slack\s+\((MET|VIOLATED)\)\s*$")
 VIOLATIONS = re.compile(r"Number of violations\s*=\s*(\S+?)\.?\s*$")
 CELL_ROW = re.compile(r"^\s+(\S.*?)\s{2,}(\d+)\s+(\S+)\s*$")
+SYNTH_CELLS = re.compile(r"^\s*(\S+)\s+(\S+)\s+cells\s*$")
+SYNTH_AREA = re.compile(r"^\s*Chip area for module '\\?(\S+)':\s*(\S+)\s*$")
 
 
 class ReportError(Exception):
@@ -103,10 +105,36 @@ def cell_usage(text, where="log"):
     return count, area
 
 
+def synth_usage(text, design="slice_logic", where="report"):
+    """Cells and area in um^2 of the design after synthesis, from Yosys's statistics."""
+    cells = area = None
+    for line in text.splitlines():
+        match = SYNTH_CELLS.match(line)
+        if match and cells is None:
+            if not match.group(1).isdigit():
+                raise ReportError(f"{where}: cells read {match.group(1)!r}")
+            cells = int(match.group(1))
+            continue
+        match = SYNTH_AREA.match(line)
+        if match and match.group(1) == design:
+            area = number(match.group(2), f"{where}: area")
+    if cells is None or area is None:
+        raise ReportError(f"{where}: no cell count and area of {design}")
+    if cells <= 0 or area <= 0:
+        raise ReportError(f"{where}: {cells} cells over {area} um^2")
+    return cells, area
+
+
+def synth_figures(reports):
+    path = Path(reports) / "synth_stat.txt"
+    cells, area = synth_usage(read_text(path), where=str(path))
+    return {"synth_cells": cells, "synth_area_um2": area}
+
+
 def figures(reports, logs, corners):
     reports = Path(reports)
     logs = Path(logs)
-    found = {}
+    found = synth_figures(reports)
     for corner in corners:
         for check, side in CHECKS.items():
             path = reports / f"6_{check}_{corner}.rpt"
@@ -121,11 +149,18 @@ def figures(reports, logs, corners):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--reports", required=True)
-    parser.add_argument("--logs", required=True)
-    parser.add_argument("--corners", nargs="+", required=True)
+    parser.add_argument("--logs")
+    parser.add_argument("--corners", nargs="+")
+    parser.add_argument("--synth-only", action="store_true",
+                        help="read only the synthesis statistics")
     args = parser.parse_args(argv)
+    if not args.synth_only and (args.logs is None or not args.corners):
+        parser.error("--logs and --corners are needed unless --synth-only is given")
     try:
-        found = figures(args.reports, args.logs, args.corners)
+        if args.synth_only:
+            found = synth_figures(args.reports)
+        else:
+            found = figures(args.reports, args.logs, args.corners)
     except ReportError as error:
         print(f"flow reports: {error}", file=sys.stderr)
         return 1

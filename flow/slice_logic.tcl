@@ -19,9 +19,19 @@ if {![info exists env(FLOW_HOME)]} {
     exit 2
 }
 
+# Run the whole flow, or with the argument synth only its synthesis
+set target [expr {$argc > 0 ? [lindex $argv 0] : "all"}]
+if {$target ni {all synth}} {
+    log "unknown target '$target', expected synth or nothing"
+    exit 2
+}
+
 # Find the folders and sources
 set root [pwd]
-set work [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [file join $root build flow]}]
+set work [file join $root build [expr {$target eq "synth" ? "logic_cells" : "flow"}]]
+if {[info exists env(SIGNOFF_DIR)]} {
+    set work $env(SIGNOFF_DIR)
+}
 set work [file normalize $work]
 set platform [file join $env(FLOW_HOME) platforms ihp-sg13g2]
 set sources [lsort [glob -directory [file join $root rtl] *.sv]]
@@ -189,6 +199,9 @@ set flow_log [file join $work flow.log]
 set times [file join $work time.txt]
 set command [list /usr/bin/time -f "%U %S %e" -o $times make -f [file join $env(FLOW_HOME) Makefile] \
     DESIGN_CONFIG=[file join $work config.mk] WORK_HOME=$work]
+if {$target eq "synth"} {
+    lappend command synth
+}
 set pipe [open "|$command 2>@1"]
 set out [open $flow_log w]
 while {[gets $pipe line] >= 0} {
@@ -215,9 +228,13 @@ puts "flow_wall_s = [format %.1f $wall]"
 # Read the routed design's figures
 set base [list ihp-sg13g2 slice_logic base]
 set env(PYTHONPATH) [join [concat [list $root] [expr {[info exists env(PYTHONPATH)] ? [list $env(PYTHONPATH)] : {}}]] :]
-if {[catch {exec python3 -m flow.reports \
-        --reports [file join $work reports {*}$base] --logs [file join $work logs {*}$base] \
-        --corners slow fast 2>@stderr} figures]} {
+set reader [list --reports [file join $work reports {*}$base]]
+if {$target eq "synth"} {
+    lappend reader --synth-only
+} else {
+    lappend reader --logs [file join $work logs {*}$base] --corners slow fast
+}
+if {[catch {exec python3 -m flow.reports {*}$reader 2>@stderr} figures]} {
     log "the reports lack a figure: $figures"
     exit 1
 }

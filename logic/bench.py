@@ -9,13 +9,15 @@ from . import LogicError
 from .figures import summarise
 from .runner import ROOT, progress, run_module
 
-PASSING = [f"start_state_{state}" for state in range(8)] + [
-    "reach_inside_+4.4", "reach_inside_-4.4", "drift", "rail_hop", "balanced_votes", "idle_burst"]
+PASSING = ([f"start_state_{state}" for state in range(8)]
+           + ["reach_inside_+2.4", "reach_inside_-2.4", "reach_both_ends", "drift"]
+           + [f"rail_hop_{latency}_{bit}" for latency in (1, 2, 3) for bit in (0, 5, 10, 15)]
+           + ["balanced_votes", "idle_burst"])
 UNREACHABLE = ["reach_beyond_+4.6", "reach_beyond_-4.6"]
 EXPECTED = {"strobe_stopped": "strobe_stop_missed", "idle_training": "deskew_timeout_missed",
             "injected_errors": "injected_missed",
             "lane_words": "replay_misses"}
-OUTPUTS = 8
+OUTPUTS = 9
 
 
 def complete(records):

@@ -12,9 +12,10 @@ from model.plant import Slice
 
 from . import LogicError
 from .figures import code_changes, changes_per_10us, worst_magnitude
-from .harness import (CAUSES, CHECK, CLEAR, CONTROL, COUNT, CYCLE_S, DONE, FAIL, HOPS,
-                      PINS, QUARTER_PS, STATES, TRACK, TRAIN, UI_S, Bench, hold_in_reset, record,
-                      spread_skews, ui_in_codes)
+from .harness import (CAUSES, CHECK, CLEAR, CONTROL, COUNT, CYCLE_S, DELAY, DONE, ERRORS, FAIL,
+                      HOPS, PIN, PINS, QUARTER_PS, STATES, TRACK, TRAIN, UI_S, Bench, hold_in_reset,
+                      record, spread_skews, ui_in_codes)
+from .words import prbs7_word_index
 from .trace import write_trace
 from .words import read_words
 
@@ -22,9 +23,17 @@ ROOT = Path(os.environ.get("LOGIC_ROOT", Path(__file__).resolve().parent.parent)
 CASES = ROOT / "tests" / "cases"
 CENTRE_LIMIT_S = 50e-12
 SETTLE_CYCLES = 128
+DATA_CYCLES = 64
+REACH_INSIDE_UI = 2.4
+REACH_BEYOND_UI = 4.6
+END_PLUS_UI = 2.4
+END_MINUS_UI = -3.0
+END_DELAYS = [1, 7]
 REACH_PIN_PLUS = 5
 REACH_PIN_MINUS = 10
 TRACE_NAME = "training_trace.txt"
+HOP_LATENCIES = (1, 2, 3)
+HOP_BITS = (0, 5, 10, 15)
 
 
 def corner(name):
@@ -46,8 +55,14 @@ def describe(outcome):
     return f"{STATES.get(state, state)} cause {CAUSES.get(cause, cause)} pin {pin} after {cycles} cycles"
 
 
-async def start(dut, parameters, skews, start_state=0, seed=1):
-    plant = Slice(corner(parameters), skews, seed=seed, start_state=start_state, route="long")
+def hop_word(latency):
+    """Word, counted from the first taken after a DCW write, in which the plant's new code lands."""
+    return latency
+
+
+async def start(dut, parameters, skews, start_state=0, seed=1, **latency):
+    plant = Slice(corner(parameters), skews, seed=seed, start_state=start_state, route="long",
+                  **latency)
     bench = Bench(dut, plant)
     await bench.reset()
     return bench, ui_in_codes(plant)
@@ -58,23 +73,54 @@ def worst_centre(bench):
     return worst_magnitude([bench.plant.sampling_error_s(pin, ccw, dcws[pin]) for pin in range(PINS)])
 
 
+async def record_words(bench, cycles, during=None):
+    """Data words of every cycle, and the (cycle, pin) words that a hop leaves unchecked."""
+    rows = []
+    skip = set()
+    previous = bench.codes()[1]
+    for step in range(cycles):
+        if during is not None:
+            during(step)
+        await bench.cycle()
+        dcws = bench.codes()[1]
+        for pin in range(PINS):
+            if abs(dcws[pin] - previous[pin]) > 1:
+                # The landing word reaches the data register a cycle after it is taken
+                first = len(rows) + bench.hop_word + 1
+                skip.update((first + offset, pin) for offset in range(2))
+        previous = dcws
+        rows.append(bench.data_words())
+    return rows, skip
+
+
+async def data_check(bench, cycles=DATA_CYCLES):
+    """Pins whose data word is not the PRBS7 word that the median pin carries, in any cycle.
+
+    Every pin carries the same PRBS7, so aligned words of the same UIs are equal, and each must be
+    a 16-bit window of the sequence that advances by 16 bits a cycle. The two words that the logic
+    leaves unchecked at a hop are left out.
+    """
+    return check_words(*await record_words(bench, cycles))
+
+
 async def judge_pins(bench, outcome):
-    """Pins that did not lock and pass PRBS7 after a settle time."""
+    """Pins that did not lock and pass PRBS7 and the data check after a settle time."""
     if outcome[0] != DONE:
         return PINS, {}
     await bench.run(SETTLE_CYCLES)
-    errors = await bench.errors()
+    flags = await bench.error_flags()
+    wrong = await data_check(bench)
     ccw, dcws = bench.codes()
     centres = [bench.plant.sampling_error_s(pin, ccw, dcws[pin]) for pin in range(PINS)]
     failed = sum(1 for pin in range(PINS)
-                 if errors[pin] != 0 or abs(centres[pin]) > CENTRE_LIMIT_S)
-    detail = {"errors": errors, "ccw": ccw, "dcw": dcws,
+                 if flags[pin] or pin in wrong or abs(centres[pin]) > CENTRE_LIMIT_S)
+    detail = {"error_flags": flags, "data_wrong": wrong, "ccw": ccw, "dcw": dcws,
               "worst_centre_ps": worst_magnitude(centres) * 1e12}
     return failed, detail
 
 
 async def passing_case(dut, name, skews, parameters="tt", start_state=0, start_code=32,
-                       trace=False):
+                       trace=False, after=None):
     bench, ui_codes = await start(dut, parameters, skews, start_state)
     rows = []
     if trace:
@@ -82,6 +128,10 @@ async def passing_case(dut, name, skews, parameters="tt", start_state=0, start_c
     outcome = await bench.train(ui_codes, start_code=start_code)
     failed, detail = await judge_pins(bench, outcome)
     bench.watch = None
+    if after is not None and outcome[0] == DONE:
+        extra = await after(bench)
+        failed = max(failed, extra.pop("failed", 0))
+        detail.update(extra)
     say(f"{name}: {describe(outcome)}, {failed} pins failed, {detail}")
     record({"name": name, "kind": "pass", "failed_pins": failed, "train_cycles": outcome[3],
             "state": outcome[0], "cause": outcome[1], "pin": outcome[2], **detail})
@@ -103,9 +153,9 @@ async def start_state(dut, start_state):
                        start_state, trace=start_state == 0)
 
 
-# Skew at the edge of reach
+# Skew at the edge of reach, with the data of pins at both ends checked
 @cocotb.test()
-@cocotb.parametrize(skew=[4.4, -4.4])
+@cocotb.parametrize(skew=[REACH_INSIDE_UI, -REACH_INSIDE_UI])
 async def reach_inside(dut, skew):
     pin = REACH_PIN_PLUS if skew > 0 else REACH_PIN_MINUS
     skews = spread_skews(11)
@@ -114,7 +164,21 @@ async def reach_inside(dut, skew):
 
 
 @cocotb.test()
-@cocotb.parametrize(skew=[4.6, -4.6])
+async def reach_both_ends(dut):
+    skews = spread_skews(13)
+    skews[REACH_PIN_PLUS] = END_PLUS_UI
+    skews[REACH_PIN_MINUS] = END_MINUS_UI
+
+    # Check that the two pins sit at the ends of the alignment delay's range
+    async def delays(bench):
+        found = [await bench.pin_register(pin, DELAY) for pin in (REACH_PIN_PLUS, REACH_PIN_MINUS)]
+        return {"end_delays": found, "failed": int(found != END_DELAYS)}
+
+    await passing_case(dut, "reach_both_ends", skews, after=delays)
+
+
+@cocotb.test()
+@cocotb.parametrize(skew=[REACH_BEYOND_UI, -REACH_BEYOND_UI])
 async def reach_beyond(dut, skew):
     pin = REACH_PIN_PLUS if skew > 0 else REACH_PIN_MINUS
     skews = spread_skews(11)
@@ -157,8 +221,15 @@ async def drift(dut):
 
 
 # A pin near the bottom rail hops one UI while the strobe path slows
+# The new code reaches the samplers in the first to third word taken after the logic drives it, at a
+# bit of each strobe group and each position in a group, and the logic is told the word.
+HOP_RAMP_S = 10e-6
+
+
 @cocotb.test()
-async def rail_hop(dut):
+@cocotb.parametrize(latency=list(HOP_LATENCIES), bit=list(HOP_BITS))
+async def rail_hop(dut, latency, bit):
+    name = f"rail_hop_{latency}_{bit}"
     fast = corner("fast")
     probe = Slice(fast, [0.0] * PINS, seed=1, start_state=0, route="long")
     ui_codes = ui_in_codes(probe)
@@ -168,39 +239,66 @@ async def rail_hop(dut):
     shift = probe.sampling_error_s(0, 32, 4) - 0.2 * step_s
     base = shift / UI_S
     skews = [base] + [base + value for value in np.linspace(0.02, 0.3, PINS - 1)]
-    bench, _ = await start(dut, "fast", skews)
+    bench, _ = await start(dut, "fast", skews, dcw_latency=latency, dcw_bit=bit)
 
     # Start DCW at 20 so that pin 0 locks near code 4 and not on the crossing one UI above it
-    outcome = await bench.train(ui_codes, start_code=20)
+    outcome = await bench.train(ui_codes, start_code=20, hop_word=hop_word(latency))
     trained = bench.codes()[1][0]
     worst = 0.0
-    ramp_cycles = int(round(20e-6 / CYCLE_S))
+    ramp_cycles = int(round(HOP_RAMP_S / CYCLE_S))
     hops = 0
     pin_hops = 0
+    counted = None
+    wrong = []
     if outcome[0] == DONE:
+        await bench.write(PIN, 0)
         await bench.write(CONTROL, TRAIN | TRACK | COUNT | CLEAR)
-        previous = bench.codes()[1][0]
-        for step in range(ramp_cycles + 256):
+        def ramp(step):
             bench.plant.strobe_extra_s = 80e-12 * min(step, ramp_cycles) / ramp_cycles
-            await bench.cycle()
-            ccw, dcws = bench.codes()
-            worst = max(worst, abs(bench.plant.sampling_error_s(0, ccw, dcws[0])))
+
+        def watch(b, ccw, dcws):
+            nonlocal worst, pin_hops, previous
+            worst = max(worst, abs(b.plant.sampling_error_s(0, ccw, dcws[0])))
             pin_hops += abs(dcws[0] - previous) > 1
             previous = dcws[0]
+
+        previous = bench.codes()[1][0]
+        bench.watch = watch
+        words, skip = await record_words(bench, ramp_cycles + 256, during=ramp)
+        bench.watch = None
+        wrong = check_words(words, skip)
         hops = await bench.read(HOPS)
+        counted = await bench.read(ERRORS)
     failed, detail = await judge_pins(bench, outcome)
-    if worst > CENTRE_LIMIT_S or trained > 8 or pin_hops == 0:
+    if worst > CENTRE_LIMIT_S or trained > 8 or pin_hops == 0 or counted != 0 or wrong:
         failed = max(failed, 1)
-    say(f"rail_hop: {describe(outcome)}, pin 0 trained at code {trained}, worst centre "
-        f"{worst * 1e12:.1f} ps, pin 0 hopped {pin_hops} times, cycles with hops earlier "
-        f"{hops & 255} later {hops >> 8}, {failed} pins failed")
+    say(f"{name}: {describe(outcome)}, pin 0 trained at code {trained}, worst centre "
+        f"{worst * 1e12:.1f} ps, pin 0 hopped {pin_hops} times, hops earlier {hops & 255} later "
+        f"{hops >> 8}, bit errors counted on pin 0 {counted}, pins with wrong data {wrong}, "
+        f"{failed} pins failed")
     figures = {}
-    if outcome[0] == DONE:
+    if outcome[0] == DONE and latency == HOP_LATENCIES[0] and bit == HOP_BITS[-1]:
         figures = {"rail_hop_trained_code": trained,
                    "rail_hop_worst_centre_ps": round(worst * 1e12, 1),
                    "rail_hop_pin_hops": pin_hops}
-    record({"name": "rail_hop", "kind": "pass", "failed_pins": failed, "train_cycles": outcome[3],
-            "figures": figures, **detail})
+    record({"name": name, "kind": "pass", "failed_pins": failed, "train_cycles": outcome[3],
+            "figures": figures, "hop_errors": counted, "hop_data_wrong": wrong, **detail})
+
+
+def check_words(rows, skip=()):
+    """Pins whose data word differs from the median pin's or from the PRBS7, over recorded cycles."""
+    wrong = set()
+    previous = None
+    for cycle, words in enumerate(rows):
+        reference = sorted(words)[PINS // 2]
+        index = prbs7_word_index(reference)
+        for pin, word in enumerate(words):
+            if (cycle, pin) not in skip and (word != reference or index is None):
+                wrong.add(pin)
+        if index is not None and previous is not None and index != (previous + 16) % 127:
+            wrong.update(range(PINS))
+        previous = index
+    return sorted(wrong)
 
 
 # Code changes at lock, on the model's votes and on balanced votes
@@ -261,7 +359,7 @@ async def idle_burst(dut):
         await bench.run(8)
         await bench.write(CONTROL, TRAIN | TRACK | COUNT | CLEAR)
         await bench.run(512)
-        burst_errors = sum(await bench.errors())
+        burst_errors = sum(await bench.error_flags())
     failed, detail = await judge_pins(bench, outcome)
     if changes != 0 or burst_errors != 0:
         failed = max(failed, 1)
@@ -313,16 +411,19 @@ async def injected_errors(dut):
     in_check = first[0] == FAIL and first[1] == 5 and first[2] == 9
     await bench.write(CONTROL, TRACK | COUNT)
     second = await bench.train(ui_codes)
-    counted = None
+    counted = flags = None
     if second[0] == DONE:
         await bench.run(16)
+        await bench.write(PIN, 4)
         await bench.write(CONTROL, TRAIN | TRACK | COUNT | CLEAR)
         bench.plant.flip(4, 5)
         await bench.run(64)
-        counted = await bench.errors()
-    after_done = counted is not None and counted[4] == 5 and sum(counted) == 5
+        counted = await bench.read(ERRORS)
+        flags = await bench.error_flags()
+    after_done = counted == 5 and flags is not None and flags == [int(pin == 4) for pin in range(PINS)]
     say(f"injected_errors: in CHECK {describe(first)} ({'reported' if in_check else 'MISSED'}), "
-        f"after DONE counted {counted} ({'right' if after_done else 'MISSED'})")
+        f"after DONE counted {counted} on pin 4 with flags {flags} "
+        f"({'right' if after_done else 'MISSED'})")
     record({"name": "injected_errors", "kind": "expect", "missed": not (in_check and after_done),
             "figure": "injected_missed"})
 
@@ -384,7 +485,7 @@ async def replay(dut, words):
 # Reset leaves no unknown output
 @cocotb.test()
 async def reset_outputs(dut):
-    outputs = ["ccw", "dcw", "strength", "vref_settle", "read_data", "state", "cause", "pin"]
+    outputs = ["ccw", "dcw", "strength", "vref_settle", "data", "read_data", "state", "cause", "pin"]
     hold_in_reset(dut)
     await Timer(QUARTER_PS, unit="ps")
     unknown = set()

@@ -37,7 +37,7 @@ def summarise(results):
     if not results:
         raise LogicError("no case results")
     figures = {"train_failures": 0, "unreachable_missed": 0, "unreachable_cases": 0,
-               "reset_unknowns": None, "train_cycles": 0}
+               "reset_unknowns": None, "train_cycles": 0, "data_wrong_pins": 0, "hop_errors": 0}
     for result in results:
         kind = result.get("kind")
         if kind == "pass":
@@ -48,6 +48,16 @@ def summarise(results):
             cycles = result.get("train_cycles")
             if isinstance(cycles, int) and failed == 0:
                 figures["train_cycles"] = max(figures["train_cycles"], cycles)
+            for key in ("data_wrong", "hop_data_wrong"):
+                pins = result.get(key, [])
+                if not isinstance(pins, list):
+                    raise LogicError(f"case {result.get('name')}: bad {key} {pins!r}")
+                figures["data_wrong_pins"] += len(pins)
+            counted = result.get("hop_errors", 0)
+            if counted is not None:
+                if not isinstance(counted, int) or counted < 0:
+                    raise LogicError(f"case {result.get('name')}: bad hop_errors {counted!r}")
+                figures["hop_errors"] += counted
         elif kind == "unreachable":
             figures["unreachable_cases"] += 1
             if not result.get("reported"):

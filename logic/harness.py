@@ -14,8 +14,11 @@ QUARTER_PS = 1562
 
 # Registers
 CONTROL, STATUS, CCW, UI_CODES, START = 0x00, 0x01, 0x02, 0x03, 0x04
-REPLICA_TIMEOUT, DESKEW_TIMEOUT, CHECK_CYCLES, HOPS = 0x05, 0x06, 0x07, 0x08
-DCW, ERRORS, OFFSET = 0x10, 0x20, 0x30
+REPLICA_TIMEOUT, DESKEW_TIMEOUT, CHECK_TIME, HOPS = 0x05, 0x06, 0x07, 0x08
+PIN, DCW, DELAY, ERRORS, ERROR_FLAGS, HOP_WORD = 0x09, 0x0A, 0x0B, 0x0C, 0x0D, 0x0E
+
+# Captured word in which a hop lands, after reset
+HOP_WORD_RESET = 1
 
 # Control bits
 TRAIN, TRACK, OVERRIDE, COUNT, STRENGTH, CLEAR = 1, 2, 4, 8, 16, 32
@@ -85,6 +88,7 @@ class Bench:
         self.dut = dut
         self.plant = plant
         self.cycles = 0
+        self.hop_word = HOP_WORD_RESET
         self.edge_override = None
         self.watch = None
         self.clk = dut.clk
@@ -164,12 +168,28 @@ class Bench:
     def status(self):
         return int(self.dut.state.value), int(self.dut.cause.value), int(self.dut.pin.value)
 
-    async def errors(self):
-        return [await self.read(ERRORS + pin) for pin in range(PINS)]
+    async def error_flags(self):
+        """Sticky PRBS7 error flags, one a pin."""
+        flags = await self.read(ERROR_FLAGS)
+        return [(flags >> pin) & 1 for pin in range(PINS)]
 
-    async def train(self, ui_codes, limit=6000, start_code=32, control=TRACK | COUNT, during=None):
+    async def pin_register(self, pin, address):
+        """A register of one pin, read through the pin select."""
+        await self.write(PIN, pin)
+        return await self.read(address)
+
+    def data_words(self):
+        """Each pin's registered data word."""
+        bits = int(self.dut.data.value)
+        return [(bits >> (16 * pin)) & 0xFFFF for pin in range(PINS)]
+
+    async def train(self, ui_codes, limit=6000, start_code=32, control=TRACK | COUNT, during=None,
+                    hop_word=None):
         """Train from RESET until DONE or FAIL, and return (state, cause, pin, cycles)."""
         await self.write(UI_CODES, ui_codes)
+        if hop_word is not None:
+            await self.write(HOP_WORD, hop_word)
+            self.hop_word = hop_word
         await self.write(START, (32 << 8) | start_code)
         await self.write(CONTROL, control)
         await self.write(CONTROL, control | TRAIN)

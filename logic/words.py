@@ -42,3 +42,28 @@ def net_votes(words):
             if before != after:
                 net += 1 if ((e >> edge) & 1) == before else -1
     return net
+
+
+def prbs7_bits():
+    """One period of the PRBS7 that every pin carries, x^7 + x^6 + 1 from the all-ones state."""
+    state = 0x7F
+    bits = []
+    for _ in range(127):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits.append(bit)
+    return bits
+
+
+def window_starts():
+    """Start of each 16-bit window of the PRBS7 period, keyed by the word, earliest bit in bit 0."""
+    bits = prbs7_bits()
+    return {sum(bits[(start + k) % 127] << k for k in range(16)): start for start in range(127)}
+
+
+PRBS7_WORDS = window_starts()
+
+
+def prbs7_word_index(word):
+    """Position in the PRBS7 period of a 16-bit word, earliest bit in bit 0, or None."""
+    return PRBS7_WORDS.get(word)

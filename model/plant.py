@@ -13,6 +13,14 @@ BUFFER_BITS = 4096
 WORDS_PER_STEP = 2
 GROUPS_PER_STEP = 4
 
+# A new DCW first reaches the sampler of this bit of the word that the logic takes at this rising
+# edge after the one that drives it, from a transistor run of the receive slice at tt
+DCW_LATENCY_WORDS = 1
+DCW_LATENCY_BIT = 13
+
+# Position of each sampler in the time order of its strobe group, in bits
+PHASE_POSITION = {"dqs0": 0.0, "dqs45": 0.5, "dqs90": 1.0, "dqs180": 2.0, "dqs270": 3.0}
+
 # Data samplers in time order within a strobe group
 DATA_ORDER = (PHASES.index("dqs0"), PHASES.index("dqs90"), PHASES.index("dqs180"), PHASES.index("dqs270"))
 EDGE_INDEX = PHASES.index("dqs45")
@@ -32,12 +40,17 @@ def prbs7(seed, count):
 class Slice:
     """Sixteen pins of DQ and their samplers, one 160 MHz cycle a step."""
 
-    def __init__(self, corner, skews_ui, seed=1, start_state=0, route="long", strength="strong"):
+    def __init__(self, corner, skews_ui, seed=1, start_state=0, route="long", strength="strong",
+                 dcw_latency=DCW_LATENCY_WORDS, dcw_bit=DCW_LATENCY_BIT):
         skews = np.asarray(skews_ui, dtype=float)
         if skews.shape != (16,):
             raise ModelError("skews_ui needs one value for each of the 16 pins")
         if not 0 <= start_state <= 7:
             raise ModelError("start_state must be 0 to 7")
+        if not (isinstance(dcw_latency, int) and dcw_latency >= 1):
+            raise ModelError("dcw_latency must be a whole number of words, 1 or more")
+        if dcw_bit not in range(4 * GROUPS_PER_STEP):
+            raise ModelError(f"dcw_bit must be 0 to {4 * GROUPS_PER_STEP - 1}")
         self.corner = corner
         self.ui = corner.ui
         self.route = route
@@ -50,6 +63,15 @@ class Slice:
         self.strobe_running = True
         self.strobe_extra_s = 0.0
         self.step_count = 0
+
+        # Codes in flight to the samplers, as (first bit, codes) in the order they land
+        # The words of the step in which the logic drives a code are taken at the next rising edge, so
+        # word 1 is that step's and word n the one n - 1 steps later.
+        self.dcw_delay_bits = 4 * GROUPS_PER_STEP * (dcw_latency - 1) + dcw_bit
+        self.positions = np.array([PHASE_POSITION[phase] for phase in PHASES])
+        self.driven = None
+        self.landing = []
+        self.sampled = None
 
         # Start state of the dividers, in UI and in strobe groups of four UI
         self.divider_ui = 2 * (start_state & 1)
@@ -102,13 +124,32 @@ class Slice:
         shift = self.corner.dcdl[np.asarray(dcws)] - self.corner.dcdl[self.corner.strobe_dcw]
         return self.base[None, :] + shift[:, None]
 
-    def _step_instants(self, ccw, dcws):
-        """Pin crossings of this step, kept while the codes and the extra strobe delay hold."""
-        key = (ccw, self.strobe_extra_s, dcws.tobytes())
+    def _step_instants(self, ccw, codes):
+        """Pin crossings of each sampler of this step, shape (pin, group, phase)."""
+        key = (ccw, self.strobe_extra_s, codes.tobytes())
         if key != self.instants_key:
-            self.instants = self._pin_instants(ccw, dcws)
+            base = self._pin_instants(ccw, np.full(16, self.corner.strobe_dcw))
+            shift = self.corner.dcdl[codes] - self.corner.dcdl[self.corner.strobe_dcw]
+            self.instants = base[:, None, :] + shift
             self.instants_key = key
         return self.instants
+
+    def _sampler_codes(self, dcws):
+        """Codes that the samplers use in this step, shape (pin, group, phase)."""
+        first = 4 * GROUPS_PER_STEP * self.step_count
+        if self.sampled is None:
+            self.sampled = dcws.copy()
+            self.driven = dcws.copy()
+        if not np.array_equal(dcws, self.driven):
+            self.landing.append((first + self.dcw_delay_bits, dcws.copy()))
+            self.driven = dcws.copy()
+        codes = np.empty((16, GROUPS_PER_STEP, len(PHASES)), dtype=np.int64)
+        for group in range(GROUPS_PER_STEP):
+            for phase, position in enumerate(self.positions):
+                while self.landing and self.landing[0][0] <= first + 4 * group + position:
+                    self.sampled = self.landing.pop(0)[1]
+                codes[:, group, phase] = self.sampled
+        return codes
 
     def early(self, ccw):
         if not 0 <= ccw <= 63:
@@ -194,19 +235,20 @@ class Slice:
         dcws = np.asarray(dcws, dtype=np.int64)
         if dcws.shape != (16,) or np.any((dcws < 0) | (dcws > 63)) or not 0 <= ccw <= 63:
             raise ModelError("step needs a CCW and 16 DCWs, each 0 to 63")
+        codes = self._sampler_codes(dcws)
         if self.strobe_running:
-            self.last_words = self._pack(self._decide(self._clocks(ccw, dcws)))
+            self.last_words = self._pack(self._decide(self._clocks(ccw, codes)))
         self.time_s += 16 * self.ui
         self.step_count += 1
         return list(self.last_words)
 
-    def _clocks(self, ccw, dcws):
+    def _clocks(self, ccw, codes):
         """Clock pin crossings of this cycle's four strobe groups, shape (pin, group, phase)."""
         first_ui = 4 * (GROUPS_PER_STEP * self.step_count + self.group_shift) + self.divider_ui
         group_edges = [self.corner.launch + (first_ui + 4 * group) * self.ui
                        for group in range(GROUPS_PER_STEP)]
-        instants = self._step_instants(ccw, dcws)
-        clocks = np.asarray(group_edges)[None, :, None] + instants[:, None, :]
+        instants = self._step_instants(ccw, codes)
+        clocks = np.asarray(group_edges)[None, :, None] + instants
         return clocks + self.random.normal(0.0, JITTER_S, clocks.shape)
 
     def _decide(self, clocks):

@@ -1,33 +1,39 @@
-// Pin word capture, PRBS phase and bit offset
+// Pin capture and alignment
 
 module deser_8to16 (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [7:0]  q,
     input  logic [1:0]  e,
-    output logic [15:0] raw,
-    output logic [3:0]  raw_edges,
-    input  logic        search_start,
-    input  logic [6:0]  reference_next,
-    output logic        searching,
+    output logic [15:0] word,
+    output logic [3:0]  word_edges,
+    input  logic [15:0] expected,
+    input  logic        restart,
+    input  logic        scanning,
+    input  logic        placing,
+    input  logic [3:0]  place_delay,
+    input  logic        hold_check,
+    input  logic        shift,
+    input  logic [2:0]  shift_delay,
+    output logic [15:0] agree,
+    output logic        error_now,
+    output logic        match,
     output logic        found,
-    output logic [6:0]  phase,
-    output logic [15:0] expected,
-    input  logic        delay_load,
-    input  logic [4:0]  delay_value,
-    output logic [4:0]  delay,
-    input  logic        hop_earlier,
-    input  logic        hop_later,
-    output logic        at_limit
+    output logic        beyond,
+    output logic [2:0]  delay,
+    output logic [15:0] data
 );
 
     logic [7:0]  first_q;
     logic [1:0]  first_e;
-    logic        match;
-    logic        hop_allowed_earlier;
-    logic        hop_allowed_later;
+    logic [6:0]  history;
+    logic [22:0] window;
+    logic [19:0] coarse;
+    logic [15:0] aligned;
 
-    // Capture the first word on the falling edge
+    // Capture both halves
+    // The half present at the falling edge is the earlier one. Both leave on the rising edge, so
+    // everything after the capture has a whole cycle.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             first_q <= '0;
@@ -38,79 +44,82 @@ module deser_8to16 (
         end
     end
 
-    // Join both words in time order on the rising edge
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            raw <= '0;
-            raw_edges <= '0;
+            word <= '0;
+            word_edges <= '0;
+            history <= '0;
         end else begin
-            raw <= {q, first_q};
-            raw_edges <= {e, first_e};
+            word <= {q, first_q};
+            word_edges <= {e, first_e};
+            history <= word[15:9];
         end
     end
 
-    // Follow the pin's PRBS phase with a local copy
-    // While searching, the copy slips one bit a cycle until it matches the pin's word; from then
-    // on it gives the word that the pin should carry, which the checker compares. A hop one UI
-    // earlier makes the next word repeat the last bit of this one, so the copy steps 15 bits; a
-    // hop one UI later skips a bit that no sampler took, so the copy steps 17.
-    assign hop_allowed_earlier = hop_earlier && (delay != 5'd0);
-    assign hop_allowed_later = hop_later && (delay != 5'd31);
+    // Delay the word by 0 to 7 bits
+    // Bit i of the aligned word is bit i + 7 - delay of the window. The shift uses the kit's mux
+    // cells, because the flow's area mapping splits each 2:1 selection into three or four cells.
+    assign window = {word, history};
 
-    prbs7_gen copy (
-        .clk(clk),
-        .rst_n(rst_n),
-        .load(search_start),
-        .seed(reference_next),
-        .slip((searching && !match) || hop_allowed_later),
-        .back(hop_allowed_earlier),
-        .word(expected),
-        .state(),
-        .next_state()
-    );
+    for (genvar i = 0; i < 20; i++) begin : shift_fine
+        sg13g2_mux4_1 fine (
+            .X(coarse[i]),
+            .A0(window[i + 3]),
+            .A1(window[i + 2]),
+            .A2(window[i + 1]),
+            .A3(window[i]),
+            .S0(delay[0]),
+            .S1(delay[1])
+        );
+    end
 
-    assign match = (raw == expected);
+    for (genvar i = 0; i < 16; i++) begin : shift_coarse
+        sg13g2_mux2_1 coarse_step (
+            .X(aligned[i]),
+            .A0(coarse[i + 4]),
+            .A1(coarse[i]),
+            .S(delay[2])
+        );
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            data <= '0;
+        else
+            data <= aligned;
+    end
+
+    // Compare with the expected word
+    // The pin hands out the bits that agree, because the kit's mux cells that select a pin for
+    // the counter take that polarity without an inverter a bit.
+    assign agree = aligned ~^ expected;
+    assign match = &agree;
+    assign error_now = !match && !hold_check;
+
+    // Set the delay from the phase search, then take the one that the filter sends with each hop
+    // The first pass notes that the pin matches at some phase. The second pass sweeps the phases
+    // from four bits before the median pin's to four after it, and a pin takes the delay of the
+    // phase where it matches. One at either end is four bits from the median, beyond reach.
+    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            searching <= 1'b0;
+            delay <= 3'd4;
             found <= 1'b0;
-            phase <= '0;
-        end else if (search_start) begin
-            searching <= 1'b1;
+            beyond <= 1'b0;
+        end else if (restart) begin
+            delay <= 3'd4;
             found <= 1'b0;
-            phase <= '0;
-        end else if (searching) begin
-            if (match) begin
-                searching <= 1'b0;
+            beyond <= 1'b0;
+        end else if (scanning) begin
+            if (match)
                 found <= 1'b1;
-            end else if (phase == 7'd126) begin
-                searching <= 1'b0;
-            end else begin
-                phase <= phase + 7'd1;
+        end else if (placing) begin
+            if (found && match) begin
+                found <= 1'b0;
+                delay <= place_delay[2:0];
+                beyond <= place_delay == 4'd0 || place_delay[3];
             end
-        end
-    end
-
-    // Keep the pin's bit offset from the median pin, moved by one bit with each hop
-    // Its range of 0 to 31 bits bounds the hops: a hop beyond it is not followed by the copy and
-    // is reported through at_limit.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            delay <= 5'd16;
-            at_limit <= 1'b0;
-        end else begin
-            if (delay_load)
-                delay <= delay_value;
-            else if (hop_allowed_earlier)
-                delay <= delay - 5'd1;
-            else if (hop_allowed_later)
-                delay <= delay + 5'd1;
-
-            if (delay_load)
-                at_limit <= 1'b0;
-            else if ((hop_earlier && !hop_allowed_earlier) || (hop_later && !hop_allowed_later))
-                at_limit <= 1'b1;
+        end else if (shift) begin
+            delay <= shift_delay;
         end
     end
 

@@ -25,15 +25,15 @@ module replica_lock #(
     logic        last_up;
     logic        last_valid;
     logic [2:0]  reversals;
-    logic signed [11:0] window_net;
-    logic [10:0] window_votes;
-    logic signed [11:0] window_sum;
-    localparam logic signed [11:0] LIMIT = 12'(THRESHOLD);
+    logic signed [7:0] window_net;
+    logic [9:0]  window_votes;
+    logic signed [7:0] window_sum;
+    localparam logic signed [7:0] LIMIT = 8'(THRESHOLD);
     logic        pass_up;
     logic        pass_down;
     logic        track_last_up;
     logic        track_last_valid;
-    logic [5:0]  reversal_passes;
+    logic [2:0]  reversal_passes;
     logic        step_ok;
 
     // Synchronise the static early level
@@ -49,11 +49,11 @@ module replica_lock #(
 
     // Vote once every eight cycles
     assign vote_now = (divider == 3'd7);
-    assign window_sum = window_net + (early_sync ? 12'sd1 : -12'sd1);
+    assign window_sum = window_net + (early_sync ? 8'sd1 : -8'sd1);
     assign pass_up = window_sum >= LIMIT;
     assign pass_down = window_sum <= -LIMIT;
     assign step_ok = !track_last_valid || (pass_up == track_last_up) ||
-                     (reversal_passes >= 6'(REVERSAL_PASSES - 1));
+                     (reversal_passes >= 3'(REVERSAL_PASSES - 1));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -111,15 +111,15 @@ module replica_lock #(
                         else if (pass_down && ccw != 6'd0)
                             ccw <= ccw - 6'd1;
                     end else begin
-                        reversal_passes <= reversal_passes + 6'd1;
+                        reversal_passes <= reversal_passes + 3'd1;
                     end
-                end else if (window_votes == 11'(WINDOW_VOTES - 1)) begin
+                end else if (window_votes == 10'(WINDOW_VOTES - 1)) begin
                     window_net <= '0;
                     window_votes <= '0;
                     reversal_passes <= '0;
                 end else begin
                     window_net <= window_sum;
-                    window_votes <= window_votes + 11'd1;
+                    window_votes <= window_votes + 10'd1;
                 end
             end
         end

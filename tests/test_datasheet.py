@@ -198,15 +198,20 @@ def test_flow_area_once_the_flow_has_run(tmp_path):
     case = copy_case(tmp_path)
     flow = case / "lane/spec/flow/tt"
     flow.mkdir(parents=True)
-    (flow / "command.log").write_text("flow_cpu_s = 900.0\ncells = 2100\narea_um2 = 21500.3100\n")
+    (flow / "command.log").write_text("flow_cpu_s = 900.0\nsynth_cells = 1900\ncells = 2100\n"
+                                      "area_um2 = 21500.3100\n")
     area = tables(generate(run=case / "lane", layout=case / "dqs45"))["Area"]
     assert row(area, "Slice logic (slice_logic), 16 pins")[1:] == [
-        "21,500.3", "routed standard cells, 2,100 cells, fill cells left out", "sign-off ``flow``"]
-    (flow / "command.log").write_text("flow_cpu_s = 900.0\ncells = 2100\n")
+        "21,500.3", "routed standard cells, 2,100 cells, fill cells left out (1,900 after synthesis)",
+        "sign-off ``flow``"]
+    (flow / "command.log").write_text("flow_cpu_s = 900.0\nsynth_cells = 1900\ncells = 2100\n")
     with pytest.raises(datasheet.DatasheetError, match="area_um2"):
         generate(run=case / "lane", layout=case / "dqs45")
-    (flow / "command.log").write_text("flow_cpu_s = 900.0\narea_um2 = 21500.3100\n")
+    (flow / "command.log").write_text("flow_cpu_s = 900.0\nsynth_cells = 1900\narea_um2 = 21500.3100\n")
     with pytest.raises(datasheet.DatasheetError, match="cells"):
+        generate(run=case / "lane", layout=case / "dqs45")
+    (flow / "command.log").write_text("flow_cpu_s = 900.0\ncells = 2100\narea_um2 = 21500.3100\n")
+    with pytest.raises(datasheet.DatasheetError, match="synth_cells"):
         generate(run=case / "lane", layout=case / "dqs45")
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from flow.reports import (ReportError, cell_usage, figures, main, read_text, route_violations,
-                          worst_slack)
+                          synth_usage, worst_slack)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -32,6 +32,7 @@ def flow_folders(tmp_path):
         (reports / f"6_hold_{corner}.rpt").write_text(hold)
     shutil.copy(CASES / "flow_route.log", logs / "5_2_route.log")
     shutil.copy(CASES / "flow_final_report.log", logs / "6_report.log")
+    shutil.copy(CASES / "flow_synth_stat.txt", reports / "synth_stat.txt")
     return reports, logs
 
 
@@ -98,6 +99,21 @@ def test_cell_usage_without_total_fails():
         cell_usage("")
 
 
+def test_synthesis_cells_and_area():
+    cells, area = synth_usage(case("flow_synth_stat.txt"))
+    assert cells == 7883
+    assert area == pytest.approx(154891.66, abs=0.01)
+
+
+def test_synthesis_statistics_of_another_design_or_garbled_fail():
+    with pytest.raises(ReportError):
+        synth_usage(case("flow_synth_stat.txt"), design="other")
+    with pytest.raises(ReportError):
+        synth_usage(case("flow_synth_stat.txt").replace("7883 1.55E+05 cells", "7x83 1.55E+05 cells"))
+    with pytest.raises(ReportError):
+        synth_usage("")
+
+
 def test_missing_report_fails(tmp_path):
     with pytest.raises(ReportError):
         read_text(tmp_path / "6_setup_slow.rpt")
@@ -111,6 +127,7 @@ def test_figures_of_a_whole_run(tmp_path):
     assert found["hold_slack_fast_ns"] == pytest.approx(0.1121, abs=1e-6)
     assert found["drc_violations"] == 2
     assert found["cells"] == 56291
+    assert found["synth_cells"] == 7883
 
 
 def test_main_prints_figures_and_fails_on_a_missing_corner(tmp_path, capsys):
@@ -120,6 +137,9 @@ def test_main_prints_figures_and_fails_on_a_missing_corner(tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert "setup_slack_slow_ns = -1.3690" in lines
     assert "drc_violations = 2" in lines
+    assert "synth_cells = 7883" in lines
+    assert main(["--reports", str(reports), "--synth-only"]) == 0
+    assert capsys.readouterr().out.splitlines() == ["synth_cells = 7883", "synth_area_um2 = 154891.6614"]
     (reports / "6_hold_fast.rpt").unlink()
     assert main(arguments) == 1
     assert capsys.readouterr().out == ""

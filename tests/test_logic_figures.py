@@ -53,6 +53,26 @@ def test_summary_sums_failed_pins_and_keeps_worst_cycles():
     assert summarise(list(reversed(results)))["train_cycles"] == 520
 
 
+def test_summary_adds_wrong_data_and_hop_errors():
+    results = [
+        {"name": "a", "kind": "pass", "failed_pins": 1, "data_wrong": [3], "hop_errors": 0},
+        {"name": "b", "kind": "pass", "failed_pins": 2, "hop_data_wrong": [0, 5], "hop_errors": 7},
+        {"name": "c", "kind": "pass", "failed_pins": 16, "hop_errors": None},
+        {"name": "r", "kind": "reset", "unknowns": 0},
+    ]
+    for order in (results, list(reversed(results))):
+        figures = summarise(order)
+        assert figures["data_wrong_pins"] == 3
+        assert figures["hop_errors"] == 7
+
+
+def test_summary_with_garbled_data_or_hop_counts_fails():
+    reset = {"name": "r", "kind": "reset", "unknowns": 0}
+    for bad in ({"data_wrong": 3}, {"hop_errors": -1}, {"hop_errors": "2"}):
+        with pytest.raises(LogicError):
+            summarise([{"name": "a", "kind": "pass", "failed_pins": 0, **bad}, reset])
+
+
 def test_summary_without_reset_result_fails():
     with pytest.raises(LogicError):
         summarise([{"name": "a", "kind": "pass", "failed_pins": 0, "train_cycles": 1}])
@@ -66,10 +86,11 @@ def test_summary_rejects_garbled_pin_count():
 
 def test_cases_without_result_count_as_misses():
     figures = figures_of(complete([]))
-    assert figures["train_failures"] == 14 * 16
+    # 8 start states, 3 reach cases, drift, 12 rail hops, balanced votes and idle burst
+    assert figures["train_failures"] == 26 * 16
     assert figures["unreachable_missed"] == 2
     assert figures["unreachable_cases"] == 0
-    assert figures["reset_unknowns"] == 8
+    assert figures["reset_unknowns"] == 9
     assert figures["replay_misses"] == 2
     assert figures["strobe_stop_missed"] == 1
 

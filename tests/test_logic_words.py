@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from logic import LogicError
-from logic.words import net_votes, read_words
+from logic.words import net_votes, read_words, prbs7_bits, prbs7_word_index
 
 CASES = Path(__file__).parent / "cases"
 
@@ -47,3 +47,21 @@ def test_table_without_late_set_fails():
 def test_missing_table_fails():
     with pytest.raises(LogicError, match="cannot read"):
         read_words(CASES / "logic_words_missing.txt")
+
+
+def test_prbs7_word_index_of_known_windows():
+    bits = prbs7_bits()
+    first = sum(bits[k] << k for k in range(16))
+    second = sum(bits[k + 1] << k for k in range(16))
+    wrapped = sum(bits[(120 + k) % 127] << k for k in range(16))
+    assert prbs7_word_index(first) == 0
+    assert prbs7_word_index(second) == 1
+    assert prbs7_word_index(wrapped) == 120
+
+
+def test_prbs7_word_index_refuses_other_words():
+    bits = prbs7_bits()
+    reversed_word = sum(bits[15 - k] << k for k in range(16))
+    assert prbs7_word_index(0) is None
+    assert prbs7_word_index(0xFFFF) is None
+    assert prbs7_word_index(reversed_word) is None

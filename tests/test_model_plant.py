@@ -227,3 +227,47 @@ def test_codes_and_strobe_delay_reach_the_next_step(corner, codes):
         assert held.step(ccw - step // 20, dcws) == fresh.step(ccw - step // 20, dcws)
     assert held.sampling_error_s(3, ccw, dcw) == pytest.approx(
         Slice(corner, [SKEW_UI] * 16).sampling_error_s(3, ccw, dcw) + extra, abs=1e-15)
+
+
+def first_new_position(corner, latency, bit, change_step=5, steps=12):
+    """Earliest sampler position, in bits from the first step, that uses a code driven at change_step."""
+    plant = Slice(corner, [SKEW_UI] * 16, seed=3, dcw_latency=latency, dcw_bit=bit)
+    seen = []
+    original = plant._sampler_codes
+
+    def record(dcws):
+        codes = original(dcws)
+        seen.append(codes[0].copy())
+        return codes
+
+    plant._sampler_codes = record
+    for step in range(steps):
+        plant.step(32, [40 if step >= change_step else 20] * 16)
+    positions = [16 * step + 4 * group + plant.positions[phase]
+                 for step, codes in enumerate(seen)
+                 for group in range(codes.shape[0]) for phase in range(codes.shape[1])
+                 if codes[group, phase] == 40]
+    return min(positions), change_step
+
+
+@pytest.mark.parametrize("latency,bit", [(1, 0), (1, 13), (2, 5), (3, 10), (3, 15)])
+def test_new_code_lands_in_its_word_at_its_bit(corner, latency, bit):
+    first, change = first_new_position(corner, latency, bit)
+    print(f"latency {latency} word, bit {bit}: first sampler with the new code at bit {first}")
+    assert first == 16 * (change + latency - 1) + bit
+
+
+def test_latency_and_bit_are_not_swapped(corner):
+    assert first_new_position(corner, 1, 2)[0] != first_new_position(corner, 2, 1)[0]
+
+
+def test_edge_sampler_between_bits_follows_its_position(corner):
+    # The edge sampler sits half a bit after the first data sampler of its group
+    first, change = first_new_position(corner, 1, 1)
+    assert first == 16 * change + 1
+
+
+def test_bad_latency_or_bit_fails(corner):
+    for latency, bit in ((0, 0), (1.5, 0), (1, 16), (1, -1)):
+        with pytest.raises(ModelError):
+            Slice(corner, [SKEW_UI] * 16, dcw_latency=latency, dcw_bit=bit)

@@ -1,20 +1,33 @@
 # Slice logic
 
 The slice logic serves 16 DQ pins and their shared strobe path at 160 MHz. It locks the replica line
-(CCW), trains each pin's delay lines (DCW) on the edge sampler's votes, finds each pin's word offset from
-the PRBS7 it carries, checks PRBS7, and keeps both loops tracking after training. Every flop has an
-asynchronous active-low reset, and CCW and DCW leave the logic straight from registers.
+(CCW), trains each pin's delay lines (DCW) on the edge sampler's votes, finds each pin's bit offset
+from the PRBS7 that it carries, aligns every pin's word to the median pin and hands the words out on
+a registered port, checks PRBS7, and keeps both loops tracking after training. Every flop has an
+asynchronous active-low reset, and CCW, DCW and the data words leave the logic straight from
+registers.
+
+Work that is the same for every pin is done once. Each pin keeps its capture, its alignment delay,
+its data word, its DCW and a sum of the votes since the filter last visited it. One filter datapath
+visits one pin a cycle with that pin's state from a rotating register file, one PRBS7 generator gives
+the expected word of every pin, and one bit counter serves the pin that a register selects.
 
 | Module | Function |
 |---|---|
 | `slice_logic` | top level, 16 pins, one strobe path, register port |
-| `deser_8to16` | both-edge word capture, the pin's PRBS7 copy (phase search, then the expected word), alignment delay |
-| `skew_filter` | per-pin vote filter, training steps, dead-band tracking and rail hops |
+| `deser_8to16` | both-edge capture of a pin's words, its alignment delay of 0 to 7 bits, its data word, its comparison with the expected word |
+| `skew_filter` | each pin's vote sum, the datapath that visits the pins in turn, DCW, hops |
 | `replica_lock` | synchroniser on `early`, one CCW step per 8 cycles, dead-band tracking after lock |
-| `prbs7_gen` | x^7 + x^6 + 1 on 16-bit words, loadable, stepping 16 bits, 17 with slip, 15 with back |
-| `prbs7_check` | bit errors of the pin's word against its PRBS7 copy |
+| `prbs7_gen` | the expected word, x^7 + x^6 + 1 on 16-bit words, one bit more or less a cycle while the phase search slips it |
+| `prbs7_check` | sticky error flag of each pin, saturating bit counter of the selected pin |
 | `train_seq` | RESET, REPLICA, DESKEW, ALIGN, CHECK, DONE and FAIL |
-| `regs` | mode, strength, codes, time-outs, status and counters |
+| `regs` | mode, strength, codes, time-outs, status, flags and the counter |
+| `select16` | 16-way selection from the kit's 4:1 mux cells |
+
+The alignment shift and the 16-way selections instantiate the kit's `sg13g2_mux4_1` and `sg13g2_mux2_1`
+cells. The flow's area mapping splits each 2:1 selection into three or four NAND-type cells, and with
+the shift and selections written as plain RTL the logic took 10,470 cells after synthesis instead of
+8,168. Simulation therefore reads the kit's Verilog models of the standard cells from `$PDK_ROOT`.
 
 ## Ports
 
@@ -29,44 +42,49 @@ asynchronous active-low reset, and CCW and DCW leave the logic straight from reg
 | `dcw` | 96 | out | each pin's delay-line code, pin p in bits 6p to 6p+5 |
 | `strength` | 1 | out | DQ driver strength code |
 | `vref_settle` | 1 | out | the VREF ladders' fast-settle switches, high through reset and the first cycle after it |
+| `data` | 256 | out | each pin's aligned 16-bit word, pin p in bits 16p to 16p+15, the earliest bit lowest |
 | `address`, `write_data`, `write_enable` | 8, 16, 1 | in | register write, taken on the rising edge |
 | `read_data` | 16 | out | register read, two cycles after the address |
 | `state`, `cause`, `pin` | 3, 3, 4 | out | sequencer state, failure cause and pin |
 
-The word delivered in the first half of a cycle is taken on the falling edge of `clk`, and the second
-on the rising edge, which joins both into 16 bits in time order. Edge bit k of that word lies between
-data bits 4k and 4k+1. A DCW change reaches the words captured on the next rising edge, which is where
-`deser_8to16` steps its PRBS7 copy by one bit more or less after a hop.
+The half word present at a falling edge of `clk` is taken on that edge, and the pin's 16-bit word
+joins it with the half present at the next rising edge, in that time order, on the rising edge. Edge
+bit k of the word lies between data bits 4k and 4k+1. After DONE every pin's `data` word holds the
+same UIs as the median pin's, one cycle after the word was captured.
 
 ## Registers
 
 | Address | Name | Access | Contents (reset value) |
 |---|---|---|---|
-| 0x00 | CONTROL | rw | bit 0 train (0), bit 1 track after DONE (1), bit 2 code override (0), bit 3 count errors after DONE (1), bit 4 strength (0), bit 5 clear error counters (write 1) |
-| 0x01 | STATUS | r | bits 2:0 state, 5:3 cause, 9:6 pin, 10 replica locked, 11 CCW at a rail, 12 a pin's delay at its limit |
+| 0x00 | CONTROL | rw | bit 0 train (0), bit 1 track after DONE (1), bit 2 code override (0), bit 3 count errors after DONE (1), bit 4 strength (0), bit 5 clear the error flags and counter (write 1) |
+| 0x01 | STATUS | r | bits 2:0 state, 5:3 cause, 9:6 pin, 10 replica locked, 11 CCW at a rail, 12 a hop refused for want of alignment room |
 | 0x02 | CCW | rw | read: CCW, write: CCW override (32) |
 | 0x03 | UI_CODES | rw | UI of the code table in codes (45) |
 | 0x04 | START | rw | bits 5:0 DCW start (32), bits 13:8 CCW start (32) |
-| 0x05 | REPLICA_TIMEOUT | rw | cycles (1,024) |
-| 0x06 | DESKEW_TIMEOUT | rw | cycles (2,048) |
-| 0x07 | CHECK_CYCLES | rw | cycles of PRBS7 check before DONE (64) |
-| 0x08 | HOPS | r | bits 7:0 cycles in which a pin hopped one UI earlier, bits 15:8 one UI later |
-| 0x10 + p | DCW p | rw | read: pin p's DCW, write: its override (32) |
-| 0x20 + p | ERRORS p | r | pin p's bit errors, saturating |
-| 0x30 + p | OFFSET p | r | bits 4:0 pin p's alignment delay in bits (16 at the median pin's offset), bits 14:8 its PRBS phase |
+| 0x05 | REPLICA_TIMEOUT | rw | in 16-cycle ticks (64, 1,024 cycles) |
+| 0x06 | DESKEW_TIMEOUT | rw | in ticks (128, 2,048 cycles) |
+| 0x07 | CHECK_TIME | rw | ticks of PRBS7 check before DONE (4) |
+| 0x08 | HOPS | r | bits 7:0 hops one UI earlier, bits 15:8 one UI later |
+| 0x09 | PIN | rw | the pin that DCW, DELAY and ERRORS read and the counter counts (0) |
+| 0x0A | DCW | rw | read: the selected pin's DCW, write: its code while override is set |
+| 0x0B | DELAY | r | the selected pin's alignment delay in bits (4 at the median pin) |
+| 0x0C | ERRORS | r | bit errors of the selected pin, saturating |
+| 0x0D | ERROR_FLAGS | r | one sticky flag a pin, set by any wrong bit |
+| 0x0E | HOP_WORD | rw | the word, counted from the first taken after a DCW change, in which a hop lands (1) |
 
-Writing train = 1 starts training from RESET, and writing 0 returns to RESET. Error counters clear at
-RESET and on a write of bit 5.
+Writing train = 1 starts training from RESET, and writing 0 returns to RESET. The flags and the
+counter clear at RESET and on a write of bit 5. Setting override holds every code at its present value
+until the host writes it.
 
 ## Training
 
 | State | Action | Leaves for |
 |---|---|---|
 | RESET | codes at their start values | REPLICA when train is set |
-| REPLICA | one CCW step per 8 cycles toward `early` | DESKEW after four reversals, FAIL on time-out |
-| DESKEW | each pin steps DCW on 8 net votes | ALIGN when every pin has four reversals or 512 votes without a step |
+| REPLICA | one CCW step per 8 cycles toward `early`, every pin's DCW loaded with the start code | DESKEW after four reversals, FAIL on time-out |
+| DESKEW | each pin steps DCW on its votes at each visit | ALIGN when a pass over the pins finds every one locked |
 | ALIGN | phase search, median, reach, delays | CHECK |
-| CHECK | PRBS7 check of every pin for CHECK_CYCLES | DONE without errors |
+| CHECK | PRBS7 check of every pin for CHECK_TIME | DONE without errors |
 | DONE | both loops track through their dead band, errors counted | |
 | FAIL | codes hold their last values | |
 
@@ -76,41 +94,35 @@ RESET and on a write of bit 5.
 | 2 | deskew time-out, naming the first pin without votes (DQ idle) or else the first unlocked pin |
 | 3 | deskew rail, naming the first pin whose DCW ran into a rail |
 | 4 | reach, naming the first pin beyond reach |
-| 5 | PRBS errors, naming the first pin with errors in CHECK or without a PRBS phase in ALIGN |
+| 5 | PRBS errors, naming the first pin without a PRBS phase in ALIGN or with errors in CHECK |
 
-In ALIGN each pin slips a local PRBS7 copy one bit a cycle until it matches the pin's word, which
-gives the pin's phase against a free-running reference. From then on the copy gives the word that the
-pin should carry, and the pin's checker compares against it. Each pin's offset from pin 0, wrapped to
-plus or minus 63 bits, is its full bit offset. Its position in codes is that offset times UI_CODES
-plus its DCW. A pin more than 4.5 UI of codes from the median position (the mean of the 8th and 9th
-smallest) is beyond reach. The half bit keeps the limit of 4 bits independent of where the strobe
-path puts the sampling instant within a UI. Each pin's alignment delay, the bits that would bring its
-word to the median pin's offset, is then loaded.
+The filter visits pin p when the visit counter reads p, so each pin is visited every 16 cycles. While
+training, a visit steps DCW by one code for each eight net votes in the pin's sum, up to four codes
+away from the rails, and clears the sum. A pin locks after four reversals, or when a 16-pass lock window
+goes by with votes and no step once it has stepped, because a pin whose crossings straddle a code gets
+early and late votes in equal numbers. A pin that has voted through such a window without ever stepping
+may sit half a UI off, so it takes one step and lets the votes decide.
 
-The search shares one multiplier and one comparator among the pins. Each pin of a pass takes four
-cycles, which register in turn its phase and DCW, its position and its comparisons, and the median
-takes 16 passes over the pins, one for each candidate. ALIGN therefore lasts about 1,300 cycles, and
-training from RESET to DONE took at most 1,888 cycles (11.8 us) in the logic bench of the sign-off run of
-e3ee7c2.
+ALIGN finds each pin's bit offset with the expected-word generator alone. All delays stand at 4. The
+generator slips one bit a cycle until any pin matches, then 62 bits more, so that the pins lie in the
+middle of the next pass. A first pass over all 127 phases marks the phase at which the eighth pin
+matches, the median. A second pass sweeps the phases from four bits before the median to four after
+it, and each pin takes the delay that its match phase gives (0 to 8, with 4 at the median). The
+generator then steps back to the median phase, so that every aligned word matches it. A pin that did
+not match in the sweep, or matched at either end of it, is more than 3 bits from the median and beyond
+reach. ALIGN takes at most 457 cycles.
 
-After DONE a pin steps only when the net vote since its last step or window start reaches 100, within
-a window of 1,024 votes. A step back to the code just left needs the threshold passed in 8 windows in a
-row, so a crossing that lies between two codes does not make the code dither. A pin within 2 codes of a
-rail hops one UI of codes the other way and its alignment delay moves by one bit in the same word. A
-hop toward earlier sampling repeats one bit, so the pin's PRBS7 copy steps 15 bits instead of 16. A
-hop toward later sampling skips one bit that no sampler took, so the copy steps 17. A hop that would
-take the delay beyond 0 or 31 bits is not followed and sets STATUS bit 12.
+## Tracking and hops
 
-Each skew filter works in two register stages. A word's votes are registered first and enter the
-sums in the next cycle. A step chosen from the sums is registered as a request (direction and hop),
-which moves DCW through the shared adder in the following cycle, together with the pin's hop flag.
-Two steps are never chosen in consecutive cycles, because every training step clears the sum and the
-next needs 8 net votes at most 4 a cycle, and a tracking step needs a net vote of 100. Each decision
-therefore sees the DCW of the step before it. A new code reaches the sums four cycles after its step
-is chosen, so the sum after a training step holds the votes of up to three words taken on the old code.
+After DONE a visit adds the pin's sum to its window and steps DCW by one code when the window's net
+vote reaches 100. Windows last 32 passes over the pins (512 cycles, about 1,024 votes of PRBS7) and are
+common to all pins. A pin without transitions keeps a sum of zero, so it holds its code. A step back to the code just left needs the
+threshold passed in 8 windows in a row, so a crossing that lies between two codes does not make the
+code dither.
 
-The filter's longest register-to-register path at the slow corner (1.08 V, 125 C) with a 5% late
-derate is 3.72 ns, from the vote register through the window sum and threshold compare to the vote
-count, in OpenSTA on a Yosys netlist of `skew_filter` alone with its inputs taken as register
-outputs. The same check on the filter before the two stages gave 7.28 ns, from the captured word
-to DCW.
+A pin within 2 codes of a rail hops one UI of codes the other way. A hop toward earlier sampling
+repeats one bit and one toward later sampling loses one, at the strobe-group boundary where the new
+code reaches the samplers. The logic follows one hop at a time: the captured words HOP_WORD and
+HOP_WORD + 1 after the change are left unchecked, because the repeated or lost bit falls in one of
+them after the pin's alignment delay, and the delay moves by one bit from the second of them on. A hop
+that would take the delay outside 0 to 7 is refused and sets STATUS bit 12.

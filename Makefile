@@ -6,7 +6,8 @@ PYTHON ?= python3
 
 .PHONY: all setup layout extract lane lane_short model test measure-test signoff pending plots clean \
         channel driver sampler sampler_offsets strobe dqs45 dqs45_table dcdl dcdl_switch deser \
-        pulse strobe_delay step-study aggressor-sweep lane-mismatch lane-words crossed table-study
+        pulse strobe_delay step-study aggressor-sweep lane-mismatch lane-words crossed table-study \
+        hop-latency
 
 all: test
 
@@ -93,6 +94,32 @@ lane-mismatch: $(SETUP) $(LAYOUT)
 	    grep -E "^(errors|bits|eye_height_mv|eye_width_ui|centre_error_ps|dqs45_error_ps|ccw|dcw) =|^phase |^spacing " $$log \
 	        || { echo "no figures in $$log"; exit 1; }; \
 	done; done
+
+# Where a DCW hop of one UI of codes lands in the logic's words, up from code 3 and down from 60
+# Each corner runs its own two benches, so three signoff commands run side by side, six lanes in all.
+# A failed run leaves no hop figures, and the summary fails once it has printed every run.
+HOP_RUNS := $(STUDY_RUNS)/hop
+HOP_FIGURES := hop_repeated_bits hop_skipped_bits hop_word hop_bit hop_group_boundary hop_word_boundary \
+    hop_instants_between hop_size_error_ps dcw_clock_to_q_ps dcw_d_margin_ns register_setup_ps register_hold_ps \
+    register_delay_ps register_spread_ps register_glitches capture_setup_ps capture_hold_ps capture_slips \
+    study_cpu_seconds
+empty :=
+space := $(empty) $(empty)
+HOP_PATTERN := $(subst $(space),|,$(strip $(HOP_FIGURES)))
+
+hop-latency: $(SETUP) $(LAYOUT)
+	rm -rf $(HOP_RUNS) && mkdir -p $(HOP_RUNS)
+	for corner in tt slow fast; do \
+	    echo "hop runs at $$corner started, log in $(HOP_RUNS)/$$corner.log"; \
+	    signoff sim $(STUDIES) hop_up_$$corner hop_down_$$corner --corner $$corner -j 2 \
+	        --out $(HOP_RUNS)/$$corner > $(HOP_RUNS)/$$corner.log 2>&1 & \
+	done; wait
+	status=0; for corner in tt slow fast; do for direction in up down; do \
+	    log=$(HOP_RUNS)/$$corner/spec/hop_$${direction}_$$corner/$$corner/command.log; \
+	    echo "hop $$direction at $$corner:"; \
+	    grep -E "^DCW|^code register|^one bit|^the instants|^the (falling|rising) edge|instant of word|^hop: " $$log; \
+	    grep -E "^($(HOP_PATTERN)) =" $$log || { echo "no hop figures in $$log"; status=1; }; \
+	done; done; exit $$status
 
 # Replay table for the logic bench, from two short lanes at tt with DCW early and late
 lane-words:

@@ -60,6 +60,45 @@ if {[info exists env(LANE_MAX_STEP)]} {
 }
 set study_codes [expr {[info exists env(LANE_CODES)] ? $env(LANE_CODES) : {}}]
 
+# LANE_SKEW_UI sets the DQ-to-strobe skew, so a hop study can put the eye centre at its codes
+if {[info exists env(LANE_SKEW_UI)]} {
+    if {![string is double -strict $env(LANE_SKEW_UI)] || abs($env(LANE_SKEW_UI)) >= 1} {
+        puts stderr "lane: LANE_SKEW_UI must be a skew within one UI, not '$env(LANE_SKEW_UI)'"
+        exit 2
+    }
+    set skew_ui $env(LANE_SKEW_UI)
+}
+
+# LANE_DCW_STEP moves DCW from the code of LANE_CODES to this code, through the kit's flops on
+# ck160, at the first ck160 rising edge after LANE_DCW_STEP_AT (seconds), where their D inputs
+# change (make hop-latency)
+set step_code [expr {[info exists env(LANE_DCW_STEP)] ? $env(LANE_DCW_STEP) : {}}]
+set step_at {}
+if {$step_code ne {}} {
+    if {![string is digit -strict $step_code] || $step_code > 63} {
+        puts stderr "lane: LANE_DCW_STEP must be a code from 0 to 63, not '$step_code'"
+        exit 2
+    }
+    if {$study_codes eq {}} {
+        puts stderr "lane: LANE_DCW_STEP needs LANE_CODES for the first code"
+        exit 2
+    }
+    if {![info exists env(LANE_DCW_STEP_AT)] || ![string is double -strict $env(LANE_DCW_STEP_AT)]} {
+        puts stderr "lane: LANE_DCW_STEP needs LANE_DCW_STEP_AT, the time in seconds at which D changes"
+        exit 2
+    }
+    set step_at $env(LANE_DCW_STEP_AT)
+    if {![info exists env(PDK_ROOT)]} {
+        puts stderr "lane: LANE_DCW_STEP needs PDK_ROOT for the kit's standard cells"
+        exit 2
+    }
+    set cells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    if {![file readable $cells]} {
+        puts stderr "lane: cannot read the kit's standard cells at $cells"
+        exit 2
+    }
+}
+
 # LANE_MISMATCH_SEED runs the transistor lane with the kit's mismatch at that seed, on codes that
 # the logic found on the nominal model
 set mismatch_seed [expr {[info exists env(LANE_MISMATCH_SEED)] ? $env(LANE_MISMATCH_SEED) : {}}]
@@ -280,7 +319,7 @@ proc clock_wave {first period edge high} {
 # sources about a third of the lane's timepoints were steps under 3 ps after their corners.
 proc lane_deck {name bits ccw dcw tstop waves} {
     global root work env route ui period skew_ui launch reset_release strong aggressor_seed \
-        aggressor_phase ramp max_step settle_release mismatch_seed
+        aggressor_phase ramp max_step settle_release mismatch_seed step_code step_at cells
     set folder [file join $work $name]
     file mkdir $folder
     set deck [file join $folder $name.sp]
@@ -296,6 +335,9 @@ proc lane_deck {name bits ccw dcw tstop waves} {
         puts $out ".include [file join $root spice $level.spice]"
     }
     puts $out ".include [file join $root channel route_$route.spice]"
+    if {$step_code ne {}} {
+        puts $out ".include $cells"
+    }
     puts $out ""
 
     puts $out "* supplies"
@@ -379,15 +421,24 @@ proc lane_deck {name bits ccw dcw tstop waves} {
     for {set bit 0} {$bit < 6} {incr bit} {
         set level [expr {($ccw >> $bit) & 1 ? "vdd_strobe" : "0"}]
         puts $out "Rccw$bit ccw$bit $level 1k"
-        set level [expr {($dcw >> $bit) & 1 ? "vdd_rx" : "0"}]
-        puts $out "Rdcw$bit dcw$bit $level 1k"
+        if {$step_code eq {}} {
+            set level [expr {($dcw >> $bit) & 1 ? "vdd_rx" : "0"}]
+            puts $out "Rdcw$bit dcw$bit $level 1k"
+        }
     }
     puts $out "Xstrobe strobe_t_rx strobe_c_rx rst ccw0 ccw1 ccw2 ccw3 ccw4 ccw5 dqs0 dqs45 dqs90 dqs180 dqs270 early ck160 parity vdd_strobe 0 strobe_path"
     puts $out "Xrx dq_rx dqs0 dqs45 dqs90 dqs180 dqs270 dcw0 dcw1 dcw2 dcw3 dcw4 dcw5 parity rst settle q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 ck320 vdd_rx vddq_rx 0 rx_slice"
     puts $out ""
+    if {$step_code ne {}} {
+        code_register $out $dcw $step_code $step_at
+    }
 
     # KLU is a quarter faster here, and the lane has no noise analysis or bipolar device
     puts $out ".option klu"
+    # Keep a hop run on one thread, so that six of them share the machine
+    if {$step_code ne {}} {
+        puts $out ".option num_threads=1"
+    }
     puts $out ".control"
     puts $out "listing e > devices.txt"
     puts $out [format "tran 1p %.6e 0 %.3e uic" $tstop $max_step]
@@ -404,12 +455,42 @@ proc lane_deck {name bits ccw dcw tstop waves} {
     foreach supply {vdd_tx vddq_tx vdd_rx vddq_rx vdd_strobe vddq_strobe} {
         lappend currents "v$supply#branch"
     }
-    puts $out "wrdata $waves rx_in vref ck0 ck45 ck90 ck180 ck270 q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 ck320 [join $currents { }]"
+    set extra {}
+    if {$step_code ne {}} {
+        foreach name {code0 code1 code2 code3 top1 top2 top3} {
+            puts $out "let $name = v(xrx.$name)"
+        }
+        set extra " ck160 dcw0 dcw1 dcw2 dcw3 dcw4 dcw5 dcw0_d dcw1_d dcw2_d dcw3_d dcw4_d dcw5_d code0 code1 code2 code3 top1 top2 top3"
+    }
+    puts $out "wrdata $waves rx_in vref ck0 ck45 ck90 ck180 ck270 q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 ck320 [join $currents { }]$extra"
     puts $out "quit"
     puts $out ".endc"
     puts $out ".end"
     close $out
     return $deck
+}
+
+# The logic's DCW register as six of the kit's flops on ck160
+# Reset clears them like the logic's own reset, and the first rising edge after it loads the
+# first code. Their D inputs change to the second code at the given time, which the study puts
+# mid-cycle, so the next rising edge moves DCW as the logic's register would. The flops have a
+# supply of their own, so the receiver's supply current is that of the lane. Each DCW wire
+# carries 20 fF, as the deserialiser's wires to the logic do.
+proc code_register {out first second at} {
+    global ramp reset_release
+    set up [format %.6e $ramp]
+    puts $out "* delay code register of the logic"
+    puts $out "Vvdd_logic vdd_logic 0 pwl(0 0 $up {vdd})"
+    puts $out "Vrst_logic rst_logic_src 0 pwl(0 0 [format %.6e $reset_release] 0 [format %.6e [expr {$reset_release + 50e-12}]] {vdd})"
+    puts $out "Rrst_logic rst_logic_src rst_logic 1k"
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set values [list [expr {($first >> $bit) & 1}] [expr {($second >> $bit) & 1}]]
+        puts $out "Bdcw${bit}_d dcw${bit}_d_src 0 [pwl [list 0 $at] $values {{vdd}} 40e-12]"
+        puts $out "Rdcw${bit}_d dcw${bit}_d_src dcw${bit}_d 1k"
+        puts $out "Xdcw$bit dcw$bit ck160 dcw${bit}_d rst_logic vdd_logic 0 sg13g2_dfrbpq_1"
+        puts $out "Xdcwwire$bit dcw$bit 0 cparasitic c=20f"
+    }
+    puts $out ""
 }
 
 # Transistors of the expanded deck, one PSP instance each
@@ -459,8 +540,16 @@ if {[catch {
     }
 
     # Fixed codes of a study
+    # A hop study reads from a ck160 cycle and a half before the D inputs change, which leaves
+    # two whole words before the hop edge.
     if {$study_codes ne {}} {
         lassign $study_codes ccw dcw
+        if {$step_code ne {}} {
+            set hop_start [expr {$step_at - 24 * $ui}]
+            if {$hop_start < $launch + $startup_bits * $ui} {
+                error "LANE_DCW_STEP_AT of $step_at s leaves too few words after start-up"
+            }
+        }
         set bits [prbs7 $prbs_seed $lane_bits]
         set tstop [expr {$launch + $skew_ui * $ui + $lane_bits * $ui + 2e-9}]
         set waves [file join $work lane waves.txt]
@@ -472,6 +561,13 @@ if {[catch {
         puts "study_cpu_seconds = $cpu"
         puts "study_timepoints = $timepoints"
         puts "study_devices = [count_devices [file join $work lane devices.txt]]"
+
+        # Find where the code hop lands in the logic's words
+        if {$step_code ne {}} {
+            log "DCW $dcw to $step_code on the first ck160 rising edge after $step_at s"
+            puts [python measure.hop --waves $waves --sent [file join $work lane sent.txt] --ui $ui \
+                --vdd $vdd --start $hop_start --codes $dcw $step_code --change $step_at]
+        }
         exit 0
     }
 

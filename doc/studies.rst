@@ -421,3 +421,137 @@ table's row, checks both. In model benches of e73dfbb run beside those of b45725
 quantisation moved, by 0.0006 ps at most, and the timing margin in its fifth decimal. The
 ``dqs45_table`` bench took 74.5 CPU s at tt against 108.7 beside it. The weights stay above the
 50 CPU s aimed at, and the block runs above 3 CPU minutes.
+
+Where a code hop lands in the words
+-----------------------------------
+
+After training, a pin whose DCW comes within two codes of a rail hops one UI of codes the other way.
+The logic then steps the pin's PRBS7 copy by 15 or 17 bits instead of 16 at the next rising edge of its
+clock, so it expects the repeated or skipped bit at bit 0 of the word taken at that edge (Slice logic,
+sections Ports and Training). ``make hop-latency`` measures where the hop lands on transistors, at tt,
+slow and fast, with one hop up from code 3 and one down from code 60 at each corner.
+
+Each of its six benches (``hop_up_tt`` to ``hop_down_fast`` in ``studies/lane.toml``) runs the
+long-route lane at its own corner with DCW driven by six of the kit's ``sg13g2_dfrbpq_1`` flops on the
+lane's ``ck160`` (``LANE_DCW_STEP``). Their D inputs change at 26.95 ns, at least 2.59 ns from either
+neighbouring rising edge, and the next rising edge moves DCW by one UI of codes. That UI is 48 codes
+at tt, 37 at slow and 58 at fast, from each corner's code table in the model parameters of the logic
+bench, as the bench's ``ui_in_codes`` computes it. CCW is the logic's 32, 7 and 55. Each bench sets the
+DQ skew (``LANE_SKEW_UI``) that puts the eye centre on its codes, as it lies when the logic hops near a
+rail. That skew is the lanes' 0.3 UI plus the distance of the codes from the DCW that the logic trained
+in the sign-off run of c7ed98c (19, 25 and 29), wrapped into one UI. At 0.3 UI both fast hops would
+sample 0.45 UI from the eye centre at either code, and scratch runs of the fast benches at that skew
+read wrong words before the hop.
+
+``measure.hop`` takes q0 to q7 at every falling and rising crossing of ``ck160`` and joins each pair into
+the logic's 16-bit word, bit 0 first in time. Word 1 is the word completed at the first rising edge
+after the one that moved DCW. The measurement places every captured bit on the rising edge of the data
+clock that sampled it, finds where the sampling instants move by one UI, and checks every other captured
+bit against the sent PRBS7 in order. Where an instant lies near half a UI from both codes' places, the
+data decide which bit it took.
+
+The runs below are of commit be3d782, made by ``make hop-latency`` on the schematic with the extracted
+DQS45 leaf. Every hop of both directions was measured at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Direction
+     - DCW
+     - Skew (UI)
+     - Word
+     - Bit
+     - Sampled by
+     - On a group boundary
+     - On the word boundary
+   * - tt
+     - skip
+     - 3 to 51
+     - -0.03
+     - 1
+     - 13
+     - DQS90
+     - no
+     - no
+   * - tt
+     - repeat
+     - 60 to 12
+     - 0.15
+     - 1
+     - 13
+     - DQS90
+     - no
+     - no
+   * - slow
+     - skip
+     - 3 to 40
+     - -0.29
+     - 1
+     - 14
+     - DQS180
+     - no
+     - no
+   * - slow
+     - repeat
+     - 60 to 23
+     - 0.25
+     - 1
+     - 10
+     - DQS180
+     - no
+     - no
+   * - fast
+     - skip
+     - 3 to 61
+     - -0.15
+     - 1
+     - 12
+     - DQS0
+     - yes
+     - no
+   * - fast
+     - repeat
+     - 60 to 2
+     - -0.17
+     - 1
+     - 13
+     - DQS90
+     - no
+     - no
+
+Every hop lands in word 1, the word that the logic expects, but at bit 10 to 14 and never at bit 0.
+Only the up hop at fast lands on a four-UI group boundary. Since the logic's copy steps at bit 0, the
+bits of word 1 ahead of the landing bit are compared with a copy one bit off, which is the open item N3
+of the design review. Apart from the hop, every captured bit followed the sent bits, 42 to 46 bits
+before it and 50 to 54 from it. After the hop the sampling instants lay within 7.1 ps of one UI from
+their places before it, so the model's UI in codes holds on transistors to within a step.
+
+The new code does not move the sampling instants at one edge. Edges in flight in the five lines land
+between the two codes' delays, so the instants move over two or three samples, and over six at slow
+down (-0.07, -0.24, -0.47, -0.74, -0.90 and -1.01 UI). Three hops have a sample within 0.03 UI of half
+a UI from both places, DQS90 at tt down (-0.51 UI) and at slow up (+0.48 UI) and DQS180 at slow down
+(-0.47 UI). Such a sample decides on the bit crossing, so there the landing bit can move by one with
+noise or mismatch.
+
+The deserialiser's word change follows the pin's delayed DQS0, so it moves against ``ck160`` with DCW.
+At slow on code 40 the last q output crossed half the supply 26 ps before a capturing edge, and on code
+60 the next word came 108 ps after one. The down hop at slow moved the word change earlier across the
+falling edge of word 1, so the logic missed one deserialiser word there. It sees 8 bits skipped at bit 0
+of word 1 and the repeated bit at bit 10, 7 bits ahead in all. At tt and fast the logic took every word
+once, with at least 283 ps between the last q crossing and the capturing edge. These margins are taken
+at the divider's ``ck160`` output, so the insertion delay of the logic's clock tree adds to the first
+and takes from the second.
+
+The kit's flops moved DCW 169 to 369 ps after the rising edge, with no glitch on any DCW bit. The code
+register took the new code on the next falling edge of the pin's DQS0, 0.48 to 1.74 ns after the hop
+edge, with no glitch on its outputs. On code 60 that edge lies close to the DCW change. At tt the
+falling edge before it came 58 ps before the first DCW bit moved, and at slow the edge that took the
+code came 117 ps after the last bit settled. In that slow run the register's outputs moved over 190 ps,
+against 73 ps in the up hop at slow, so the lines saw a mixed code for that time. The cause of the
+spread is not isolated. No sampling clock showed a runt pulse in the waves of these runs, and the
+narrowest pulse was 423 ps (DQS90 at fast down).
+
+Each run carried 144 bits on 2,472 transistors, the lane's 2,280 with the six flops, at 6,038 to 6,831
+timepoints, and took 614 to 711 CPU s on one ngspice thread. The whole target took 66.9 CPU minutes and
+13.2 minutes of wall time on a machine with 8 cores, six runs at once.

@@ -425,11 +425,12 @@ quantisation moved, by 0.0006 ps at most, and the timing margin in its fifth dec
 Where a code hop lands in the words
 -----------------------------------
 
-After training, a pin whose DCW comes within two codes of a rail hops one UI of codes the other way.
-The logic then steps the pin's PRBS7 copy by 15 or 17 bits instead of 16 at the next rising edge of its
-clock, so it expects the repeated or skipped bit at bit 0 of the word taken at that edge (Slice logic,
-sections Ports and Training). ``make hop-latency`` measures where the hop lands on transistors, at tt,
-slow and fast, with one hop up from code 3 and one down from code 60 at each corner.
+After training, a pin whose DCW comes within two codes of a rail hops one UI of codes the other way, so
+one bit is sampled twice or not at all. The logic moves the pin's alignment by one bit at the word that
+its register HOP_WORD names and leaves that word and the next unchecked (Slice logic, section Tracking and
+hops). ``make hop-latency`` measures where the hop lands on transistors, at tt, slow and fast, with one
+hop up from code 3 and one down from code 60 at each corner. The runs were made before the logic took
+its present form, with the word convention that it now uses.
 
 Each of its six benches (``hop_up_tt`` to ``hop_down_fast`` in ``studies/lane.toml``) runs the
 long-route lane at its own corner with DCW driven by six of the kit's ``sg13g2_dfrbpq_1`` flops on the
@@ -520,11 +521,12 @@ DQS45 leaf. Every hop of both directions was measured at every corner.
      - no
      - no
 
-Every hop lands in word 1, the word that the logic expects, but at bit 10 to 14 and never at bit 0.
-Only the up hop at fast lands on a four-UI group boundary. Since the logic's copy steps at bit 0, the
-bits of word 1 ahead of the landing bit are compared with a copy one bit off, which is the open item N3
-of the design review. Apart from the hop, every captured bit followed the sent bits, 42 to 46 bits
-before it and 50 to 54 from it. After the hop the sampling instants lay within 7.1 ps of one UI from
+Every hop lands in word 1, at bit 10 to 14 and not on the word boundary. Only the up hop at fast lands
+on a four-UI group boundary, so a new code reaches the samplers one at a time as the lines settle, not a
+strobe group at once. HOP_WORD therefore resets to 1, and the logic bench's plant applies a new code to
+the samplers from bit 13 of word 1, as at tt. Its ``rail_hop`` cases also land the code in words 1 to 3
+at bits 0, 5, 10 and 15, one in each strobe group and at each place in a group. Apart from the hop, every
+captured bit followed the sent bits, 42 to 46 bits before it and 50 to 54 from it. After the hop the sampling instants lay within 7.1 ps of one UI from
 their places before it, so the model's UI in codes holds on transistors to within a step.
 
 The new code does not move the sampling instants at one edge. Edges in flight in the five lines land
@@ -538,8 +540,9 @@ The deserialiser's word change follows the pin's delayed DQS0, so it moves again
 At slow on code 40 the last q output crossed half the supply 26 ps before a capturing edge, and on code
 60 the next word came 108 ps after one. The down hop at slow moved the word change earlier across the
 falling edge of word 1, so the logic missed one deserialiser word there. It sees 8 bits skipped at bit 0
-of word 1 and the repeated bit at bit 10, 7 bits ahead in all. At tt and fast the logic took every word
-once, with at least 283 ps between the last q crossing and the capturing edge. These margins are taken
+of word 1 and the repeated bit at bit 10, 7 bits ahead in all, which the logic's one-bit move does not
+follow. This stays open in ``signoff/pending``. At tt and fast the logic took every word once, with at
+least 283 ps between the last q crossing and the capturing edge. These margins are taken
 at the divider's ``ck160`` output, so the insertion delay of the logic's clock tree adds to the first
 and takes from the second.
 

@@ -99,10 +99,16 @@ module skew_filter #(
     logic                pass_up;
     logic                pass_down;
 
-    // Code write
+    // Code write, registered before it reaches the pins
     logic                code_write;
     logic [3:0]          code_pin;
     logic [5:0]          code_value;
+    logic                write_valid;
+    logic [3:0]          write_pin;
+    logic [5:0]          write_value;
+    logic                write_hop;
+    logic                write_up;
+    logic [2:0]          write_delay;
 
     // Hop in flight
     logic                hop_busy;
@@ -291,9 +297,11 @@ module skew_filter #(
     end
 
     // Take a step of one code per eight net votes while training, up to four codes
-    // Longer steps are left to pins away from the rails, so that a pin still reaches a rail exactly.
+    // Longer steps end at the pin's first reversal, because votes saturate a few picoseconds from the
+    // crossing and a long step there overshoots it. They are also left to pins away from the rails, so
+    // that a pin still reaches a rail exactly.
     assign magnitude = window_sum[8] ? 9'(-window_sum) : 9'(window_sum);
-    assign stride = (!train || pin_dcw < 6'd4 || pin_dcw > 6'd59) ? 3'd1 :
+    assign stride = (!train || head_passes != 3'd0 || pin_dcw < 6'd8 || pin_dcw > 6'd55) ? 3'd1 :
                     (magnitude >= 9'd32) ? 3'd4 : (magnitude >= 9'd16) ? 3'd2 : 3'd1;
 
     // Move DCW by one code, or by one UI of codes toward the middle near a rail
@@ -302,7 +310,7 @@ module skew_filter #(
     // seventh bit of the move is set where it would leave the range.
     assign offset = hop ? {1'b0, ui_codes} : 7'(stride);
     assign moved = (up != hop) ? {1'b0, pin_dcw} + offset : {1'b0, pin_dcw} - offset;
-    assign blocked = moved[6] || (hop && (hop_busy || (up ? pin_delay == 3'd0 : pin_delay == 3'd7)));
+    assign blocked = moved[6] || (hop && (hop_busy || write_hop || (up ? pin_delay == 3'd0 : pin_delay == 3'd7)));
 
     // Advance the pin state
     always_ff @(posedge clk or negedge rst_n) begin
@@ -327,17 +335,36 @@ module skew_filter #(
 
     // Write the codes
     // Before training each visit loads the start code. A register write in override mode takes the
-    // shared value path at once, and the datapath never writes in override mode.
+    // shared value path, and the datapath never writes in override mode. The write is registered
+    // once more, so that the decision and the wires to the pins each get a cycle.
     assign code_write = override ? override_write : (preset || step && !blocked);
     assign code_pin = override ? override_pin : pin;
     assign code_value = override ? override_code : preset ? start_code : moved[5:0];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            write_valid <= 1'b0;
+            write_pin <= '0;
+            write_value <= '0;
+            write_hop <= 1'b0;
+            write_up <= 1'b0;
+            write_delay <= '0;
+        end else begin
+            write_valid <= code_write;
+            write_pin <= code_pin;
+            write_value <= code_value;
+            write_hop <= !override && step && hop && !blocked;
+            write_up <= up;
+            write_delay <= up ? pin_delay - 3'd1 : pin_delay + 3'd1;
+        end
+    end
 
     for (genvar p = 0; p < 16; p++) begin : codes
         always_ff @(posedge clk or negedge rst_n) begin
             if (!rst_n)
                 dcw[6 * p +: 6] <= 6'd32;
-            else if (code_write && code_pin == 4'(p))
-                dcw[6 * p +: 6] <= code_value;
+            else if (write_valid && write_pin == 4'(p))
+                dcw[6 * p +: 6] <= write_value;
         end
     end
 
@@ -366,19 +393,17 @@ module skew_filter #(
                 if (hop_age == landing + 4'd1)
                     hop_busy <= 1'b0;
             end
-            if (!override && step && hop) begin
-                if (blocked && !moved[6] && !hop_busy)
-                    at_limit <= 1'b1;
-                if (!blocked) begin
-                    hop_busy <= 1'b1;
-                    hop_pin <= pin;
-                    hop_delay <= up ? pin_delay - 3'd1 : pin_delay + 3'd1;
-                    hop_age <= '0;
-                    if (up && hops_earlier != 8'hff)
-                        hops_earlier <= hops_earlier + 8'd1;
-                    if (!up && hops_later != 8'hff)
-                        hops_later <= hops_later + 8'd1;
-                end
+            if (!override && step && hop && blocked && !moved[6] && !hop_busy && !write_hop)
+                at_limit <= 1'b1;
+            if (write_hop) begin
+                hop_busy <= 1'b1;
+                hop_pin <= write_pin;
+                hop_delay <= write_delay;
+                hop_age <= '0;
+                if (write_up && hops_earlier != 8'hff)
+                    hops_earlier <= hops_earlier + 8'd1;
+                if (!write_up && hops_later != 8'hff)
+                    hops_later <= hops_later + 8'd1;
             end
         end
     end

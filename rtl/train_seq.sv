@@ -56,11 +56,13 @@ module train_seq (
     logic [7:0]  timeout;
     logic        all_found;
 
-    // Count the pins that match in the first pass
+    // Count the pins found in the first pass
+    // The count is taken from the pins' flags, a cycle after their match, so that the pins' comparisons
+    // and the count each get a cycle.
     always_comb begin
         found_total = '0;
         for (int i = 0; i < 16; i++)
-            found_total = found_total + 5'(found[i] | match[i]);
+            found_total = found_total + 5'(found[i]);
     end
 
     assign all_found = &(found | match);
@@ -90,8 +92,8 @@ module train_seq (
     assign scanning = (state == ALIGN) && (step == SCAN);
     assign placing = (state == ALIGN) && (step == PLACE);
     assign place_delay = 4'(count - window_start);
-    assign slip = (state == ALIGN) && (step == ANCHOR || step == OFFSET || step == SCAN ||
-                  step == APPROACH || step == PLACE);
+    assign slip = (state == ALIGN) && (step == ANCHOR || step == OFFSET ||
+                  (step == SCAN && count != 7'd127) || step == APPROACH || step == PLACE);
     assign back = (state == ALIGN) && (step == RETURN);
     assign window_start = (median_phase >= 7'd4) ? median_phase - 7'd4 : median_phase + 7'd123;
 
@@ -173,13 +175,15 @@ module train_seq (
                             end
 
                             SCAN: begin
-                                // Slip through every phase, noting where the eighth pin matches
+                                // Slip through every phase, noting where the eighth pin matched
+                                // The last cycle holds the PRBS, so that a count from the last phase
+                                // is seen too.
                                 count <= count + 7'd1;
                                 if (!median_done && found_total >= 5'd8) begin
                                     median_done <= 1'b1;
-                                    median_phase <= count;
+                                    median_phase <= count - 7'd1;
                                 end
-                                if (count == 7'd126) begin
+                                if (count == 7'd127) begin
                                     count <= '0;
                                     if (!all_found) begin
                                         state <= FAIL;

@@ -797,6 +797,23 @@ Inverters at the mux cells
   an inversion through a cell that it does not map. Each pin now hands out the bits that agree, and the
   counter inverts the one selected word, which took 16 cells a pin off (182 to 166 for one pin alone).
 
+Setup at slow on the filter's writes and the search's count
+  With both halves taken on the rising edge, the ``flow`` bench on 7,485 cells ended at -0.669 ns of
+  setup slack at slow. The repair on global-route parasitics stopped at -0.851 ns with the filter's
+  rotating state and the DCW registers of the pins as the worst endpoints, because one cycle carried the
+  window sum, the step decision and the write to the 96 DCW registers across the core. After the tree
+  the worst endpoint had been the phase search's median, at the end of the pins' comparison, the pin
+  count and its compare. The write now passes through one more register, and the count is taken from
+  the pins' found flags a cycle after their match. Stopping the repair after the tree at 150 iterations
+  instead of 1,000 was tried first on the same logic and left -0.443 ns after global routing.
+
+Long training steps overshoot
+  Training stepped up to four codes a visit when a pin's sum reached 32 net votes. The edge votes
+  saturate a few picoseconds from the crossing, so a pin still took four-code steps next to it. In the
+  ``rail_hop`` case with the new code landing in word 2 at bit 15, pin 0 locked at code 1 instead of 4
+  and hopped at once after DONE, 54.5 ps from its eye centre. Long steps now end at a pin's first
+  reversal, and that case trains to code 4 with its worst centre at 11.3 ps.
+
 Pin naming through the visit counter
   Naming a failing pin with a 16-cycle pass over the visit counter, in place of a priority encoder, and
   lending the error counter's bit count to the phase search summed to 47 cells less over the modules

@@ -189,7 +189,8 @@ Matplotlib) and, where they are missing, Debian's `tcl` and `iverilog`, then che
 after the model, and `make dcdl`, `make dqs45` and the other bench names run one block bench without its
 mismatch samples. `make logic` runs the logic bench. Runs land under `build/signoff/`. `make flow` runs the
 `flow` bench's script by hand, which takes the logic through the kit's stock OpenROAD flow in `build/flow`
-([doc/flow.rst](doc/flow.rst)). After `make test`, `make run-cost` prints the minutes of each bench of the
+([doc/flow.rst](doc/flow.rst)), and `make logic-cells` runs only the flow's synthesis in
+`build/logic_cells` and prints the cells and area after it. After `make test`, `make run-cost` prints the minutes of each bench of the
 sign-off run.
 
 These targets run studies outside the sign-off, each recorded in [doc/studies.rst](doc/studies.rst):
@@ -204,6 +205,7 @@ These targets run studies outside the sign-off, each recorded in [doc/studies.rs
 | `make lane-mismatch` | the long-route lane at tt and slow with the kit's mismatch at seeds 1, 2 and 3, on codes from the nominal model |
 | `make cost` | every bench of the sign-off once at tt, timed and scaled by its runs in CI (`build/cost/table.md`) |
 | `make table-study` | the DQS45 and delay-line tables from weights against their 64-code sweeps at tt, slow and fast, with the codes that the logic trains on each |
+| `make hop-latency` | lanes at tt, slow and fast that move DCW by one UI of codes through the kit's flops on the logic clock, and where the repeated or skipped bit lands in the logic's words |
 
 ## How the lane runs
 

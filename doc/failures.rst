@@ -814,6 +814,16 @@ Long training steps overshoot
   and hopped at once after DONE, 54.5 ps from its eye centre. Long steps now end at a pin's first
   reversal, and that case trains to code 4 with its worst centre at 11.3 ps.
 
+Forced step at the start of DESKEW
+  The lock windows of the filter counted passes from reset, so one could end in the first pass of
+  DESKEW. In the weak-code lanes at slow (``make datasheet`` on 0eedfa1), pin 7 started at DCW 32 half a
+  UI off with weakly one-sided votes. At its first visit the window ended, the pin took the one step that
+  a pin without steps takes, and landed on code 33, where the edge sampler sat 3 ps from its bit centre and
+  the votes were balanced (101 early and 102 late over 200 cycles of the plant). It then counted as locked,
+  and ALIGN failed on PRBS errors of pin 7. The windows now start when training or tracking starts, so a
+  pin votes through a whole window before it is judged, and the same training reaches DONE with pin 7 at
+  code 14, 1.4 ps from its eye centre.
+
 Pin naming through the visit counter
   Naming a failing pin with a 16-cycle pass over the visit counter, in place of a priority encoder, and
   lending the error counter's bit count to the phase search summed to 47 cells less over the modules

@@ -183,13 +183,17 @@ module skew_filter #(
     end
 
     // Count time in passes over the pins
-    // Windows are common to all pins and end at each pin's visit in the pass where the count wraps.
+    // Windows are common to all pins, start when training or tracking starts, and end at each pin's
+    // visit in the pass where the count wraps, so that a pin votes through a whole window before it
+    // is judged.
     assign tick = (visit == 4'd15);
     assign window_end = (window_pass == 5'(WINDOW_PASSES - 1));
     assign lock_end = (window_pass[3:0] == 4'(LOCK_PASSES - 1));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
+            window_pass <= '0;
+        else if (!(train || track) || override)
             window_pass <= '0;
         else if (pin == 4'd15)
             window_pass <= window_pass + 5'd1;

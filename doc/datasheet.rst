@@ -37,14 +37,15 @@ Training runs in the states of the sequencer:
      - CCW steps once every 8 cycles toward the DQS45 block's ``early`` level until four reversals.
    * - DESKEW
      - 2
-     - Each pin steps DCW on 8 net votes until every pin has four reversals or 512 votes without a step.
+     - Each pin steps DCW by one code for each 8 net votes at every visit of the shared filter, until a
+       pass over the pins finds every one with four reversals or a quiet lock window.
    * - ALIGN
      - 3
-     - Each pin finds its PRBS7 phase, pins beyond reach are found, and each pin's alignment delay to the
-       median pin is loaded. Every pin is then checked against its own PRBS7 copy.
+     - The expected-word generator slips through the PRBS7 phases. Each pin takes the alignment delay that
+       brings its word to the median pin's UIs, and pins beyond reach are found.
    * - CHECK
      - 4
-     - Every pin is checked against PRBS7 for CHECK_CYCLES cycles.
+     - Every pin's aligned word is checked against PRBS7 for CHECK_TIME ticks of 16 cycles.
    * - DONE
      - 5
      - Both loops track, and bit errors are counted.
@@ -54,9 +55,10 @@ Training runs in the states of the sequencer:
 
 To train, release reset with the far end sending PRBS7 (x\ :sup:`7` + x\ :sup:`6` + 1) on every pin
 and the strobe running. Write UI_CODES with one UI in delay-line codes, then write 1 to the train bit of
-CONTROL and poll STATUS until the state reads DONE or FAIL. A pin more than 4.5 UI of codes from the
-median pin is beyond reach, and training then fails with cause 4. The failure causes are listed with the
-registers below.
+CONTROL and poll STATUS until the state reads DONE or FAIL. A pin more than 3 bits from the median pin
+is beyond reach, and training then fails with cause 4. Skews up to 2.4 UI from the other pins are
+within reach. The failure causes are listed with the registers below. After DONE the ``data`` port
+carries every pin's 16-bit word, aligned to the median pin's UIs.
 
 Operating conditions
 --------------------
@@ -289,6 +291,10 @@ asynchronous reset.
      - 1
      - out
      - High through reset and the first cycle after it, for the receive slices' ``settle`` pins
+   * - ``data``
+     - 256
+     - out
+     - Each pin's aligned word, pin p in bits 16p to 16p+15 with the earliest bit lowest, registered
    * - ``address``, ``write_data``, ``write_enable``
      - 8, 16, 1
      - in
@@ -302,8 +308,8 @@ asynchronous reset.
      - out
      - Sequencer state, failure cause and the pin concerned
 
-The logic takes the word of the first half of a cycle on the falling edge of ``clk`` and the second on the
-rising edge, so that the two form 16 bits in time order.
+The logic takes the word present at a falling edge of ``clk`` on that edge and joins it with the word
+present at the next rising edge, so that the two form 16 bits in time order on the rising edge.
 
 Registers
 ---------
@@ -326,7 +332,7 @@ Registers
    * - 0x00 CONTROL
      - 2
      - 0
-     - Code override. CCW and DCW are taken from their write registers.
+     - Code override. CCW is taken from its write register, and each DCW holds until the host writes it.
    * - 0x00 CONTROL
      - 3
      - 1
@@ -338,7 +344,7 @@ Registers
    * - 0x00 CONTROL
      - 5
      - 0
-     - Writing 1 clears the error counters. Reads 0.
+     - Writing 1 clears the error flags and the counter. Reads 0.
    * - 0x01 STATUS, read only
      - 2:0
      - 0
@@ -355,7 +361,7 @@ Registers
    * - 0x01 STATUS, read only
      - 10, 11, 12
      - 0, 0, 0
-     - Replica locked, CCW at a rail, a pin's alignment delay at its limit (a hop not followed)
+     - Replica locked, CCW at a rail, a hop refused because the pin's alignment delay is at its limit
    * - 0x02 CCW
      - 5:0
      - 32
@@ -363,44 +369,56 @@ Registers
    * - 0x03 UI_CODES
      - 5:0
      - 45
-     - One UI in delay-line codes, for the reach test and the hops after DONE
+     - One UI in delay-line codes, the size of a hop after DONE
    * - 0x04 START
      - 5:0, 13:8
      - 32, 32
      - DCW and CCW start codes
    * - 0x05 REPLICA_TIMEOUT
-     - 15:0
-     - 1,024
-     - Cycles allowed for REPLICA
-   * - 0x06 DESKEW_TIMEOUT
-     - 15:0
-     - 2,048
-     - Cycles allowed for DESKEW
-   * - 0x07 CHECK_CYCLES
-     - 15:0
+     - 7:0
      - 64
-     - Cycles of PRBS7 check before DONE
+     - Ticks of 16 cycles allowed for REPLICA
+   * - 0x06 DESKEW_TIMEOUT
+     - 7:0
+     - 128
+     - Ticks allowed for DESKEW
+   * - 0x07 CHECK_TIME
+     - 3:0
+     - 4
+     - Ticks of PRBS7 check before DONE
    * - 0x08 HOPS, read only
      - 7:0, 15:8
      - 0, 0
-     - Cycles in which a pin hopped one UI earlier, and one UI later
-   * - 0x10 + p DCW
+     - Hops one UI earlier, and one UI later
+   * - 0x09 PIN
+     - 3:0
+     - 0
+     - The pin that DCW, DELAY and ERRORS read and whose bit errors the counter counts
+   * - 0x0A DCW
      - 5:0
      - 32
-     - Reads pin p's DCW in use. A write sets its override code (reset 32).
-   * - 0x20 + p ERRORS, read only
+     - Reads the selected pin's DCW in use. A write in override mode sets it.
+   * - 0x0B DELAY, read only
+     - 2:0
+     - 4
+     - The selected pin's alignment delay in bits, 4 at the median pin
+   * - 0x0C ERRORS, read only
      - 15:0
      - 0
-     - Pin p's bit errors, saturating at 65,535
-   * - 0x30 + p OFFSET, read only
-     - 4:0, 14:8
-     - 16, 0
-     - Pin p's alignment delay in bits (16 at the median pin's offset) and its PRBS7 phase
+     - Bit errors of the selected pin, saturating at 65,535
+   * - 0x0D ERROR_FLAGS, read only
+     - 15:0
+     - 0
+     - One sticky flag a pin, set by any wrong bit
+   * - 0x0E HOP_WORD
+     - 2:0
+     - 1
+     - The word, counting the first taken after a DCW change as 1, in which a hop lands
 
-The error counters also clear when the sequencer enters RESET. After DONE a pin within 2 codes of a rail
-hops one UI of codes the other way, and HOPS counts these cycles. The pin's PRBS7 copy then steps 15
-or 17 bits instead of 16, for the bit that the hop repeats or skips, and its alignment delay, which
-OFFSET reads, moves by one. The logic does not yet hand out the pins' words, so no word moves.
+The error flags and the counter also clear when the sequencer enters RESET. After DONE a pin within 2
+codes of a rail hops one UI of codes the other way, which repeats or loses one bit, and HOPS counts the
+hops. The logic leaves words HOP_WORD and HOP_WORD + 1 of that pin unchecked and moves its alignment
+delay by one bit from the second of them on, so every later ``data`` word carries the stream in order.
 
 Results
 -------

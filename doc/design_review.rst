@@ -241,9 +241,10 @@ open. Its figures are from the schematic, in the runs that the README's results 
      - The sequencer ranks one pin at a time through a shared multiplier, four registered cycles a pin,
        each pin's checker compares against its own PRBS7 copy instead of a delayed word, the skew filter
        shares its training and tracking registers and registers its votes and step request, and the
-       error counts and read address are registered. The ``flow`` bench routes the 19,940 cells of the
-       flow's synthesis (21,079 routed) and meets its five rows in the sign-off run of c7ed98c (N1).
-       The ``logic`` bench passes every case. The aim of 8,000 cells stays open.
+       error counts and read address are registered. The logic was later shared across the pins (N1),
+       and the ``flow`` bench routes its 7,478 cells of the flow's synthesis (9,443 routed) and meets its
+       five rows and ``logic_cells`` in the sign-off run of ae10a89. The ``logic`` bench passes every
+       case.
    * - M3
      - The strobe receiver and divider give up to 77 ps of duty and I-to-Q error over 16 mismatch samples.
      - high
@@ -278,8 +279,8 @@ open. Its figures are from the schematic, in the runs that the README's results 
      - Fewer devices, no breakpoints, fewer start-up bits, cheaper block runs and benches.
      - Rows ``lane_bench_timepoints``, ``lane_devices`` and ``lane_timepoints`` gate the lane bench by
        counts (N4). The README's cost table gives each bench's minutes from the sign-off run of
-       33e84fd, whose whole ``.ci/run`` took 165 CPU minutes and 34 minutes on 8 cores, the ``flow``
-       bench included (151 and 30 for c7ed98c, with the same figures).
+       ae10a89, whose whole ``.ci/run`` took 182 CPU minutes and 32 minutes on 8 cores, the ``flow``
+       bench included (165 and 34 for 33e84fd, before the logic was shared).
    * - M8
      - ``lane_timepoints`` was held at 130 against 82.4 reached, and the eye plot's aperture was typed into
        the Makefile.
@@ -296,16 +297,23 @@ open. Its figures are from the schematic, in the runs that the README's results 
      - The ``flow`` bench in the sign-off with timing-driven placement, the repair after global routing
        bounded at 300 iterations by a hook around ``repair_timing_helper``, and a 0.2 ns setup margin.
        Then at most 8,000 cells, by sharing what is the same for every pin.
-     - The ``flow`` bench of ``signoff/lane.toml`` and its rows ``flow_setup_slow``, ``flow_hold_slow``,
-       ``flow_setup_fast``, ``flow_hold_fast`` and ``flow_drc``, met in the sign-off run of c7ed98c
-       (setup +0.569 and +1.322 ns, hold +0.265 and +0.104 ns at slow and fast, no violation). ``doc/flow.rst`` gives each setting and the runs behind it. The cell count
-       stays open: 21,079 routed cells against 8,000.
+     - The ``flow`` bench of ``signoff/lane.toml`` with its rows ``flow_setup_slow``, ``flow_hold_slow``,
+       ``flow_setup_fast``, ``flow_hold_fast`` and ``flow_drc``, and the own row ``logic_cells`` (at most
+       8,000). One filter datapath visits the pins in turn, one expected-word generator and one bit
+       counter serve every pin, and the alignment shift and 16-way selections use the kit's mux cells.
+       In the sign-off run of ae10a89: 7,478 cells after synthesis and 9,443 routed, setup +0.663 and
+       +1.372 ns and hold +0.230 and +0.095 ns at slow and fast, no violation. ``doc/flow.rst`` gives
+       each setting and the runs behind it.
    * - N2
      - The logic hands out no data. The pins' words feed the filters and checkers and never leave
        ``slice_logic``, and each pin's alignment delay is a count that delays nothing.
      - high
      - A registered ``data`` port of 16 words, each aligned to the median pin over the reach and hop range.
-     - Open. No data port is built yet.
+     - The registered ``data`` port of 256 bits, each pin's word delayed by 0 to 7 bits to the median
+       pin's UIs. The reach narrowed to 3 bits from the median. The ``logic`` bench checks every pin's
+       word against the median pin's and the PRBS7 in every case that reaches DONE, with two pins at
+       the two ends of the delay range in ``reach_both_ends`` and across each hop of the ``rail_hop``
+       cases. Own row ``logic_data_words`` (no pin wrong), met in the sign-off run of ae10a89.
    * - N3
      - A hop moves the pin's PRBS7 copy in the cycle after DCW changes, while the new code reaches the
        captured words one to three cycles later, so copy and data disagree for up to three words. The
@@ -313,7 +321,13 @@ open. Its figures are from the schematic, in the runs that the README's results 
      - medium
      - Move the copy and the alignment at the word where the new code lands, with the latency measured on
        transistors, and give the plant that latency.
-     - Open. ``rail_hop`` still runs with a plant that applies DCW in the same cycle.
+     - ``make hop-latency`` (``doc/studies.rst``) finds every hop in word 1 after the change, at bits 10
+       to 14. The logic moves the alignment at the word that HOP_WORD (1 after reset) names and leaves
+       that word and the next unchecked. The plant lands a new code at word 1, bit 13, and the twelve
+       ``rail_hop`` cases land it in words 1 to 3 at bits 0, 5, 10 and 15 with HOP_WORD set to match.
+       Own row ``logic_hop_errors`` (no bit error counted), met in the sign-off run of ae10a89. Open: at
+       slow a hop down from code 60 also moves the deserialiser's word across the logic's capturing edge,
+       so the logic misses 8 bits there (``hop_word_capture_slow`` in ``signoff/pending``).
    * - N4
      - ``lane_cpu`` limited the lane bench by CPU seconds. With the same circuits and benches the
        ``lane_long`` bench at tt took 15.0 CPU minutes on one machine (efdd737) and 7.7 on another
@@ -323,7 +337,7 @@ open. Its figures are from the schematic, in the runs that the README's results 
        run of the bench, and the lane's transistors. CPU minutes are printed and recorded, ungated.
      - Rows ``lane_bench_timepoints`` (22,618, for 20,562 reached at tt on 6d923bf) and
        ``lane_devices`` (2,508, for 2,280), beside ``lane_timepoints``. ``lane_cpu`` is gone. The
-       README's cost table gives each bench's minutes from the sign-off run of 33e84fd on 8 cores.
+       README's cost table gives each bench's minutes from the sign-off run of ae10a89 on 8 cores.
    * - N5
      - Long-route lanes with the kit's mismatch put the sampling point 13.6 to 36.1 ps from the eye
        centre at tt and 37.2 and 45.7 ps at slow, with the data phases up to 74 ps from one UI apart,

@@ -12,8 +12,10 @@ How it runs
 -----------
 
 The script is the ``flow`` bench of ``signoff/lane.toml``, a command bench without corners whose five
-rows hold the routed design's slack at slow and fast and its detailed-route violations. It works in the
-bench's own run folder. ``make flow`` runs the same script by hand in ``build/flow``. It empties the
+rows hold the routed design's slack at slow and fast and its detailed-route violations, and whose own
+row ``logic_cells`` holds the cells after synthesis at 8,000. It works in the bench's own run folder.
+``make flow`` runs the same script by hand in ``build/flow``, and ``make logic-cells`` runs it with the
+argument ``synth``, which stops after synthesis in ``build/logic_cells``. It empties the
 flow's ``results``, ``logs``, ``reports`` and ``objects`` first, so that every run starts from the RTL.
 
 ``flow/reports.py`` reads the figures from the flow's own files of the final, routed design:
@@ -29,6 +31,8 @@ flow's ``results``, ``logs``, ``reports`` and ``objects`` first, so that every r
      - the same from ``6_hold_slow.rpt`` and ``6_hold_fast.rpt``
    * - ``drc_violations``
      - the last ``Number of violations`` of the detailed router in ``5_2_route.log``
+   * - ``synth_cells``, ``synth_area_um2``
+     - Yosys's statistics after synthesis, ``synth_stat.txt``
    * - ``cells``, ``area_um2``
      - the cell usage report of ``6_report.log``, fill cells left out
    * - ``flow_cpu_s``, ``flow_wall_s``
@@ -54,7 +58,8 @@ Settings
      - Yosys reads the SystemVerilog with its built-in ``read_slang``
    * - ``SYNTH_HIERARCHICAL``, ``ABC_AREA``
      - 0, 1
-     - flat synthesis with ABC's area script gives 19,940 cells in 51 CPU s
+     - flat synthesis with ABC's area script gives 7,478 cells in 9 CPU s. The speed script gave 8,548
+       on an earlier form of the same logic, 1,077 of them buffers
    * - ``CORNERS``
      - ``slow fast``, with ``SLOW_LIB_FILES`` and ``FAST_LIB_FILES``
      - the flow repairs and reports both corners (1.08 V 125 C and 1.32 V -40 C)
@@ -145,10 +150,10 @@ one period by ``set_max_delay -ignore_clock_latency``, and their removal and hol
 Results
 -------
 
-The figures below come from the ``flow`` bench of the sign-off run of commit c7ed98c, in the whole
+The figures below come from the ``flow`` bench of the sign-off run of commit ae10a89, in the whole
 ``.ci/run`` of that commit in a fresh clone on an 8-core machine, with other benches of the sign-off
-beside it for the first half of the run. The flow ran from the RTL to the final reports and the GDS, and
-``flow/reports.py`` read every figure.
+beside it. The flow ran from the RTL to the final reports and the GDS, and ``flow/reports.py`` read
+every figure.
 
 .. list-table::
    :header-rows: 1
@@ -157,22 +162,22 @@ beside it for the first half of the run. The flow ran from the RTL to the final 
      - Value
      - Where it was read
    * - Cells after synthesis
-     - 19,940, 278,678 um\ :sup:`2`
+     - 7,478, 156,771 um\ :sup:`2`
      - ``synth_stat.txt``
    * - Cells of the routed design, fill left out
-     - 21,079, 311,912 um\ :sup:`2`
+     - 9,443, 188,269 um\ :sup:`2`
      - ``6_report.log``
    * - Worst setup slack, slow and fast
-     - +0.569 ns and +1.322 ns
+     - +0.663 ns and +1.372 ns
      - ``6_setup_slow.rpt``, ``6_setup_fast.rpt``
    * - Worst hold slack, slow and fast
-     - +0.265 ns and +0.104 ns
+     - +0.230 ns and +0.095 ns
      - ``6_hold_slow.rpt``, ``6_hold_fast.rpt``
    * - Detailed-route violations
-     - 0 (3,847, 319, 301 and 0 after the four passes)
+     - 0 (1,775, 115, 75 and 0 after the four passes)
      - ``5_2_route.log``
    * - CPU and wall time
-     - 1,203 CPU s (20.1 minutes), 704 s
+     - 693 CPU s (11.5 minutes), 442 s
      - ``/usr/bin/time`` around ``make``
 
 CPU and wall time of the main steps, from the step logs:
@@ -184,39 +189,39 @@ CPU and wall time of the main steps, from the step logs:
      - CPU s
      - Wall s
    * - synthesis (Yosys, ABC)
-     - 30
-     - 29
+     - 9
+     - 9
    * - timing-driven global placement
-     - 99
-     - 76
+     - 51
+     - 40
    * - clock tree and its repair
-     - 32
-     - 24
-   * - global routing, its repair and antenna repair
-     - 151
-     - 82
-   * - detailed routing
-     - 782
-     - 399
-   * - final report with extraction
      - 22
-     - 17
+     - 19
+   * - global routing, its repair and antenna repair
+     - 116
+     - 77
+   * - detailed routing
+     - 400
+     - 211
+   * - final report with extraction
+     - 16
+     - 13
 
-The repair after the tree leaves no setup violation on placement parasitics. On global-route
-parasitics, with the 0.2 ns margin, 115 endpoints started below it at -0.604 ns. The bounded repair
-stopped after 150 of its 300 iterations at +0.035 ns with 48 buffers inserted and 53 cells resized, so
-the bound was not reached. The routed design then closes with 0.569 ns to spare at slow.
+The repair after the tree left +0.268 ns against the 0.2 ns margin at slow, on the sequencer's pin
+register. On global-route parasitics 28 endpoints started below the margin at -0.364 ns, and the
+bounded repair stopped after 22 iterations at +0.029 ns, with 11 buffers inserted and 9 cells resized.
+The routed design then closes with 0.663 ns to spare at slow.
 
 A scratch run of the same script with no setup margin (``SETUP_SLACK_MARGIN = 0``) on commit 6d923bf,
-beside six lane simulations, left -0.128 ns on global-route parasitics after its repair, and the routed
-design still closed at +0.536 ns at slow, +1.322 ns at fast, with hold at +0.275 and +0.107 ns and no
-violation, on 21,056 cells in 1,634 CPU s. Global-route parasitics overstate these paths, so the margin
-is not needed today. It stays as a guard for what the router adds on a changed logic, at no measured
-cost. The same settings on 6d923bf, beside five other simulations, took 1,726 CPU s for the same
-figures as the sign-off run, so the flow's CPU moves by about 40 % with the load on the machine.
+the logic of 19,940 cells, left -0.128 ns on global-route parasitics after its repair, and the routed
+design still closed at +0.536 ns at slow. Global-route parasitics overstate these paths, so the margin
+stays as a guard for what the router adds on a changed logic. The same settings on 6d923bf, beside five
+other simulations, took 1,726 CPU s for the same figures as its sign-off run, so the flow's CPU moves by
+about 40 % with the load on the machine.
 
 Runs of the script, each on two cores (placement by wire length alone and no repair after global
-routing before c7ed98c):
+routing before c7ed98c). The two uncommitted runs were ``signoff sim`` runs of the working tree while
+the logic was being shared:
 
 .. list-table::
    :header-rows: 1
@@ -251,12 +256,40 @@ routing before c7ed98c):
      - +0.569 ns
      - 0
      - 1,203
+   * - uncommitted
+     - shared filter datapath, checker and counter, data port, 7,578 cells after synthesis, the newer
+       half word on a half-cycle path from its falling-edge flop
+     - -2.384 ns, from a falling-edge half word through the shift, the comparison and the counter's
+       pin selection
+     - 0
+     - 1,036
+   * - uncommitted
+     - both halves taken on the rising edge, 7,485 cells
+     - -0.669 ns, from the filter's rotating state through its decision to the tail of that state and
+       the pins' DCW registers
+     - 0
+     - 825
+   * - bf93373
+     - the filter's code writes and the search's pin count registered, 7,553 cells
+     - +0.553 ns
+     - 0
+     - 809
+   * - 0eedfa1
+     - the same logic, in the sign-off run of its ``.ci/run``
+     - +0.553 ns
+     - 0
+     - 872
+   * - ae10a89
+     - the filter's windows started with training and tracking, 7,478 cells, in the sign-off run of its
+       ``.ci/run``
+     - +0.663 ns
+     - 0
+     - 693
 
 What stands open
 ----------------
 
-The logic is 19,940 cells after the flow's synthesis, against the 8,000 that the plan aims at. The
-routed design closes both corners, but detailed routing takes about two thirds of the flow's CPU, and its
-cost follows the cell count. The 16 skew filters are the largest part (426 cells each in a flat
-synthesis at slow), then the pins' capture and PRBS7 copies (about 230 each) and their error counters
-(about 200 each).
+Detailed routing still takes about two thirds of the flow's CPU. In the run of 7,485 cells the repair
+after the tree inserted 88 buffers over its last 169 iterations while its worst slack stayed at
+-0.138 ns against the margin, and the routed design's worst path at slow ran through 41 buffers in
+series. The bound of 1,000 iterations stays, because on the present logic the repair stops after 2.

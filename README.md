@@ -10,7 +10,8 @@ strobe phase (DQS45). Each sampler is a PMOS-input StrongARM behind its own stat
 which keeps the StrongARM's kick off the pad and VREF. Its early and late votes move the pin's six-bit delay lines
 until DQS45 decides on the DQ crossing, which puts DQS0 to DQS270 at the bit centres. DQS45 comes from a
 NAND delay line whose two-line replica is locked to the DQS0-DQS90 span. The slice logic closes both loops
-at 160 MHz on the model, and the transistor lane runs on the codes that the logic found.
+at 160 MHz on the model, hands out every pin's 16-bit word aligned to the median pin, and the transistor
+lane runs on the codes that the logic found.
 
 ```
  transmitter                        route                    receive slice
@@ -19,7 +20,7 @@ at 160 MHz on the model, and the transistor lane runs on the codes that the logi
                  aggressor (testbench) == NEXT == DQ         vref_ladder -+
  strobe_rx -> iq_divider -> dqs45 (ccw_reg) -> 5 x dcdl (code_reg) -> sampler clocks
                              +-> clkdiv -> 160 MHz clock and word parity
- slice_logic (rtl/, 16 pins): replica lock, skew filter, 8:16, PRBS7, sequencer, registers
+ slice_logic (rtl/, 16 pins): replica lock, skew filter, 8:16, PRBS7, sequencer, registers -> data[255:0]
 ```
 
 ## Results
@@ -27,10 +28,10 @@ at 160 MHz on the model, and the transistor lane runs on the codes that the logi
 The figures below come from the kit's transistors: the DQS45 delay pair and replica from their extracted
 layout (capacitance only), every other block from its schematic with junction areas and estimated wire
 loads, which is why signoff calls the lane rows "met on the schematic". They are from the sign-off run
-that `.ci/run` made in a fresh clone of commit c7ed98c, with the lanes on the codes that the logic found
+that `.ci/run` made in a fresh clone of commit ae10a89, with the lanes on the codes that the logic found
 on each corner's model. The worst figure over the corners is given, with its corner, and the model's
 figures are estimates from the model. That run ended SIGNOFF PASS on the DQS45 configuration and SIGNOFF
-OPEN on the lane, with 54 of 58 items met and the four open items those of `signoff/pending` (the
+OPEN on the lane, with 60 of 64 items met and the four open items those of `signoff/pending` (the
 code-change displacement, the sampler's resolve time and the two strobe mismatch rows). Every row of the
 specification, the flow's included, is met.
 
@@ -40,7 +41,7 @@ specification, the flow's included, is met.
 | PRBS7 errors, short route, 0.3 UI skew, codes from the logic on the model | 0 | 0 in 128 bits (136 at tt and fast) | every corner |
 | Long-route eye height at the sampler input | at least 150 mV | 310.7 mV, extracted DQS45 leaf | slow |
 | Long-route eye width at the sampler input | at least 0.55 UI | 0.884 UI, extracted DQS45 leaf | slow |
-| Sampling point from the eye centre, after training | at most 50 ps | 5.1 ps (short route 7.5 ps at slow and fast) | tt, long route |
+| Sampling point from the eye centre, after training | at most 50 ps | 7.1 ps (short route 7.5 ps at slow and fast) | fast, long route |
 | Energy per DQ pin, strobe path shared by 16 | at most 3.6 pJ/bit | 3.10 pJ/bit | tt, long route |
 | Model against transistors, long-route eye width | at most 20 % | 4.8 % | tt |
 | DQS45 edge from the DQS0-DQS90 midpoint | at most 30 ps | 1.15 ps extracted DQS45 leaf (`signoff/dqs45.toml` and the lane's `dqs45` bench), 16.0 ps over 16 mismatch samples | fast, tt |
@@ -54,8 +55,8 @@ specification, the flow's included, is met.
 | Timing margin at 1e-12 (stretch), at 2 mV rms noise and 2 ps rms jitter | at least 0.25 UI | 0.277 UI | slow, model estimate |
 | Untrimmed sampler offset (stretch) | at most 30 mV | 18.9 mV over 30 samples | tt |
 | Logic training, beyond-reach cases, reset | 0 failures, at least 1 case | 0 failures, 2 cases missed 0, 0 unknowns | logic bench |
-| Flow slack, slow and fast, 5% derate | no negative slack | setup +0.569 and +1.322 ns, hold +0.265 and +0.104 ns | routed logic, `flow` bench |
-| Flow detailed-route violations | 0 | 0, on 21,079 routed cells | routed logic, `flow` bench |
+| Flow slack, slow and fast, 5% derate | no negative slack | setup +0.663 and +1.372 ns, hold +0.230 and +0.095 ns | routed logic, `flow` bench |
+| Flow detailed-route violations | 0 | 0, on 9,443 routed cells | routed logic, `flow` bench |
 
 The own rows hold the repairs of the reviews, all from the same run. The sampler trips at most 0.78 mV
 off VREF, its trip levels after a high and a low decision differ by at most 0.31 mV, and one decision
@@ -71,6 +72,12 @@ DQS45 error at the sampler clock pins is at most 4.0 ps (short route, slow), VRE
 code-change displacement (1.09 steps at fast), the sampler's resolve time (453 ps at slow) and the
 strobe mismatch rows (77 ps).
 
+The logic's own rows come from the same run. The logic is 7,478 cells after the flow's synthesis, against
+8,000. Training took at most 1,931 cycles in the lanes (long route, slow) and 1,227 in the logic bench,
+against 4,096. In the logic bench no pin's data word differed from the median pin's PRBS7 word after
+DONE, and the twelve rail hops counted no bit error. The drift case held the sampling point within
+19.6 ps of the eye centre while the strobe path slowed by 100 ps over 20 us.
+
 At tt the long-route eye is 327.6 mV high and 0.940 UI wide with the aggressor a quarter UI after the
 victim. The slow eye, folded at each clock pin crossing plus the aperture delay, is in
 [doc/eye_long_slow.png](doc/eye_long_slow.png), drawn by `make plots` from the waves of that run's slow
@@ -81,14 +88,14 @@ transient.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, registers, operating conditions,
 training time, area and every corner's figures for both routes and both strength codes. Its tables are
-written by `make datasheet-doc` from the sign-off run of c7ed98c and from the weak code's lanes, which
-`make datasheet` ran outside CI on 0637cbb, whose circuits, benches, model and logic are those of
-c7ed98c. The weak-code lanes compared 128 to 136 bits on each route at every corner with no error, the
-long-route eye at slow was 273.2 mV and 0.871 UI, and the energy was 3.05 pJ/bit at tt and 3.92 at fast
-(the specification's limit of 3.6 is at the typical corner). The logic's routed area is 311,912 um2 on
-21,079 cells, from the `flow` bench. The model's bathtub at slow is in
-[doc/bathtub_long_slow.png](doc/bathtub_long_slow.png) and a training trace of the logic bench in
-[doc/training_trace.png](doc/training_trace.png), both drawn by `make plots` from the run of c7ed98c.
+written by `make datasheet-doc` from the sign-off run of ae10a89 and from the weak code's lanes, which
+`make datasheet` ran outside CI on the same commit. The weak-code lanes compared 128 to 136 bits on each
+route at every corner with no error, the long-route eye at slow was 264.4 mV and 0.871 UI, and the
+energy was 3.05 pJ/bit at tt and 3.92 at fast (the specification's limit of 3.6 is at the typical
+corner). The logic's routed area is 188,269 um2 on 9,443 cells, from the `flow` bench. The model's
+bathtub at slow is in [doc/bathtub_long_slow.png](doc/bathtub_long_slow.png) and a training trace of the
+logic bench in [doc/training_trace.png](doc/training_trace.png), both drawn by `make plots` from the run
+of ae10a89.
 
 Outside CI, `make lane-mismatch` ran the long-route lane with the kit's mismatch at three seeds at tt and
 slow on 6d923bf, on the schematic with the extracted DQS45 leaf ([doc/studies.rst](doc/studies.rst)). Every lane carried its bits without error, but
@@ -103,11 +110,11 @@ three times. The rest of the DQS45 block (`dqs45_phases`: fixed paths, arbiter, 
 a schematic leaf, and `spice/dqs45.spice` joins the two. `signoff/dqs45.toml` holds the drawn leaf to zero
 DRC errors in the kit's deck, an LVS match, and the specification's DQS45 limit on its extracted netlist
 at every corner; every bench of `signoff/lane.toml`, the lanes included, simulates the extracted leaf.
-The leaf is 190.2 x 16.1 um (3,067.9 um2, signoff's area figure in the sign-off run of c7ed98c). Its
+The leaf is 190.2 x 16.1 um (3,067.9 um2, signoff's area figure in the sign-off run of ae10a89). Its
 extracted wiring puts 8.8 to 9.1 fF on each loaded node of a line, 1.9 fF on the third stage's input and
 1.3 to 1.9 fF on the outputs (`make extract` on 3207865). On the `dqs45` bench the extracted leaf locks at
 CCW 6, 33 and 55 at slow, tt and fast with a DQS45 error of 0.75, 0.10 and 1.15 ps (the sign-off run of
-c7ed98c); its schematic, without the wiring, locks about 17 codes higher (3.02, 0.67 and 4.12 ps, and at
+ae10a89); its schematic, without the wiring, locks about 17 codes higher (3.02, 0.67 and 4.12 ps, and at
 the end of the range at fast; `signoff sim signoff/dqs45.toml dqs45 --schematic` on bb0b609's circuits).
 A trim capacitor of five units on each fixed path centres the lock on the drawn lines. Over 16 mismatch
 samples at tt the error reaches 16.0 ps against 8.1 ps with the schematic leaf before the trim; the cause
@@ -121,48 +128,48 @@ gates the cost of the long-route lane bench by counts at tt, not by seconds, bec
 by about two times between machines (the same `lane_long` bench took 15.0 CPU minutes on one machine on
 efdd737 and 7.7 on another on c0c08c2):
 
-| Row | Limit | Reached at tt in the run of c7ed98c |
+| Row | Limit | Reached at tt in the run of ae10a89 |
 |---|---|---|
 | `lane_bench_timepoints`, transient timepoints of every ngspice run of the bench, block runs and lane | 22,618 | 20,562 |
 | `lane_devices`, transistors of the lane deck | 2,508 | 2,280 |
 | `lane_timepoints`, timepoints a bit of the lane | 49.4 | 43.5 |
 
-The last `.ci/run`, of 33e84fd, timed with `/usr/bin/time` in a fresh clone alone on a machine with 8
-cores, took 165 CPU minutes of user and system time (9,810 s and 107 s) and 33.8 minutes, the `flow`
-bench included. Its sign-off gave every row the same figure as the run of c7ed98c behind the results
-above, which took 151 CPU minutes and 29.6 minutes on the same kind of machine. `make run-cost` reads
-the minutes of each bench from the run's folders. Command benches that print their own CPU
-(`bench_cpu_minutes` of the lane and model benches, `flow_cpu_s` of the flow) are taken as printed. The
-deck benches print none, so their runs count the wall time from each run's command file to its last
-file, which on 8 cores with one thread a run stands for their CPU.
+The last `.ci/run`, of ae10a89, timed with `/usr/bin/time` in a fresh clone alone on a machine with 8
+cores, took 182 CPU minutes of user and system time (10,818 s and 94 s) and 31.8 minutes, the `flow`
+bench included. The results above come from its sign-off. `make run-cost` reads the minutes of each
+bench from the run's folders. Command benches that print their own CPU (`bench_cpu_minutes` of the lane
+and model benches, `flow_cpu_s` of the flow) are taken as printed. The deck benches and the logic bench
+print none, so their runs count the wall time from each run's command file to its last file, which on 8
+cores with one thread a run stands for their CPU.
 
-| Bench | Runs | Minutes in the run of 33e84fd |
+| Bench | Runs | Minutes in the run of ae10a89 |
 |---|---|---|
-| lane_short | 3 | 36.2 CPU |
-| lane_long | 3 | 35.3 CPU |
-| flow | 1 | 25.2 CPU (879 s of wall on two threads) |
-| dcdl | 19 (3 corners, 16 samples) | 12.4 wall |
-| dqs45 | 19 (3 corners, 16 samples) | 9.7 wall |
-| model under its fault | 3 | 7.6 CPU |
-| dcdl_switch | 3 | 7.3 wall |
-| model | 3 | 7.0 CPU |
-| deser | 3 | 5.9 wall |
-| sampler | 33 (3 corners, 30 samples) | 4.7 wall |
-| logic | 1 | 3.2 wall |
-| dqs45_table | 3 | 3.1 wall |
-| dcdl under its fault | 3 | 2.0 wall |
-| strobe | 19 (3 corners, 16 samples) | 1.9 wall |
-| logic under its fault | 1 | 0.8 wall |
+| lane_short | 3 | 42.4 CPU |
+| lane_long | 3 | 41.4 CPU |
+| dcdl | 19 (3 corners, 16 samples) | 15.7 wall |
+| dqs45 | 19 (3 corners, 16 samples) | 11.5 wall |
+| flow | 1 | 11.5 CPU (442 s of wall on two threads) |
+| logic | 1 | 9.8 wall |
+| model | 3 | 8.2 CPU |
+| dcdl_switch | 3 | 7.8 wall |
+| model under its fault | 3 | 7.5 CPU |
+| sampler | 33 (3 corners, 30 samples) | 5.9 wall |
+| deser | 3 | 5.8 wall |
+| dqs45_table | 3 | 3.8 wall |
+| logic under its fault | 1 | 3.1 wall |
+| strobe | 19 (3 corners, 16 samples) | 2.2 wall |
+| dcdl under its fault | 3 | 1.9 wall |
 | driver, channel | 4 | 0.7 wall |
-| benches | | 163.0 |
+| benches | | 179.3 |
 | layout, tests, `signoff/dqs45.toml`, signoff's own work | | about 2 |
 
-In that run the `lane_long` bench took 11.8 CPU minutes at tt, 2.36 of them block runs, and the lane
-3.64 CPU seconds a bit at 43.5 timepoints a bit on 2,280 PSP transistors at a 10 ps maximum step. The
-flow took 1,514 CPU s there, 1,203 in the run of c7ed98c, and 1,726 in a `signoff sim` run of the same
-script on 6d923bf beside five other simulations, so every figure in this table moves with the machine
-and its load. On a machine with 2 cores the same CPU would take about 83 minutes of CI's 120, with the
-flow's two threads and the longest lane bench (12.8 CPU minutes) as the tail.
+In that run the `lane_long` bench took 13.4 CPU minutes at tt, 2.83 of them block runs, and the lane
+4.02 CPU seconds a bit at 43.5 timepoints a bit on 2,280 PSP transistors at a 10 ps maximum step, against
+11.8 and 3.64 on the same circuits and deck in the run of 33e84fd. The logic bench took 9.8 minutes
+against 3.2, because it now runs twelve rail hops and checks the data port, and the flow 11.5 CPU
+minutes against 25.2 on a logic of 9,443 routed cells instead of 21,079. Every figure in this table
+moves with the machine and its load. On a machine with 2 cores the same CPU would take about 91 minutes
+of CI's 120, with the flow's two threads and the longest lane bench (14.9 CPU minutes) as the tail.
 
 ## Commands
 
@@ -252,26 +259,33 @@ runs and the model stay nominal, so the lane runs on the codes of the nominal mo
 ## Logic and model
 
 The slice logic is in `rtl/` and is described in [rtl/README.md](rtl/README.md), with its ports,
-registers, states and failure causes. It is 19,940 cells after the flow's synthesis and 21,079 routed.
-The sequencer ranks
-the pins' positions one pin at a time through a shared multiplier, each pin's checker compares its words
-with the pin's own PRBS7 copy, and every long computation is split over registered cycles, so training
-took up to 1,991 cycles in the logic bench of the sign-off run of c7ed98c (RTL in Icarus on the model). Its bench (`python3 -m logic.bench`) is cocotb on Icarus around the
-model's plant, with the model parameters of `tests/cases/model_*.json` (made by `make model-cases`). It
-trains 16 pins from every divider start state, checks reach at 4.4 and 4.6 UI, drift and a rail hop after
-DONE, the dead band at lock, an idle burst, a stopped strobe, injected errors, the replay of the lane's
-words, and a reset test that fails on any unknown output.
+registers, states and failure causes. Work that is the same for every pin is done once: one filter
+datapath visits the pins in turn with their state in a rotating register file, one generator gives
+every pin's expected PRBS7 word, and one bit counter serves the pin that a register selects. Each pin
+keeps its capture, its vote sum between visits, its DCW and an alignment delay of 0 to 7 bits, so that
+its registered `data` word holds the median pin's UIs. The logic is 7,478 cells after the flow's
+synthesis and 9,443 routed, and training took up to 1,227 cycles in the logic bench of the sign-off run
+of ae10a89 (RTL in Icarus on the model). Its bench (`python3 -m logic.bench`) is cocotb on Icarus around
+the model's plant, with the model parameters of `tests/cases/model_*.json` (made by `make model-cases`)
+and the kit's Verilog models of the mux cells that the logic instantiates. It trains 16 pins from every
+divider start state, checks each pin's data word against the median pin's and the PRBS7 after DONE,
+checks reach at 2.4 and 4.6 UI and two pins at the two ends of the alignment delay, drift, twelve rail
+hops with the new code landing in words 1 to 3 at four bits of the word, the dead band at lock, an idle
+burst, a stopped strobe, injected errors, the replay of the lane's words, and a reset test that fails
+on any unknown output.
 
 The model is in `model/`. `model/pda.py` takes the worst-case eye by peak-distortion analysis of the
 rising and falling edge responses and the aggressor's crosstalk. `model/eye.py` adds the sampling-centre
 budget, each term from the corner's block runs or, where the term is not measured yet, an allowance that
 is named as one. The timing margin at 1e-12 is an estimate at 2 mV rms noise and 2 ps rms jitter.
 `model/plant.py` serves the logic bench cycle by cycle: it superposes the edge responses for the bits sent
-and decides every sampler, edge and data alike, at its clock pin crossing plus its aperture delay.
+and decides every sampler, edge and data alike, at its clock pin crossing plus its aperture delay. A new
+DCW reaches its samplers at the word and bit where the transistor study of `make hop-latency` found it,
+word 1 and bit 13 at tt.
 
 ## Known limits
 
-The figures below are from the schematic with the extracted DQS45 leaf, in the sign-off run of c7ed98c
+The figures below are from the schematic with the extracted DQS45 leaf, in the sign-off run of ae10a89
 unless another run is named.
 
 - The sampler resolves 10 mV in 453 ps at slow against 250 ps, after the attempts recorded in
@@ -285,9 +299,13 @@ unless another run is named.
 - An edge in flight when DCW changes lands about one step from both codes' delays, against half a step.
 - The VREF capacitor is twice its former size, and the lane's VREF drift over the compared bits is
   1.77 mV at fast, against 2 mV.
-- The logic is 19,940 cells after the flow's synthesis against the 8,000 that the plan aims at. The
-  flow closes it at both corners, but its detailed routing takes about two thirds of the flow's 20 CPU
-  minutes in the sign-off, and that cost follows the cell count.
+- At slow a hop down from code 60 also moves the deserialiser's word change across the logic's
+  capturing edge, so the logic misses an 8-bit word that its one-bit move does not follow
+  (`make hop-latency` on be3d782, [doc/studies.rst](doc/studies.rst)). At tt and fast every hop was
+  followed. The word in which a hop lands is left unchecked with the next one, and its `data` word is
+  one bit off on one side of the landing bit.
+- The reach is 3 bits from the median pin, narrower than the 4 of the plan, because the alignment
+  shift spans 8 positions: skews up to 2.4 UI pass and 4.6 UI fail in the logic bench.
 - ngspice 45 in batch mode exits with status 0 after `quit 1`. A deck that stops on a failed measure
   is still caught, because its figures are missing and the script or `signoff` fails on that.
 - The receive slice draws 6.76 mW on its core supply at tt in the long-route lane, most of it in the five

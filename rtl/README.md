@@ -110,19 +110,23 @@ matches, the median. A second pass sweeps the phases from four bits before the m
 it, and each pin takes the delay that its match phase gives (0 to 8, with 4 at the median). The
 generator then steps back to the median phase, so that every aligned word matches it. A pin that did
 not match in the sweep, or matched at either end of it, is more than 3 bits from the median and beyond
-reach. ALIGN takes at most 457 cycles.
+reach. ALIGN takes at most 458 cycles.
 
 ## Tracking and hops
 
 After DONE a visit adds the pin's sum to its window and steps DCW by one code when the window's net
-vote reaches 100. Windows last 32 passes over the pins (512 cycles, about 1,024 votes of PRBS7) and are
-common to all pins. A pin without transitions keeps a sum of zero, so it holds its code. A step back to the code just left needs the
-threshold passed in 8 windows in a row, so a crossing that lies between two codes does not make the
-code dither.
+vote reaches 100. Windows last 32 passes over the pins (512 cycles, about 1,024 votes of PRBS7), are
+common to all pins and start when tracking starts, as the lock windows of DESKEW start with DESKEW. A
+pin without transitions keeps a sum of zero, so it holds its code. A step back to the code just left
+needs the threshold passed in 8 windows in a row, so a crossing that lies between two codes does not
+make the code dither.
 
 A pin within 2 codes of a rail hops one UI of codes the other way. A hop toward earlier sampling
-repeats one bit and one toward later sampling loses one, at the strobe-group boundary where the new
-code reaches the samplers. The logic follows one hop at a time: the captured words HOP_WORD and
-HOP_WORD + 1 after the change are left unchecked, because the repeated or lost bit falls in one of
-them after the pin's alignment delay, and the delay moves by one bit from the second of them on. A hop
-that would take the delay outside 0 to 7 is refused and sets STATUS bit 12.
+repeats one bit and one toward later sampling loses one, at the sampler where the new code first takes
+effect. The logic follows one hop at a time. Counting the word taken at the first rising edge after DCW
+moves as word 1, it leaves words HOP_WORD and HOP_WORD + 1 unchecked, because the repeated or lost bit
+falls in one of them after the pin's alignment delay, and it moves the delay by one bit from the second
+of them on. HOP_WORD resets to 1, the word in which every hop of the transistor study in
+[doc/studies.rst](../doc/studies.rst) landed, at bits 10 to 14. A hop that would take the delay outside 0
+to 7 is refused and sets STATUS bit 12. The `data` word in which a hop lands is one bit off on one side
+of the landing bit, and every word after it carries the stream in order again.

@@ -409,6 +409,12 @@ Stray figures from measures
 Lane
 ----
 
+DCW sources of the hop study ahead of their supply
+  The study mode of the lane script drove the six flops' D inputs from sources that sat at the first
+  code's levels from time zero, while the flops' supply ramped over 300 ps, so a D input could stand above
+  its supply during the ramp. The sources now start at zero and rise to the first code when the supply
+  has ramped. The runs of ``make hop-latency`` in ``doc/studies.rst`` were made before this change.
+
 Lane run time
   The first whole lane, about 2,700 PSP transistors, took about 40 CPU seconds for each nanosecond
   simulated (16 s a bit), where the plan assumed one second a bit. Solver options do not help, because

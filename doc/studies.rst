@@ -452,7 +452,9 @@ bit against the sent PRBS7 in order. Where an instant lies near half a UI from b
 data decide which bit it took.
 
 The runs below are of commit be3d782, made by ``make hop-latency`` on the schematic with the extracted
-DQS45 leaf. Every hop of both directions was measured at every corner.
+DQS45 leaf. Every hop of both directions was measured at every corner. In those runs the flops' D
+inputs took the first code from the start of the supply ramp. They now rise to it once the supply has
+ramped, 2.2 ns before the flops leave reset, and the study has not been run again since.
 
 .. list-table::
    :header-rows: 1

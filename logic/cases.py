@@ -55,11 +55,6 @@ def describe(outcome):
     return f"{STATES.get(state, state)} cause {CAUSES.get(cause, cause)} pin {pin} after {cycles} cycles"
 
 
-def hop_word(latency):
-    """Word, counted from the first taken after a DCW write, in which the plant's new code lands."""
-    return latency
-
-
 async def start(dut, parameters, skews, start_state=0, seed=1, **latency):
     plant = Slice(corner(parameters), skews, seed=seed, start_state=start_state, route="long",
                   **latency)
@@ -242,7 +237,8 @@ async def rail_hop(dut, latency, bit):
     bench, _ = await start(dut, "fast", skews, dcw_latency=latency, dcw_bit=bit)
 
     # Start DCW at 20 so that pin 0 locks near code 4 and not on the crossing one UI above it
-    outcome = await bench.train(ui_codes, start_code=20, hop_word=hop_word(latency))
+    # The word in which the plant lands the code is the latency in words
+    outcome = await bench.train(ui_codes, start_code=20, hop_word=latency)
     trained = bench.codes()[1][0]
     worst = 0.0
     ramp_cycles = int(round(HOP_RAMP_S / CYCLE_S))

@@ -1,5 +1,7 @@
 """Captured deserialiser words"""
 
+from model.plant import PRBS_SEED, prbs7
+
 from . import LogicError
 
 SETS = ("early", "late")
@@ -45,14 +47,8 @@ def net_votes(words):
 
 
 def prbs7_bits():
-    """One period of the PRBS7 that every pin carries, x^7 + x^6 + 1 from the all-ones state."""
-    state = 0x7F
-    bits = []
-    for _ in range(127):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return bits
+    """One period of the PRBS7 that every pin carries, as the plant sends it."""
+    return [int(bit) for bit in prbs7(PRBS_SEED, 127)]
 
 
 def window_starts():

@@ -127,14 +127,7 @@ def register_step(waves, vdd, first, second, change, start):
     # Find the D inputs' change
     moves = []
     for name, old, new in zip(D_INPUTS, bit_levels(first), bit_levels(second)):
-        times = edges(waves, name, level, "either", start=start)
-        if level_at(waves, name, vdd, start) != old or level_at(waves, name, vdd, waves.time[-1]) != new:
-            raise MeasureError(f"{name} does not go from the first code's level {old} to the "
-                               f"second's {new}")
-        if times.size != (old != new):
-            raise MeasureError(f"{name} crosses vdd/2 {times.size} times after {start:.6g} s, "
-                               f"where the codes ask for {int(old != new)}")
-        moves.extend(times)
+        moves.extend(code_bit_crossings(waves, name, old, new, level, vdd, start))
     d_change = max(moves)
     if abs(d_change - change) > cycle / 4:
         raise MeasureError(f"the D inputs change at {d_change:.6g} s, not near the {change:.6g} s "
@@ -150,13 +143,7 @@ def register_step(waves, vdd, first, second, change, start):
     # Check that the flops move on that edge alone
     outputs = []
     for name, old, new in zip(CODE_BITS, bit_levels(first), bit_levels(second)):
-        times = edges(waves, name, level, "either", start=start)
-        if level_at(waves, name, vdd, start) != old or level_at(waves, name, vdd, waves.time[-1]) != new:
-            raise MeasureError(f"{name} does not go from the first code's level {old} to the "
-                               f"second's {new}")
-        if times.size != (old != new):
-            raise MeasureError(f"{name} crosses vdd/2 {times.size} times after {start:.6g} s, "
-                               f"where the codes ask for {int(old != new)}")
+        times = code_bit_crossings(waves, name, old, new, level, vdd, start)
         if times.size and not edge < times[0] < edge + cycle / 4:
             raise MeasureError(f"{name} moves at {times[0]:.6g} s, not within a quarter cycle after "
                                f"the ck160 rising edge at {edge:.6g} s")
@@ -382,6 +369,18 @@ def locate(captured, sent, instants, ui, first, second):
     return Hop(direction, word, position % WORD_BITS, position, stream.size - position,
                (low, high), (data_low, data_high), moved_ui, between,
                (float(np.median(settled)) - 1) * direction)
+
+
+def code_bit_crossings(waves, name, old, new, level, vdd, start):
+    """Crossings of one code bit after start, which must go once from its old level to its new one."""
+    times = edges(waves, name, level, "either", start=start)
+    if level_at(waves, name, vdd, start) != old or level_at(waves, name, vdd, waves.time[-1]) != new:
+        raise MeasureError(f"{name} does not go from the first code's level {old} to the "
+                           f"second's {new}")
+    if times.size != (old != new):
+        raise MeasureError(f"{name} crosses vdd/2 {times.size} times after {start:.6g} s, "
+                           f"where the codes ask for {int(old != new)}")
+    return times
 
 
 def measure(arguments):

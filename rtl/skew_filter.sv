@@ -25,7 +25,6 @@ module skew_filter #(
     input  logic [2:0]   hop_word,
     output logic [95:0]  dcw,
     output logic         tick,
-    output logic [3:0]   visit,
     output logic [15:0]  hold_check,
     output logic [15:0]  shift,
     output logic [2:0]   shift_delay,
@@ -42,6 +41,7 @@ module skew_filter #(
 
     localparam logic signed [8:0] LIMIT = 9'(THRESHOLD);
 
+    logic [3:0]          visit;
     logic [15:0][7:0]    net;
 
     // Pin state, one entry a pin, read at the head and written at the tail

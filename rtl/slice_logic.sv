@@ -240,7 +240,6 @@ module slice_logic (
         .hop_word(hop_word),
         .dcw(dcw),
         .tick(tick),
-        .visit(),
         .hold_check(hold_check),
         .shift(shift),
         .shift_delay(shift_delay),

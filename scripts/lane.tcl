@@ -472,7 +472,8 @@ proc lane_deck {name bits ccw dcw tstop waves} {
 
 # The logic's DCW register as six of the kit's flops on ck160
 # Reset clears them like the logic's own reset, and the first rising edge after it loads the
-# first code. Their D inputs change to the second code at the given time, which the study puts
+# first code. Their D inputs start at zero and take the first code once the supply has ramped, and
+# they change to the second code at the given time, which the study puts
 # mid-cycle, so the next rising edge moves DCW as the logic's register would. The flops have a
 # supply of their own, so the receiver's supply current is that of the lane. Each DCW wire
 # carries 20 fF, as the deserialiser's wires to the logic do.
@@ -485,7 +486,7 @@ proc code_register {out first second at} {
     puts $out "Rrst_logic rst_logic_src rst_logic 1k"
     for {set bit 0} {$bit < 6} {incr bit} {
         set values [list [expr {($first >> $bit) & 1}] [expr {($second >> $bit) & 1}]]
-        puts $out "Bdcw${bit}_d dcw${bit}_d_src 0 [pwl [list 0 $at] $values {{vdd}} 40e-12]"
+        puts $out "Bdcw${bit}_d dcw${bit}_d_src 0 [pwl [list 0 $ramp $at] [concat 0 $values] {{vdd}} 40e-12]"
         puts $out "Rdcw${bit}_d dcw${bit}_d_src dcw${bit}_d 1k"
         puts $out "Xdcw$bit dcw$bit ck160 dcw${bit}_d rst_logic vdd_logic 0 sg13g2_dfrbpq_1"
         puts $out "Xdcwwire$bit dcw$bit 0 cparasitic c=20f"

@@ -73,9 +73,10 @@ code-change displacement (1.09 steps at fast), the sampler's resolve time (453 p
 strobe mismatch rows (77 ps).
 
 The logic's own rows come from the same run. The logic is 7,478 cells after the flow's synthesis, against
-8,000. Training took at most 1,931 cycles in the lanes (long route, slow) and 1,227 in the logic bench,
-against 4,096. In the logic bench no pin's data word differed from the median pin's PRBS7 word after
-DONE, and the twelve rail hops counted no bit error. The drift case held the sampling point within
+8,000. Training took at most 1,931 cycles in the lanes' training on their corner's model (long route,
+slow) and 1,227 in the logic bench, against 4,096. In the logic bench (RTL in Icarus on the model) no
+pin's data word differed from the median pin's PRBS7 word after DONE, and the twelve rail hops counted
+no bit error. The drift case held the sampling point within
 19.6 ps of the eye centre while the strobe path slowed by 100 ps over 20 us.
 
 At tt the long-route eye is 327.6 mV high and 0.940 UI wide with the aggressor a quarter UI after the

@@ -137,7 +137,9 @@ efdd737 and 7.7 on another on c0c08c2):
 
 The last `.ci/run`, of ae10a89, timed with `/usr/bin/time` in a fresh clone alone on a machine with 8
 cores, took 182 CPU minutes of user and system time (10,818 s and 94 s) and 31.8 minutes, the `flow`
-bench included. The results above come from its sign-off. `make run-cost` reads the minutes of each
+bench included. The results above come from its sign-off. The `.ci/run` of cff7b7c, after a clean-up
+that left the logic's cells and every row's figure as they were, took 162 CPU minutes and 28.6 minutes
+on the same machine. `make run-cost` reads the minutes of each
 bench from the run's folders. Command benches that print their own CPU (`bench_cpu_minutes` of the lane
 and model benches, `flow_cpu_s` of the flow) are taken as printed. The deck benches and the logic bench
 print none, so their runs count the wall time from each run's command file to its last file, which on 8

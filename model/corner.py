@@ -99,6 +99,16 @@ class Corner:
         transmit = _field(strobe, "transmit_ps", dict, path)
         self.transmit = np.array([_number(transmit, phase, path) for phase in PHASES]) * 1e-12
 
+        # Receiver and divider copies under mismatch, where the run made them
+        self.spread_duty = None
+        self.spread_spacing = None
+        if "strobe_spread" in data:
+            spread = _field(data, "strobe_spread", dict, path)
+            self.spread_duty = _array(spread, "duty_error_ps", path) * 1e-12
+            self.spread_spacing = _array(spread, "spacing_error_ps", path) * 1e-12
+            if len(self.spread_duty) < 2 or len(self.spread_spacing) != 3 * len(self.spread_duty):
+                raise ModelError(f"{path}: strobe_spread needs three spacings for each of two or more copies")
+
     def response(self, route, strength):
         case = f"{route}_{strength}"
         if case not in self.responses:

@@ -188,6 +188,22 @@ def strobe_delays(folder):
     }
 
 
+def strobe_spread(folder):
+    """Signed duty and phase-spacing errors of each receiver and divider copy of a seeded run."""
+    figures = read_figures(folder)
+    copies = require(figures, "copies", folder)
+    if copies < 2 or copies != int(copies):
+        raise ModelError(f"{folder}: {copies:g} copies give no spread")
+    duty = []
+    spacing = []
+    for copy in range(1, int(copies) + 1):
+        duty.append(require(figures, f"duty_error_{copy}_ps", folder))
+        for pair in ("iq", "qib", "ibqb"):
+            spacing.append(require(figures, f"spacing_{pair}_{copy}_ps", folder))
+    return {"duty_error_ps": _rounded(duty), "spacing_error_ps": _rounded(spacing),
+            "source": f"seeded run of {int(copies)} receiver and divider copies, {Path(folder).name}"}
+
+
 # Tables from weights
 # A weights run measures the codes that a line's reconstruction needs, and a few more that
 # check it. A check code further from its reconstruction than the line's tolerance fails.
@@ -363,7 +379,7 @@ def _rounded(values):
     return [round(float(value), 6) for value in values]
 
 
-def extract(corner, pulse, strobe, dcdl, dqs45, sampler, offsets=None, generated_by=None):
+def extract(corner, pulse, strobe, dcdl, dqs45, sampler, offsets=None, generated_by=None, spread=None):
     supplies = read_supplies(pulse)
     data = {
         "corner": corner,
@@ -377,6 +393,8 @@ def extract(corner, pulse, strobe, dcdl, dqs45, sampler, offsets=None, generated
         "sampler": sampler_figures(sampler, offsets),
         "strobe": strobe_delays(strobe),
     }
+    if spread:
+        data["strobe_spread"] = strobe_spread(spread)
     if generated_by:
         data = {"generated_by": generated_by, **data}
     Corner(data)
@@ -396,11 +414,14 @@ def main(argv=None):
     parser.add_argument("--offsets", default=None,
                         help="seeded run of the sampler_offsets bench, samplers of DQS0, DQS45, "
                              "DQS90, DQS180 and DQS270")
+    parser.add_argument("--spread", default=None,
+                        help="seeded run of the strobe_spread bench, copies of the receiver and divider")
     parser.add_argument("--generated-by", help="command to name in the file")
     arguments = parser.parse_args(argv)
     try:
         data = extract(arguments.corner, arguments.pulse, arguments.strobe, arguments.dcdl,
-                       arguments.dqs45, arguments.sampler, arguments.offsets, arguments.generated_by)
+                       arguments.dqs45, arguments.sampler, arguments.offsets, arguments.generated_by,
+                       arguments.spread)
     except ModelError as error:
         print(f"extract: {error}", file=sys.stderr)
         return 1

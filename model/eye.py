@@ -200,6 +200,8 @@ def budget(corner, ccw, route="long", strength="strong"):
         "arbiter_offset_allowance_ps": 5e-12,
         "edge_offset_ps": abs(corner.offset[PHASES.index("dqs45")]) / slope,
     }
+    if corner.spread_spacing is not None:
+        random["strobe_spacing_mismatch_ps"] = np.std(corner.spread_spacing, ddof=1)
     return systematic, random
 
 
@@ -233,6 +235,15 @@ def report(corner, route, strength, ccw=None, dcw=None, skew_ui=0.3):
     figures += [
         ("budget_systematic_ps", sum(systematic.values()) * 1e12),
         ("budget_random_ps", np.sqrt(sum(value ** 2 for value in random.values())) * 1e12),
+        ("strobe_copies", 0 if corner.spread_duty is None else len(corner.spread_duty)),
+    ]
+    if corner.spread_duty is not None:
+        figures += [
+            ("strobe_duty_mismatch_ps", np.std(corner.spread_duty, ddof=1) * 1e12),
+            ("strobe_duty_worst_ps", np.max(np.abs(corner.spread_duty)) * 1e12),
+            ("strobe_spacing_worst_ps", np.max(np.abs(corner.spread_spacing)) * 1e12),
+        ]
+    figures += [
         ("ccw", ccw),
         ("dcw", dcw),
         ("predicted_dqs45_offset_ps", dqs45_offset(corner, ccw, dcw, skew_ui, route, strength) * 1e12),

@@ -573,13 +573,17 @@ if {[catch {
     }
 
     # Block runs for the model
-    # The pin's five sampler offsets come from one seeded mismatch run, and the strobe path runs
+    # The pin's five sampler offsets come from one seeded mismatch run, as does the spread of the
+    # strobe receiver and divider over eight copies, and the strobe path runs
     # at the lock code of the DQS45 line table. The DQS45 weights run checks its table at one code,
     # where the dqs45_table bench checks it at two.
     set aperture_ps [require [block_run sampler_aperture] aperture_ps]
     set folder [file join $work offsets]
     file mkdir $folder
     block_run sampler_offsets {} $folder [mismatch_header [file join $folder header.spice] 1]
+    set spread [file join $work strobe_spread]
+    file mkdir $spread
+    block_run strobe_spread {} $spread [mismatch_header [file join $spread header.spice] 1]
     block_run dqs45_weights [dict create checks 1]
     block_run dcdl_weights
     block_run pulse
@@ -596,7 +600,8 @@ if {[catch {
     file mkdir [file dirname $params]
     python model.extract --out $params --corner $corner --pulse [file join $work pulse] \
         --strobe [file join $work strobe_delay] --dcdl [file join $work dcdl_weights] \
-        --dqs45 [file join $work dqs45_weights] --sampler [file join $work sampler_aperture] --offsets $folder
+        --dqs45 [file join $work dqs45_weights] --sampler [file join $work sampler_aperture] --offsets $folder \
+        --spread $spread
     set model [model_figures $params --route $route]
     set model_width [require $model eye_width_${route}_ui]
     if {$mode eq "model"} {

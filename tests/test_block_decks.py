@@ -29,6 +29,7 @@ CEILINGS = {
     "sampler_aperture.sp": 7e-12,
     "driver.sp": 8e-12,
     "strobe.sp": 8e-12,
+    "strobe_spread.sp": 8e-12,
     "deser.sp": 10e-12,
 }
 

@@ -303,3 +303,58 @@ def test_tables_command_prints_lock_and_steps(tmp_path, capsys):
     write_dcdl_weights(tmp_path / "line", 5.0)
     assert tables_main(["dcdl", str(tmp_path / "line")]) == 1
     assert "code 37" in capsys.readouterr().err
+
+
+# Strobe receiver and divider copies
+def write_spread(folder, copies=3, drop=None):
+    """Copies whose duty errors are 2, -4, 6 ps and whose spacings follow them with either sign."""
+    folder.mkdir(exist_ok=True)
+    lines = [f"copies = {copies}"]
+    for copy in range(1, copies + 1):
+        duty = 2.0 * copy * (-1) ** (copy + 1)
+        lines += [f"duty_error_{copy}_ps = {duty}", f"spacing_iq_{copy}_ps = {duty + 0.5}",
+                  f"spacing_qib_{copy}_ps = {-duty}", f"spacing_ibqb_{copy}_ps = {duty - 0.5}"]
+    lines = [line for line in lines if drop is None or not line.startswith(drop)]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def test_spread_reaches_the_corner_in_order(tmp_path):
+    samples = write_runs(tmp_path)
+    data = extract("tt", tmp_path / "pulse", tmp_path / "strobe", tmp_path / "dcdl", tmp_path / "dqs45",
+                   tmp_path / "sampler", samples, spread=write_spread(tmp_path / "spread"))
+    out = tmp_path / "corner.json"
+    out.write_text(json.dumps(data))
+    corner = load(out)
+    assert corner.spread_duty * 1e12 == pytest.approx([2.0, -4.0, 6.0])
+    assert corner.spread_spacing * 1e12 == pytest.approx([2.5, -2.0, 1.5, -3.5, 4.0, -4.5, 6.5, -6.0, 5.5])
+
+
+def test_corner_without_a_spread_has_none(tmp_path):
+    samples = write_runs(tmp_path)
+    data = extract("tt", tmp_path / "pulse", tmp_path / "strobe", tmp_path / "dcdl", tmp_path / "dqs45",
+                   tmp_path / "sampler", samples)
+    assert "strobe_spread" not in data
+    out = tmp_path / "corner.json"
+    out.write_text(json.dumps(data))
+    assert load(out).spread_spacing is None
+
+
+@pytest.mark.parametrize("drop", ["spacing_qib_2_ps", "duty_error_3_ps", "copies"])
+def test_spread_missing_a_figure_fails(tmp_path, drop):
+    write_runs(tmp_path)
+    with pytest.raises(ModelError, match=drop):
+        extract("tt", tmp_path / "pulse", tmp_path / "strobe", tmp_path / "dcdl", tmp_path / "dqs45",
+                tmp_path / "sampler", spread=write_spread(tmp_path / "spread", drop=drop))
+
+
+def test_spread_of_one_copy_or_a_garbled_figure_fails(tmp_path):
+    write_runs(tmp_path)
+    runs = [tmp_path / name for name in ("pulse", "strobe", "dcdl", "dqs45", "sampler")]
+    with pytest.raises(ModelError, match="no spread"):
+        extract("tt", *runs, spread=write_spread(tmp_path / "one", copies=1))
+    garbled = write_spread(tmp_path / "garbled")
+    text = (garbled / "run.log").read_text().replace("spacing_iq_2_ps = -3.5", "spacing_iq_2_ps = -3.5.1")
+    (garbled / "run.log").write_text(text)
+    with pytest.raises(ModelError, match="-3.5.1"):
+        extract("tt", *runs, spread=garbled)

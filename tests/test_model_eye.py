@@ -7,7 +7,7 @@ import pytest
 
 from model import ModelError
 from model.corner import CASES, Corner
-from model.eye import (choose_dcw, dqs45_offset, lock_ccw, peak_distortion_eye,
+from model.eye import (budget, choose_dcw, dqs45_offset, lock_ccw, peak_distortion_eye, report,
                        timing_margin)
 
 UI_PS = 390.625
@@ -31,7 +31,7 @@ def one_tap(tap, swing=0.4, delay_ps=100.0, ramp_ps=20.0):
     return swing * step, swing * (1.0 - step)
 
 
-def make_corner(rise, fall, aggressor=None, aperture_ps=40.0, dcdl_step_ps=10.0):
+def make_corner(rise, fall, aggressor=None, aperture_ps=40.0, dcdl_step_ps=10.0, spread=None):
     """Corner whose four cases share the given edges, with linear code tables."""
     quiet = [0.0] * len(rise) if aggressor is None else list(aggressor)
     case = {"rise_v": list(rise), "fall_v": list(fall),
@@ -49,6 +49,8 @@ def make_corner(rise, fall, aggressor=None, aperture_ps=40.0, dcdl_step_ps=10.0)
                    "transmit_ps": {"dqs0": 2000.0, "dqs45": 2195.3, "dqs90": 2390.6,
                                    "dqs180": 2781.3, "dqs270": 3171.9}},
     }
+    if spread is not None:
+        data["strobe_spread"] = spread
     return Corner(data)
 
 
@@ -126,3 +128,33 @@ def test_margin_falls_with_each_budget_term():
     assert base == pytest.approx(eye.width / 2 - 7.034 * sigma - 10e-12 - 5e-12, rel=1e-9)
     wider, _ = timing_margin(eye, {"a": 20e-12}, {"b": 3e-12, "c": 4e-12}, 2.0e9)
     assert base - wider == pytest.approx(10e-12, rel=1e-9)
+
+
+SPREAD = {"duty_error_ps": [3.0, -1.0], "spacing_error_ps": [4.0, -4.0, 4.0, -2.0, 2.0, -4.0]}
+
+
+def test_strobe_spread_enters_the_random_budget():
+    rise, fall = single_pole(100.0)
+    _, without = budget(make_corner(rise, fall), 32)
+    _, random = budget(make_corner(rise, fall, spread=SPREAD), 32)
+    assert "strobe_spacing_mismatch_ps" not in without
+    assert random["strobe_spacing_mismatch_ps"] * 1e12 == pytest.approx(math.sqrt(72.0 / 5.0), rel=1e-9)
+    assert {name: value for name, value in random.items() if name in without} == without
+
+
+def test_report_prints_the_copies_and_worst_errors():
+    rise, fall = single_pole(100.0)
+    plain = dict(report(make_corner(rise, fall), "long", "strong", ccw=32, dcw=32))
+    figures = dict(report(make_corner(rise, fall, spread=SPREAD), "long", "strong", ccw=32, dcw=32))
+    assert plain["strobe_copies"] == 0 and "strobe_spacing_worst_ps" not in plain
+    assert figures["strobe_copies"] == 2
+    assert figures["strobe_duty_worst_ps"] == pytest.approx(3.0)
+    assert figures["strobe_spacing_worst_ps"] == pytest.approx(4.0)
+    assert figures["strobe_duty_mismatch_ps"] == pytest.approx(math.sqrt(8.0))
+    assert figures["timing_margin_ui"] < plain["timing_margin_ui"]
+
+
+def test_spread_without_three_spacings_a_copy_fails():
+    rise, fall = single_pole(100.0)
+    with pytest.raises(ModelError, match="three spacings"):
+        make_corner(rise, fall, spread={"duty_error_ps": [3.0, -1.0], "spacing_error_ps": [4.0, -4.0]})

@@ -7,50 +7,29 @@
 * holds the channels at vdd, where the units stay off whatever their node does.
 * The drivers scale with their units, so every bank line moves at the same rate
 * and the charge of units turning on cancels that of units turning off.
-xnb1odd bank_top1_odd top1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half the driver, units on odd nodes
-xnb1even bank_top1_even top1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half the driver, units on even nodes
-xpb1odd bank_top1_odd top1 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half the driver, units on odd nodes
-xpb1even bank_top1_even top1 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half the driver, units on even nodes
-xnb2odd bank_top2_odd top2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half the driver, units on odd nodes
-xnb2even bank_top2_even top2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half the driver, units on even nodes
-xpb2odd bank_top2_odd top2 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half the driver, units on odd nodes
-xpb2even bank_top2_even top2 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half the driver, units on even nodes
-xnb3odd bank_top3_odd top3 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half the driver, units on odd nodes
-xnb3even bank_top3_even top3 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half the driver, units on even nodes
-xpb3odd bank_top3_odd top3 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half the driver, units on odd nodes
-xpb3even bank_top3_even top3 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half the driver, units on even nodes
-xnb4odd bank3_odd dcw3 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half the driver, units on odd nodes
-xnb4even bank3_even dcw3 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half the driver, units on even nodes
-xpb4odd bank3_odd dcw3 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half the driver, units on odd nodes
-xpb4even bank3_even dcw3 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half the driver, units on even nodes
-xnb5odd bank2_odd dcw2 vss vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u ; half the driver, units on odd nodes
-xnb5even bank2_even dcw2 vss vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u ; half the driver, units on even nodes
-xpb5odd bank2_odd dcw2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; half the driver, units on odd nodes
-xpb5even bank2_even dcw2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; half the driver, units on even nodes
-xnb6odd bank1_odd dcw1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the driver, units on odd nodes
-xnb6even bank1_even dcw1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the driver, units on even nodes
-xpb6odd bank1_odd dcw1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half the driver, units on odd nodes
-xpb6even bank1_even dcw1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half the driver, units on even nodes
-xnb7odd bank0_odd dcw0 vss vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u ; half the driver, units on odd nodes
-xnb7even bank0_even dcw0 vss vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u ; half the driver, units on even nodes
-xpb7odd bank0_odd dcw0 vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; half the driver, units on odd nodes
-xpb7even bank0_even dcw0 vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; half the driver, units on even nodes
+xnb1 bank_top1 top1 vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 16 units
+xpb1 bank_top1 top1 vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 2x the NMOS
+xnb2 bank_top2 top2 vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 16 units
+xpb2 bank_top2 top2 vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 2x the NMOS
+xnb3 bank_top3 top3 vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 16 units
+xpb3 bank_top3 top3 vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 2x the NMOS
+xnb4 bank3 dcw3 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 8 units
+xpb4 bank3 dcw3 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 2x the NMOS
+xnb5 bank2 dcw2 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 4 units
+xpb5 bank2 dcw2 vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 2x the NMOS
+xnb6 bank1 dcw1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2 units
+xpb6 bank1 dcw1 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2x the NMOS
+xnb7 bank0 dcw0 vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; one unit in two halves
+xpb7 bank0 dcw0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u ; 2x the NMOS
 
 * Load the bank lines
-xwbank_top1_odd bank_top1_odd vss cparasitic c=2f
-xwbank_top1_even bank_top1_even vss cparasitic c=2f
-xwbank_top2_odd bank_top2_odd vss cparasitic c=2f
-xwbank_top2_even bank_top2_even vss cparasitic c=2f
-xwbank_top3_odd bank_top3_odd vss cparasitic c=2f
-xwbank_top3_even bank_top3_even vss cparasitic c=2f
-xwbank3_odd bank3_odd vss cparasitic c=2f
-xwbank3_even bank3_even vss cparasitic c=2f
-xwbank2_odd bank2_odd vss cparasitic c=1f
-xwbank2_even bank2_even vss cparasitic c=1f
-xwbank1_odd bank1_odd vss cparasitic c=0.5f
-xwbank1_even bank1_even vss cparasitic c=0.5f
-xwbank0_odd bank0_odd vss cparasitic c=0.5f
-xwbank0_even bank0_even vss cparasitic c=0.5f
+xwbank_top1 bank_top1 vss cparasitic c=4f
+xwbank_top2 bank_top2 vss cparasitic c=4f
+xwbank_top3 bank_top3 vss cparasitic c=4f
+xwbank3 bank3 vss cparasitic c=4f
+xwbank2 bank2 vss cparasitic c=2f
+xwbank1 bank1 vss cparasitic c=1f
+xwbank0 bank0 vss cparasitic c=1f
 
 * Buffer the input
 xni1 i1 in vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; about 3.5 fF at the line input
@@ -83,46 +62,46 @@ xp8 n8 n7 vdd vdd sg13_lv_pmos w=8u l=0.2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * dcw1, dcw2, each on as many rising as falling nodes. On every code step the
 * units that turn on then sit beside those that turn off, so an edge in flight
 * sees each node at the old or the new load and lands between the two delays.
-xu11 bank_top1_odd n1 bank_top1_odd vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; about 8 ps a unit at tt
-xu12 bank_top2_odd n1 bank_top2_odd vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
-xu13 bank_top3_odd n1 bank_top3_odd vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
-xu14 bank3_odd n1 bank3_odd vss sg13_lv_nmos w=2.8u l=0.5u as=0.952p ad=0.952p ps=6.28u pd=6.28u ; dcw3 unit
-xu15 bank2_odd n1 bank2_odd vss sg13_lv_nmos w=3.1u l=0.5u as=1.054p ad=1.054p ps=6.88u pd=6.88u ; dcw2 unit, 10% wider, trimmed on the tt code table
-xu21 bank_top1_even n2 bank_top1_even vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
-xu22 bank_top2_even n2 bank_top2_even vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
-xu23 bank_top3_even n2 bank_top3_even vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
-xu24 bank3_even n2 bank3_even vss sg13_lv_nmos w=2.8u l=0.5u as=0.952p ad=0.952p ps=6.28u pd=6.28u ; dcw3 unit
-xu25 bank1_even n2 bank1_even vss sg13_lv_nmos w=3.0u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; dcw1 unit, 7% wider, trimmed on the tt code table
-xu31 bank_top1_odd n3 bank_top1_odd vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
-xu32 bank_top2_odd n3 bank_top2_odd vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
-xu33 bank_top3_odd n3 bank_top3_odd vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
-xu34 bank3_odd n3 bank3_odd vss sg13_lv_nmos w=2.8u l=0.5u as=0.952p ad=0.952p ps=6.28u pd=6.28u ; dcw3 unit
-xu35 bank2_odd n3 bank2_odd vss sg13_lv_nmos w=3.1u l=0.5u as=1.054p ad=1.054p ps=6.88u pd=6.88u ; dcw2 unit
-xu41 bank_top1_even n4 bank_top1_even vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
-xu42 bank_top2_even n4 bank_top2_even vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
-xu43 bank_top3_even n4 bank_top3_even vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
-xu44 bank3_even n4 bank3_even vss sg13_lv_nmos w=2.8u l=0.5u as=0.952p ad=0.952p ps=6.28u pd=6.28u ; dcw3 unit
-xu45 bank0_even n4 bank0_even vss sg13_lv_nmos w=1.36u l=0.5u as=0.4624p ad=0.4624p ps=3.4u pd=3.4u ; half unit of dcw0, on a falling node
-xu51 bank_top1_odd n5 bank_top1_odd vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
-xu52 bank_top2_odd n5 bank_top2_odd vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
-xu53 bank_top3_odd n5 bank_top3_odd vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
-xu54 bank3_odd n5 bank3_odd vss sg13_lv_nmos w=2.8u l=0.5u as=0.952p ad=0.952p ps=6.28u pd=6.28u ; dcw3 unit
-xu55 bank0_odd n5 bank0_odd vss sg13_lv_nmos w=1.36u l=0.5u as=0.4624p ad=0.4624p ps=3.4u pd=3.4u ; half unit of dcw0, on a rising node
-xu61 bank_top1_even n6 bank_top1_even vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
-xu62 bank_top2_even n6 bank_top2_even vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
-xu63 bank_top3_even n6 bank_top3_even vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
-xu64 bank3_even n6 bank3_even vss sg13_lv_nmos w=2.8u l=0.5u as=0.952p ad=0.952p ps=6.28u pd=6.28u ; dcw3 unit
-xu65 bank2_even n6 bank2_even vss sg13_lv_nmos w=3.1u l=0.5u as=1.054p ad=1.054p ps=6.88u pd=6.88u ; dcw2 unit
-xu71 bank_top1_odd n7 bank_top1_odd vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
-xu72 bank_top2_odd n7 bank_top2_odd vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
-xu73 bank_top3_odd n7 bank_top3_odd vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
-xu74 bank3_odd n7 bank3_odd vss sg13_lv_nmos w=2.8u l=0.5u as=0.952p ad=0.952p ps=6.28u pd=6.28u ; dcw3 unit
-xu75 bank1_odd n7 bank1_odd vss sg13_lv_nmos w=3.0u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; dcw1 unit
-xu81 bank_top1_even n8 bank_top1_even vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
-xu82 bank_top2_even n8 bank_top2_even vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
-xu83 bank_top3_even n8 bank_top3_even vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
-xu84 bank3_even n8 bank3_even vss sg13_lv_nmos w=2.8u l=0.5u as=0.952p ad=0.952p ps=6.28u pd=6.28u ; dcw3 unit
-xu85 bank2_even n8 bank2_even vss sg13_lv_nmos w=3.1u l=0.5u as=1.054p ad=1.054p ps=6.88u pd=6.88u ; dcw2 unit
+xu11 bank_top1 n1 bank_top1 vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; about 8 ps a unit at tt
+xu12 bank_top2 n1 bank_top2 vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
+xu13 bank_top3 n1 bank_top3 vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
+xu14 bank3 n1 bank3 vss sg13_lv_nmos w=2.8u l=0.5u as=0.952p ad=0.952p ps=6.28u pd=6.28u ; dcw3 unit
+xu15 bank2 n1 bank2 vss sg13_lv_nmos w=3.1u l=0.5u as=1.054p ad=1.054p ps=6.88u pd=6.88u ; dcw2 unit, 10% wider, trimmed on the tt code table
+xu21 bank_top1 n2 bank_top1 vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
+xu22 bank_top2 n2 bank_top2 vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
+xu23 bank_top3 n2 bank_top3 vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
+xu24 bank3 n2 bank3 vss sg13_lv_nmos w=2.8u l=0.5u as=0.952p ad=0.952p ps=6.28u pd=6.28u ; dcw3 unit
+xu25 bank1 n2 bank1 vss sg13_lv_nmos w=3.0u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; dcw1 unit, 7% wider, trimmed on the tt code table
+xu31 bank_top1 n3 bank_top1 vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
+xu32 bank_top2 n3 bank_top2 vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
+xu33 bank_top3 n3 bank_top3 vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
+xu34 bank3 n3 bank3 vss sg13_lv_nmos w=2.8u l=0.5u as=0.952p ad=0.952p ps=6.28u pd=6.28u ; dcw3 unit
+xu35 bank2 n3 bank2 vss sg13_lv_nmos w=3.1u l=0.5u as=1.054p ad=1.054p ps=6.88u pd=6.88u ; dcw2 unit
+xu41 bank_top1 n4 bank_top1 vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
+xu42 bank_top2 n4 bank_top2 vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
+xu43 bank_top3 n4 bank_top3 vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
+xu44 bank3 n4 bank3 vss sg13_lv_nmos w=2.8u l=0.5u as=0.952p ad=0.952p ps=6.28u pd=6.28u ; dcw3 unit
+xu45 bank0 n4 bank0 vss sg13_lv_nmos w=1.36u l=0.5u as=0.4624p ad=0.4624p ps=3.4u pd=3.4u ; half unit of dcw0, on a falling node
+xu51 bank_top1 n5 bank_top1 vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
+xu52 bank_top2 n5 bank_top2 vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
+xu53 bank_top3 n5 bank_top3 vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
+xu54 bank3 n5 bank3 vss sg13_lv_nmos w=2.8u l=0.5u as=0.952p ad=0.952p ps=6.28u pd=6.28u ; dcw3 unit
+xu55 bank0 n5 bank0 vss sg13_lv_nmos w=1.36u l=0.5u as=0.4624p ad=0.4624p ps=3.4u pd=3.4u ; half unit of dcw0, on a rising node
+xu61 bank_top1 n6 bank_top1 vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
+xu62 bank_top2 n6 bank_top2 vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
+xu63 bank_top3 n6 bank_top3 vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
+xu64 bank3 n6 bank3 vss sg13_lv_nmos w=2.8u l=0.5u as=0.952p ad=0.952p ps=6.28u pd=6.28u ; dcw3 unit
+xu65 bank2 n6 bank2 vss sg13_lv_nmos w=3.1u l=0.5u as=1.054p ad=1.054p ps=6.88u pd=6.88u ; dcw2 unit
+xu71 bank_top1 n7 bank_top1 vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
+xu72 bank_top2 n7 bank_top2 vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
+xu73 bank_top3 n7 bank_top3 vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
+xu74 bank3 n7 bank3 vss sg13_lv_nmos w=2.8u l=0.5u as=0.952p ad=0.952p ps=6.28u pd=6.28u ; dcw3 unit
+xu75 bank1 n7 bank1 vss sg13_lv_nmos w=3.0u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; dcw1 unit
+xu81 bank_top1 n8 bank_top1 vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
+xu82 bank_top2 n8 bank_top2 vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
+xu83 bank_top3 n8 bank_top3 vss sg13_lv_nmos w=2.8u l=0.5u m=2 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; two units
+xu84 bank3 n8 bank3 vss sg13_lv_nmos w=2.8u l=0.5u as=0.952p ad=0.952p ps=6.28u pd=6.28u ; dcw3 unit
+xu85 bank2 n8 bank2 vss sg13_lv_nmos w=3.1u l=0.5u as=1.054p ad=1.054p ps=6.88u pd=6.88u ; dcw2 unit
 
 * Drive the sampler clock
 xno1 o1 n8 vss vss sg13_lv_nmos w=4u l=0.2u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as a stage, so n8 carries the load of every node

@@ -939,6 +939,18 @@ row's bench. Those still unmet are listed in ``signoff/pending`` with their best
      the worst of the decisions with and against the last one. A 16 um pair with 2.6 kohm loads,
      about twice the gain of the kept 8 um pair with 1.6 kohm, saved only 20 ps at slow, so the time
      goes into the StrongARM's own integration and regeneration rather than into its input.
+  7. A double-tail latch behind the kept preamplifier (schematic, scratch commit c4d5e24). The input
+     pair keeps its drains reset low, but its tail shrinks from 12 to 5 um so that the drains rise
+     slowly. Each drain gates a 9 um PMOS that holds one latch node at vdd, and a 10 um NMOS tail on
+     ``ck`` starts a 6 um NMOS pair, so the latch regenerates from vdd rather than from 0.55 V. The
+     q and qb pull-ups (2 um) hang straight on the latch nodes. In the sampler bench this gave 246.5,
+     177.6 and 134.6 ps at slow, tt and fast, but 1.25 mV of history at tt (0.31 at slow and 0.94 at
+     fast). It drew 1.89, 2.51 and 3.31 mW for five samplers against 1.42, 1.93 and 2.63, and put
+     16 um of gate on ``ck`` against 6 um. It had 30 transistors against 34. With an inverter pair
+     between each latch node and its pull-up, in a scratch run on 6cd122c that was not committed,
+     history stayed at 0.31 mV but slow took 268 ps. Pull-ups of 6 um gave 5 to 7.5 mV of history,
+     and a clock inverter of 1 and 2 um instead of 2 and 4 um gave 258 ps and 1.56 mV at slow. Not
+     kept, and the ``sampler_offsets`` and ``deser`` benches were not run on it.
 
 ``dcdl_code_switch`` (half a step while the code changes)
   1. Both bank lines held at mid-rail: the static delay dips 84 ps below either code.
@@ -946,6 +958,16 @@ row's bench. Those still unmet are listed in ``signoff/pending`` with their best
   3. Matched bank timing, three times the bank drivers, and a follower pull-up to about 0.7 V: no gain.
   4. Delaying only the units that turn off by 30 to 60 ps: 0.56 to 1.05 steps. The kept line gives 1.05,
      0.88 and 1.10 steps at tt, slow and fast.
+  5. Each bank line split in two by node parity, with half the driver on each (schematic, scratch
+     commit a438fd5). The even nodes rise and the odd nodes fall on a rising edge, and a unit on a
+     rising node counts only once its node is a threshold above the bank line. In the
+     ``dcdl_switch`` bench the split gave 0.916, 0.973 and 0.865 steps at tt, slow and fast (8.7,
+     14.8 and 8.2 ps), so slow got worse. The worst edges were still dips on the rising codes 31 to 32,
+     47 to 48 and 15 to 16 on the DQS270 line. It costs 14 transistors a line, 70 in the lane. Not
+     kept. Beforehand, a scratch deck of five lines driven from ideal code sources at fast showed the
+     limits of a lag. A lag of 0, 20, 30, 40 and 60 ps on the bits that turn off gave 1.17, 0.71, 0.53,
+     0.71 and 0.95 steps. The split with the even nodes' bits 30 ps later gave 0.84 once the change
+     was moved over 160 ps in 40 ps steps.
 
 ``dcdl`` bench cost (an aim of 25 CPU seconds at tt, 58 today)
   Each run is a scratch copy of the bench at tt, compared code by code with the bench or with a 2 ps run.

@@ -319,6 +319,113 @@ Replica search above 30 CPU s
   3. Each search run paused once DQS90 and DQS270 had ended the edges that the edge check takes, with
      source stepping: 25.7 CPU s against 25.6 without the pause, run side by side.
 
+Mismatch rise not from the trim
+  Over 16 mismatch samples at tt the extracted leaf reached 16.0 ps (sigma 3.93 ps), against 8.1 ps recorded
+  with the schematic leaf before the fixed paths' trim. Runs of ``signoff sim signoff/lane.toml dqs45
+  --corner tt --samples 16`` on scratch copies of 6cd122c, each with one change, gave the following.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Variant
+       - Lock (nominal)
+       - Worst
+       - Sigma
+     * - Extracted leaf with the trim (as committed)
+       - CCW 33
+       - 16.0 ps
+       - 3.93 ps
+     * - Extracted leaf without the trim
+       - CCW 22
+       - 14.4 ps
+       - 4.11 ps
+     * - Schematic leaf (``--schematic``) with the trim
+       - CCW 49
+       - 17.6 ps
+       - 4.78 ps
+     * - Trim as five instances of one unit
+       - CCW 33
+       - 19.0 ps
+       - 4.96 ps
+     * - Extracted leaf, mismatch on the drawn lines alone
+       - CCW 33
+       - 9.7 ps
+       - 2.28 ps
+
+  The trim is not the cause. The kit scales the threshold and mobility draws of a device by
+  ``1/sqrt(m w l)``, so one instance with ``m = 5`` draws them as five units would, and only its width and
+  length draws, about 1 % of its area, are not averaged. Every variant lands between 14 and 19 ps, because
+  a sample's draw follows the netlist's device order and any change of the netlist draws every sample
+  afresh, and the 8.1 ps came from the bench and netlist of 09d0edb. The last row holds the devices of
+  ``dqs45_phases`` at nominal with the kit's ``mm_ok=0``. The drawn lines then give a mean of 5.8 ps and
+  a worst of 9.7 ps with a span sigma of 0.02 ps, and the schematic leaf adds the rest, a span
+  (DQS0 to DQS90) sigma of about 4 ps among it. The trim stays one instance with ``m = 5``.
+
+Replica lock too close to the ends of the code range
+  The extracted leaf locks at CCW 6 at slow and 4 at slow transistors with fast passives, against the 8 to
+  55 that the replica needs for margin at every corner and crossing, and over 16 mismatch samples at slow
+  it reaches CCW 3. The lock code is the half UI (195.3 ps) less the line's excess over the fixed path at
+  code 0, divided by the step. The ``dqs45_table`` bench on 6cd122c (extracted leaf, ``signoff sim
+  studies/crossed.toml dqs45_table --corner ...``) gives these terms, the step as the mean over the 63
+  codes and the excess as the DQS45 lead at code 0.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Mean step
+       - Excess at code 0
+       - Lock (``dqs45`` bench)
+     * - slow_fast_passives
+       - 2.81 ps
+       - 183.2 ps
+       - CCW 4
+     * - slow
+       - 2.81 ps
+       - 178.3 ps
+       - CCW 6
+     * - slow_cold
+       - 2.30 ps
+       - 172.3 ps
+       - CCW 10
+     * - tt
+       - 2.26 ps
+       - 122.3 ps
+       - CCW 33
+     * - fast_hot_low
+       - 2.61 ps
+       - 112.1 ps
+       - CCW 32
+     * - fast
+       - 1.96 ps
+       - 87.8 ps
+       - CCW 55
+     * - fast_slow_passives
+       - 1.96 ps
+       - 85.5 ps
+       - CCW 56
+
+  The excess spreads the codes. It is the line's two extra stages and loads, and it grows 2.1 times from
+  fast to slow, while the step grows only 1.4 times, because a unit's plate swings to one threshold below
+  the switch's gate. With the excess held at its tt value the codes would still spread from 5 to 49; with
+  the step held at its tt value they spread from 6 to 48. Attempts on scratch copies of 6cd122c, run with
+  ``signoff sim studies/crossed.toml dqs45`` at the four extreme corners, did not give a design to keep:
+
+  1. Ten trim units in place of five: each unit moves the lock by 2.3 codes at slow and 1.9 at fast, so
+     CCW 18 at slow and past 63 at fast.
+  2. Ten trim units and 16 always-on units on each line output: each output unit moves the lock by -1.3
+     codes at slow and -1.1 at fast, which widens the spread, so CCW 0 at slow and 46 at fast.
+  3. The fixed path's first stage starved by a series NMOS of 1.0/1.0 um and PMOS of 4/1.0 um, without the
+     trim, with 11 always-on units on each line output and a 1.5 times wider output stage: CCW 13 at slow
+     and 52 at fast. Its DQS45 error rose from 0.75 to 5.6 ps at slow, because the starved stage's slow
+     edge reaches the phase buffers and not the arbiter's front end in the same way, its time-step figure
+     rose to 0.97 ps at fast against the 1 ps row, and the phase falls at slow ended after the search
+     run's 2.6 ns.
+
+  The lock is still CCW 4 to 56 over the corners and crossings, and ``dqs45_lock_inside`` stays at 1 to
+  62. A fix must slow the fixed paths more at slow than at fast without changing their output edge, or
+  put more of the line's code-0 delay into always-on steps inside the drawn lines.
+
 Delay line and code register
 ----------------------------
 

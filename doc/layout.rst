@@ -105,8 +105,9 @@ sign-off run of 3207865 (``.ci/run`` in a fresh clone) met the row of ``signoff/
 same figures, 0.13 to 1.01 ps, with zero DRC errors in the kit's deck and an LVS match, and ended
 ``SIGNOFF PASS``. In ``signoff/lane.toml`` the same run gave 16.0 ps at tt over 16 fixed-seed mismatch
 samples (row ``dqs45_error_mismatch``, limit 30 ps), against 8.1 ps with the schematic leaf before the
-trim. The cause of the rise is not isolated; the trim capacitors (five units as one instance with
-``m``, which the kit passes to one device) and the drawn units (each a device of its own) both changed.
+trim. The trim is not the cause. Without it the extracted leaf gives 14.4 ps, as five instances 19.0 ps,
+and the schematic leaf with it 17.6 ps, because any change of the netlist draws every sample afresh (the
+design failures hold the runs).
 
 Re-centring on the drawn lines
 ------------------------------

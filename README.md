@@ -118,8 +118,9 @@ CCW 6, 33 and 55 at slow, tt and fast with a DQS45 error of 0.75, 0.10 and 1.15 
 ae10a89); its schematic, without the wiring, locks about 17 codes higher (3.02, 0.67 and 4.12 ps, and at
 the end of the range at fast; `signoff sim signoff/dqs45.toml dqs45 --schematic` on bb0b609's circuits).
 A trim capacitor of five units on each fixed path centres the lock on the drawn lines. Over 16 mismatch
-samples at tt the error reaches 16.0 ps against 8.1 ps with the schematic leaf before the trim; the cause
-of the rise is not isolated. [doc/layout.rst](doc/layout.rst) has the drawing, the figures and the runs
+samples the error reaches 16.0 ps at tt and 19.4 ps at slow (6cd122c). The trim is not the cause of the
+rise from the 8.1 ps of the schematic leaf before it; every variant tried gives 14 to 19 ps at tt, as
+[doc/failures.rst](doc/failures.rst) records. [doc/layout.rst](doc/layout.rst) has the drawing, the figures and the runs
 that made them, and [doc/layout_dqs45.png](doc/layout_dqs45.png) the picture.
 
 ## Cost of the sign-off
@@ -165,6 +166,9 @@ cores with one thread a run stands for their CPU.
 | driver, channel | 4 | 0.7 wall |
 | benches | | 179.3 |
 | layout, tests, `signoff/dqs45.toml`, signoff's own work | | about 2 |
+
+The row `dqs45_error_mismatch_slow` came after that run. It adds 16 runs of the `dqs45` bench at slow,
+each with four search runs, and no sign-off run has timed it yet.
 
 In that run the `lane_long` bench took 13.4 CPU minutes at tt, 2.83 of them block runs, and the lane
 4.02 CPU seconds a bit at 43.5 timepoints a bit on 2,280 PSP transistors at a 10 ps maximum step, against

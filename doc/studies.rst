@@ -22,10 +22,15 @@ fast resistors and capacitors (ss, 1.14 V, 105 C) and fast transistors with slow
      - ss, fast passives
      - ff, slow passives
    * - DQS45 error (CCW)
-     - 3.6 ps (13)
-     - 3.1 ps (30)
-     - 3.1 ps (9)
-     - 2.7 ps (50)
+     - 0.61 ps (10)
+     - 1.79 ps (32)
+     - 1.27 ps (4)
+     - 0.97 ps (56)
+   * - DQS45 mean step, excess at code 0
+     - 2.30, 172.3 ps
+     - 2.61, 112.1 ps
+     - 2.81, 183.2 ps
+     - 1.96, 85.5 ps
    * - Delay-line step max, min, range
      - 10.7, 6.7, 575 ps
      - 10.7, 6.9, 567 ps
@@ -61,6 +66,14 @@ fast resistors and capacitors (ss, 1.14 V, 105 C) and fast transistors with slow
      - 479.1 ps, 0
      - 226.5 ps, 0
      - 525.9 ps, 0
+
+The two DQS45 rows come from the extracted delay pair and replica on commit 6cd122c, from ``signoff sim
+studies/crossed.toml dqs45 --corner slow_cold,fast_hot_low,slow_fast_passives,fast_slow_passives
+--samples 0 -j 2`` and the same command for ``dqs45_table``. The replica locks at CCW 4 to 56, outside the
+8 to 55 that it needs for margin, at slow transistors with fast passives and at fast transistors with
+slow passives; the design failures list the terms behind the spread. At fast, 105 C and 1.14 V the table
+bench gave no fine-step figure, because its check code 31 lay 1.52 ps from its reconstruction against
+the 1.5 ps that ``model.tables`` accepts.
 
 Every block row held at every crossing except the sampler's resolve time, which is already open at the
 three corners. The strong code's return loss was at least 19.5 dB. The sampler and deserialiser rows

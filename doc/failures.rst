@@ -227,9 +227,34 @@ Two-stage phase buffers
   Tying each phase to the PMOS clock edge raised the I-to-Q error to 1.8 ps. Three stages were kept, so every
   phase rises on the NMOS clock edge.
 
-Mismatch not yet solved
-  With the kit's mismatch on, duty-cycle error reached 30 ps and I-to-Q error 31 ps over four samples. Wider
-  divider devices brought the divider alone only from 7.6 to 5.4 ps, and the cause is not found yet.
+Mismatch through the receiver's NMOS mirrors
+  With the kit's mismatch on, 16 samples give up to 77.0 ps of duty error and 76.9 ps of I-to-Q error at
+  tt (sigma 18.9 and 18.8 ps), and up to 107.7 and 108.9 ps at slow, where 3 of the 16 samples stop
+  with the phases not held through reset. To find the cause, each transistor of the receiver and the
+  divider was given in turn a threshold shift of one Pelgrom sigma of the kit (3.9 mV um for NMOS,
+  2.2 mV um for PMOS, over the root of its area) by a source in series with its gate, with every other
+  device nominal, in scratch copies of the ``strobe`` bench at tt on 6cd122c. The devices that carry
+  the error are:
+
+  ============================================  =========  ==============================
+  Device                                        Sigma      Duty and I-to-Q per sigma
+  ============================================  =========  ==============================
+  ``XN1``, ``XN2`` (receiver branch diodes)     8.8 mV     10.9 ps
+  ``XN3`` to ``XN6`` (receiver NMOS mirrors)    8.8 mV     7.4 to 8.0 ps
+  ``XP3`` to ``XP6`` (receiver PMOS mirrors)    3.5 mV     2.8 to 3.4 ps
+  ``XNA1``, ``XNB1`` (first restoring NMOS)     15.3 mV    1.8 to 2.0 ps
+  ``XM1``, ``XM2`` (input pair)                 3.1 mV     1.9 ps
+  ``XNA2``, ``XNB2`` of each divider latch      10.8 mV    1.4 ps on the I-to-Q spacing only
+  ``XNP2``, ``XNN2`` of each divider latch      9.9 mV     1.2 ps on the I-to-Q spacing only
+  ============================================  =========  ==============================
+
+  Every other device gives under 1.2 ps. Added as a root sum of squares, the receiver's devices give
+  23.0 ps of duty and I-to-Q sigma and the divider's 3.0 ps of I-to-Q sigma, so the receiver's six NMOS
+  diodes and mirrors carry almost all of the error. The duty error lands one for one on the I-to-Q
+  spacing. The mirrors' output nodes slew for 150 to 200 ps, and a mirror's current error is
+  integrated over that slew, so 8.8 mV of threshold becomes about 10 ps, while the input pair, whose
+  error is a voltage against a strobe crossing of 7.5 mV/ps, gives under 2 ps. The redesigns that were
+  tried are listed under the recorded attempts below, and none was kept.
 
 DQS45 block
 -----------
@@ -1091,6 +1116,32 @@ row's bench. Those still unmet are listed in ``signoff/pending`` with their best
      inverter threshold, and divider latches four times wider: up to 21.7 ps of duty and 18.9 ps of
      I-to-Q error over 16 samples at tt (sigma about 5 ps), 35 ps at slow, and 5.29 ps of nominal duty
      error at fast against the 5 ps row, at 2.1 mW. Not kept.
+  5. Two resistor-loaded PMOS stages (a 16/0.3 um input pair, 240 uA each) ahead of two
+     five-transistor converters, one for ck and one for ckb, with no cross-coupled pair: 0.04 ps of
+     I-to-Q error but 78.1, 93.4 and 69.8 ps of nominal duty error at tt, slow and fast, because each
+     converter's mirrored edge lags its direct edge by about 47 ps. Not run with mismatch. Not kept.
+  6. The same input pair folded through 4/0.5 um NMOS mirrors onto inverter-threshold loads, with PMOS
+     sources that cancel the mirrored standing current: 34.5 ps of nominal duty error at tt and
+     17.4 ps at fast, and the phases not held through reset at slow. The folded nodes slew at only 1.3
+     to 2.8 mV/ps. Not kept.
+  7. The input pair on 1 kohm loads at 480 uA, each output coupled by a 7 x 7 um MIM capacitor onto an
+     inverter self-biased by a 27 kohm resistor: up to 19.5 ps of duty and 15.9 ps of I-to-Q error over
+     16 samples at tt (sigma 4.3 and 3.7 ps), against 77 ps, but 9.9 and 8.2 ps of nominal duty error
+     at tt and fast. The self-biased inverter holds the mean of its output at its own threshold, so
+     the duty follows that threshold over the supply, and its threshold mismatch becomes duty error.
+     The coupled nodes also start late after power-up. Not kept.
+  8. Attempt 7 with the self-biased inverter at 1.5/1 um: 3.95 and 1.50 ps of nominal duty error at tt
+     and fast, but at slow the coupled nodes do not toggle for the first 1.5 ns and the reset does not
+     hold the phases. Over 16 samples at tt it gave up to 11.5 ps of duty and 18.5 ps of I-to-Q error,
+     and 2 samples did not hold the phases through reset. With 4/1.5 um at 0.4 um length the nominal
+     duty error rose to 37.7 ps. Not kept.
+
+  Attempts 5 to 8 were run on scratch copies of ``spice/strobe_rx.spice`` from 6cd122c with
+  ``signoff sim signoff/lane.toml strobe``. The receiver of 6cd122c stays in place. What remains is a
+  voltage-mode chain with fast edges whose single-ended conversion sits at its own threshold without a
+  coupling capacitor, or the duty-cycle corrector ahead of the divider, whose loop would need settling
+  time in the lanes. The divider's own 3.0 ps of I-to-Q sigma must also come down, from its clock
+  NMOS and the first inverters of its output buffers.
 
 Wide single-finger PMOS
   In the kit's model a single-finger PMOS wider than about 10 um draws far less current than its width

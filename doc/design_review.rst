@@ -249,7 +249,13 @@ open. Its figures are from the schematic, in the runs that the README's results 
      - The strobe receiver and divider give up to 77 ps of duty and I-to-Q error over 16 mismatch samples.
      - high
      - Longer mirrors and no fighting pairs, or a duty-cycle corrector ahead of the divider.
-     - Open, rows ``strobe_duty_mismatch`` and ``strobe_iq_mismatch`` in ``signoff/pending``.
+     - Open. One device's threshold at a time in the ``strobe`` bench at tt (6cd122c) puts the error on
+       the receiver's NMOS diodes and mirrors, 7.4 to 10.9 ps a sigma each, and the divider adds 3.0 ps of
+       sigma (``doc/failures.rst``). Eight receivers are recorded as attempts and none was kept. Rows
+       ``strobe_duty_mismatch`` and ``strobe_iq_mismatch`` at tt and their ``_slow`` rows stand in
+       ``signoff/pending``. Every lane and model bench now runs eight seeded copies of the receiver and
+       divider (``bench/strobe_spread.sp``) and carries their spacing sigma in the sampling-centre budget
+       as ``strobe_spacing_mismatch_ps``, printed by the lane beside the other terms.
    * - M4
      - At fast the sampler tripped 9.1 mV off VREF and kicked VREF by 10.4 mV and the pad by 12.9 mV, so
        the deserialiser bench read 11 of 17 words wrong.
@@ -272,7 +278,12 @@ open. Its figures are from the schematic, in the runs that the README's results 
      - The DQS45 replica locks at CCW 4 to 6 at slow and 55 to 56 at fast, with little range to spare.
      - medium
      - Centre the range between codes 8 and 55, isolate the mismatch rise, add 16 samples at slow.
-     - Open. ``dqs45_lock_inside`` still holds 1 to 62.
+     - Partly open. The mismatch rise is not the trim: 16 samples at tt of the extracted leaf without it,
+       the schematic leaf with it and the trim as five instances give 14 to 19 ps (``doc/failures.rst``).
+       Row ``dqs45_error_mismatch_slow`` runs 16 samples at slow (19.45 ps in a ``signoff sim`` run on
+       6cd122c). ``dqs45_lock_inside`` now holds 8 to 55 and is open at slow (CCW 6) in
+       ``signoff/pending``, after three recorded attempts. The crossings' locks, 4 to 56, are in
+       ``doc/studies.rst``.
    * - M7
      - The whole ``.ci/run`` took 426 CPU minutes, and the lane 8.9 CPU seconds a bit.
      - high
@@ -344,7 +355,8 @@ open. Its figures are from the schematic, in the runs that the README's results 
        because the strobe path's duty and I-to-Q errors pass to all four phases alike.
      - high
      - Duty and I-to-Q errors of the strobe path at most 10 ps over 16 samples at tt and slow.
-     - Open, rows ``strobe_duty_mismatch`` and ``strobe_iq_mismatch`` in ``signoff/pending``. ``make
+     - Open, rows ``strobe_duty_mismatch`` and ``strobe_iq_mismatch`` and their ``_slow`` rows in
+       ``signoff/pending`` (see M3). ``make
        lane-mismatch`` runs the lane study at three seeds at tt and slow (``doc/studies.rst``, commit
        6d923bf): no error, centre errors up to 20.3 ps at tt and 34.7 ps at slow, spacings up to
        53.0 ps from one UI.

@@ -1264,9 +1264,21 @@ row's bench. Those still unmet are listed in ``signoff/pending`` with their best
      hold the phases. Over 16 samples at tt it gave up to 11.5 ps of duty and 18.5 ps of I-to-Q error,
      and 2 samples did not hold the phases through reset. With 4/1.5 um at 0.4 um length the nominal
      duty error rose to 37.7 ps. Not kept.
+  9. to 11. PMOS followers onto an NMOS pair with self-biased loads, and a common-mode loop referred to
+     a replica inverter: best nominal duty errors of 9.2, 26.8 and 0.7 ps at tt, slow and fast. A
+     one-sigma sweep of each device gave 5.5 ps of I-to-Q sigma, most of it from the restoring NMOS at
+     3.1 ps a sigma. Not kept.
+  12. A duty-cycle corrector ahead of the divider that compares the mean of ck and ckb with half the
+      supply and trims the receiver, with the bench run for 27 to 40 ns: 1.38, 9.88 and 0.51 ps of
+      nominal duty error at tt, slow and fast, and 7 of 16 samples at tt did not hold the phases through
+      reset, with up to 17.6 ps of I-to-Q error. Not kept.
+  13. The corrector of attempt 12 with more loop gain: it settles in about 25 ns at slow with 7 to 9 ps
+      left, and over 16 samples at tt gave up to 23.7 ps of duty error (sigma 6.1 ps) and 19.8 ps of
+      I-to-Q error (sigma 4.3 ps). Not kept.
 
-  Attempts 5 to 8 were run on scratch copies of ``spice/strobe_rx.spice`` from 6cd122c with
-  ``signoff sim signoff/lane.toml strobe``. The receiver of 6cd122c stays in place. What remains is a
+  Attempts 5 to 13 were run on scratch copies of ``spice/strobe_rx.spice`` from 6cd122c with
+  ``signoff sim signoff/lane.toml strobe``, the correctors in copies of the bench run for longer. The
+  receiver of 6cd122c stays in place. What remains is a
   voltage-mode chain with fast edges whose single-ended conversion sits at its own threshold without a
   coupling capacitor, or the duty-cycle corrector ahead of the divider, whose loop would need settling
   time in the lanes. The divider's own 3.0 ps of I-to-Q sigma must also come down, from its clock

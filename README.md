@@ -226,7 +226,8 @@ These targets run studies outside the sign-off, each recorded in [doc/studies.rs
 `scripts/lane.tcl` serves the benches `lane_long`, `lane_short` and `model`. At the corner that `signoff`
 gives it, and in its own run folder, it makes every block run that the model reads: `sampler_aperture`
 (the sampler's aperture delay for both data steps), `sampler_offsets` (one seeded mismatch run of the
-pin's five samplers), `dqs45_weights` (the DQS45 block at code 0 beside copies of its drawn lines at
+pin's five samplers), `strobe_spread` (eight copies of the strobe receiver and divider in one seeded
+mismatch run, each fed the same long-route strobe), `dqs45_weights` (the DQS45 block at code 0 beside copies of its drawn lines at
 their bit codes, code 63 and one check code), `dcdl_weights` (the delay line at its segment codes, bit codes and
 check codes), `pulse` (edge responses of the transistor driver, route and pads, each pad loaded by the
 five samplers) and `strobe_delay` (the
@@ -238,6 +239,8 @@ capacitor for the gates behind it. A change to the wiring of `spice/strobe_path.
 reads another bench's runs, and each bench counts only its own CPU. `python3 -m model.extract` builds the
 64-code tables from the weights, fails when a check code lies outside its tolerance, and turns the runs
 into the corner's parameters. `python3 -m model.eye` gives the model's eye, timing margin and budget. The
+budget's random terms include `strobe_spacing_mismatch_ps`, the sigma of the copies' phase-spacing errors,
+and the bench prints the copies' worst duty and spacing errors beside it. The
 `model` bench stops there.
 
 The lane benches then train the slice logic on the model in Icarus (`python3 -m logic.train`), with pin 0
@@ -300,9 +303,15 @@ unless another run is named.
   preamplifiers draw 1.93 mW for the five samplers at tt (the `sampler` bench, recorded in the design
   failures), and the pin takes 3.10 pJ/bit against 3.6.
 - The strobe receiver meets its duty and I-to-Q rows at every corner, but with the kit's mismatch 16
-  samples give up to 77 ps, against 10 ps. This is the largest open term of the sampling-centre budget,
-  and lanes with the kit's mismatch put the sampling point up to 34.7 ps from the eye centre at slow
-  (three seeds, `make lane-mismatch` on 6d923bf).
+  samples give up to 77 ps at tt and 108 ps at slow, against 10 ps, and 3 of the 16 slow samples do not
+  hold the phases through reset. The receiver's NMOS diodes and mirrors carry the error (7.4 to 10.9 ps
+  a sigma each, recorded in the design failures with the receivers tried). This is the largest term of
+  the sampling-centre budget, which now carries it as measured, and lanes with the kit's mismatch put
+  the sampling point up to 34.7 ps from the eye centre at slow (three seeds, `make lane-mismatch` on
+  6d923bf).
+- The DQS45 replica locks at CCW 6 at slow against the 8 to 55 of its own row, and at 4 to 56 at the
+  crossed corners, because the lines' excess over the fixed paths at code 0 grows faster toward slow
+  than the step.
 - An edge in flight when DCW changes lands about one step from both codes' delays, against half a step.
 - The VREF capacitor is twice its former size, and the lane's VREF drift over the compared bits is
   1.77 mV at fast, against 2 mV.

@@ -256,6 +256,12 @@ Mismatch through the receiver's NMOS mirrors
   error is a voltage against a strobe crossing of 7.5 mV/ps, gives under 2 ps. The redesigns that were
   tried are listed under the recorded attempts below, and none was kept.
 
+Spread run stopped by the planted pad fault
+  The planted 2.9 pF pad of the ``model_pulse_slip`` fault loads the strobe pads as well, and in the
+  ``.ci/run`` of bee5f9a one seeded copy of the ``strobe_spread`` run missed a ck edge at tt. The run
+  stops on a missing edge, so the model bench ended before it judged ``model_eye_width`` and the fault
+  was not caught as a row going from pass to fail. Not fixed yet; the fault stands in ``signoff/pending``.
+
 DQS45 block
 -----------
 

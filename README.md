@@ -304,13 +304,15 @@ unless another run is named.
   failures), and the pin takes 3.10 pJ/bit against 3.6.
 - The strobe receiver meets its duty and I-to-Q rows at every corner, but with the kit's mismatch 16
   samples give up to 77 ps at tt and 108 ps at slow, against 10 ps, and 3 of the 16 slow samples do not
-  hold the phases through reset. The receiver's NMOS diodes and mirrors carry the error (7.4 to 10.9 ps
+  hold the phases through reset (schematic, sign-off run of bee5f9a). The receiver's NMOS diodes and mirrors carry the error (7.4 to 10.9 ps
   a sigma each, recorded in the design failures with the receivers tried). This is the largest term of
-  the sampling-centre budget, which now carries it as measured, and lanes with the kit's mismatch put
+  the sampling-centre budget, which now carries it as measured (25.4 ps of spacing sigma over eight
+  seeded copies at slow, from the schematic in the model bench of bee5f9a's sign-off run, which puts the
+  model's timing margin at slow at 0.235 UI under its 0.25 UI stretch row), and lanes with the kit's mismatch put
   the sampling point up to 34.7 ps from the eye centre at slow (three seeds, `make lane-mismatch` on
   6d923bf).
-- The DQS45 replica locks at CCW 6 at slow against the 8 to 55 of its own row, and at 4 to 56 at the
-  crossed corners, because the lines' excess over the fixed paths at code 0 grows faster toward slow
+- The DQS45 replica locks at CCW 6 at slow against the 8 to 55 of its own row (extracted leaf, sign-off
+  run of bee5f9a), and at 4 to 56 at the crossed corners (`doc/studies.rst`), because the lines' excess over the fixed paths at code 0 grows faster toward slow
   than the step.
 - An edge in flight when DCW changes lands about one step from both codes' delays, against half a step.
 - The VREF capacitor is twice its former size, and the lane's VREF drift over the compared bits is

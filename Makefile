@@ -194,18 +194,18 @@ MODEL_RUNS := build/model
 MODEL_OFFSETS := $(MODEL_RUNS)/offsets/spec/sampler_offsets/tt_sample_1
 
 .PHONY: model-cases
-model-cases:
+model-cases: $(SETUP) $(LAYOUT)
 	signoff sim $(CONFIG) sampler_offsets --samples 2 -j 2 --out $(MODEL_RUNS)/offsets
 	# signoff sim exits non-zero on a missed row (the open sampler_resolve); model.extract fails
 	# on any figure that a run did not write.
 	for corner in tt slow fast; do \
-	    signoff sim $(CONFIG) pulse strobe_delay dcdl dqs45_table sampler --corner $$corner --samples 0 -j 2 \
-	        --out $(MODEL_RUNS)/$$corner; \
+	    signoff sim $(CONFIG) pulse strobe_delay dcdl dqs45_table sampler word_timing --corner $$corner --samples 0 \
+	        -j 2 --out $(MODEL_RUNS)/$$corner; \
 	    runs=$(MODEL_RUNS)/$$corner/spec; \
 	    $(PYTHON) -m model.extract --out tests/cases/model_$$corner.json --corner $$corner \
 	        --pulse $$runs/pulse/$$corner --strobe $$runs/strobe_delay/$$corner --dcdl $$runs/dcdl/$$corner \
 	        --dqs45 $$runs/dqs45_table/$$corner --sampler $$runs/sampler/$$corner --offsets $(MODEL_OFFSETS) \
-	        --generated-by "make model-cases" || exit 1; \
+	        --handover $$runs/word_timing/$$corner --generated-by "make model-cases" || exit 1; \
 	done
 
 # Logic bench around the model

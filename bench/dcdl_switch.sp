@@ -42,7 +42,10 @@ rcode4 code4 d4 1k
 rcode5 code5 d5 1k
 
 * Code register on the falling edge of the DQS0 line output
-xreg d0 d1 d2 d3 d4 d5 out0 q0 q1 q2 q3 top1 top2 top3 vdd 0 code_reg
+* Skip is tied low, so the register loads on every falling edge and the bench times the code
+* change alone, without the deserialiser's word gating.
+rskip skip 0 1k
+xreg d0 d1 d2 d3 d4 d5 out0 skip q0 q1 q2 q3 top1 top2 top3 vdd 0 code_reg
 xwq0 q0 0 cparasitic c=20f
 xwq1 q1 0 cparasitic c=20f
 xwq2 q2 0 cparasitic c=20f

@@ -204,7 +204,7 @@ period = 1562.5
 ui = period / 4
 t0 = 2000.0
 cycles = 24
-shared_lead = 600.0
+shared_lead = 1000.0
 phases = {"0": 0.0, "45": ui / 2, "90": ui, "180": 2 * ui, "270": 3 * ui}
 
 def prbs7(n, state=0x7F):
@@ -267,10 +267,12 @@ w("* Load the unused phases as the deserialiser loads DQS0 and DQS90")
 for name in ("45", "180", "270"):
     w(f"Xdummy{name} dqs{name} 0 cparasitic c=3f")
 w("")
-w("* Drive the shared DQS0 ahead of the pin clocks by the delay-line insertion")
-w("* The 600 ps offset stands for a mid-code delay line and the phase buffers.")
-w(clock("shared", "shared_source", t0 - shared_lead - 20))
-w("Rshared shared_source shared0 100")
+w("* Drive the shared DQS90 ahead of the pin's DQS90 by the delay-line insertion")
+w("* The 1000 ps lead stands for a delay line near mid code at tt (1.06 ns at code 32). The divider")
+w("* hangs on DQS90, as in the strobe path. The word_timing bench times the parity on the real lines")
+w("* at DCW 0 and 63 at every corner.")
+w(clock("shared", "shared_source", t0 + phases["90"] - shared_lead - 20))
+w("Rshared shared_source shared90 100")
 w("")
 w("* Drive the data and edge inputs from a PRBS7 pattern")
 w("* The edge input changes half a UI after the data input, so DQS45 samples mid-bit.")
@@ -297,14 +299,19 @@ w("Xs180 dq ref dqs180 d180 d180b vdd 0 sampler")
 w("Xs270 dq ref dqs270 d270 d270b vdd 0 sampler")
 w("")
 w("* Deserialise")
-w("Xdiv shared0 rst ck160 parity vdd_divider 0 clkdiv")
-w("Xdut d0 d90 d180 d270 e45 dqs0 dqs90 parity rst q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 ck320 vdd_deser 0 deser")
+w("Xdiv shared90 rst ck160 parity vdd_divider 0 clkdiv")
+w("Xdut d0 d90 d180 d270 e45 dqs0 dqs90 parity rst q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 ck320 skip vdd_deser 0 deser")
 w("")
 w("* Load the outputs with the logic and the other fifteen pins")
 for name in ("q0", "q1", "q2", "q3", "q4", "q5", "q6", "q7", "e0", "e1", "ck320"):
     w(f"Xload_{name} {name} 0 cparasitic c=3f")
 w("Xload_parity parity 0 cparasitic c=45f")
 w("Xload_ck160 ck160 0 cparasitic c=50f")
+w("")
+w("* Load skip with the code register's clock gate")
+w("* The gate is 0.5 um NMOS and 3 um PMOS at L = 0.13 um, about 1 fF and 6.8 fF of oxide")
+w("* capacitance at the kit's tt oxide thickness.")
+w("Xload_skip skip 0 cparasitic c=7.8f")
 w("")
 control = control_text
 control = control.replace("@T0@", f"{t0 * 1e-12:.6e}").replace("@PERIOD@", f"{period * 1e-12:.6e}")

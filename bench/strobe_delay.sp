@@ -81,7 +81,7 @@ Cload clock_bar vss {load} ; charge of the gates behind the inverter
 
 * Strobe path
 * This is the strobe path with CCW applied to the DQS45 block and, in place of the CCW register
-* and the word-clock divider, their clock inputs on DQS270 and DQS0.
+* and the word-clock divider, their clock inputs on DQS270 and DQS90.
 .subckt strobe_delay_path pad_t pad_c rst ccw0 ccw1 ccw2 ccw3 ccw4 ccw5
 + dqs0 dqs45 dqs90 dqs180 dqs270 early vdd vss dcdl_input_cap=3.6f clkdiv_input_cap=3f ccw_reg_input_cap=3f
 Xpadt pad_t vdd vss pad_esd
@@ -90,10 +90,10 @@ Xrx pad_t pad_c ck ckb vdd vss strobe_rx
 Xdiv ck ckb rst i q ib qb vdd vss iq_divider
 Xccw dqs270 vdd vss strobe_delay_clock_input wn=0.5u wp=1u load=15f
 Xphase i q ib qb ccw0 ccw1 ccw2 ccw3 ccw4 ccw5 dqs0 dqs45 dqs90 dqs180 dqs270 early vdd vss dqs45
-Xdiv4 dqs0 vdd vss strobe_delay_clock_input wn=0.5u wp=1u load=6f
-Xtap0 dqs0 vss cparasitic c={ccw_reg_input_cap}
+Xdiv4 dqs90 vdd vss strobe_delay_clock_input wn=0.5u wp=1u load=6f
+Xtap0 dqs0 vss cparasitic c={clkdiv_input_cap+ccw_reg_input_cap}
 Xtap45 dqs45 vss cparasitic c={clkdiv_input_cap+ccw_reg_input_cap}
-Xtap90 dqs90 vss cparasitic c={clkdiv_input_cap+ccw_reg_input_cap}
+Xtap90 dqs90 vss cparasitic c={ccw_reg_input_cap}
 Xtap180 dqs180 vss cparasitic c={clkdiv_input_cap+ccw_reg_input_cap}
 Xtap270 dqs270 vss cparasitic c={clkdiv_input_cap}
 Xload0 dqs0 vss cparasitic c={15*dcdl_input_cap}

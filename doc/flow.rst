@@ -138,11 +138,76 @@ The script writes the SDC. The clock ``clk`` has a period of 6.25 ns, and ``set_
 gives 0.95 early and 1.05 late on cells and nets. Every input is driven by ``sg13g2_buf_4`` and every
 output drives 10 fF.
 
-Port budgets are 20% of the period (1.25 ns) at most and 0 at least, counted from the mean clock
-arrival at the registers with ``at_mean_arrival`` of signoff's ``sdc.tcl``. That gives ``-clock
-clk`` before the tree and adds a reference pin after it. The register port and all outputs count
-from the rising edge. The pin words ``q`` and ``e`` count from both edges, because the first half
-word is taken on the falling edge and the second on the rising edge.
+The clock port is driven by ck160, straight from the word-clock divider in the strobe path, and the
+pins hand over their words and take their codes at instants fixed against the ck160 edge at that
+port. The ``word_timing`` bench measures those instants, and its four rows in ``signoff/lane.toml``
+hold them. The script reads the rows' limits by name, so the figures are given once, and the word
+and code delays are set with ``-clock clk`` and no reference pin. STA therefore adds the insertion
+delay of the built tree to every register that launches or captures them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Delay
+     - Value
+     - Derived from
+   * - ``q``, ``e``, after the rising and after the falling edge
+     - input, min and max
+     - 1.6 ns and 3.05 ns
+     - ``word_change_earliest`` and ``word_change_latest``
+   * - ``dcw``, after the rising edge
+     - output, min
+     - -0.425 ns
+     - ``code_capture_latest`` - 3.125 ns + 0.05 ns hold, negated
+   * - ``dcw``, after the rising edge
+     - output, max
+     - 4.15 ns
+     - 6.25 ns - (``code_capture_earliest`` - 0.15 ns setup)
+   * - ``address``, ``write_data``, ``write_enable``
+     - input, min and max
+     - 0 and 1.25 ns
+     - 20% of the period, from the mean clock arrival
+   * - every other output (``ccw``, ``strength``, ``vref_settle``, ``data``, ``read_data``,
+       ``state``, ``cause``, ``pin``)
+     - output, min and max
+     - 0 and 1.25 ns
+     - 20% of the period, from the mean clock arrival
+
+Each pin hands over a new 8-bit word and its two edge bits after every ck160 edge, and they change
+between 1.6 and 3.05 ns after that edge. The half present at the falling edge is taken by a
+falling-edge flop and the other half at the rising edge (``rtl/deser_8to16.sv``), so every word port
+carries the same delays from both edges. Either capture thus has 3.125 - 3.05 = 0.075 ns plus the
+insertion delay at its flop for the path from the port and the flop's setup, and 1.6 ns less that
+insertion delay for its hold.
+
+The code register takes DCW between 2.25 ns (``code_capture_earliest``) and 3.5 ns
+(``code_capture_latest``) after a ck160 edge at least 1.5625 ns before the capture. A code launched
+on a rising edge is taken by the capture 2.25 to 3.5 ns after that edge, and the capture before it,
+which belongs to the falling edge before, can come up to 3.5 - 3.125 = 0.375 ns after the launching
+edge. The register's setup of 0.15 ns and hold of 0.05 ns are constants of the script (its DCW
+decoder and flop at slow), because the bench gives only the capture instant. DCW must therefore not
+change before 0.425 ns and must be settled by 2.1 ns after the launching edge at the port. OpenSTA
+requires an output by the next capture edge less its max delay and after the launching edge less its
+min delay, so the window is written as a max delay of 6.25 - 2.1 = 4.15 ns and a min delay of
+-0.425 ns. Both signs were checked on a one-flop example in OpenSTA before they were used.
+
+The host port and the other outputs keep budgets of 20% of the period (1.25 ns) at most and 0 at
+least, counted from the mean clock arrival at the registers with ``at_mean_arrival`` of signoff's
+``sdc.tcl``. That gives ``-clock clk`` before the tree and adds a reference pin after it, and all of
+them count from the rising edge. The word ports are kept out of the host's input delays and
+``dcw`` out of the other outputs' delays, because signoff's ``sdc.tcl`` refuses to replace an input
+delay that was set with a reference pin.
+
+A missing row or limit, a row in a unit other than ps, or a limit that is not a plain number stops
+the script before the flow starts. ``tclsh flow/slice_logic.tcl budgets signoff/lane.toml`` prints
+the four delays of the pins' ports without running the flow, and ``tests/test_flow_budgets.py``
+covers the reader and each failing case.
+
+Before the tree is built the clock is ideal, with no insertion delay, so the half-cycle word paths
+fall short of setup during placement (-0.30 ns at slow on placement parasitics in the run below).
+The repair on the floorplan only resizes cells and changed none of them, and they close once the
+tree is built.
 
 The reset ``rst_n`` and the replica detector's level ``early`` are asynchronous. Each is bounded to
 one period by ``set_max_delay -ignore_clock_latency``, and their removal and hold are left untimed.
@@ -150,35 +215,91 @@ one period by ``set_max_delay -ignore_clock_latency``, and their removal and hol
 Results
 -------
 
-The figures below come from the ``flow`` bench of the sign-off run of commit ae10a89, in the whole
-``.ci/run`` of that commit in a fresh clone on an 8-core machine, with other benches of the sign-off
-beside it. The flow ran from the RTL to the final reports and the GDS, and ``flow/reports.py`` read
-every figure.
+The figures below come from a run of the script on the work tree with the constraints above, which
+is not yet a commit. It ran on the logic of ae10a89 (7,478 cells after synthesis) with
+``SIGNOFF_DIR`` outside the repository, on two cores of an 8-core machine, from the RTL to the
+final reports and the GDS, and ``flow/reports.py`` read every figure. The last column gives the
+``flow`` bench of the sign-off run of ae10a89, whose budgets counted every word and output from the
+mean clock arrival with 0 to 1.25 ns.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - Work tree
+     - ae10a89
      - Where it was read
    * - Cells after synthesis
      - 7,478, 156,771 um\ :sup:`2`
+     - 7,478, 156,771 um\ :sup:`2`
      - ``synth_stat.txt``
    * - Cells of the routed design, fill left out
+     - 9,286, 185,960 um\ :sup:`2`
      - 9,443, 188,269 um\ :sup:`2`
      - ``6_report.log``
    * - Worst setup slack, slow and fast
+     - +0.361 ns and +0.344 ns
      - +0.663 ns and +1.372 ns
      - ``6_setup_slow.rpt``, ``6_setup_fast.rpt``
    * - Worst hold slack, slow and fast
+     - +0.232 ns and +0.093 ns
      - +0.230 ns and +0.095 ns
      - ``6_hold_slow.rpt``, ``6_hold_fast.rpt``
    * - Detailed-route violations
+     - 0 (1,736, 150, 96, 1 and 0 after the five passes)
      - 0 (1,775, 115, 75 and 0 after the four passes)
      - ``5_2_route.log``
    * - CPU and wall time
-     - 693 CPU s (11.5 minutes), 442 s
+     - 689 CPU s, 421 s
+     - 693 CPU s, 442 s
      - ``/usr/bin/time`` around ``make``
+
+The worst setup path at slow now runs from a DCW register to its port (``dcw[3]``, 1.739 ns
+against 2.1 ns), and at fast from a word port to its rising-edge flop (``q[11]``). OpenSTA on the
+final database, with the final SDC, the extracted parasitics and the derate, gives the worst slack
+of each group of paths in ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Paths
+     - Setup, slow
+     - Setup, fast
+     - Hold, slow
+     - Hold, fast
+   * - ``q``, ``e`` to the falling-edge flops
+     - +0.801
+     - +0.406
+     - +0.543
+     - +1.134
+   * - ``q``, ``e`` to the rising-edge flops
+     - +0.656
+     - +0.344
+     - +0.620
+     - +1.167
+   * - registers to ``dcw``
+     - +0.361
+     - +1.357
+     - +1.018
+     - +0.195
+   * - register to register
+     - +0.672
+     - +2.825
+     - +0.232
+     - +0.093
+
+The routed design holds 26 hold buffers, 24 from the repair after the tree and 2 from the repair
+after global routing, and none of them lies on a ``q``, ``e`` or ``dcw`` path. A run of the former
+script on the same logic, with the same figures as the sign-off run of ae10a89, held 192, of which
+160 sat one on each word port, because a minimum of 0 from the mean clock arrival asked the words
+for hold against the built tree. The routed design has 157 fewer cells, because it needs 166 fewer
+hold buffers.
+
+In STA of the routed design at one Liberty corner at a time, without the derate and without the
+clock port's driving cell, the tree's insertion delay at the registers is 0.52 to 0.68 ns at
+typical, 0.79 to 1.02 ns at slow and 0.37 to 0.48 ns at fast. DCW changes 0.88 to 0.98 ns,
+1.37 to 1.51 ns and 0.62 to 0.67 ns after the edge at the port, inside its window of 0.425 to
+2.1 ns.
 
 CPU and wall time of the main steps, from the step logs:
 
@@ -186,31 +307,41 @@ CPU and wall time of the main steps, from the step logs:
    :header-rows: 1
 
    * - Step
-     - CPU s
-     - Wall s
+     - CPU s, work tree
+     - Wall s, work tree
+     - CPU s, ae10a89
    * - synthesis (Yosys, ABC)
-     - 9
+     - 14
+     - 14
      - 9
    * - timing-driven global placement
+     - 43
+     - 31
      - 51
-     - 40
    * - clock tree and its repair
-     - 22
+     - 26
      - 19
+     - 22
    * - global routing, its repair and antenna repair
+     - 110
+     - 60
      - 116
-     - 77
    * - detailed routing
+     - 397
+     - 209
      - 400
-     - 211
    * - final report with extraction
+     - 19
      - 16
-     - 13
+     - 16
 
-The repair after the tree left +0.268 ns against the 0.2 ns margin at slow, on the sequencer's pin
-register. On global-route parasitics 28 endpoints started below the margin at -0.364 ns, and the
-bounded repair stopped after 22 iterations at +0.029 ns, with 11 buffers inserted and 9 cells resized.
-The routed design then closes with 0.663 ns to spare at slow.
+In the work-tree run the repair after the tree found 23 endpoints below the 0.2 ns margin at slow,
+resized one cell and stopped after 2 iterations at +0.146 ns, with ``dcw[64]`` the worst of 14
+endpoints still below the margin. On global-route parasitics 78 endpoints started below the margin
+at -0.287 ns, and the bounded repair stopped after 43 iterations at +0.115 ns, with 14 buffers
+inserted and 26 cells resized. The routed design then closes with 0.361 ns to spare at slow. In the
+sign-off run of ae10a89 the repair after the tree left +0.268 ns, and the bounded repair after
+global routing went from -0.364 ns to +0.029 ns in 22 iterations.
 
 A scratch run of the same script with no setup margin (``SETUP_SLACK_MARGIN = 0``) on commit 6d923bf,
 the logic of 19,940 cells, left -0.128 ns on global-route parasitics after its repair, and the routed
@@ -220,8 +351,8 @@ other simulations, took 1,726 CPU s for the same figures as its sign-off run, so
 about 40 % with the load on the machine.
 
 Runs of the script, each on two cores (placement by wire length alone and no repair after global
-routing before c7ed98c). The two uncommitted runs were ``signoff sim`` runs of the working tree while
-the logic was being shared:
+routing before c7ed98c). The first two uncommitted runs were ``signoff sim`` runs of the working
+tree while the logic was being shared, and the last is the work-tree run above:
 
 .. list-table::
    :header-rows: 1
@@ -285,6 +416,12 @@ the logic was being shared:
      - +0.663 ns
      - 0
      - 693
+   * - uncommitted
+     - the logic of ae10a89, with the word and DCW ports timed from the clock port against the
+       ``word_timing`` rows
+     - +0.361 ns, from a DCW register to its port
+     - 0
+     - 689
 
 What stands open
 ----------------

@@ -14,27 +14,87 @@ proc write_file {path text} {
     close $handle
 }
 
-if {![info exists env(FLOW_HOME)]} {
-    log "FLOW_HOME is not set"
-    exit 2
+# Read the [[spec]] rows of a sign-off TOML file
+# Only each row's name, unit, min and max are read. A row without a name, a row or key given twice
+# and a value that is not a plain number are errors, because the port budgets come from these rows.
+proc spec_rows {path} {
+    if {[catch {open $path} handle]} {
+        error "cannot read $path: $handle"
+    }
+    set lines [split [read $handle] \n]
+    close $handle
+
+    # Collect the keys of each [[spec]] table by its first line
+    set number {^[+-]?(0|[1-9](_?[0-9])*)(\.[0-9](_?[0-9])*)?([eE][+-]?[0-9](_?[0-9])*)?$}
+    set blocks {}
+    set start 0
+    set count 0
+    foreach line $lines {
+        incr count
+        if {[regexp {^\s*(\[\[?)\s*([A-Za-z0-9_.-]+)\s*\]\]?\s*(#.*)?$} $line -> open table]} {
+            set start [expr {$open eq "\[\[" && $table eq "spec" ? $count : 0}]
+            if {$start} {
+                dict set blocks $start {}
+            }
+            continue
+        }
+        if {!$start || ![regexp {^\s*(name|unit|min|max)\s*=\s*(.*?)\s*$} $line -> key value]} {
+            continue
+        }
+        if {$key in {name unit}} {
+            if {![regexp {^"([^"\\]*)"\s*(#.*)?$} $value -> value]} {
+                error "$path, line $count: $key is not a plain string"
+            }
+        } else {
+            regsub {\s*#.*$} $value {} value
+            if {![regexp $number $value]} {
+                error "$path, line $count: $key is not a number: $value"
+            }
+            scan [string map {_ {}} $value] %f value
+        }
+        if {[dict exists $blocks $start $key]} {
+            error "$path, line $count: $key is given twice in one row"
+        }
+        dict set blocks $start $key $value
+    }
+
+    # Index the rows by name
+    set rows {}
+    dict for {start row} $blocks {
+        if {![dict exists $row name]} {
+            error "$path, line $start: a row without a name"
+        }
+        set name [dict get $row name]
+        if {[dict exists $rows $name]} {
+            error "$path, line $start: row $name is given twice"
+        }
+        dict set rows $name $row
+    }
+    return $rows
 }
 
-# Run the whole flow, or with the argument synth only its synthesis
+# Look up one limit of a row in ns
+proc spec_limit {rows name side} {
+    if {![dict exists $rows $name]} {
+        error "the specification has no row $name"
+    }
+    set row [dict get $rows $name]
+    if {![dict exists $row $side]} {
+        error "row $name has no $side limit"
+    }
+    if {![dict exists $row unit] || [dict get $row unit] ne "ps"} {
+        error "row $name is not given in ps"
+    }
+    return [expr {[dict get $row $side] / 1000.0}]
+}
+
+# Run the whole flow, with the argument synth only its synthesis, or with budgets and a
+# specification only print the port budgets
 set target [expr {$argc > 0 ? [lindex $argv 0] : "all"}]
-if {$target ni {all synth}} {
-    log "unknown target '$target', expected synth or nothing"
+if {$target ni {all synth budgets} || ($target eq "budgets") != ($argc == 2) || $argc > 2} {
+    log "unknown arguments '$argv', expected synth, budgets and a specification, or nothing"
     exit 2
 }
-
-# Find the folders and sources
-set root [pwd]
-set work [file join $root build [expr {$target eq "synth" ? "logic_cells" : "flow"}]]
-if {[info exists env(SIGNOFF_DIR)]} {
-    set work $env(SIGNOFF_DIR)
-}
-set work [file normalize $work]
-set platform [file join $env(FLOW_HOME) platforms ihp-sg13g2]
-set sources [lsort [glob -directory [file join $root rtl] *.sv]]
 
 # Set the targets and limits
 set period 6.25
@@ -48,6 +108,59 @@ set repair_iterations 1000
 set routed_repair_iterations 300
 set route_iterations 20
 
+# Set the code register's setup and hold on DCW
+# These are the register's DCW decoder and flop at the slow corner. The word_timing bench gives
+# only the capture instant, not the window around it.
+set code_setup 0.15
+set code_hold 0.05
+
+# Read the pins' word and code timing from the word_timing bench's rows
+set spec [expr {$target eq "budgets" ? [lindex $argv 1] : [file join [pwd] signoff lane.toml]}]
+if {[catch {
+    set rows [spec_rows $spec]
+    set word_earliest [spec_limit $rows word_change_earliest min]
+    set word_latest [spec_limit $rows word_change_latest max]
+    set capture_earliest [spec_limit $rows code_capture_earliest min]
+    set capture_latest [spec_limit $rows code_capture_latest max]
+} message]} {
+    log "no port budgets: $message"
+    exit 2
+}
+
+# Derive the pins' port delays from the ck160 edge at the clock port
+# DCW is launched on a rising edge. The capture that belongs to the falling edge before it comes
+# at most capture_latest - period / 2 after that rising edge, and the next capture at least
+# capture_earliest after it. Output delays count back from the next rising edge for setup and
+# forward from the launching one for hold.
+set word_min [format %.4f $word_earliest]
+set word_max [format %.4f $word_latest]
+set dcw_min [format %.4f [expr {-($capture_latest - $period / 2 + $code_hold)}]]
+set dcw_max [format %.4f [expr {$period - ($capture_earliest - $code_setup)}]]
+set budget [expr {$period * $port_fraction}]
+
+# Print the pins' port delays alone when asked
+if {$target eq "budgets"} {
+    puts "word_delay_min_ns = $word_min"
+    puts "word_delay_max_ns = $word_max"
+    puts "dcw_delay_min_ns = $dcw_min"
+    puts "dcw_delay_max_ns = $dcw_max"
+    exit 0
+}
+
+# Find the folders and sources
+if {![info exists env(FLOW_HOME)]} {
+    log "FLOW_HOME is not set"
+    exit 2
+}
+set root [pwd]
+set work [file join $root build [expr {$target eq "synth" ? "logic_cells" : "flow"}]]
+if {[info exists env(SIGNOFF_DIR)]} {
+    set work $env(SIGNOFF_DIR)
+}
+set work [file normalize $work]
+set platform [file join $env(FLOW_HOME) platforms ihp-sg13g2]
+set sources [lsort [glob -directory [file join $root rtl] *.sv]]
+
 # Start from an empty work folder, so that make repeats no stale step
 file mkdir $work
 foreach folder {results logs reports objects} {
@@ -55,10 +168,11 @@ foreach folder {results logs reports objects} {
 }
 
 # Write the constraints
-# Port budgets count from the mean clock arrival at the registers once the tree is built. The
-# words of each pin arrive in two halves: the first is taken on the falling edge and the second
-# on the rising one, so each word port carries a budget from both edges.
-set budget [expr {$period * $port_fraction}]
+# The host port and the outputs other than DCW count from the mean clock arrival at the registers
+# once the tree is built. The pins' words and DCW count from the edge at the clock port, so that
+# STA adds the tree's insertion delay. Each pin's word changes after both edges, and its two
+# halves are taken on the falling and the rising edge. DCW stays out of the other outputs' delays
+# and the words out of the host's, because a delay with a reference pin can't be replaced.
 set early [expr {1 - $derate}]
 set late [expr {1 + $derate}]
 write_file [file join $work slice_logic.sdc] [subst -nocommands {current_design slice_logic
@@ -73,16 +187,31 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 set outside [at_mean_arrival clk]
-set words [get_ports {q[*] e[*]}]
 set host [get_ports {address[*] write_data[*] write_enable}]
 set_input_delay {*}\$outside -max $budget \$host
 set_input_delay {*}\$outside -min 0 \$host
-set_input_delay {*}\$outside -max $budget \$words
-set_input_delay {*}\$outside -min 0 \$words
-set_input_delay {*}\$outside -clock_fall -add_delay -max $budget \$words
-set_input_delay {*}\$outside -clock_fall -add_delay -min 0 \$words
-set_output_delay {*}\$outside -max $budget [all_outputs]
-set_output_delay {*}\$outside -min 0 [all_outputs]
+
+set codes [get_ports {dcw[*]}]
+set others {}
+foreach port [all_outputs] {
+    if {[lsearch -exact \$codes \$port] < 0} {
+        lappend others \$port
+    }
+}
+set_output_delay {*}\$outside -max $budget \$others
+set_output_delay {*}\$outside -min 0 \$others
+
+# Take each pin's word between word_change_earliest and word_change_latest after either edge
+set words [get_ports {q[*] e[*]}]
+set_input_delay -clock clk -max $word_max \$words
+set_input_delay -clock clk -min $word_min \$words
+set_input_delay -clock clk -clock_fall -add_delay -max $word_max \$words
+set_input_delay -clock clk -clock_fall -add_delay -min $word_min \$words
+
+# Hold DCW until the code register's last capture of the old code, and settle it before the
+# first capture of the new one
+set_output_delay -clock clk -max $dcw_max \$codes
+set_output_delay -clock clk -min $dcw_min \$codes
 
 # Bound the asynchronous reset and the replica detector's static level to one period, and
 # leave their removal and hold untimed

@@ -10,7 +10,7 @@ from .figures import summarise
 from .runner import ROOT, progress, run_module
 
 PASSING = ([f"start_state_{state}" for state in range(8)]
-           + ["reach_inside_+2.4", "reach_inside_-2.4", "reach_both_ends", "drift"]
+           + ["reach_inside_+2.4", "reach_inside_-2.4", "reach_both_ends", "drift", "spread_slow", "drift_slow"]
            + [f"rail_hop_{latency}_{bit}" for latency in (1, 2, 3) for bit in (0, 5, 10, 15)]
            + ["balanced_votes", "idle_burst"])
 UNREACHABLE = ["reach_beyond_+4.6", "reach_beyond_-4.6"]

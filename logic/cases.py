@@ -8,6 +8,7 @@ import numpy as np
 from cocotb.triggers import Timer
 
 from model.corner import load
+from model.eye import lock_ccw
 from model.plant import Slice
 
 from . import LogicError
@@ -34,6 +35,11 @@ REACH_PIN_MINUS = 10
 TRACE_NAME = "training_trace.txt"
 HOP_LATENCIES = (1, 2, 3)
 HOP_BITS = (0, 5, 10, 15)
+SPREAD_SLOW_UI = 2.25
+DRIFT_SLOW_DCW = 36
+DRIFT_SLOW_SPAN_UI = 0.1
+DRIFT_SLOW_S = -100e-12
+DRIFT_SLOW_CYCLES = 3200
 
 
 def corner(name):
@@ -57,7 +63,7 @@ def describe(outcome):
 
 async def start(dut, parameters, skews, start_state=0, seed=1, **latency):
     plant = Slice(corner(parameters), skews, seed=seed, start_state=start_state, route="long",
-                  **latency)
+                  handover="measured", **latency)
     bench = Bench(dut, plant)
     await bench.reset()
     return bench, ui_in_codes(plant)
@@ -215,6 +221,41 @@ async def drift(dut):
             "figures": figures, **detail})
 
 
+# Slow corner, where the word change moves furthest with DCW against the logic's capturing edges
+@cocotb.test()
+async def spread_slow(dut):
+    await passing_case(dut, "spread_slow", spread_skews(81, SPREAD_SLOW_UI / 2), "slow")
+
+
+@cocotb.test()
+async def drift_slow(dut):
+    # Place the pins' eye centres at DCW 36, so that the strobe moving earlier walks them up
+    probe = Slice(corner("slow"), [0.0] * PINS, seed=1, start_state=0, route="long", handover="measured")
+    base = probe.sampling_error_s(0, lock_ccw(probe.corner), DRIFT_SLOW_DCW) / UI_S
+    skews = [base + value for value in spread_skews(91, DRIFT_SLOW_SPAN_UI / 2)]
+    bench, ui_codes = await start(dut, "slow", skews)
+    outcome = await bench.train(ui_codes)
+    trained = bench.codes()[1]
+    worst = 0.0
+    if outcome[0] == DONE:
+        await bench.write(CONTROL, TRAIN | TRACK | COUNT | CLEAR)
+        for step in range(2 * DRIFT_SLOW_CYCLES):
+            fraction = min(step, DRIFT_SLOW_CYCLES) / DRIFT_SLOW_CYCLES
+            bench.plant.strobe_extra_s = DRIFT_SLOW_S * fraction
+            await bench.cycle()
+            if step % 8 == 0:
+                worst = max(worst, abs(worst_centre(bench)))
+    failed, detail = await judge_pins(bench, outcome)
+    if worst > CENTRE_LIMIT_S:
+        failed = PINS if failed == 0 else failed
+    centre = round(worst * 1e12, 1) if outcome[0] == DONE else None
+    say(f"drift_slow: {describe(outcome)}, trained DCW {trained}, DCW at the end {bench.codes()[1]}, "
+        f"worst centre while tracking {centre} ps, {failed} pins failed, {detail}")
+    record({"name": "drift_slow", "kind": "pass", "failed_pins": failed, "train_cycles": outcome[3],
+            "state": outcome[0], "cause": outcome[1], "pin": outcome[2], "trained_dcw": trained,
+            "drift_worst_centre_ps": centre, **detail})
+
+
 # A pin near the bottom rail hops one UI while the strobe path slows
 # The new code reaches the samplers in the first to third word taken after the logic drives it, at a
 # bit of each strobe group and each position in a group, and the logic is told the word.
@@ -226,7 +267,7 @@ HOP_RAMP_S = 10e-6
 async def rail_hop(dut, latency, bit):
     name = f"rail_hop_{latency}_{bit}"
     fast = corner("fast")
-    probe = Slice(fast, [0.0] * PINS, seed=1, start_state=0, route="long")
+    probe = Slice(fast, [0.0] * PINS, seed=1, start_state=0, route="long", handover="measured")
     ui_codes = ui_in_codes(probe)
     step_s = UI_S / ui_codes
 

@@ -16,7 +16,8 @@ async def train_once(dut):
     skews = spread_skews(1)
     skews[pin] = float(os.environ["LOGIC_SKEW_UI"])
     plant = Slice(load(os.environ["LOGIC_PARAMS"]), skews, seed=1, start_state=0,
-                  route=os.environ["LOGIC_ROUTE"], strength=os.environ["LOGIC_STRENGTH"])
+                  route=os.environ["LOGIC_ROUTE"], strength=os.environ["LOGIC_STRENGTH"],
+                  handover=os.environ["LOGIC_HANDOVER"])
     bench = Bench(dut, plant)
     await bench.reset()
     ui_codes = ui_in_codes(plant)

@@ -1,5 +1,6 @@
-"""Deserialiser words, bit errors and edge votes"""
+"""Logic words, bit errors and edge votes"""
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -9,16 +10,19 @@ from .waves import edges
 
 DATA_BITS = tuple(f"q{index}" for index in range(8))
 EDGE_BITS = ("e0", "e1")
+WORD_CLOCK = "ck160"
 
 # Each edge bit and the two data bits around the boundary it samples
 EDGE_PAIRS = ((0, 0, 1), (1, 4, 5))
 
 
+# Rising marks the words taken at a rising edge of ck160, the later half of each logic word
 @dataclass
 class Words:
     times: np.ndarray
     bits: np.ndarray
     edge_bits: np.ndarray
+    rising: np.ndarray
 
 
 @dataclass
@@ -26,6 +30,13 @@ class Comparison:
     errors: int
     bits: int
     latency: int
+
+
+@dataclass
+class Handover:
+    setup: float
+    hold: float
+    edges: int
 
 
 @dataclass
@@ -39,16 +50,60 @@ class Votes:
 
 
 def read_words(waves, vdd, start, stop=None):
-    """Read q0..q7 and e0, e1 at every ck320 falling edge from start on."""
+    """Read q0..q7 and e0, e1 at every ck160 crossing from start on, as the logic takes them."""
     threshold = vdd / 2
-    times = edges(waves, "ck320", threshold, "falling", start=start, stop=stop)
-    if times.size == 0:
-        raise MeasureError(f"no ck320 falling edge after {start:.6g} s")
+    falling = edges(waves, WORD_CLOCK, threshold, "falling", start=start, stop=stop)
+    rising = edges(waves, WORD_CLOCK, threshold, "rising", start=start, stop=stop)
+    if falling.size + rising.size == 0:
+        raise MeasureError(f"no {WORD_CLOCK} edge after {start:.6g} s")
+
+    # Put both edges in time order
+    times = np.concatenate((falling, rising))
+    order = np.argsort(times, kind="stable")
+    times = times[order]
+    later = np.concatenate((np.zeros(falling.size, dtype=bool), np.ones(rising.size, dtype=bool)))
 
     # Decide each bit at vdd/2
     data = np.stack([waves.at(name, times) > threshold for name in DATA_BITS], axis=1)
     edge_bits = np.stack([waves.at(name, times) > threshold for name in EDGE_BITS], axis=1)
-    return Words(times, data.reshape(-1).astype(np.uint8), edge_bits.astype(np.uint8))
+    return Words(times, data.reshape(-1).astype(np.uint8), edge_bits.astype(np.uint8),
+                 later[order])
+
+
+def compared_times(words, result):
+    """Read instants of the words that hold the compared bits."""
+    return words.times[:math.ceil(result.bits / 8)]
+
+
+def handover(waves, times, vdd, start, stop):
+    """Closest q0..q7 crossings before and after the given ck160 edges.
+
+    Setup runs from the last crossing before an edge to the edge, and hold from the edge to the
+    first crossing after it. A crossing exactly on an edge counts as before it, so it gives a
+    setup of zero.
+    """
+    threshold = vdd / 2
+    times = np.asarray(times, dtype=float)
+    times = times[(times >= start) & (times <= stop)]
+    if times.size == 0:
+        raise MeasureError(f"no {WORD_CLOCK} edge between {start:.6g} and {stop:.6g} s")
+    crossed = np.sort(np.concatenate([edges(waves, name, threshold, "either")
+                                      for name in DATA_BITS]))
+    inside = crossed[(crossed >= start) & (crossed <= stop)]
+    if inside.size == 0:
+        raise MeasureError(f"no q0..q7 crossing between {start:.6g} and {stop:.6g} s")
+
+    # Pair each edge with its neighbouring crossings
+    after = np.searchsorted(crossed, times, side="right")
+    has_before = after > 0
+    has_after = after < crossed.size
+    if not np.any(has_before):
+        raise MeasureError(f"no q0..q7 crossing before the {WORD_CLOCK} edges")
+    if not np.any(has_after):
+        raise MeasureError(f"no q0..q7 crossing after the {WORD_CLOCK} edges")
+    setup = times[has_before] - crossed[after[has_before] - 1]
+    hold = crossed[after[has_after]] - times[has_after]
+    return Handover(float(setup.min()), float(hold.min()), int(times.size))
 
 
 def compare(received, sent, max_latency, min_bits):

@@ -12,6 +12,7 @@ DATA_CLOCKS = ("ck0", "ck90", "ck180", "ck270")
 WORD_BITS = 8
 MOST_EDGES = 8
 LEAST_AGREEMENT = 0.9
+HALVES = ("falling", "rising")
 
 
 # Times are tau from the sampling instant. The centre is the midpoint of the opening at VREF,
@@ -57,11 +58,14 @@ class Eye:
         return max(abs(phase.centre) for phase in self.phases)
 
 
-# Count 1 is the last rising edge of the clock before the word is read, 2 the one before it
+# Count 1 is the last rising edge of the clock before the word is read, 2 the one before it.
+# Words read at the falling and the rising edges of ck160 get counts of their own, because the
+# two edges can lie at different distances from the word change.
 @dataclass
 class EdgeCount:
     position: int
     clock: str
+    half: str
     count: int
     agreement: float
     words: int
@@ -103,6 +107,11 @@ def choose_count(decisions, bits, name, least=LEAST_AGREEMENT):
     return best, agreements[best]
 
 
+def half_words(words, half):
+    """Indices of the words read at one edge of ck160."""
+    return np.flatnonzero(words.rising == (half == "rising"))
+
+
 def edge_counts(waves, words, vdd, most=MOST_EDGES, least=LEAST_AGREEMENT, clocks=DATA_CLOCKS,
                 aperture=0.0):
     """Edges back from the read at which each word position was sampled, found from the data.
@@ -117,20 +126,26 @@ def edge_counts(waves, words, vdd, most=MOST_EDGES, least=LEAST_AGREEMENT, clock
     for position in range(WORD_BITS):
         clock = clocks[position % len(clocks)]
         rising = edges(waves, clock, vdd / 2, "rising")
-        before = np.searchsorted(rising, words.times, side="left")
+        for half in HALVES:
+            chosen = half_words(words, half)
+            if chosen.size == 0:
+                continue
+            before = np.searchsorted(rising, words.times[chosen], side="left")
 
-        # Keep words that every candidate can reach
-        usable = before >= most
-        if not np.any(usable):
-            raise MeasureError(f"no word has {most} {clock} rising edges before its read")
+            # Keep words that every candidate can reach
+            usable = before >= most
+            if not np.any(usable):
+                raise MeasureError(f"no word read at a {half} ck160 edge has {most} {clock} "
+                                   f"rising edges before its read")
 
-        # Decide rx_in at each candidate edge
-        decisions = {count: np.interp(rising[before[usable] - count] + aperture, waves.time,
-                                      difference) > 0
-                     for count in range(1, most + 1)}
-        count, agreement = choose_count(decisions, data[usable, position], f"q{position}", least)
-        counts.append(EdgeCount(position, clock, count, agreement,
-                                int(np.count_nonzero(usable))))
+            # Decide rx_in at each candidate edge
+            decisions = {count: np.interp(rising[before[usable] - count] + aperture, waves.time,
+                                          difference) > 0
+                         for count in range(1, most + 1)}
+            count, agreement = choose_count(decisions, data[chosen[usable], position],
+                                            f"q{position} read at {half} edges", least)
+            counts.append(EdgeCount(position, clock, half, count, agreement,
+                                    int(np.count_nonzero(usable))))
     return counts
 
 
@@ -147,9 +162,10 @@ def label_edges(waves, words, sent, latency, vdd, most=MOST_EDGES, least=LEAST_A
 
     # Pair each word bit with its edge and its sent bit
     for item in counts:
-        before = np.searchsorted(rising[item.clock], words.times, side="left")
+        chosen = half_words(words, item.half)
+        before = np.searchsorted(rising[item.clock], words.times[chosen], side="left")
         edge = before - item.count
-        index = latency + WORD_BITS * np.arange(words.times.size) + item.position
+        index = latency + WORD_BITS * chosen + item.position
         kept = (edge >= 0) & (index < sent.size)
         found[item.clock].append((edge[kept], sent[index[kept]]))
 

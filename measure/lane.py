@@ -8,13 +8,13 @@ import numpy as np
 
 from . import MeasureError
 from .energy import energy_per_bit, parse_supply
-from .errors import compare, count_votes, read_words
-from .eye import DATA_CLOCKS, describe, label_edges, measure_eye
+from .errors import WORD_CLOCK, compare, compared_times, count_votes, handover, read_words
+from .eye import DATA_CLOCKS, HALVES, describe, label_edges, measure_eye
 from .prbs import PERIOD, first_break, read_bits
 from .timing import dqs45_midpoint, edge_offset, phase_spacing
 from .waves import read_waves, window_mean
 
-REQUIRED = ("rx_in", "vref", *DATA_CLOCKS, "ck320",
+REQUIRED = ("rx_in", "vref", *DATA_CLOCKS, WORD_CLOCK,
             *(f"q{index}" for index in range(8)), "e0", "e1")
 
 
@@ -73,14 +73,26 @@ def measure(arguments):
     if broken is not None:
         raise MeasureError(f"{arguments.sent}: bit {broken} does not follow PRBS7 x^7 + x^6 + 1")
 
-    # Count errors
+    # Count errors in the words as the logic takes them
     words = read_words(waves, arguments.vdd, arguments.start, stop)
     result = compare(words.bits, sent, arguments.max_latency, arguments.min_bits)
     votes = count_votes(words)
+    margins = handover(waves, compared_times(words, result), arguments.vdd, arguments.start, stop)
 
     # Fold the eye on the bits sent
-    labels = label_edges(waves, words, sent, result.latency, arguments.vdd,
-                         aperture=arguments.aperture)
+    # A word taken twice or missed by the logic puts two word positions on one sampling edge, and
+    # the labels fail. The error then carries the bit errors and the handover, because the lane
+    # prints no figure.
+    try:
+        labels = label_edges(waves, words, sent, result.latency, arguments.vdd,
+                             aperture=arguments.aperture)
+    except MeasureError as error:
+        if result.errors == 0:
+            raise
+        raise MeasureError(
+            f"{result.errors} errors in {result.bits} bits, handover setup "
+            f"{margins.setup * 1e12:.1f} ps and hold {margins.hold * 1e12:.1f} ps, "
+            f"and the eye cannot be labelled: {error}") from None
     eye = measure_eye(waves, labels, arguments.ui, arguments.start, stop)
 
     # Read VREF at the first and last compared bit
@@ -113,6 +125,8 @@ def measure(arguments):
         f"energy_pj_per_bit = {energy.pj_per_bit:.3f}",
         f"votes_early = {votes.early}",
         f"votes_late = {votes.late}",
+        f"handover_setup_ps = {margins.setup * 1e12:.1f}",
+        f"handover_hold_ps = {margins.hold * 1e12:.1f}",
         f"dqs45_error_ps = {abs(midpoint.error) * 1e12:.1f}",
         f"measured_dqs45_offset_ps = {offset * 1e12:.1f}",
         f"vref_first_mv = {vref_first * 1e3:.1f}",
@@ -120,8 +134,11 @@ def measure(arguments):
         f"vref_drift_mv = {abs(vref_last - vref_first) * 1e3:.2f}",
     ]
     log = [describe(phase, arguments.ui) for phase in eye.phases]
-    log.append("sampling edges before the read: " + ", ".join(
-        f"q{item.position} {item.clock} {item.count}" for item in labels.counts)
+    log.append(f"handover over the {margins.edges} {WORD_CLOCK} edges that read the compared words")
+    log.append(f"sampling edges before the falling/rising {WORD_CLOCK} read: " + ", ".join(
+        f"q{position} {DATA_CLOCKS[position % 4]} " + "/".join(
+            _count_text(labels.counts, position, half) for half in HALVES)
+        for position in range(8))
         + f", worst agreement {min(item.agreement for item in labels.counts):.1%}"
         + f" over {min(item.words for item in labels.counts)} words")
     log += [f"spacing {spacing.first} to {spacing.second}: {spacing.mean * 1e12:.1f} ps, "
@@ -134,6 +151,11 @@ def measure(arguments):
                f"after the clock pins")
     log.append(f"vote balance {votes.balance:+d} over {len(words.times)} words")
     return figures, log
+
+
+def _count_text(counts, position, half):
+    found = [item.count for item in counts if item.position == position and item.half == half]
+    return str(found[0]) if found else "-"
 
 
 def main(argv=None):

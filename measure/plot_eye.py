@@ -7,14 +7,14 @@ import numpy as np
 from matplotlib.figure import Figure
 
 from . import MeasureError
-from .errors import compare, read_words
+from .errors import DATA_BITS, EDGE_BITS, WORD_CLOCK, compare, read_words
 from .eye import DATA_CLOCKS, label_edges, measure_eye, sampling_instants, traces
 from .prbs import PERIOD, read_bits
 from .waves import read_waves, run_figures
 
 COLOURS = {"ck0": "tab:blue", "ck90": "tab:orange", "ck180": "tab:green", "ck270": "tab:red"}
 BIT_COLOURS = {0: "tab:purple", 1: "tab:olive"}
-WORD_COLUMNS = ("ck320", *(f"q{index}" for index in range(8)))
+WORD_COLUMNS = (WORD_CLOCK, *DATA_BITS, *EDGE_BITS)
 
 
 def plot_eye(waves, ui, vdd, start, out, title, stop=None, labels=None, aperture=0.0):

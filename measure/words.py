@@ -1,26 +1,35 @@
-"""Deserialiser words of a lane run, as a replay table for the logic"""
+"""Logic words of a lane run, as a replay table for the logic"""
 
 import argparse
 import sys
 
+import numpy as np
+
 from . import MeasureError
-from .errors import read_words
+from .errors import DATA_BITS, EDGE_BITS, WORD_CLOCK, read_words
 from .waves import read_waves
 
-COLUMNS = ("ck320", *(f"q{index}" for index in range(8)), "e0", "e1")
+COLUMNS = (WORD_CLOCK, *DATA_BITS, *EDGE_BITS)
 
 
 def table_lines(waves, vdd, start, label, count):
-    """One line per 320 MHz word: the label, q0 to q7 in time order, then e0 and e1."""
+    """One line per half word taken at a ck160 edge: the label, q0 to q7, then e0 and e1."""
     words = read_words(waves, vdd, start)
-    data = words.bits.reshape(-1, 8)
+
+    # Start on a falling edge, so that each pair of lines is one 16-bit word of the logic
+    falling = np.flatnonzero(~words.rising)
+    if falling.size == 0:
+        raise MeasureError(f"{waves.path}: no {WORD_CLOCK} falling edge after {start:.6g} s")
+    first = int(falling[0])
+    data = words.bits.reshape(-1, 8)[first:]
+    edge_bits = words.edge_bits[first:]
     if data.shape[0] < count:
-        raise MeasureError(f"{waves.path}: only {data.shape[0]} words after {start:.6g} s, "
-                           f"{count} asked for")
+        raise MeasureError(f"{waves.path}: only {data.shape[0]} words from the first {WORD_CLOCK} "
+                           f"falling edge after {start:.6g} s, {count} asked for")
     lines = []
-    for bits, edge_bits in zip(data[:count], words.edge_bits[:count]):
+    for bits, votes in zip(data[:count], edge_bits[:count]):
         lines.append(f"{label} {''.join(str(bit) for bit in bits)} "
-                     f"{''.join(str(bit) for bit in edge_bits)}")
+                     f"{''.join(str(bit) for bit in votes)}")
     return lines
 
 

@@ -10,6 +10,7 @@ PHASES = ("dqs0", "dqs45", "dqs90", "dqs180", "dqs270")
 DATA_PHASES = ("dqs0", "dqs90", "dqs180", "dqs270")
 CASES = ("long_strong", "long_weak", "short_strong", "short_weak")
 SETTLED_V = 20e-6
+HANDOVER_FIGURES = ("first_dcw0_ps", "last_dcw0_ps", "first_dcw63_ps", "last_dcw63_ps")
 
 
 class Response:
@@ -45,6 +46,20 @@ class Response:
 
     def aggressor_fall_at(self, tau):
         return table_at(self.aggressor_fall, self.step_s, tau)
+
+
+class Handover:
+    """First and last change of a pin's word after the ck160 edge before it, at DCW 0 and 63."""
+
+    def __init__(self, data, path):
+        values = {name: _number(data, name, path) * 1e-12 for name in HANDOVER_FIGURES}
+        self.first = np.array([values["first_dcw0_ps"], values["first_dcw63_ps"]])
+        self.last = np.array([values["last_dcw0_ps"], values["last_dcw63_ps"]])
+        self.source = _field(data, "source", str, path)
+        if np.any(self.last < self.first):
+            raise ModelError(f"{path}: a last change lies before its first")
+        if np.any(np.diff(self.first) <= 0) or np.any(np.diff(self.last) <= 0):
+            raise ModelError(f"{path}: the changes do not grow from DCW 0 to DCW 63")
 
 
 class Corner:
@@ -108,6 +123,11 @@ class Corner:
             self.spread_spacing = _array(spread, "spacing_error_ps", path) * 1e-12
             if len(self.spread_duty) < 2 or len(self.spread_spacing) != 3 * len(self.spread_duty):
                 raise ModelError(f"{path}: strobe_spread needs three spacings for each of two or more copies")
+
+        # Word hand-over to the logic, where the run made a word_timing run
+        self.handover = None
+        if "handover" in data:
+            self.handover = Handover(_field(data, "handover", dict, path), f"{path} handover")
 
     def response(self, route, strength):
         case = f"{route}_{strength}"

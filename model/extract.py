@@ -8,8 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
+from measure import MeasureError
+from measure.waves import run_figures
+
 from . import ModelError
-from .corner import CASES, PHASES, Corner
+from .corner import CASES, HANDOVER_FIGURES, PHASES, Corner
 
 UI_PS = 390.625
 LAUNCH_PS = 1000.0
@@ -204,6 +207,24 @@ def strobe_spread(folder):
             "source": f"seeded run of {int(copies)} receiver and divider copies, {Path(folder).name}"}
 
 
+def word_handover(folder):
+    """First and last word change after the ck160 edge, at DCW 0 and 63, from a word_timing run.
+
+    The figures come from the bench's post script, whose output signoff keeps as post.log.
+    """
+    path = Path(folder) / "post.log"
+    if not path.is_file():
+        raise ModelError(f"{folder}: no post.log, the word_timing figures of the run")
+    try:
+        figures = run_figures(path, [f"word_{name}" for name in HANDOVER_FIGURES])
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
+    folder = Path(folder)
+    handover = {name: figures[f"word_{name}"] for name in HANDOVER_FIGURES}
+    handover["source"] = f"word_timing run {folder.parent.name}/{folder.name}"
+    return handover
+
+
 # Tables from weights
 # A weights run measures the codes that a line's reconstruction needs, and a few more that
 # check it. A check code further from its reconstruction than the line's tolerance fails.
@@ -379,7 +400,8 @@ def _rounded(values):
     return [round(float(value), 6) for value in values]
 
 
-def extract(corner, pulse, strobe, dcdl, dqs45, sampler, offsets=None, generated_by=None, spread=None):
+def extract(corner, pulse, strobe, dcdl, dqs45, sampler, offsets=None, generated_by=None, spread=None,
+            handover=None):
     supplies = read_supplies(pulse)
     data = {
         "corner": corner,
@@ -395,6 +417,8 @@ def extract(corner, pulse, strobe, dcdl, dqs45, sampler, offsets=None, generated
     }
     if spread:
         data["strobe_spread"] = strobe_spread(spread)
+    if handover:
+        data["handover"] = word_handover(handover)
     if generated_by:
         data = {"generated_by": generated_by, **data}
     Corner(data)
@@ -416,12 +440,14 @@ def main(argv=None):
                              "DQS90, DQS180 and DQS270")
     parser.add_argument("--spread", default=None,
                         help="seeded run of the strobe_spread bench, copies of the receiver and divider")
+    parser.add_argument("--handover", default=None,
+                        help="run folder of the word_timing bench, the word change against ck160")
     parser.add_argument("--generated-by", help="command to name in the file")
     arguments = parser.parse_args(argv)
     try:
         data = extract(arguments.corner, arguments.pulse, arguments.strobe, arguments.dcdl,
                        arguments.dqs45, arguments.sampler, arguments.offsets, arguments.generated_by,
-                       arguments.spread)
+                       arguments.spread, arguments.handover)
     except ModelError as error:
         print(f"extract: {error}", file=sys.stderr)
         return 1

@@ -18,12 +18,33 @@ GROUPS_PER_STEP = 4
 DCW_LATENCY_WORDS = 1
 DCW_LATENCY_BIT = 13
 
+# Setup and hold of the logic's capture flops at the word hand-over
+# The kit's slow Liberty (1.08 V, 125 C) gives sg13g2_dfrbpq_1 at most 0.191 ns of setup and 0.095 ns
+# of hold for an 18.6 ps data edge and clock edges up to 0.52 ns. Both are rounded up here.
+FLOP_SETUP_S = 0.2e-9
+FLOP_HOLD_S = 0.1e-9
+
+# The logic takes a pin's word at the ck160 edge one half cycle after the edge that precedes its change
+CAPTURE_S = 3.125e-9
+
+# Insertion delay of the logic's clock tree from its ck160 port to the flops
+# OpenSTA on the routed logic gives 0.40 to 1.20 ns over the kit's fast, typical and slow Liberty
+# (Slice logic flow, Clock tree). The plant takes the wider 0.3 to 1.3 ns at every corner, so a word
+# counts as on time or late only if it is so at every tree delay in that range.
+TREE_MIN_S = 0.3e-9
+TREE_MAX_S = 1.3e-9
+
+HANDOVER_MODES = ("measured", "on-time")
+ON_TIME, LATE, MIXED = 0, 1, 2
+HANDOVER_STREAM = 1
+
 # Position of each sampler in the time order of its strobe group, in bits
 PHASE_POSITION = {"dqs0": 0.0, "dqs45": 0.5, "dqs90": 1.0, "dqs180": 2.0, "dqs270": 3.0}
 
 # Data samplers in time order within a strobe group
 DATA_ORDER = (PHASES.index("dqs0"), PHASES.index("dqs90"), PHASES.index("dqs180"), PHASES.index("dqs270"))
 EDGE_INDEX = PHASES.index("dqs45")
+LAST_INDEX = PHASES.index("dqs270")
 
 
 def prbs7(seed, count):
@@ -41,7 +62,7 @@ class Slice:
     """Sixteen pins of DQ and their samplers, one 160 MHz cycle a step."""
 
     def __init__(self, corner, skews_ui, seed=1, start_state=0, route="long", strength="strong",
-                 dcw_latency=DCW_LATENCY_WORDS, dcw_bit=DCW_LATENCY_BIT):
+                 dcw_latency=DCW_LATENCY_WORDS, dcw_bit=DCW_LATENCY_BIT, *, handover):
         skews = np.asarray(skews_ui, dtype=float)
         if skews.shape != (16,):
             raise ModelError("skews_ui needs one value for each of the 16 pins")
@@ -112,6 +133,50 @@ class Slice:
         self.base = None
         self.instants_key = None
         self.instants = None
+
+        # Word hand-over of every code
+        # Draw the mixed bits from a stream of their own, so that noise and jitter stay as they are.
+        self.handover = handover
+        self.word_state = self._word_states(handover)
+        self.any_late = bool(np.any(self.word_state != ON_TIME))
+        self.handover_random = np.random.default_rng([seed, HANDOVER_STREAM])
+        self.previous_words = [(0, 0)] * 16
+
+    # Word hand-over
+    def handover_window(self, codes):
+        """First and last word change after the reference ck160 edge, in seconds, at each code."""
+        measured = self.corner.handover
+        if measured is None:
+            raise ModelError(f"{self.corner.path}: the corner carries no word hand-over, which "
+                             f"handover 'measured' needs")
+        dcdl = self.corner.dcdl
+        span = dcdl[63] - dcdl[0]
+        if not span > 0:
+            raise ModelError(f"{self.corner.path}: the delay line does not grow from code 0 to 63")
+        fraction = (dcdl[np.asarray(codes)] - dcdl[0]) / span
+        first = measured.first[0] + fraction * (measured.first[1] - measured.first[0])
+        last = measured.last[0] + fraction * (measured.last[1] - measured.last[0])
+        return first, last
+
+    def _word_states(self, handover):
+        """On time, late or mixed for each of the 64 codes."""
+        if handover == "on-time":
+            return np.full(64, ON_TIME, dtype=np.int64)
+        if handover != "measured":
+            raise ModelError(f"handover must be one of {', '.join(HANDOVER_MODES)}, not {handover!r}")
+        first, last = self.handover_window(np.arange(64))
+
+        # Refuse a window that reaches the reference edge's hold or the edge after the capturing one,
+        # at the flops, because a word taken early or two words late is not modelled.
+        outside = np.flatnonzero((first < TREE_MAX_S + FLOP_HOLD_S)
+                                 | (last > 2 * CAPTURE_S + TREE_MIN_S - FLOP_SETUP_S))
+        if outside.size:
+            raise ModelError(f"{self.corner.path}: the word change at codes {outside.tolist()} lies "
+                             f"outside the hand-over that the plant models")
+        states = np.full(64, MIXED, dtype=np.int64)
+        states[last <= CAPTURE_S + TREE_MIN_S - FLOP_SETUP_S] = ON_TIME
+        states[first >= CAPTURE_S + TREE_MAX_S + FLOP_HOLD_S] = LATE
+        return states
 
     # Sampler timing
     def _pin_instants(self, ccw, dcws):
@@ -237,7 +302,8 @@ class Slice:
             raise ModelError("step needs a CCW and 16 DCWs, each 0 to 63")
         codes = self._sampler_codes(dcws)
         if self.strobe_running:
-            self.last_words = self._pack(self._decide(self._clocks(ccw, codes)))
+            words = self._pack(self._decide(self._clocks(ccw, codes)))
+            self.last_words = self._hand_over(words, codes) if self.any_late else words
         self.time_s += 16 * self.ui
         self.step_count += 1
         return list(self.last_words)
@@ -274,6 +340,33 @@ class Slice:
         q = (data @ self.bit_weights).tolist()
         e = (edges[..., 0] + 2 * edges[..., 1]).tolist()
         return [(q[pin][0], e[pin][0], q[pin][1], e[pin][1]) for pin in range(16)]
+
+    def _hand_over(self, words, codes):
+        """Words as the logic takes them, each by the code of its last sampler.
+
+        A late word is taken one 8-bit word late, so the first half of the step is the previous
+        step's second word. A mixed word takes each of its ten bits from either.
+        """
+        states = self.word_state[codes[:, 1::2, LAST_INDEX]]
+        taken = []
+        for pin, (qa, ea, qb, eb) in enumerate(words):
+            on_time = ((qa, ea), (qb, eb))
+            late = (self.previous_words[pin], (qa, ea))
+            halves = []
+            for half in range(WORDS_PER_STEP):
+                state = states[pin, half]
+                if state == ON_TIME:
+                    halves += on_time[half]
+                elif state == LATE:
+                    halves += late[half]
+                else:
+                    mask = int(self.handover_random.integers(0, 1 << 10))
+                    (q_on, e_on), (q_late, e_late) = on_time[half], late[half]
+                    halves += [(q_on & ~mask & 0xFF) | (q_late & mask & 0xFF),
+                               (e_on & ~(mask >> 8) & 3) | (e_late & (mask >> 8) & 3)]
+            taken.append(tuple(halves))
+            self.previous_words[pin] = (qb, eb)
+        return taken
 
     def _apply_flips(self, data):
         pending = np.flatnonzero(self.flips)

@@ -460,9 +460,10 @@ proc lane_deck {name bits ccw dcw tstop waves} {
         foreach name {code0 code1 code2 code3 top1 top2 top3} {
             puts $out "let $name = v(xrx.$name)"
         }
-        set extra " ck160 dcw0 dcw1 dcw2 dcw3 dcw4 dcw5 dcw0_d dcw1_d dcw2_d dcw3_d dcw4_d dcw5_d code0 code1 code2 code3 top1 top2 top3"
+        set extra " dcw0 dcw1 dcw2 dcw3 dcw4 dcw5 dcw0_d dcw1_d dcw2_d dcw3_d dcw4_d dcw5_d code0 code1 code2 code3 top1 top2 top3"
     }
-    puts $out "wrdata $waves rx_in vref ck0 ck45 ck90 ck180 ck270 q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 ck320 [join $currents { }]$extra"
+    # Write ck160 in every run, because the lane reads its words at both of its edges
+    puts $out "wrdata $waves rx_in vref ck0 ck45 ck90 ck180 ck270 q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 ck320 ck160 [join $currents { }]$extra"
     puts $out "quit"
     puts $out ".endc"
     puts $out ".end"
@@ -616,8 +617,10 @@ if {[catch {
     }
 
     # Training by the logic on the model
+    # The model hands every word over on time: this lane's own transistors carry the hand-over, and
+    # its words are read at the ck160 edges.
     set trained [figures [python logic.train --params $params --skew-ui $skew_ui --route $route \
-        --strength $strength]]
+        --strength $strength --handover on-time]]
     if {[require $trained state_done] != 1} {
         error "training did not reach DONE, so the lane prints no figure"
     }

@@ -6,7 +6,7 @@ XMN out in vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} 
 .ends clkdiv_inverter
 
 * Clocked-inverter flop with an inverted output, held low while reset_bar is low
-* DQS0 runs whenever the words matter, so each stage holds its charge for half a 640 MHz
+* The strobe runs whenever the words matter, so each stage holds its charge for half a 640 MHz
 * cycle at most and needs no keeper. Reset sets the slave node high itself, so the output
 * holds low after release until the next clock edge.
 .subckt clkdiv_flop d reset_bar q ck ckb vdd vss
@@ -32,10 +32,11 @@ XMOUTN q slave vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2
 
 .subckt clkdiv ck rst ck160 parity vdd vss
 
-* Buffer the DQS0 input
+* Buffer the DQS90 input
+* The strobe path hangs the divider on DQS90, the phase on which each pin retimes the parity.
 * The complement is taken from the true clock, so the flops see an overlap of one inverter
 * delay with the true clock leading.
-Xckin ck clock_in vdd vss clkdiv_inverter wn=0.5u wp=1u ; keeps the shared DQS0 load near 3 fF
+Xckin ck clock_in vdd vss clkdiv_inverter wn=0.5u wp=1u ; keeps the shared DQS90 load near 3 fF
 Xckdrive clock_in clock vdd vss clkdiv_inverter wn=1u wp=2u ; two flops and the complement
 Xckbar clock clock_bar vdd vss clkdiv_inverter wn=0.5u wp=1u ; two flops
 

@@ -35,12 +35,19 @@ xn10 q qb vss vss sg13_lv_nmos w={wdrive} l=0.13u as={wdrive*0.34e-6} ad={wdrive
 xp10 q qb vdd vdd sg13_lv_pmos w={2*wdrive} l=0.13u as={2*wdrive*0.34e-6} ad={2*wdrive*0.34e-6} ps={2*(2*wdrive+0.34e-6)} pd={2*(2*wdrive+0.34e-6)} ; 2x the NMOS
 .ends
 
-.subckt code_reg d0 d1 d2 d3 d4 d5 ck q0 q1 q2 q3 top1 top2 top3 vdd vss
+.subckt code_reg d0 d1 d2 d3 d4 d5 ck skip q0 q1 q2 q3 top1 top2 top3 vdd vss
 
-* Buffer the clock once for all seven flops
-* A shared pair keeps the seven outputs within a few ps of each other.
+* Buffer and gate the clock once for all seven flops
+* A shared pair keeps the seven outputs within a few ps of each other. The first stage is a NOR
+* of the clock and skip, so the register captures only on the falling edges that come while skip
+* is low: one a word, a fixed time after the word change and the logic's ck160 edge, and not
+* every DQS0 cycle. Skip moves only while the clock is high, so clkn holds low through it. The
+* clock's own devices and the stage count are those of an inverter pair, so the code reaches the
+* lines at the same point of the edges in flight as without the gate.
 xnc1 clkn ck vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 3 fF on the strobe phase
-xpc1 clkn ck vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2x the NMOS
+xns1 clkn skip vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds clkn low while skip is high
+xps1 clkn_up skip vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 3x the clock device, so the pair pulls up as 0.75 um
+xpc1 clkn ck clkn_up vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2x the NMOS, the strobe phase's 3 fF
 xnc2 clkp clkn vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u ; 28 pass gates and the wire
 xpc2 clkp clkn vdd vdd sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u ; 2x the NMOS
 xwclkn clkn vss cparasitic c=4f

@@ -66,7 +66,7 @@ Xinv slave slave_bar vdd vss deser_inverter wn=0.3u wp=0.6u ; minimum, one gate 
 Xout slave_bar q vdd vss deser_inverter wn=0.8u wp=1.6u ; drives 25 fF of output wire
 .ends deser_word_flop
 
-.subckt deser d0 d90 d180 d270 e45 ck0 ck90 parity rst q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 ck320 vdd vss
+.subckt deser d0 d90 d180 d270 e45 ck0 ck90 parity rst q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 ck320 skip vdd vss
 
 * Buffer the sampler clocks
 * Both inputs are the same small inverter, so the DQS0 and DQS90 lines carry equal loads.
@@ -108,13 +108,15 @@ Xdelay45 second45 first45 clock0 clock0_bar vdd vss deser_stage
 Xdelay90 second90 first90 clock0 clock0_bar vdd vss deser_stage
 
 * Retime the word parity
-* Sample parity on DQS90, because the pin clocks lag the shared DQS0 by the delay line.
-* Parity is taken cleanly for lags from about 0.41 to 1.9 ns at slow and 0.03 to 1.5 ns at fast.
+* The divider runs on the shared DQS90, and the pin's DQS90 samples its parity, so the delay
+* line's insertion alone sets where the sampling edge falls in the two-cycle parity bit. The
+* word_timing bench's parity_margin row holds that edge clear of a parity change at DCW 0 and 63.
 Xparityin parity parity_in vdd vss deser_inverter wn=0.3u wp=0.6u ; minimum load on the shared parity wire
 Xparity parity_in parity_sampled clock90 clock90_bar vdd vss deser_flop
 Xload parity_sampled rst load_state clock0 clock0_bar vdd vss deser_set_flop
 Xloadinv load_state load vdd vss deser_inverter wn=0.8u wp=1.6u ; drives twenty gates of the word muxes
 Xloadbuf load load_bar vdd vss deser_inverter wn=0.8u wp=1.6u ; drives twenty gates of the word muxes
+Xskipbuf load_bar skip vdd vss deser_inverter wn=0.5u wp=1u ; the code register's clock gate, 8 fF
 
 * Load the word every other cycle
 * | output | sample                 | cycle of the word |
@@ -133,7 +135,8 @@ Xloadbuf load load_bar vdd vss deser_inverter wn=0.8u wp=1.6u ; drives twenty ga
 * of cycle k+1. The word register loads on DQS0 edge k+3, so every output and ck320 change
 * together one flop delay after that edge, and they hold until edge k+5. The falling edge of
 * ck320 lies in the middle of the word. Reset holds load low, so the word register and ck320
-* hold still until the first word.
+* hold still until the first word. The output skip is a copy of load, high in every other DQS0
+* cycle and low through reset, so the code register takes DCW on one falling edge a word.
 Xword0 first0 load load_bar q0 clock0 clock0_bar vdd vss deser_word_flop
 Xword1 first90 load load_bar q1 clock0 clock0_bar vdd vss deser_word_flop
 Xword2 first180 load load_bar q2 clock0 clock0_bar vdd vss deser_word_flop

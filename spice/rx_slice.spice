@@ -8,7 +8,7 @@ Xref vddq vref settle vdd vss vref_ladder ; settle from the logic, high through 
 Xpadwire pad vss cparasitic c=15f ; route from the bump to the five samplers, about 80 um
 
 * code register
-Xcode dcw0 dcw1 dcw2 dcw3 dcw4 dcw5 sck0 code0 code1 code2 code3 top1 top2 top3 vdd vss code_reg
+Xcode dcw0 dcw1 dcw2 dcw3 dcw4 dcw5 sck0 word_skip code0 code1 code2 code3 top1 top2 top3 vdd vss code_reg
 
 * delay lines
 Xline0 dqs0 code0 code1 code2 code3 top1 top2 top3 sck0 vdd vss dcdl
@@ -25,7 +25,7 @@ Xs180 pad vref sck180 d180 d180b vdd vss sampler
 Xs270 pad vref sck270 d270 d270b vdd vss sampler
 
 * deserialiser
-Xdeser d0 d90 d180 d270 e45 sck0 sck90 parity rst q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 ck320 vdd vss deser
+Xdeser d0 d90 d180 d270 e45 sck0 sck90 parity rst q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 ck320 word_skip vdd vss deser
 
 * matching loads
 * The deserialiser taps DQS0 and DQS90 and the code register DQS0, so every other line carries equal dummies.

@@ -18,14 +18,16 @@ Xccw ccw0 ccw1 ccw2 ccw3 ccw4 ccw5 dqs270 code0 code1 code2 code3 code4 code5 vd
 Xphase i q ib qb code0 code1 code2 code3 code4 code5 dqs0 dqs45 dqs90 dqs180 dqs270 early vdd vss dqs45
 
 * word clocks
-Xdiv4 dqs0 rst ck160 parity vdd vss clkdiv
+* On DQS90 the ck160 edge comes a quarter strobe cycle after DQS0, which keeps every pin's word
+* change inside the word_change rows and its parity sample inside parity_margin over DCW 0 to 63.
+Xdiv4 dqs90 rst ck160 parity vdd vss clkdiv
 
 * divider and register taps
-* The divider hangs on DQS0 and the code register on DQS270, so every phase carries
+* The divider hangs on DQS90 and the code register on DQS270, so every phase carries
 * one tap of each.
-Xtap0 dqs0 vss cparasitic c={ccw_reg_input_cap}
+Xtap0 dqs0 vss cparasitic c={clkdiv_input_cap+ccw_reg_input_cap}
 Xtap45 dqs45 vss cparasitic c={clkdiv_input_cap+ccw_reg_input_cap}
-Xtap90 dqs90 vss cparasitic c={clkdiv_input_cap+ccw_reg_input_cap}
+Xtap90 dqs90 vss cparasitic c={ccw_reg_input_cap}
 Xtap180 dqs180 vss cparasitic c={clkdiv_input_cap+ccw_reg_input_cap}
 Xtap270 dqs270 vss cparasitic c={clkdiv_input_cap}
 

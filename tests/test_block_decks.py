@@ -31,6 +31,7 @@ CEILINGS = {
     "strobe.sp": 8e-12,
     "strobe_spread.sp": 8e-12,
     "deser.sp": 10e-12,
+    "word_timing.sp": 30e-12,
 }
 
 

@@ -86,8 +86,9 @@ def test_summary_rejects_garbled_pin_count():
 
 def test_cases_without_result_count_as_misses():
     figures = figures_of(complete([]))
-    # 8 start states, 3 reach cases, drift, 12 rail hops, balanced votes and idle burst
-    assert figures["train_failures"] == 26 * 16
+    # 8 start states, 3 reach cases, drift, the slow spread and drift, 12 rail hops, balanced votes
+    # and idle burst
+    assert figures["train_failures"] == 28 * 16
     assert figures["unreachable_missed"] == 2
     assert figures["unreachable_cases"] == 0
     assert figures["reset_unknowns"] == 9

@@ -4,10 +4,12 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.errors import Words, compare, count_votes, read_words
-from measure.prbs import prbs7
+from measure.errors import Words, compare, compared_times, count_votes, handover, read_words
+from measure.prbs import PERIOD, prbs7
 from measure.waves import Waves
-from test_measure_signals import VDD, LaneSpec, lane_waves
+from test_measure_signals import UI, VDD, LaneSpec, lane_waves, word_reads
+
+PS = 1e-12
 
 
 @pytest.fixture(scope="module")
@@ -84,12 +86,108 @@ def test_flipped_words_are_counted(lanes):
     assert (result.errors, result.latency) == (3, spec.latency)
 
 
-def test_words_are_read_on_the_falling_edge(lanes):
-    # On the rising edge the old word would be read, one word off.
+def test_words_are_read_at_both_ck160_edges_in_turn(lanes):
     spec, waves, received = lanes["late"]
-    flipped = Waves(waves.path, dict(waves.columns, ck320=VDD - waves["ck320"]))
-    words = read_words(flipped, VDD, spec.start)
-    assert words.bits[8:16].tolist() != list(received[1])
+    words = read_words(waves, VDD, spec.start)
+    reads, first, last = word_reads(spec)
+    print(f"{words.times.size} words from {words.times[0] * 1e9:.3f} ns")
+    assert words.times == pytest.approx(reads[first:last + 1], abs=0.01 * PS)
+    assert words.rising.tolist() == [bool(word % 2) for word in range(first, last + 1)]
+    assert words.bits.reshape(-1, 8).tolist() == [list(word) for word in received]
+
+
+@pytest.mark.parametrize("falling, rising", [(0.5e-9, 0.5e-9), (2e-9, 2e-9), (0.5e-9, 2e-9),
+                                             (2e-9, 0.5e-9), (50 * PS, 2825 * PS)])
+def test_words_read_anywhere_after_the_change_give_the_sent_bits(falling, rising):
+    spec = LaneSpec(read_falling=falling, read_rising=rising, latency=44)
+    waves, received = lane_waves(spec)
+    words = read_words(waves, VDD, spec.start)
+    assert words.bits.tolist() == [int(bit) for word in received for bit in word]
+    result = compare(words.bits, spec.sent, PERIOD - 1, 150)
+    assert (result.errors, result.latency) == (0, 44)
+
+
+def test_ck320_is_not_read(lanes):
+    spec, waves, _ = lanes["late"]
+    words = read_words(waves, VDD, spec.start)
+    for level in (0.0, VDD):
+        flat = Waves(waves.path, dict(waves.columns, ck320=np.full(waves.time.size, level)))
+        assert read_words(flat, VDD, spec.start).bits.tolist() == words.bits.tolist()
+
+
+def test_inverted_ck160_reads_the_same_words_as_the_other_half(lanes):
+    # Each edge still reads one word, but the first word now counts as read on a rising edge
+    spec, waves, _ = lanes["late"]
+    words = read_words(waves, VDD, spec.start)
+    inverted = Waves(waves.path, dict(waves.columns, ck160=VDD - waves["ck160"]))
+    flipped = read_words(inverted, VDD, spec.start)
+    assert flipped.bits.tolist() == words.bits.tolist()
+    assert flipped.rising.tolist() == (~words.rising).tolist()
+
+
+def test_word_change_after_its_edge_takes_the_previous_word():
+    spec = LaneSpec(late={3: 1.6e-9})
+    waves, received = lane_waves(spec)
+    words = read_words(waves, VDD, spec.start).bits.reshape(-1, 8)
+    assert words[3].tolist() == list(received[2])
+    assert words[4].tolist() == list(received[4])
+    assert np.delete(words, 3, axis=0).tolist() == [list(word) for word in np.delete(
+        np.array(received), 3, axis=0)]
+    result = compare(words.reshape(-1), spec.sent, PERIOD - 1, 150)
+    differ = int(np.count_nonzero(np.array(received[2]) != np.array(received[3])))
+    print(f"word 3 taken as word 2: {differ} bits differ")
+    assert differ > 0
+    assert (result.errors, result.latency) == (differ, spec.latency)
+
+
+def test_every_later_half_taken_before_its_change_repeats_the_earlier_half():
+    spec = LaneSpec(read_rising=-100 * PS)
+    waves, _ = lane_waves(spec)
+    words = read_words(waves, VDD, spec.start)
+    data = words.bits.reshape(-1, 8)
+    later = np.flatnonzero(words.rising[1:]) + 1
+    assert data[later].tolist() == data[later - 1].tolist()
+    result = compare(words.bits, spec.sent, PERIOD - 1, 150)
+    print(f"later halves read early: {result.errors} errors in {result.bits} bits")
+    assert result.errors > 20
+
+
+@pytest.mark.parametrize("falling, rising, setup, hold", [
+    (50, 2825, 50, 300), (2825, 50, 50, 300), (300, 3075, 300, 50), (3075, 300, 300, 50)])
+def test_handover_takes_the_closest_change_on_each_side(falling, rising, setup, hold):
+    spec = LaneSpec(read_falling=falling * PS, read_rising=rising * PS)
+    waves, _ = lane_waves(spec)
+    words = read_words(waves, VDD, spec.start)
+    result = compare(words.bits, spec.sent, PERIOD - 1, 150)
+    found = handover(waves, compared_times(words, result), VDD, spec.start, spec.stop)
+    print(f"reads {falling} and {rising} ps after the change: setup {found.setup / PS:.2f} ps, "
+          f"hold {found.hold / PS:.2f} ps over {found.edges} edges")
+    assert result.errors == 0
+    assert found.setup == pytest.approx(setup * PS, abs=1 * PS)
+    assert found.hold == pytest.approx(hold * PS, abs=1 * PS)
+    assert found.edges == int(np.ceil(result.bits / 8))
+
+
+def test_change_on_an_edge_gives_no_setup(lanes):
+    spec, waves, _ = lanes["late"]
+    words = read_words(waves, VDD, spec.start)
+    crossing = words.times[4] - spec.read_falling
+    found = handover(waves, [crossing, words.times[5]], VDD, spec.start, spec.stop)
+    assert found.setup == pytest.approx(0.0, abs=0.01 * PS)
+    assert found.hold == pytest.approx(8 * UI - spec.read_rising, abs=0.01 * PS)
+
+
+def test_handover_needs_an_edge_and_a_change(lanes):
+    spec, waves, _ = lanes["late"]
+    words = read_words(waves, VDD, spec.start)
+    with pytest.raises(MeasureError, match="no ck160 edge between"):
+        handover(waves, words.times, VDD, spec.stop + 1e-9, spec.stop + 2e-9)
+    with pytest.raises(MeasureError, match="no ck160 edge between"):
+        handover(waves, [], VDD, spec.start, spec.stop)
+    still = Waves("still", dict(waves.columns, **{f"q{index}": np.zeros(waves.time.size)
+                                                   for index in range(8)}))
+    with pytest.raises(MeasureError, match="no q0..q7 crossing between"):
+        handover(still, words.times, VDD, spec.start, spec.stop)
 
 
 def _expected_votes(received):
@@ -115,13 +213,13 @@ def test_votes_by_hand():
                      0, 0, 1, 1, 1, 1, 0, 0,
                      0, 1, 0, 0, 1, 0, 0, 0], dtype=np.uint8)
     edge_bits = np.array([[1, 1], [1, 0], [1, 0]], dtype=np.uint8)
-    votes = count_votes(Words(np.zeros(3), bits, edge_bits))
+    votes = count_votes(Words(np.zeros(3), bits, edge_bits, np.array([False, True, False])))
     assert (votes.early, votes.late) == (1, 3)
 
 
 def test_no_word_after_start_raises(lanes):
     _, waves, _ = lanes["late"]
-    with pytest.raises(MeasureError, match="no ck320 falling edge"):
+    with pytest.raises(MeasureError, match="no ck160 edge after"):
         read_words(waves, VDD, waves.time[-1] + 1e-9)
 
 
@@ -130,4 +228,12 @@ def test_missing_data_bit_raises(lanes):
     columns = dict(waves.columns)
     del columns["q3"]
     with pytest.raises(MeasureError, match="no column 'q3'"):
+        read_words(Waves("cut", columns), VDD, 0.0)
+
+
+def test_missing_word_clock_raises(lanes):
+    _, waves, _ = lanes["late"]
+    columns = dict(waves.columns)
+    del columns["ck160"]
+    with pytest.raises(MeasureError, match="no column 'ck160'"):
         read_words(Waves("cut", columns), VDD, 0.0)

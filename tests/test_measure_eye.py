@@ -184,9 +184,41 @@ def test_edge_counts_follow_the_word_depth(depth, counts):
     spec = LaneSpec(depth=depth)
     waves, _ = lane_waves(spec)
     found = edge_counts(waves, read_words(waves, VDD, spec.start), VDD)
-    assert [item.count for item in found] == [counts[0]] * 4 + [counts[1]] * 4
-    assert [item.clock for item in found] == ["ck0", "ck90", "ck180", "ck270"] * 2
-    assert all(item.agreement == 1.0 and item.words == 27 for item in found)
+    for half, words in (("falling", 13), ("rising", 14)):
+        items = [item for item in found if item.half == half]
+        assert [item.position for item in items] == list(range(8))
+        assert [item.count for item in items] == [counts[0]] * 4 + [counts[1]] * 4
+        assert [item.clock for item in items] == ["ck0", "ck90", "ck180", "ck270"] * 2
+        assert all(item.agreement == 1.0 and item.words == words for item in items)
+
+
+# The data clocks rise 180, 571, 961 and 1352 ps after the q crossing (ck0 to ck270), and ck0
+# again at 1742 ps. A read 0.5 ns after the crossing counts one edge fewer on ck90 to ck270 than
+# a read at 1.5 ns, and a read at 2 ns one more on ck0.
+EARLY_READ = [3, 2, 2, 2, 2, 1, 1, 1]
+LATE_READ = [4, 3, 3, 3, 3, 2, 2, 2]
+
+
+@pytest.mark.parametrize("falling, rising, falling_counts, rising_counts", [
+    (0.5e-9, 2e-9, EARLY_READ, LATE_READ), (2e-9, 0.5e-9, LATE_READ, EARLY_READ),
+    (0.5e-9, 0.5e-9, EARLY_READ, EARLY_READ), (2e-9, 2e-9, LATE_READ, LATE_READ)])
+def test_each_half_finds_its_own_edges(falling, rising, falling_counts, rising_counts):
+    spec = LaneSpec(read_falling=falling, read_rising=rising)
+    waves, labels = fold(spec)
+    found = {half: [item.count for item in labels.counts if item.half == half]
+             for half in ("falling", "rising")}
+    print(f"reads {falling * 1e9} and {rising * 1e9} ns after the change: {found}")
+    assert found == {"falling": falling_counts, "rising": rising_counts}
+
+    # Check every labelled bit against the line stream and the eye against the clean one
+    line = spec.sent[spec.latency - 32:]
+    for phase_index, clock in enumerate(("ck0", "ck90", "ck180", "ck270")):
+        bit_index = np.rint((labels.instants[clock] - spec.delay) / UI - 0.5).astype(int)
+        assert np.all(bit_index % 4 == phase_index)
+        assert labels.bits[clock].tolist() == line[bit_index].tolist()
+    eye = measure_eye(waves, labels, UI, spec.start)
+    assert eye.height == pytest.approx(0.300, abs=1e-6)
+    assert eye.width == pytest.approx(UI - SPREAD, abs=0.01 * PS)
 
 
 @pytest.mark.parametrize("flips, expected", [({2: 3, 3: 6}, 2), ({2: 6, 3: 3}, 3)])

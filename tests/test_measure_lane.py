@@ -10,15 +10,16 @@ import pytest
 from measure import MeasureError
 from measure.lane import main
 from measure.plot_eye import main as plot_main
-from test_measure_signals import UI, LaneSpec, write_lane
+from test_measure_signals import UI, LaneSpec, lane_columns, write_lane, write_waves
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 SUPPLIES = ["--supply", "vdd_tx:1.2:1", "--supply", "vddq_tx:0.4:1",
             "--supply", "vdd_strobe:1.2:1/16"]
 FIGURES = {"errors", "bits", "latency", "eye_height_mv", "eye_width_ui", "centre_error_ps",
-           "energy_pj_per_bit", "votes_early", "votes_late", "dqs45_error_ps",
-           "measured_dqs45_offset_ps", "vref_first_mv", "vref_last_mv", "vref_drift_mv"}
+           "energy_pj_per_bit", "votes_early", "votes_late", "handover_setup_ps",
+           "handover_hold_ps", "dqs45_error_ps", "measured_dqs45_offset_ps", "vref_first_mv",
+           "vref_last_mv", "vref_drift_mv"}
 
 
 @pytest.fixture(scope="module")
@@ -67,10 +68,13 @@ def test_clean_run_from_the_command_line(runs):
     assert figures["centre_error_ps"] == pytest.approx(2.5)
     assert figures["energy_pj_per_bit"] == pytest.approx(2.6e-3 * UI * 1e12, abs=1e-3)
     assert figures["votes_early"] > 0 and figures["votes_late"] == 0
+    assert figures["handover_setup_ps"] == pytest.approx(1500.0, abs=1.0)
+    assert figures["handover_hold_ps"] == pytest.approx(8 * UI * 1e12 - 1500.0, abs=1.0)
     assert "phase ck90: height 300.0 mV, width 0.987 UI, centre 2.5 ps" in result.stdout
-    assert ("sampling edges before the read: q0 ck0 3, q1 ck90 3, q2 ck180 3, q3 ck270 3, "
-            "q4 ck0 2, q5 ck90 2, q6 ck180 2, q7 ck270 2, worst agreement 100.0% over 27 words"
-            in result.stdout)
+    assert "handover over the 27 ck160 edges that read the compared words" in result.stdout
+    assert ("sampling edges before the falling/rising ck160 read: q0 ck0 3/3, q1 ck90 3/3, "
+            "q2 ck180 3/3, q3 ck270 3/3, q4 ck0 2/2, q5 ck90 2/2, q6 ck180 2/2, q7 ck270 2/2, "
+            "worst agreement 100.0% over 13 words" in result.stdout)
 
 
 def test_closed_eye_shows_a_negative_height(runs, capsys):
@@ -104,8 +108,9 @@ def test_every_other_line_has_no_equals_sign(runs, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert [line.split(" = ")[0] for line in lines if "=" in line] == [
         "errors", "bits", "latency", "eye_height_mv", "eye_width_ui", "centre_error_ps",
-        "energy_pj_per_bit", "votes_early", "votes_late", "dqs45_error_ps",
-        "measured_dqs45_offset_ps", "vref_first_mv", "vref_last_mv", "vref_drift_mv"]
+        "energy_pj_per_bit", "votes_early", "votes_late", "handover_setup_ps", "handover_hold_ps",
+        "dqs45_error_ps", "measured_dqs45_offset_ps", "vref_first_mv", "vref_last_mv",
+        "vref_drift_mv"]
     assert sum(line.startswith("phase ") for line in lines) == 4
     assert sum(line.startswith("spacing ") for line in lines) == 4
 
@@ -114,6 +119,7 @@ def test_every_other_line_has_no_equals_sign(runs, capsys):
     {"--waves": CASES / "measure_waves_bad_number.txt"},
     {"--waves": CASES / "measure_waves_missing.txt"},
     {"--waves": CASES / "measure_waves_no_ck0.txt"},
+    {"--waves": CASES / "measure_waves_no_ck160.txt"},
     {"--sent": CASES / "measure_sent_garbled.txt"},
     {"--sent": CASES / "measure_sent_not_prbs7.txt"},
     {"--min-bits": "1000"},
@@ -147,6 +153,73 @@ def test_missing_option_exits_non_zero(runs):
     with pytest.raises(SystemExit) as stop:
         main(argv)
     assert stop.value.code != 0
+
+
+@pytest.mark.parametrize("falling, rising, setup, hold", [
+    (50, 2825, 50, 300), (2825, 50, 50, 300), (300, 3075, 300, 50), (3075, 300, 300, 50)])
+def test_handover_at_the_logic_edges(tmp_path, capsys, falling, rising, setup, hold):
+    # The word change comes setup before one ck160 edge and hold after the other
+    spec = LaneSpec(read_falling=falling * 1e-12, read_rising=rising * 1e-12)
+    waves, _ = write_lane(tmp_path, spec)
+    assert main(arguments(spec, waves, tmp_path / "sent.txt")) == 0
+    output = capsys.readouterr().out
+    figures = figures_of(output)
+    print(f"reads {falling} and {rising} ps after the change: setup "
+          f"{figures['handover_setup_ps']} ps, hold {figures['handover_hold_ps']} ps")
+    assert (figures["errors"], figures["latency"]) == (0, spec.latency)
+    assert figures["handover_setup_ps"] == pytest.approx(setup, abs=1.0)
+    assert figures["handover_hold_ps"] == pytest.approx(hold, abs=1.0)
+    assert figures["eye_height_mv"] == pytest.approx(300.0)
+    assert figures["centre_error_ps"] == pytest.approx(2.5)
+
+
+def test_word_change_after_its_edge_fails_the_prbs_row(tmp_path, capsys):
+    # Word 3 changes 100 ps after the edge that reads it, so the logic takes word 2 twice and
+    # never sees word 3
+    spec = LaneSpec(late={3: 1.6e-9})
+    waves, received = write_lane(tmp_path, spec)
+    assert main(arguments(spec, waves, tmp_path / "sent.txt")) == 0
+    figures = figures_of(capsys.readouterr().out)
+    differ = sum(int(a != b) for a, b in zip(received[2], received[3]))
+    assert differ > 0
+    assert (figures["errors"], figures["latency"]) == (differ, spec.latency)
+    assert figures["handover_hold_ps"] == pytest.approx(100.0, abs=1.0)
+    assert figures["eye_height_mv"] == pytest.approx(300.0)
+
+
+def test_every_later_half_taken_early_fails_with_its_errors(tmp_path, capsys):
+    # Each rising edge comes 100 ps before its word changes and takes the falling edge's word
+    # again. Its bits then sit on the falling words' sampling edges, so the eye has no labels.
+    spec = LaneSpec(read_rising=-100e-12)
+    waves, _ = write_lane(tmp_path, spec)
+    assert main(arguments(spec, waves, tmp_path / "sent.txt")) == 1
+    captured = capsys.readouterr()
+    print(captured.err)
+    assert captured.out == ""
+    assert captured.err.startswith("lane: ")
+    assert "errors in 216 bits, handover setup" in captured.err
+    assert "hold 100.0 ps" in captured.err
+
+
+def test_waves_without_ck160_fail(tmp_path, capsys):
+    spec = LaneSpec()
+    columns, _ = lane_columns(spec)
+    del columns["ck160"]
+    waves = write_waves(tmp_path / "lane.txt", columns)
+    (tmp_path / "sent.txt").write_text("".join(str(bit) for bit in spec.sent) + "\n")
+    assert main(arguments(spec, waves, tmp_path / "sent.txt")) == 1
+    assert "no column 'ck160'" in capsys.readouterr().err
+
+
+def test_figures_do_not_rest_on_ck320(runs, tmp_path, capsys):
+    spec, waves, sent = runs["skewed"]
+    assert main(arguments(spec, waves, sent)) == 0
+    before = capsys.readouterr().out
+    columns, _ = lane_columns(spec)
+    columns["ck320"] = columns["ck320"][::-1].copy()
+    flipped = write_waves(tmp_path / "lane.txt", columns)
+    assert main(arguments(spec, flipped, sent)) == 0
+    assert capsys.readouterr().out == before
 
 
 EARLY = {name: -30e-12 for name in ("ck0", "ck90", "ck180", "ck270")}
@@ -229,6 +302,16 @@ def test_eye_plot_refuses_words_it_cannot_align(runs, tmp_path, capsys):
                         "--out", str(out), "--title", "x"])
     assert status == 1 and not out.exists()
     assert capsys.readouterr().err.startswith("plot_eye: ")
+
+
+def test_eye_plot_by_sent_bit_needs_ck160(runs, tmp_path, capsys):
+    _, _, sent = runs["clean"]
+    out = tmp_path / "eye.png"
+    status = plot_main(["--waves", str(CASES / "measure_waves_no_ck160.txt"), "--sent", str(sent),
+                        "--ui", repr(UI), "--start", "0", "--vdd", "1.2", "--out", str(out),
+                        "--title", "x"])
+    assert status == 1 and not out.exists()
+    assert "no column 'ck160'" in capsys.readouterr().err
 
 
 def test_eye_plot_refuses_garbled_waves(tmp_path, capsys):

@@ -36,6 +36,9 @@ class LaneSpec:
     edge_shift: float = 0.0
     vref_slope: float = 0.0
     vref_ripple: float = 0.0
+    read_falling: float = 1.5e-9
+    read_rising: float = 1.5e-9
+    late: dict = field(default_factory=dict)
 
     @property
     def sent(self):
@@ -100,12 +103,27 @@ def steps(time, changes, values):
     return np.interp(time, knots_time, knots_value)
 
 
+def word_reads(spec):
+    """Instant of every word's ck160 edge, and the first and last word read after start-up."""
+    crossings = np.arange(0.0, spec.stop, 8 * UI) + UI / 3 + 20e-12 + CLOCK_EDGE / 2
+    reads = crossings + np.where(np.arange(crossings.size) % 2 == 0, spec.read_falling,
+                                 spec.read_rising)
+    end = uneven_grid(spec.stop, spec.step)[-1]
+    return reads, int(np.argmax(reads >= spec.start)), int(np.flatnonzero(reads <= end)[-1])
+
+
 def lane_columns(spec):
-    """Every column a lane run writes, for a clean synthetic run."""
+    """Every column a lane run writes, for a clean synthetic run.
+
+    Word n changes at word_rising[n] plus 20 ps and its q outputs cross vdd/2 15 ps later. The
+    ck160 edge that reads it comes read_falling after that crossing for an even n and read_rising
+    after it for an odd n, falling and rising in turn. A word listed in late, counted from the
+    first word read after start-up, changes that much later and its ck160 edge stays.
+    """
     time = uneven_grid(spec.stop, spec.step)
     word_rising = np.arange(0.0, spec.stop, 8 * UI) + UI / 3
-    word_falling = word_rising + 4 * UI
-    first = int(np.argmax(word_falling >= spec.start))
+    changes = word_rising + 20e-12
+    reads, first, last = word_reads(spec)
 
     # Start the line stream so that the first word after start-up lands on the latency
     shift = spec.latency - 8 * (first - spec.depth)
@@ -136,7 +154,14 @@ def lane_columns(spec):
     for flip in spec.flips:
         received[first + flip // 8][flip % 8] ^= 1
     columns["ck320"] = clock(time, word_rising, 8 * UI, 4 * UI)
-    changes = word_rising + 20e-12
+
+    # Read the odd words on the rising edges of ck160 and the even ones on its falling edges
+    high = 8 * UI + spec.read_falling - spec.read_rising
+    columns["ck160"] = clock(time, reads[1::2], 16 * UI, high)
+
+    # Move the late words' changes
+    for word, delay in spec.late.items():
+        changes[first + word] += delay
     for bit in range(8):
         columns[f"q{bit}"] = steps(time, changes, [word[bit] for word in received])
 
@@ -150,7 +175,7 @@ def lane_columns(spec):
     for name, value in currents.items():
         key = f"{name}#branch" if spec.branch_names else f"i({name})"
         columns[key] = np.full(time.size, value)
-    return columns, received[first:]
+    return columns, received[first:last + 1]
 
 
 def lane_waves(spec):

@@ -358,3 +358,103 @@ def test_spread_of_one_copy_or_a_garbled_figure_fails(tmp_path):
     (garbled / "run.log").write_text(text)
     with pytest.raises(ModelError, match="-3.5.1"):
         extract("tt", *runs, spread=garbled)
+
+
+# Word hand-over from a word_timing run
+HANDOVER = {"word_first_dcw0_ps": 1060.0, "word_last_dcw0_ps": 1139.0,
+            "word_first_dcw63_ps": 1734.0, "word_last_dcw63_ps": 1813.0}
+
+
+def write_word_timing(root, drop=None, repeat=None):
+    """A word_timing run of the slow corner in the folder layout that signoff sim writes."""
+    folder = root / "word_timing" / "slow"
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["word timing: 4 words compared"]
+    lines += [f"{name} = {value}" for name, value in HANDOVER.items() if name != drop]
+    if repeat:
+        lines.append(f"{repeat} = 1")
+    (folder / "run.log").write_text("Circuit: * word hand-over\n")
+    (folder / "post.log").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def test_handover_reaches_the_corner_in_order(tmp_path, capsys):
+    write_runs(tmp_path)
+    out = tmp_path / "corner.json"
+    folder = write_word_timing(tmp_path)
+    assert main(["--out", str(out), "--handover", str(folder)] + arguments(tmp_path)) == 0
+    data = json.loads(out.read_text())
+    print(data["handover"])
+    assert data["handover"] == {"first_dcw0_ps": 1060.0, "last_dcw0_ps": 1139.0,
+                                "first_dcw63_ps": 1734.0, "last_dcw63_ps": 1813.0,
+                                "source": "word_timing run word_timing/slow"}
+    corner = load(out)
+    assert corner.handover.first * 1e12 == pytest.approx([1060.0, 1734.0])
+    assert corner.handover.last * 1e12 == pytest.approx([1139.0, 1813.0])
+
+
+def test_corner_without_a_handover_has_none(tmp_path):
+    write_runs(tmp_path)
+    out = tmp_path / "corner.json"
+    assert main(["--out", str(out)] + arguments(tmp_path)) == 0
+    assert "handover" not in json.loads(out.read_text())
+    assert load(out).handover is None
+
+
+@pytest.mark.parametrize("drop", list(HANDOVER))
+def test_handover_missing_a_figure_fails(tmp_path, capsys, drop):
+    write_runs(tmp_path)
+    out = tmp_path / "corner.json"
+    folder = write_word_timing(tmp_path, drop=drop)
+    assert main(["--out", str(out), "--handover", str(folder)] + arguments(tmp_path)) == 1
+    assert f"{drop} 0 times" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_handover_repeated_garbled_or_absent_fails(tmp_path):
+    write_runs(tmp_path)
+    runs = [tmp_path / name for name in ("pulse", "strobe", "dcdl", "dqs45", "sampler")]
+    with pytest.raises(ModelError, match="word_last_dcw63_ps 2 times"):
+        extract("slow", *runs, handover=write_word_timing(tmp_path / "twice", repeat="word_last_dcw63_ps"))
+    garbled = write_word_timing(tmp_path / "garbled")
+    log = garbled / "post.log"
+    log.write_text(log.read_text().replace("= 1139.0", "= 11.39.0"))
+    with pytest.raises(ModelError, match="11.39.0"):
+        extract("slow", *runs, handover=garbled)
+    with pytest.raises(ModelError, match="no post.log"):
+        extract("slow", *runs, handover=tmp_path / "absent")
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"last_dcw0_ps": 1000.0}, "last change lies before its first"),
+    ({"first_dcw63_ps": 1700.0, "last_dcw63_ps": 1100.0}, "last change lies before its first"),
+    ({"first_dcw63_ps": 1050.0}, "do not grow"),
+    ({"first_dcw63_ps": 1100.0, "last_dcw63_ps": 1139.0}, "do not grow"),
+    ({"first_dcw0_ps": None}, "first_dcw0_ps is missing"),
+    ({"source": None}, "source is missing"),
+    ({"last_dcw0_ps": "1139"}, "last_dcw0_ps has the wrong type"),
+])
+def test_garbled_handover_in_a_corner_file_fails(tmp_path, change, message):
+    data = json.loads((CASES_FOLDER / "model_tt.json").read_text())
+    handover = {"first_dcw0_ps": 1060.0, "last_dcw0_ps": 1139.0, "first_dcw63_ps": 1734.0,
+                "last_dcw63_ps": 1813.0, "source": "word_timing run word_timing/slow"}
+    for name, value in change.items():
+        if value is None:
+            del handover[name]
+        else:
+            handover[name] = value
+    data["handover"] = handover
+    path = tmp_path / "corner.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ModelError, match=message):
+        load(path)
+
+
+def test_handover_figures_only_in_the_ngspice_log_fail(tmp_path):
+    write_runs(tmp_path)
+    runs = [tmp_path / name for name in ("pulse", "strobe", "dcdl", "dqs45", "sampler")]
+    folder = write_word_timing(tmp_path)
+    (folder / "run.log").write_text((folder / "post.log").read_text())
+    (folder / "post.log").unlink()
+    with pytest.raises(ModelError, match="no post.log"):
+        extract("slow", *runs, handover=folder)

@@ -109,8 +109,8 @@ set routed_repair_iterations 300
 set route_iterations 20
 
 # Set the code register's setup and hold on DCW
-# These are the register's DCW decoder and flop at the slow corner. The word_timing bench gives
-# only the capture instant, not the window around it.
+# These are allowances for the register's DCW decoder and flop, not measured figures: the
+# word_timing bench gives only the capture instant, not the window around it.
 set code_setup 0.15
 set code_hold 0.05
 

@@ -14,9 +14,10 @@ WORDS_PER_STEP = 2
 GROUPS_PER_STEP = 4
 
 # A new DCW first reaches the sampler of this bit of the word that the logic takes at this rising
-# edge after the one that drives it, from a transistor run of the receive slice at tt
-DCW_LATENCY_WORDS = 1
-DCW_LATENCY_BIT = 13
+# edge after the one that drives it, from the transistor hop runs of the receive slice at tt
+# (Studies, hop latency: word 2, bit 1 up and bit 2 down)
+DCW_LATENCY_WORDS = 2
+DCW_LATENCY_BIT = 1
 
 # Setup and hold of the logic's capture flops at the word hand-over
 # The kit's slow Liberty (1.08 V, 125 C) gives sg13g2_dfrbpq_1 at most 0.191 ns of setup and 0.095 ns

@@ -64,7 +64,7 @@ module regs (
             check_ticks <= 4'd4;
             ccw_override <= 6'd32;
             pin_select <= '0;
-            hop_word <= 3'd1;
+            hop_word <= 3'd2;
         end else begin
             clear_errors <= 1'b0;
             if (write_enable) begin

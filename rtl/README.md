@@ -70,7 +70,7 @@ same UIs as the median pin's, one cycle after the word was captured.
 | 0x0B | DELAY | r | the selected pin's alignment delay in bits (4 at the median pin) |
 | 0x0C | ERRORS | r | bit errors of the selected pin, saturating |
 | 0x0D | ERROR_FLAGS | r | one sticky flag a pin, set by any wrong bit |
-| 0x0E | HOP_WORD | rw | the word, counted from the first taken after a DCW change, in which a hop lands (1) |
+| 0x0E | HOP_WORD | rw | the word, counted from the first taken after a DCW change, in which a hop lands (2) |
 
 Writing train = 1 starts training from RESET, and writing 0 returns to RESET. The flags and the
 counter clear at RESET and on a write of bit 5. Setting override holds every code at its present value
@@ -126,7 +126,7 @@ repeats one bit and one toward later sampling loses one, at the sampler where th
 effect. The logic follows one hop at a time. Counting the word taken at the first rising edge after DCW
 moves as word 1, it leaves words HOP_WORD and HOP_WORD + 1 unchecked, because the repeated or lost bit
 falls in one of them after the pin's alignment delay, and it moves the delay by one bit from the second
-of them on. HOP_WORD resets to 1, the word in which every hop of the transistor study in
-[doc/studies.rst](../doc/studies.rst) landed, at bits 10 to 14. A hop that would take the delay outside 0
+of them on. HOP_WORD resets to 2, the word in which every hop of the transistor study in
+[doc/studies.rst](../doc/studies.rst) landed, at bits 0 to 3. A hop that would take the delay outside 0
 to 7 is refused and sets STATUS bit 12. The `data` word in which a hop lands is one bit off on one side
 of the landing bit, and every word after it carries the stream in order again.

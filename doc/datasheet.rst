@@ -148,7 +148,9 @@ Transmit slice (``tx_slice``), one for each DQ pin:
      - supply
      - Core supply, driver supply and ground
 
-Receive slice (``rx_slice``), one for each DQ pin:
+Receive slice (``rx_slice``), one for each DQ pin. Its hand-over instants against ``ck160`` are from
+the schematic, in the ``word_timing`` bench on the circuit of 0aff734 at tt, slow and fast; the
+logic's clock tree adds its insertion delay on the logic's side (Slice logic flow, Clock tree).
 
 .. list-table::
    :header-rows: 1
@@ -164,7 +166,8 @@ Receive slice (``rx_slice``), one for each DQ pin:
      - Strobe phases from the strobe path
    * - ``dcw0`` to ``dcw5``
      - in
-     - Delay code of the pin's five delay lines, taken on the falling edge of the pin's delayed DQS0
+     - Delay code of the pin's five delay lines, taken on one falling edge of the pin's delayed DQS0 a
+       word, 2.43 to 3.53 ns after a ``ck160`` edge at the divider
    * - ``parity``
      - in
      - Word parity at 320 MHz from the strobe path
@@ -177,7 +180,8 @@ Receive slice (``rx_slice``), one for each DQ pin:
    * - ``q0`` to ``q7``
      - out
      - Word at 320 MHz. ``q0`` to ``q3`` are the DQS0 to DQS270 decisions of one 640 MHz cycle and
-       ``q4`` to ``q7`` those of the next.
+       ``q4`` to ``q7`` those of the next. The word changes 1.75 to 2.98 ns after a ``ck160`` edge at
+       the divider, over DCW 0 to 63.
    * - ``e0``, ``e1``
      - out
      - Edge decisions on DQS45, ``e0`` between ``q0`` and ``q1`` and ``e1`` between ``q4`` and ``q5``
@@ -213,7 +217,7 @@ Strobe path (``strobe_path``), one for sixteen pins:
      - Static level of the DQS45 block's capture flop, which tells the logic which way to step CCW
    * - ``ck160``
      - out
-     - Logic clock at 160 MHz
+     - Logic clock at 160 MHz, divided from DQS90
    * - ``parity``
      - out
      - Word parity at 320 MHz to every receive slice
@@ -412,7 +416,7 @@ Registers
      - One sticky flag a pin, set by any wrong bit
    * - 0x0E HOP_WORD
      - 2:0
-     - 1
+     - 2
      - The word, counting the first taken after a DCW change as 1, in which a hop lands
 
 The error flags and the counter also clear when the sequencer enters RESET. After DONE a pin within 2

@@ -9,7 +9,7 @@ cases L1 to L14. The second lane was reviewed in the same way, with scratch runs
 sampler benches at fast and of the ``dqs45`` bench at the crossed corners, which gave cases M1 to M8. The
 logic and the sign-off's cost were reviewed in the same way, with the logic synthesised module by module
 by the flow's own synthesis and long-route lanes run beyond the locked conditions, which gave cases N1
-to N7. The last column names the run that covers each case today, or says plainly what is still
+to N7; N8 came from a later bench of the word hand-over. The last column names the run that covers each case today, or says plainly what is still
 open. Its figures are from the schematic, in the runs that the README's results name.
 
 .. list-table::
@@ -332,13 +332,11 @@ open. Its figures are from the schematic, in the runs that the README's results 
      - medium
      - Move the copy and the alignment at the word where the new code lands, with the latency measured on
        transistors, and give the plant that latency.
-     - ``make hop-latency`` (``doc/studies.rst``) finds every hop in word 1 after the change, at bits 10
-       to 14. The logic moves the alignment at the word that HOP_WORD (1 after reset) names and leaves
-       that word and the next unchecked. The plant lands a new code at word 1, bit 13, and the twelve
-       ``rail_hop`` cases land it in words 1 to 3 at bits 0, 5, 10 and 15 with HOP_WORD set to match.
-       Own row ``logic_hop_errors`` (no bit error counted), met in the sign-off run of ae10a89. Open: at
-       slow a hop down from code 60 also moves the deserialiser's word across the logic's capturing edge,
-       so the logic misses 8 bits there (``hop_word_capture_slow`` in ``signoff/pending``).
+     - ``make hop-latency`` on 0aff734 (``doc/studies.rst``) finds every hop in word 2 after the change,
+       at bits 0 to 3, and every word taken once. The logic moves the alignment at the word that
+       HOP_WORD (2 after reset) names and leaves that word and the next unchecked. The plant lands a new
+       code at word 2, bit 1, and the twelve ``rail_hop`` cases land it in words 1 to 3 at bits 0, 5, 10
+       and 15 with HOP_WORD set to match. Own row ``logic_hop_errors`` (no bit error counted).
    * - N4
      - ``lane_cpu`` limited the lane bench by CPU seconds. With the same circuits and benches the
        ``lane_long`` bench at tt took 15.0 CPU minutes on one machine (efdd737) and 7.7 on another
@@ -380,3 +378,8 @@ open. Its figures are from the schematic, in the runs that the README's results 
      - The sign-off run of c7ed98c is behind the README's results, the datasheet's generated tables
        and this table. The plant now puts the aggressor a quarter UI after the victim, as the lanes do,
        and ``tests/test_model_plant.py`` holds it to that.
+   * - N8
+     - Words and DCW crossed from the pin's delayed DQS0 to ``ck160`` at instants that moved with DCW.
+     - high
+     - Divider on DQS90; code register gated to once a word.
+     - ``word_timing`` rows at every corner; flow port delays from them.

@@ -544,6 +544,36 @@ Stray figures from measures
   ``meas`` inside ``.control`` prints ``name = value`` lines, which would be read as figures. Every measure
   writes to ``/dev/null`` and the figures are printed once with ``echo``.
 
+Word hand-over moved with DCW
+  Each pin's word register runs on its delayed DQS0, and ``ck160`` came from the undelayed DQS0, so the
+  word change moved one for one with DCW against the logic's capturing edge: 2.62 to 3.37 ns after the
+  ``ck160`` edge at the divider over DCW 0 to 63 at slow. Taken at the divider's edge, the words of pins
+  above about DCW 43 arrived half a word late. The logic's clock tree delayed its flops by 0.80 to
+  0.93 ns at slow (OpenSTA on the routed logic of ae10a89 at the slow Liberty, without the derate), so
+  at the flops the same change lay 1.69 to 2.57 ns after the edge, inside the word. The
+  ``word_timing`` bench, which steps DCW from 0 to 63 on one receive slice with a real divider and CCW
+  register, found the faults that were real. The code register took DCW on every DQS0 fall, and at slow
+  some of those falls met the logic's DCW launch. After the step to DCW 63 at slow the pin's DQS90 edge
+  took the shared parity 112 ps from its change, and the deserialiser stopped. At tt the code captures
+  spread from 1.92 to 4.50 ns after an edge, which no single SDC window holds. The divider now runs on
+  DQS90, and the code register takes DCW once a word, on a NOR of its clock and a copy of the
+  deserialiser's word load. The words change 1.75 to 2.98 ns after the edge, the parity sample lies
+  at least 272 ps from a change, and the code is taken 2.43 to 3.53 ns after the edge, at every corner
+  (``word_timing`` on the circuit of 0aff734). Rejected on the way: flipping the parity with the divider
+  on DQS0 put the words on the register edge at slow; the divider on DQS180 broke the CCW capture at
+  tt; a NAND gate after the clock inverter put the code change later in the edges' flight and raised
+  the code-switch displacement from about one step to 2.2 to 2.7 steps, where the NOR gives 0.84 to
+  0.95. The logic bench's plant with the tree delay finds the former word timing on time up to about
+  DCW 49 at slow, and the two slow cases trained at DCW 14 to 49 and tracked to DCW 46 on it without
+  error.
+
+Deserialiser bench lead too short for the divider on DQS90
+  The bench drove the divider from a shared clock 600 ps ahead of the pin's, which stood for no real
+  code: the pin's delay line alone is 0.80 to 1.32 ns at tt. With the divider on DQS90 that lead put the
+  parity sample 36 ps from a change at tt, and at slow the deserialiser stopped. The bench now leads by
+  1 ns, near code 32 at tt, and its worst retime slack is 239 ps at slow; the ``word_timing`` bench
+  times the parity on the real lines at both ends of the code range.
+
 Lane
 ----
 

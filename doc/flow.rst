@@ -158,7 +158,7 @@ delay of the built tree to every register that launches or captures them.
      - ``word_change_earliest`` and ``word_change_latest``
    * - ``dcw``, after the rising edge
      - output, min
-     - -0.425 ns
+     - -0.525 ns
      - ``code_capture_latest`` - 3.125 ns + 0.05 ns hold, negated
    * - ``dcw``, after the rising edge
      - output, max
@@ -181,16 +181,16 @@ carries the same delays from both edges. Either capture thus has 3.125 - 3.05 = 
 insertion delay at its flop for the path from the port and the flop's setup, and 1.6 ns less that
 insertion delay for its hold.
 
-The code register takes DCW between 2.25 ns (``code_capture_earliest``) and 3.5 ns
+The code register takes DCW between 2.25 ns (``code_capture_earliest``) and 3.6 ns
 (``code_capture_latest``) after a ck160 edge at least 1.5625 ns before the capture. A code launched
-on a rising edge is taken by the capture 2.25 to 3.5 ns after that edge, and the capture before it,
-which belongs to the falling edge before, can come up to 3.5 - 3.125 = 0.375 ns after the launching
-edge. The register's setup of 0.15 ns and hold of 0.05 ns are constants of the script (its DCW
-decoder and flop at slow), because the bench gives only the capture instant. DCW must therefore not
-change before 0.425 ns and must be settled by 2.1 ns after the launching edge at the port. OpenSTA
-requires an output by the next capture edge less its max delay and after the launching edge less its
-min delay, so the window is written as a max delay of 6.25 - 2.1 = 4.15 ns and a min delay of
--0.425 ns. Both signs were checked on a one-flop example in OpenSTA before they were used.
+on a rising edge is taken by the capture 2.25 to 3.6 ns after that edge, and the capture before it,
+which belongs to the falling edge before, can come up to 3.6 - 3.125 = 0.475 ns after the launching
+edge. The register's setup of 0.15 ns and hold of 0.05 ns are allowances of the script for its DCW
+decoder and flop, not measured figures, because the bench gives only the capture instant. DCW must
+therefore not change before 0.525 ns and must be settled by 2.1 ns after the launching edge at the
+port. OpenSTA requires an output by the next capture edge less its max delay and after the launching
+edge less its min delay, so the window is written as a max delay of 6.25 - 2.1 = 4.15 ns and a min
+delay of -0.525 ns.
 
 The host port and the other outputs keep budgets of 20% of the period (1.25 ns) at most and 0 at
 least, counted from the mean clock arrival at the registers with ``at_mean_arrival`` of signoff's
@@ -215,10 +215,11 @@ one period by ``set_max_delay -ignore_clock_latency``, and their removal and hol
 Results
 -------
 
-The figures below come from a run of the script on the work tree with the constraints above, which
-is not yet a commit. It ran on the logic of ae10a89 (7,478 cells after synthesis) with
-``SIGNOFF_DIR`` outside the repository, on two cores of an 8-core machine, from the RTL to the
-final reports and the GDS, and ``flow/reports.py`` read every figure. The last column gives the
+The figures below come from a run of the script on commit 0d58838 with ``SIGNOFF_DIR`` outside the
+repository, on two cores of an 8-core machine beside six lane runs, from the RTL to the final reports
+and the GDS, and ``flow/reports.py`` read every figure. A run on 0aff734, the logic of ae10a89 with
+these constraints, gave 9,286 routed cells, setup +0.361 and +0.344 ns and hold +0.232 and +0.093 ns at
+slow and fast, and a run of it with a DCW minimum delay of -0.425 ns gave the same. The last column gives the
 ``flow`` bench of the sign-off run of ae10a89, whose budgets counted every word and output from the
 mean clock arrival with 0 to 1.25 ns.
 
@@ -226,122 +227,114 @@ mean clock arrival with 0 to 1.25 ns.
    :header-rows: 1
 
    * - Figure
-     - Work tree
+     - 0d58838
      - ae10a89
      - Where it was read
    * - Cells after synthesis
-     - 7,478, 156,771 um\ :sup:`2`
+     - 7,455, 156,760 um\ :sup:`2`
      - 7,478, 156,771 um\ :sup:`2`
      - ``synth_stat.txt``
    * - Cells of the routed design, fill left out
-     - 9,286, 185,960 um\ :sup:`2`
+     - 9,269, 185,381 um\ :sup:`2`
      - 9,443, 188,269 um\ :sup:`2`
      - ``6_report.log``
    * - Worst setup slack, slow and fast
-     - +0.361 ns and +0.344 ns
+     - +0.338 ns and +0.379 ns
      - +0.663 ns and +1.372 ns
      - ``6_setup_slow.rpt``, ``6_setup_fast.rpt``
    * - Worst hold slack, slow and fast
-     - +0.232 ns and +0.093 ns
+     - +0.240 ns and +0.097 ns
      - +0.230 ns and +0.095 ns
      - ``6_hold_slow.rpt``, ``6_hold_fast.rpt``
    * - Detailed-route violations
-     - 0 (1,736, 150, 96, 1 and 0 after the five passes)
+     - 0 (1,648, 137, 83 and 0 after the four passes)
      - 0 (1,775, 115, 75 and 0 after the four passes)
      - ``5_2_route.log``
    * - CPU and wall time
-     - 689 CPU s, 421 s
+     - 346 CPU s, 244 s
      - 693 CPU s, 442 s
      - ``/usr/bin/time`` around ``make``
 
-The worst setup path at slow now runs from a DCW register to its port (``dcw[3]``, 1.739 ns
-against 2.1 ns), and at fast from a word port to its rising-edge flop (``q[11]``). OpenSTA on the
-final database, with the final SDC, the extracted parasitics and the derate, gives the worst slack
-of each group of paths in ns:
+The routed design holds 25 hold buffers (``hold*`` instances of ``6_final.v``) and 174 fewer cells
+than that of ae10a89, whose word ports asked for hold from 0 after the mean clock arrival, against
+the built tree.
+
+Clock tree
+~~~~~~~~~~
+
+OpenSTA (``sta`` 3.1) on the final netlist, SDC and SPEF of the run above, one of the kit's Liberty
+corners at a time with the SDC's derate and driving cells and propagated clocks, gives the tree's
+insertion delay at the flops and the worst slack of the pins' ports, in ns:
 
 .. list-table::
    :header-rows: 1
 
-   * - Paths
-     - Setup, slow
-     - Setup, fast
-     - Hold, slow
-     - Hold, fast
-   * - ``q``, ``e`` to the falling-edge flops
-     - +0.801
-     - +0.406
-     - +0.543
-     - +1.134
-   * - ``q``, ``e`` to the rising-edge flops
-     - +0.656
-     - +0.344
-     - +0.620
-     - +1.167
-   * - registers to ``dcw``
-     - +0.361
-     - +1.357
-     - +1.018
-     - +0.195
-   * - register to register
-     - +0.672
-     - +2.825
-     - +0.232
-     - +0.093
+   * - Liberty
+     - Insertion delay
+     - ``q``, ``e`` setup
+     - ``q``, ``e`` hold
+     - ``dcw`` setup
+     - ``dcw`` hold
+   * - typical, 1.20 V, 25 C
+     - 0.58 to 0.80
+     - +0.513
+     - +0.891
+     - +0.961
+     - +0.409
+   * - slow, 1.08 V, 125 C
+     - 0.89 to 1.22
+     - +0.718
+     - +0.525
+     - +0.338
+     - +0.925
+   * - fast, 1.32 V, -40 C
+     - 0.41 to 0.56
+     - +0.390
+     - +1.103
+     - +1.321
+     - +0.122
 
-The routed design holds 26 hold buffers, 24 from the repair after the tree and 2 from the repair
-after global routing, and none of them lies on a ``q``, ``e`` or ``dcw`` path. A run of the former
-script on the same logic, with the same figures as the sign-off run of ae10a89, held 192, of which
-160 sat one on each word port, because a minimum of 0 from the mean clock arrival asked the words
-for hold against the built tree. The routed design has 157 fewer cells, because it needs 166 fewer
-hold buffers.
+The logic bench's plant takes the insertion delay as 0.3 to 1.3 ns at every corner, wider than these.
 
-In STA of the routed design at one Liberty corner at a time, without the derate and without the
-clock port's driving cell, the tree's insertion delay at the registers is 0.52 to 0.68 ns at
-typical, 0.79 to 1.02 ns at slow and 0.37 to 0.48 ns at fast. DCW changes 0.88 to 0.98 ns,
-1.37 to 1.51 ns and 0.62 to 0.67 ns after the edge at the port, inside its window of 0.425 to
-2.1 ns.
-
-CPU and wall time of the main steps, from the step logs:
+CPU and wall time of the main steps of the run of 0d58838, from the step logs:
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - CPU s, work tree
-     - Wall s, work tree
+     - CPU s
+     - Wall s
      - CPU s, ae10a89
    * - synthesis (Yosys, ABC)
-     - 14
-     - 14
+     - 6
+     - 6
      - 9
    * - timing-driven global placement
-     - 43
-     - 31
+     - 23
+     - 18
      - 51
    * - clock tree and its repair
-     - 26
-     - 19
+     - 10
+     - 9
      - 22
    * - global routing, its repair and antenna repair
-     - 110
-     - 60
+     - 52
+     - 34
      - 116
    * - detailed routing
-     - 397
-     - 209
+     - 198
+     - 122
      - 400
    * - final report with extraction
-     - 19
-     - 16
+     - 9
+     - 8
      - 16
 
-In the work-tree run the repair after the tree found 23 endpoints below the 0.2 ns margin at slow,
-resized one cell and stopped after 2 iterations at +0.146 ns, with ``dcw[64]`` the worst of 14
-endpoints still below the margin. On global-route parasitics 78 endpoints started below the margin
-at -0.287 ns, and the bounded repair stopped after 43 iterations at +0.115 ns, with 14 buffers
-inserted and 26 cells resized. The routed design then closes with 0.361 ns to spare at slow. In the
-sign-off run of ae10a89 the repair after the tree left +0.268 ns, and the bounded repair after
-global routing went from -0.364 ns to +0.029 ns in 22 iterations.
+The repair after the tree found 12 endpoints below the 0.2 ns setup margin at slow. On global-route
+parasitics 68 endpoints started below the margin, and the bounded repair ran within its 300
+iterations. The routed design then closes with 0.338 ns to spare at slow. In the sign-off run of
+ae10a89 the repair after the tree left +0.268 ns, and the bounded repair after global routing went
+from -0.364 ns to +0.029 ns in 22 iterations.
 
 A scratch run of the same script with no setup margin (``SETUP_SLACK_MARGIN = 0``) on commit 6d923bf,
 the logic of 19,940 cells, left -0.128 ns on global-route parasitics after its repair, and the routed
@@ -351,8 +344,8 @@ other simulations, took 1,726 CPU s for the same figures as its sign-off run, so
 about 40 % with the load on the machine.
 
 Runs of the script, each on two cores (placement by wire length alone and no repair after global
-routing before c7ed98c). The first two uncommitted runs were ``signoff sim`` runs of the working
-tree while the logic was being shared, and the last is the work-tree run above:
+routing before c7ed98c). The two uncommitted runs were ``signoff sim`` runs of the working tree
+while the logic was being shared:
 
 .. list-table::
    :header-rows: 1
@@ -416,12 +409,17 @@ tree while the logic was being shared, and the last is the work-tree run above:
      - +0.663 ns
      - 0
      - 693
-   * - uncommitted
+   * - 0aff734
      - the logic of ae10a89, with the word and DCW ports timed from the clock port against the
        ``word_timing`` rows
      - +0.361 ns, from a DCW register to its port
      - 0
-     - 689
+     - 350
+   * - 0d58838
+     - HOP_WORD resetting to 2, 7,455 cells
+     - +0.338 ns, from a DCW register to its port
+     - 0
+     - 346
 
 What stands open
 ----------------

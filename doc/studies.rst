@@ -442,12 +442,11 @@ After training, a pin whose DCW comes within two codes of a rail hops one UI of 
 one bit is sampled twice or not at all. The logic moves the pin's alignment by one bit at the word that
 its register HOP_WORD names and leaves that word and the next unchecked (Slice logic, section Tracking and
 hops). ``make hop-latency`` measures where the hop lands on transistors, at tt, slow and fast, with one
-hop up from code 3 and one down from code 60 at each corner. The runs were made before the logic took
-its present form, with the word convention that it now uses.
+hop up from code 3 and one down from code 60 at each corner.
 
 Each of its six benches (``hop_up_tt`` to ``hop_down_fast`` in ``studies/lane.toml``) runs the
 long-route lane at its own corner with DCW driven by six of the kit's ``sg13g2_dfrbpq_1`` flops on the
-lane's ``ck160`` (``LANE_DCW_STEP``). Their D inputs change at 26.95 ns, at least 2.59 ns from either
+lane's ``ck160`` (``LANE_DCW_STEP``). Their D inputs change at 26.95 ns, at least 2.20 ns from either
 neighbouring rising edge, and the next rising edge moves DCW by one UI of codes. That UI is 48 codes
 at tt, 37 at slow and 58 at fast, from each corner's code table in the model parameters of the logic
 bench, as the bench's ``ui_in_codes`` computes it. CCW is the logic's 32, 7 and 55. Each bench sets the
@@ -464,10 +463,9 @@ clock that sampled it, finds where the sampling instants move by one UI, and che
 bit against the sent PRBS7 in order. Where an instant lies near half a UI from both codes' places, the
 data decide which bit it took.
 
-The runs below are of commit be3d782, made by ``make hop-latency`` on the schematic with the extracted
-DQS45 leaf. Every hop of both directions was measured at every corner. In those runs the flops' D
-inputs took the first code from the start of the supply ramp. They now rise to it once the supply has
-ramped, 2.2 ns before the flops leave reset, and the study has not been run again since.
+The runs below are of commit 0aff734, made by ``make hop-latency`` on the schematic with the extracted
+DQS45 leaf, with the word-clock divider on DQS90 and the code register taking DCW once a word. Every
+hop of both directions was measured at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -485,8 +483,8 @@ ramped, 2.2 ns before the flops leave reset, and the study has not been run agai
      - skip
      - 3 to 51
      - -0.03
+     - 2
      - 1
-     - 13
      - DQS90
      - no
      - no
@@ -494,17 +492,17 @@ ramped, 2.2 ns before the flops leave reset, and the study has not been run agai
      - repeat
      - 60 to 12
      - 0.15
-     - 1
-     - 13
-     - DQS90
+     - 2
+     - 2
+     - DQS180
      - no
      - no
    * - slow
      - skip
      - 3 to 40
      - -0.29
-     - 1
-     - 14
+     - 2
+     - 2
      - DQS180
      - no
      - no
@@ -512,64 +510,56 @@ ramped, 2.2 ns before the flops leave reset, and the study has not been run agai
      - repeat
      - 60 to 23
      - 0.25
-     - 1
-     - 10
-     - DQS180
+     - 2
+     - 3
+     - DQS270
      - no
      - no
    * - fast
      - skip
      - 3 to 61
      - -0.15
-     - 1
-     - 12
+     - 2
+     - 0
      - DQS0
      - yes
-     - no
+     - yes
    * - fast
      - repeat
      - 60 to 2
      - -0.17
+     - 2
      - 1
-     - 13
      - DQS90
      - no
      - no
 
-Every hop lands in word 1, at bit 10 to 14 and not on the word boundary. Only the up hop at fast lands
-on a four-UI group boundary, so a new code reaches the samplers one at a time as the lines settle, not a
-strobe group at once. HOP_WORD therefore resets to 1, and the logic bench's plant applies a new code to
-the samplers from bit 13 of word 1, as at tt. Its ``rail_hop`` cases also land the code in words 1 to 3
-at bits 0, 5, 10 and 15, one in each strobe group and at each place in a group. Apart from the hop, every
-captured bit followed the sent bits, 42 to 46 bits before it and 50 to 54 from it. After the hop the sampling instants lay within 7.1 ps of one UI from
-their places before it, so the model's UI in codes holds on transistors to within a step.
+Every hop lands in word 2, at bits 0 to 3. The code register now takes DCW on the one falling edge of
+its word, 2.31 to 3.21 ns after the hop edge, where it took the next falling edge, 0.48 to 1.74 ns
+after it, before, so the code reaches the samplers one word later. Only the up hop at fast lands on a four-UI group boundary and on
+the word boundary, at bit 0. HOP_WORD therefore resets to 2, and the logic bench's plant applies a new
+code to the samplers from bit 1 of word 2, as the up hop at tt. Its ``rail_hop`` cases also land the
+code in words 1 to 3 at bits 0, 5, 10 and 15, one in each strobe group and at each place in a group.
+Apart from the hop, every captured bit followed the sent bits, 48 to 51 bits before it and 45 to 48
+from it. After the hop the sampling instants lay within 7.1 ps of one UI from their places before it,
+so the model's UI in codes holds on transistors to within a step.
 
 The new code does not move the sampling instants at one edge. Edges in flight in the five lines land
-between the two codes' delays, so the instants move over two or three samples, and over six at slow
-down (-0.07, -0.24, -0.47, -0.74, -0.90 and -1.01 UI). Three hops have a sample within 0.03 UI of half
-a UI from both places, DQS90 at tt down (-0.51 UI) and at slow up (+0.48 UI) and DQS180 at slow down
-(-0.47 UI). Such a sample decides on the bit crossing, so there the landing bit can move by one with
-noise or mismatch.
+between the two codes' delays, so the instants move over one to four samples, most at slow down
+(-0.22, -0.43, -0.70 and -0.88 UI). The DQS90 sample at tt down lies 0.48 UI from its place, near half
+a UI from both places, so there the landing bit can move by one with noise or mismatch.
 
-The deserialiser's word change follows the pin's delayed DQS0, so it moves against ``ck160`` with DCW.
-At slow on code 40 the last q output crossed half the supply 26 ps before a capturing edge, and on code
-60 the next word came 108 ps after one. The down hop at slow moved the word change earlier across the
-falling edge of word 1, so the logic missed one deserialiser word there. It sees 8 bits skipped at bit 0
-of word 1 and the repeated bit at bit 10, 7 bits ahead in all, which the logic's one-bit move does not
-follow. This stays open in ``signoff/pending``. At tt and fast the logic took every word once, with at
-least 283 ps between the last q crossing and the capturing edge. These margins are taken
-at the divider's ``ck160`` output, so the insertion delay of the logic's clock tree adds to the first
-and takes from the second.
+The logic took every word once at every corner. ``measure.hop`` takes the words at the divider's
+``ck160`` edges, and the last q crossing came at least 207.5 ps before a capturing edge (slow, down)
+and the first at least 1.74 ns after the edge before (fast, down). The insertion delay of the logic's
+clock tree adds to the first and takes from the second (Slice logic flow, Clock tree).
 
 The kit's flops moved DCW 169 to 369 ps after the rising edge, with no glitch on any DCW bit. The code
-register took the new code on the next falling edge of the pin's DQS0, 0.48 to 1.74 ns after the hop
-edge, with no glitch on its outputs. On code 60 that edge lies close to the DCW change. At tt the
-falling edge before it came 58 ps before the first DCW bit moved, and at slow the edge that took the
-code came 117 ps after the last bit settled. In that slow run the register's outputs moved over 190 ps,
-against 73 ps in the up hop at slow, so the lines saw a mixed code for that time. The cause of the
-spread is not isolated. No sampling clock showed a runt pulse in the waves of these runs, and the
-narrowest pulse was 423 ps (DQS90 at fast down).
+register took the new code 2.13 to 2.85 ns after the first DCW bit moved, and the DQS0 fall before
+it, whether or not the register took that edge, came 251 ps (slow, down) to 981 ps before the first
+DCW bit moved. Its outputs moved over 0 to 205 ps, most in the down hop at slow, so the lines saw a
+mixed code for that time.
 
-Each run carried 144 bits on 2,472 transistors, the lane's 2,280 with the six flops, at 6,038 to 6,831
-timepoints, and took 614 to 711 CPU s on one ngspice thread. The whole target took 66.9 CPU minutes and
-13.2 minutes of wall time on a machine with 8 cores, six runs at once.
+Each run carried 144 bits on 2,476 transistors, the lane's with the six flops, at 6,032 to 6,829 timepoints, and took 347 to 392 CPU s on one ngspice thread. The
+whole target, six runs at once on a machine with 8 cores beside two other lanes and the flow, took
+36.7 CPU minutes.

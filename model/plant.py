@@ -29,7 +29,7 @@ FLOP_HOLD_S = 0.1e-9
 CAPTURE_S = 3.125e-9
 
 # Insertion delay of the logic's clock tree from its ck160 port to the flops
-# OpenSTA on the routed logic gives 0.40 to 1.20 ns over the kit's fast, typical and slow Liberty
+# OpenSTA on the routed logic gives 0.41 to 1.22 ns over the kit's fast, typical and slow Liberty
 # (Slice logic flow, Clock tree). The plant takes the wider 0.3 to 1.3 ns at every corner, so a word
 # counts as on time or late only if it is so at every tree delay in that range.
 TREE_MIN_S = 0.3e-9

@@ -19,7 +19,7 @@ lane runs on the codes that the logic found.
  1010   -> ser4 -> dq_driver x2 -> pads == DQS_t/c ==> pads |   sampler (DQS45, edge) --+      at 320 MHz
                  aggressor (testbench) == NEXT == DQ         vref_ladder -+
  strobe_rx -> iq_divider -> dqs45 (ccw_reg) -> 5 x dcdl (code_reg) -> sampler clocks
-                             +-> clkdiv -> 160 MHz clock and word parity
+                             +-> clkdiv (on DQS90) -> 160 MHz clock and word parity
  slice_logic (rtl/, 16 pins): replica lock, skew filter, 8:16, PRBS7, sequencer, registers -> data[255:0]
 ```
 
@@ -55,13 +55,23 @@ specification, the flow's included, is met.
 | Timing margin at 1e-12 (stretch), at 2 mV rms noise and 2 ps rms jitter | at least 0.25 UI | 0.277 UI | slow, model estimate |
 | Untrimmed sampler offset (stretch) | at most 30 mV | 18.9 mV over 30 samples | tt |
 | Logic training, beyond-reach cases, reset | 0 failures, at least 1 case | 0 failures, 2 cases missed 0, 0 unknowns | logic bench |
-| Flow slack, slow and fast, 5% derate | no negative slack | setup +0.663 and +1.372 ns, hold +0.230 and +0.095 ns | routed logic, `flow` bench |
-| Flow detailed-route violations | 0 | 0, on 9,443 routed cells | routed logic, `flow` bench |
+| Flow slack, slow and fast, 5% derate | no negative slack | setup +0.338 and +0.379 ns, hold +0.240 and +0.097 ns | routed logic, flow run of 0d58838 |
+| Flow detailed-route violations | 0 | 0, on 9,269 routed cells | routed logic, flow run of 0d58838 |
 
-The own rows hold the repairs of the reviews, all from the same run. The sampler trips at most 0.78 mV
+The lanes of 0d58838, with the word-clock divider on DQS90 and the code register taking DCW once a word
+(`signoff sim signoff/lane.toml lane_long lane_short` at tt, slow and fast, outside CI), carried 0 errors
+in 128 to 136 compared bits on both routes at every corner, with the words read at both `ck160` edges
+at the divider 563 ps or more before the capturing edge (slow) and 1.93 ns or more after the edge
+before (fast). The long-route eye at slow was 310.7 mV and 0.884 UI, the sampling point lay within
+6.9 ps of the eye centre on the long route and 7.9 ps on the short, the pin took 3.10 pJ/bit at tt, and
+the model's eye width was within 4.9 % of the lane's.
+
+The own rows hold the repairs of the reviews, from the sign-off run of ae10a89 where no other run is
+named. The sampler trips at most 0.78 mV
 off VREF, its trip levels after a high and a low decision differ by at most 0.31 mV, and one decision
 kicks the pad by at most 2.5 mV and VREF, counted for five samplers, by at most 1.9 mV (all at fast).
-The deserialiser bench reads no wrong word at any corner, and its worst retime slack is 230 ps at slow.
+The deserialiser bench reads no wrong word at any corner, and its worst retime slack is 239 ps at slow
+(the `deser` bench on the circuit of 0aff734).
 The DQS45 fine step, from the line table built from bit weights, is at most 3.5 ps (slow), and the lock
 ends inside the code range at CCW 6, 33 and 55, all on the extracted leaf. The delay line's sigma at
 code 32 is 4.7 ps over 16 samples, and the sampler's aperture-delay sigma is 0.9 ps over 30. The strobe
@@ -69,7 +79,7 @@ receiver's duty and I-to-Q errors are under 1.3 ps at every corner through the l
 DQS45 error at the sampler clock pins is at most 4.0 ps (short route, slow), VREF moves by at most
 1.77 mV over the compared bits (long route, fast), and the lanes' measured DQS45 instants lie within
 4.9 ps of the model's predictions (short route, slow). Open, and listed in `signoff/pending`: the
-code-change displacement (1.09 steps at fast), the sampler's resolve time (453 ps at slow) and the
+code-change displacement (0.95 steps at slow, `dcdl_switch` on the circuit of 0aff734), the sampler's resolve time (453 ps at slow) and the
 strobe mismatch rows (77 ps).
 
 The logic's own rows come from the same run. The logic is 7,478 cells after the flow's synthesis, against
@@ -93,7 +103,7 @@ written by `make datasheet-doc` from the sign-off run of ae10a89 and from the we
 `make datasheet` ran outside CI on the same commit. The weak-code lanes compared 128 to 136 bits on each
 route at every corner with no error, the long-route eye at slow was 264.4 mV and 0.871 UI, and the
 energy was 3.05 pJ/bit at tt and 3.92 at fast (the specification's limit of 3.6 is at the typical
-corner). The logic's routed area is 188,269 um2 on 9,443 cells, from the `flow` bench. The model's
+corner). The logic's routed area is 185,381 um2 on 9,269 cells, from the flow run of 0d58838. The model's
 bathtub at slow is in [doc/bathtub_long_slow.png](doc/bathtub_long_slow.png) and a training trace of the
 logic bench in [doc/training_trace.png](doc/training_trace.png), both drawn by `make plots` from the run
 of ae10a89.
@@ -168,7 +178,11 @@ cores with one thread a run stands for their CPU.
 | layout, tests, `signoff/dqs45.toml`, signoff's own work | | about 2 |
 
 The row `dqs45_error_mismatch_slow` came after that run. It adds 16 runs of the `dqs45` bench at slow,
-each with four search runs, and no sign-off run has timed it yet.
+each with four search runs, and no sign-off run has timed it yet. The `word_timing` bench came after it
+too: its three runs of the circuit of 0aff734 took 2.1 minutes of wall, counted as `measure.run_cost`
+counts deck benches (1,297 to 1,703 timepoints on one receive slice with its divider and CCW register).
+The logic bench's two slow cases took 28 s of its run, and the flow of 0aff734 took 350 CPU s against
+693, so the plan stays under 200 CPU minutes.
 
 In that run the `lane_long` bench took 13.4 CPU minutes at tt, 2.83 of them block runs, and the lane
 4.02 CPU seconds a bit at 43.5 timepoints a bit on 2,280 PSP transistors at a 10 ps maximum step, against
@@ -254,7 +268,7 @@ the run starts with `uic` at a 10 ps maximum step, with VREF started at its sett
 ladder's fast-settle path holds VREF through reset and the logic's first cycle, while the supplies and
 the samplers' first decisions kick it. The transmit clocks, data and aggressor are B sources behind
 their source resistors, because every corner of a pulse or pwl source is a breakpoint that cuts the
-step. The first 28 bits are start-up, which leaves at least 128 compared bits. `measure/lane.py` reads the deserialiser's words at the 320 MHz word clock, finds the
+step. The first 28 bits are start-up, which leaves at least 128 compared bits. `measure/lane.py` reads the deserialiser's words at both edges of `ck160`, as the logic takes them, finds the
 latency, and counts errors over every compared bit. It folds the eye at the sampler input on each data
 clock pin's crossing plus the sampler's aperture delay, which is where the sampler decides, and takes
 energy per bit from the supply currents with the strobe path shared by 16 pins. It also prints the DQS45
@@ -273,16 +287,21 @@ registers, states and failure causes. Work that is the same for every pin is don
 datapath visits the pins in turn with their state in a rotating register file, one generator gives
 every pin's expected PRBS7 word, and one bit counter serves the pin that a register selects. Each pin
 keeps its capture, its vote sum between visits, its DCW and an alignment delay of 0 to 7 bits, so that
-its registered `data` word holds the median pin's UIs. The logic is 7,478 cells after the flow's
-synthesis and 9,443 routed, and training took up to 1,227 cycles in the logic bench of the sign-off run
-of ae10a89 (RTL in Icarus on the model). Its bench (`python3 -m logic.bench`) is cocotb on Icarus around
+its registered `data` word holds the median pin's UIs. The logic is 7,455 cells after the flow's
+synthesis and 9,269 routed (flow run of 0d58838), and training took up to 1,739 cycles in the logic
+bench on 0d58838 (RTL in Icarus on the model). Its bench (`python3 -m logic.bench`) is cocotb on Icarus around
 the model's plant, with the model parameters of `tests/cases/model_*.json` (made by `make model-cases`)
 and the kit's Verilog models of the mux cells that the logic instantiates. It trains 16 pins from every
 divider start state, checks each pin's data word against the median pin's and the PRBS7 after DONE,
 checks reach at 2.4 and 4.6 UI and two pins at the two ends of the alignment delay, drift, twelve rail
 hops with the new code landing in words 1 to 3 at four bits of the word, the dead band at lock, an idle
 burst, a stopped strobe, injected errors, the replay of the lane's words, and a reset test that fails
-on any unknown output.
+on any unknown output. The plant hands each pin's word over by the corner's `word_timing` figures at the
+pin's code and the logic's clock-tree delay, taken as 0.3 to 1.3 ns; a word that is not on time at every
+delay in that range is taken late or mixed. Two cases run at slow on it: 16 pins spread over 2.25 UI
+reached DONE in 1,675 cycles at DCW 13 to 49, and 16 pins trained at DCW 34 to 37 tracked the strobe
+100 ps earlier over 20 us to DCW 43 to 46 with the sampling point within 19.5 ps of the eye centre and
+no error flag (logic bench on 0d58838).
 
 The model is in `model/`. `model/pda.py` takes the worst-case eye by peak-distortion analysis of the
 rising and falling edge responses and the aggressor's crosstalk. `model/eye.py` adds the sampling-centre
@@ -291,7 +310,7 @@ is named as one. The timing margin at 1e-12 is an estimate at 2 mV rms noise and
 `model/plant.py` serves the logic bench cycle by cycle: it superposes the edge responses for the bits sent
 and decides every sampler, edge and data alike, at its clock pin crossing plus its aperture delay. A new
 DCW reaches its samplers at the word and bit where the transistor study of `make hop-latency` found it,
-word 1 and bit 13 at tt.
+word 2 and bit 1 at tt.
 
 ## Known limits
 
@@ -317,11 +336,13 @@ unless another run is named.
 - An edge in flight when DCW changes lands about one step from both codes' delays, against half a step.
 - The VREF capacitor is twice its former size, and the lane's VREF drift over the compared bits is
   1.77 mV at fast, against 2 mV.
-- At slow a hop down from code 60 also moves the deserialiser's word change across the logic's
-  capturing edge, so the logic misses an 8-bit word that its one-bit move does not follow
-  (`make hop-latency` on be3d782, [doc/studies.rst](doc/studies.rst)). At tt and fast every hop was
-  followed. The word in which a hop lands is left unchecked with the next one, and its `data` word is
-  one bit off on one side of the landing bit.
+- The word in which a DCW hop lands is left unchecked with the next one, and its `data` word is one
+  bit off on one side of the landing bit. Every hop of `make hop-latency` on 0aff734 landed in word 2
+  and was followed at tt, slow and fast ([doc/studies.rst](doc/studies.rst)).
+- The CCW register takes CCW 1.25 to 1.40 ns and 2.81 to 2.96 ns after a `ck160` edge (`word_timing`
+  on the circuit of 0aff734), while the logic's CCW port keeps the general budget of 0 to 1.25 ns from
+  the mean clock arrival, so CCW is not yet timed against those captures; it stays open in
+  `signoff/pending`.
 - The reach is 3 bits from the median pin, narrower than the 4 of the plan, because the alignment
   shift spans 8 positions: skews up to 2.4 UI pass and 4.6 UI fail in the logic bench.
 - ngspice 45 in batch mode exits with status 0 after `quit 1`. A deck that stops on a failed measure

@@ -462,8 +462,13 @@ difference between the model's eye width and the lane's, as a fraction of the la
    :start-after: .. part model
    :end-before: .. end model
 
+The strong code's timing margin at 1e-12 in this table comes from the model of ae10a89's run, before the
+model carried the strobe path's measured phase spacing. The model bench of 35f91f0 gives 0.236 UI at
+slow (0.292 at tt and 0.322 at fast), under the specification's stretch row of 0.25 UI, an estimate at
+2 mV rms noise and 2 ps rms jitter.
+
 The delay-line figures are those of one line over its 64 codes. Return loss is taken with the pad
-against 50 ohm up to 1.28 GHz at both output levels.
+against a 50 ohm port returned to VDDQ/2, with the driver held high and held low, up to 1.28 GHz.
 
 .. include:: datasheet_results.rst
    :start-after: .. part blocks

@@ -32,8 +32,9 @@ that `.ci/run` made in a fresh clone of commit ae10a89, with the lanes on the co
 on each corner's model. The worst figure over the corners is given, with its corner, and the model's
 figures are estimates from the model. That run ended SIGNOFF PASS on the DQS45 configuration and SIGNOFF
 OPEN on the lane, with 60 of 64 items met and the four open items those of `signoff/pending` (the
-code-change displacement, the sampler's resolve time and the two strobe mismatch rows). Every row of the
-specification, the flow's included, is met.
+code-change displacement, the sampler's resolve time and the two strobe mismatch rows). Every binding
+row of the specification, the flow's included, is met. The stretch row of the timing margin at 1e-12 is
+not, as its row in the table below gives.
 
 | Row of the specification | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -48,11 +49,11 @@ specification, the flow's included, is met.
 | Delay-line step | at most 14 ps | 12.7 ps, 9.9 ps over 16 samples | slow, tt |
 | Delay-line range | at least 400 ps | 424 ps | fast |
 | Delay-line smallest step (monotonic) | at least 0 ps | 4.8 ps | fast |
-| DQ driver return loss, strong and weak code | at least 10 dB | 16.5 dB and 16.3 dB | fast, slow |
+| DQ driver return loss, strong and weak code, pad against a 50 ohm port returned to VDDQ/2, driver held high and held low | at least 10 dB | 16.5 dB and 16.3 dB | fast, slow |
 | Insertion loss, long and short route at 1.28 GHz | 3 and 1 dB, each +-0.15 dB | 2.998 and 1.000 dB | channel model |
 | Near-end coupling, long and short route | -25 +-1 dB | -24.997 and -24.989 dB | channel model |
 | Model eye width, long route | at least 0.55 UI | 0.849 UI | slow, model |
-| Timing margin at 1e-12 (stretch), at 2 mV rms noise and 2 ps rms jitter | at least 0.25 UI | 0.277 UI | slow, model estimate |
+| Timing margin at 1e-12 (stretch), at 2 mV rms noise and 2 ps rms jitter | at least 0.25 UI | 0.236 UI, unmet, in the model bench of 35f91f0 | slow, model estimate |
 | Untrimmed sampler offset (stretch) | at most 30 mV | 18.9 mV over 30 samples | tt |
 | Logic training, beyond-reach cases, reset | 0 failures, at least 1 case | 0 failures, 2 cases missed 0, 0 unknowns | logic bench |
 | Flow slack, slow and fast, 5% derate | no negative slack | setup +0.338 and +0.379 ns, hold +0.240 and +0.097 ns | routed logic, flow run of 0d58838 |
@@ -327,7 +328,7 @@ unless another run is named.
   a sigma each, recorded in the design failures with the receivers tried). This is the largest term of
   the sampling-centre budget, which now carries it as measured (25.4 ps of spacing sigma over eight
   seeded copies at slow, from the schematic in the model bench of bee5f9a's sign-off run, which puts the
-  model's timing margin at slow at 0.235 UI under its 0.25 UI stretch row), and lanes with the kit's mismatch put
+  model's timing margin at slow under its 0.25 UI stretch row, as the Results give), and lanes with the kit's mismatch put
   the sampling point up to 34.7 ps from the eye centre at slow (three seeds, `make lane-mismatch` on
   6d923bf).
 - The DQS45 replica locks at CCW 6 at slow against the 8 to 55 of its own row (extracted leaf, sign-off

@@ -563,7 +563,9 @@ Word hand-over moved with DCW
   on DQS0 put the words on the register edge at slow; the divider on DQS180 broke the CCW capture at
   tt; a NAND gate after the clock inverter put the code change later in the edges' flight and raised
   the code-switch displacement from about one step to 2.2 to 2.7 steps, where the NOR gives 0.84 to
-  0.95. The logic bench's plant with the tree delay finds the former word timing on time up to about
+  0.95. The NOR takes the code 136 ps later at slow than the NAND did, 3.53 ns after the edge against
+  the 3.5 ns first set on ``code_capture_latest``; the row was set to 3.6 ns before it was committed,
+  and DCW must now hold until 0.525 ns after its launching edge. The logic bench's plant with the tree delay finds the former word timing on time up to about
   DCW 49 at slow, and the two slow cases trained at DCW 14 to 49 and tracked to DCW 46 on it without
   error.
 
@@ -1083,6 +1085,22 @@ Eye plot refused the shorter lane
   ``make plots`` stopped on the slow lane of 7119302 because ``measure.plot_eye`` still needed 130
   compared bits, the former lane's floor, and the 153-bit lane compares 128 at slow. Its default is now
   the specification's 127.
+
+Corner files made without the drawn leaf
+  The three corners of ``make model-cases`` ran in parallel on a tree without ``build/layout``, and the
+  ``strobe_delay`` and ``dqs45_table`` runs stopped on the missing GDS of the DQS45 leaf, so the
+  extraction failed. The target now depends on the layout, as the sign-off does.
+
+Hand-over figures read from the deck's log
+  ``model.extract`` looked for the ``word_timing`` figures in ``run.log``, but they are printed by the
+  bench's post script, which signoff keeps in ``post.log``; every corner failed with the figures
+  missing. The extraction now reads ``post.log`` and fails without it, and a test covers a run whose
+  figures stand only in ``run.log``.
+
+Stale hand-over in a training test
+  A training test carried hand-over figures from an earlier variant of the circuit, which the plant
+  refused as outside the hand-over it models. The test now trains on the tt corner file, which carries
+  its own ``word_timing`` run.
 
 Recorded attempts
 -----------------

@@ -141,7 +141,7 @@ output drives 10 fF.
 The clock port is driven by ck160, straight from the word-clock divider in the strobe path, and the
 pins hand over their words and take their codes at instants fixed against the ck160 edge at that
 port. The ``word_timing`` bench measures those instants, and its four rows in ``signoff/lane.toml``
-hold them. The script reads the rows' limits by name, so the figures are given once, and the word
+hold them. ``flow/budgets.py`` reads the rows' limits by name, so the figures are given once, and the word
 and code delays are set with ``-clock clk`` and no reference pin. STA therefore adds the insertion
 delay of the built tree to every register that launches or captures them.
 
@@ -185,7 +185,7 @@ The code register takes DCW between 2.25 ns (``code_capture_earliest``) and 3.6 
 (``code_capture_latest``) after a ck160 edge at least 1.5625 ns before the capture. A code launched
 on a rising edge is taken by the capture 2.25 to 3.6 ns after that edge, and the capture before it,
 which belongs to the falling edge before, can come up to 3.6 - 3.125 = 0.475 ns after the launching
-edge. The register's setup of 0.15 ns and hold of 0.05 ns are allowances of the script for its DCW
+edge. The register's setup of 0.15 ns and hold of 0.05 ns are allowances of ``flow/budgets.py`` for its DCW
 decoder and flop, not measured figures, because the bench gives only the capture instant. DCW must
 therefore not change before 0.525 ns and must be settled by 2.1 ns after the launching edge at the
 port. OpenSTA requires an output by the next capture edge less its max delay and after the launching
@@ -199,9 +199,9 @@ them count from the rising edge. The word ports are kept out of the host's input
 ``dcw`` out of the other outputs' delays, because signoff's ``sdc.tcl`` refuses to replace an input
 delay that was set with a reference pin.
 
-A missing row or limit, a row in a unit other than ps, or a limit that is not a plain number stops
-the script before the flow starts. ``tclsh flow/slice_logic.tcl budgets signoff/lane.toml`` prints
-the four delays of the pins' ports without running the flow, and ``tests/test_flow_budgets.py``
+A file that is not TOML, a missing row or limit, a row in a unit other than ps, or a limit that is
+not a number stops the script before the flow starts. ``python3 -m flow.budgets signoff/lane.toml``
+prints the four delays of the pins' ports without running the flow, and ``tests/test_flow_budgets.py``
 covers the reader and each failing case.
 
 Before the tree is built the clock is ideal, with no insertion delay, so the half-cycle word paths

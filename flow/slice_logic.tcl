@@ -14,85 +14,10 @@ proc write_file {path text} {
     close $handle
 }
 
-# Read the [[spec]] rows of a sign-off TOML file
-# Only each row's name, unit, min and max are read. A row without a name, a row or key given twice
-# and a value that is not a plain number are errors, because the port budgets come from these rows.
-proc spec_rows {path} {
-    if {[catch {open $path} handle]} {
-        error "cannot read $path: $handle"
-    }
-    set lines [split [read $handle] \n]
-    close $handle
-
-    # Collect the keys of each [[spec]] table by its first line
-    set number {^[+-]?(0|[1-9](_?[0-9])*)(\.[0-9](_?[0-9])*)?([eE][+-]?[0-9](_?[0-9])*)?$}
-    set blocks {}
-    set start 0
-    set count 0
-    foreach line $lines {
-        incr count
-        if {[regexp {^\s*(\[\[?)\s*([A-Za-z0-9_.-]+)\s*\]\]?\s*(#.*)?$} $line -> open table]} {
-            set start [expr {$open eq "\[\[" && $table eq "spec" ? $count : 0}]
-            if {$start} {
-                dict set blocks $start {}
-            }
-            continue
-        }
-        if {!$start || ![regexp {^\s*(name|unit|min|max)\s*=\s*(.*?)\s*$} $line -> key value]} {
-            continue
-        }
-        if {$key in {name unit}} {
-            if {![regexp {^"([^"\\]*)"\s*(#.*)?$} $value -> value]} {
-                error "$path, line $count: $key is not a plain string"
-            }
-        } else {
-            regsub {\s*#.*$} $value {} value
-            if {![regexp $number $value]} {
-                error "$path, line $count: $key is not a number: $value"
-            }
-            scan [string map {_ {}} $value] %f value
-        }
-        if {[dict exists $blocks $start $key]} {
-            error "$path, line $count: $key is given twice in one row"
-        }
-        dict set blocks $start $key $value
-    }
-
-    # Index the rows by name
-    set rows {}
-    dict for {start row} $blocks {
-        if {![dict exists $row name]} {
-            error "$path, line $start: a row without a name"
-        }
-        set name [dict get $row name]
-        if {[dict exists $rows $name]} {
-            error "$path, line $start: row $name is given twice"
-        }
-        dict set rows $name $row
-    }
-    return $rows
-}
-
-# Look up one limit of a row in ns
-proc spec_limit {rows name side} {
-    if {![dict exists $rows $name]} {
-        error "the specification has no row $name"
-    }
-    set row [dict get $rows $name]
-    if {![dict exists $row $side]} {
-        error "row $name has no $side limit"
-    }
-    if {![dict exists $row unit] || [dict get $row unit] ne "ps"} {
-        error "row $name is not given in ps"
-    }
-    return [expr {[dict get $row $side] / 1000.0}]
-}
-
-# Run the whole flow, with the argument synth only its synthesis, or with budgets and a
-# specification only print the port budgets
+# Run the whole flow, or with the argument synth only its synthesis
 set target [expr {$argc > 0 ? [lindex $argv 0] : "all"}]
-if {$target ni {all synth budgets} || ($target eq "budgets") != ($argc == 2) || $argc > 2} {
-    log "unknown arguments '$argv', expected synth, budgets and a specification, or nothing"
+if {$target ni {all synth} || $argc > 1} {
+    log "unknown arguments '$argv', expected synth or nothing"
     exit 2
 }
 
@@ -108,44 +33,30 @@ set repair_iterations 1000
 set routed_repair_iterations 300
 set route_iterations 20
 
-# Set the code register's setup and hold on DCW
-# These are allowances for the register's DCW decoder and flop, not measured figures: the
-# word_timing bench gives only the capture instant, not the window around it.
-set code_setup 0.15
-set code_hold 0.05
-
-# Read the pins' word and code timing from the word_timing bench's rows
-set spec [expr {$target eq "budgets" ? [lindex $argv 1] : [file join [pwd] signoff lane.toml]}]
-if {[catch {
-    set rows [spec_rows $spec]
-    set word_earliest [spec_limit $rows word_change_earliest min]
-    set word_latest [spec_limit $rows word_change_latest max]
-    set capture_earliest [spec_limit $rows code_capture_earliest min]
-    set capture_latest [spec_limit $rows code_capture_latest max]
-} message]} {
-    log "no port budgets: $message"
+# Take the pins' word and DCW port delays from the word_timing rows (flow/budgets.py)
+if {[catch {exec python3 -m flow.budgets [file join [pwd] signoff lane.toml] 2>@stderr} text]} {
+    log "no port budgets: $text"
     exit 2
 }
-
-# Derive the pins' port delays from the ck160 edge at the clock port
-# DCW is launched on a rising edge. The capture that belongs to the falling edge before it comes
-# at most capture_latest - period / 2 after that rising edge, and the next capture at least
-# capture_earliest after it. Output delays count back from the next rising edge for setup and
-# forward from the launching one for hold.
-set word_min [format %.4f $word_earliest]
-set word_max [format %.4f $word_latest]
-set dcw_min [format %.4f [expr {-($capture_latest - $period / 2 + $code_hold)}]]
-set dcw_max [format %.4f [expr {$period - ($capture_earliest - $code_setup)}]]
-set budget [expr {$period * $port_fraction}]
-
-# Print the pins' port delays alone when asked
-if {$target eq "budgets"} {
-    puts "word_delay_min_ns = $word_min"
-    puts "word_delay_max_ns = $word_max"
-    puts "dcw_delay_min_ns = $dcw_min"
-    puts "dcw_delay_max_ns = $dcw_max"
-    exit 0
+set delays [dict create]
+foreach line [split [string trim $text] \n] {
+    if {![regexp {^(\w+) = (-?[0-9.]+)$} $line -> name value]} {
+        log "no port budgets: unreadable line '$line'"
+        exit 2
+    }
+    dict set delays $name $value
 }
+foreach name {word_delay_min_ns word_delay_max_ns dcw_delay_min_ns dcw_delay_max_ns} {
+    if {![dict exists $delays $name]} {
+        log "no port budgets: flow.budgets printed no $name"
+        exit 2
+    }
+}
+set word_min [dict get $delays word_delay_min_ns]
+set word_max [dict get $delays word_delay_max_ns]
+set dcw_min [dict get $delays dcw_delay_min_ns]
+set dcw_max [dict get $delays dcw_delay_max_ns]
+set budget [expr {$period * $port_fraction}]
 
 # Find the folders and sources
 if {![info exists env(FLOW_HOME)]} {

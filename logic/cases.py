@@ -194,22 +194,27 @@ async def reach_beyond(dut, skew):
 
 
 # Strobe delay drifting after DONE
+async def track_drift(bench, outcome, extra_s, ramp_cycles):
+    """Ramp the strobe path's extra delay to extra_s over ramp_cycles while the logic tracks, hold
+    it as long again, and return the worst sampling point from the eye centre, 0 without DONE."""
+    worst = 0.0
+    if outcome[0] == DONE:
+        await bench.write(CONTROL, TRAIN | TRACK | COUNT | CLEAR)
+        for step in range(2 * ramp_cycles):
+            bench.plant.strobe_extra_s = extra_s * (min(step, ramp_cycles) / ramp_cycles)
+            await bench.cycle()
+            if step % 8 == 0:
+                worst = max(worst, abs(worst_centre(bench)))
+    return worst
+
+
 @cocotb.test()
 async def drift(dut):
     skews = spread_skews(21)
     bench, ui_codes = await start(dut, "tt", skews)
     outcome = await bench.train(ui_codes)
-    worst = 0.0
-    ramp_cycles = int(round(20e-6 / CYCLE_S))
     start_codes = bench.codes()[1]
-    if outcome[0] == DONE:
-        await bench.write(CONTROL, TRAIN | TRACK | COUNT | CLEAR)
-        for step in range(2 * ramp_cycles):
-            fraction = min(step, ramp_cycles) / ramp_cycles
-            bench.plant.strobe_extra_s = 100e-12 * fraction
-            await bench.cycle()
-            if step % 8 == 0:
-                worst = max(worst, abs(worst_centre(bench)))
+    worst = await track_drift(bench, outcome, 100e-12, int(round(20e-6 / CYCLE_S)))
     failed, detail = await judge_pins(bench, outcome)
     if worst > CENTRE_LIMIT_S:
         failed = PINS if failed == 0 else failed
@@ -236,15 +241,7 @@ async def drift_slow(dut):
     bench, ui_codes = await start(dut, "slow", skews)
     outcome = await bench.train(ui_codes)
     trained = bench.codes()[1]
-    worst = 0.0
-    if outcome[0] == DONE:
-        await bench.write(CONTROL, TRAIN | TRACK | COUNT | CLEAR)
-        for step in range(2 * DRIFT_SLOW_CYCLES):
-            fraction = min(step, DRIFT_SLOW_CYCLES) / DRIFT_SLOW_CYCLES
-            bench.plant.strobe_extra_s = DRIFT_SLOW_S * fraction
-            await bench.cycle()
-            if step % 8 == 0:
-                worst = max(worst, abs(worst_centre(bench)))
+    worst = await track_drift(bench, outcome, DRIFT_SLOW_S, DRIFT_SLOW_CYCLES)
     failed, detail = await judge_pins(bench, outcome)
     if worst > CENTRE_LIMIT_S:
         failed = PINS if failed == 0 else failed

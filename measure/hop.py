@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import MeasureError
-from .errors import DATA_BITS
+from .errors import DATA_BITS, handover
 from .eye import DATA_CLOCKS, LEAST_AGREEMENT
 from .prbs import PERIOD, first_break, read_bits
 from .waves import edges, read_waves
@@ -214,8 +214,6 @@ def capture(waves, vdd, start, edge):
 
     # Refuse a half taken before all its bits have settled
     crossed = {name: edges(waves, name, level, "either") for name in DATA_BITS}
-    setup = math.inf
-    hold = math.inf
     for half, moment in enumerate(flat):
         following = launch[behind[half] + 1] if behind[half] + 1 < launch.size else math.inf
         for name, times_crossed in crossed.items():
@@ -223,15 +221,10 @@ def capture(waves, vdd, start, edge):
             if late.size:
                 raise MeasureError(f"{name} settles {(late[-1] - moment) * 1e12:.0f} ps after the "
                                    f"capture at {moment:.6g} s, so the logic takes a mixed word")
-            earlier = times_crossed[times_crossed <= moment]
-            if earlier.size:
-                setup = min(setup, moment - float(earlier[-1]))
-            later = times_crossed[times_crossed > moment]
-            if later.size:
-                hold = min(hold, float(later[0]) - moment)
+    margins = handover(waves, flat, vdd, flat[0], flat[-1])
     values = np.stack([waves.at(name, flat) for name in DATA_BITS], axis=1)
     bits = (values > level).astype(np.uint8).reshape(-1, WORD_BITS)
-    return Capture(index, times, bits, behind, setup, hold)
+    return Capture(index, times, bits, behind, margins.setup, margins.hold)
 
 
 def sampling_instants(waves, vdd, ui, start, captured, aperture):

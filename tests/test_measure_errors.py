@@ -223,17 +223,10 @@ def test_no_word_after_start_raises(lanes):
         read_words(waves, VDD, waves.time[-1] + 1e-9)
 
 
-def test_missing_data_bit_raises(lanes):
+@pytest.mark.parametrize("column", ["q3", "ck160"])
+def test_missing_data_bit_or_word_clock_raises(lanes, column):
     _, waves, _ = lanes["late"]
     columns = dict(waves.columns)
-    del columns["q3"]
-    with pytest.raises(MeasureError, match="no column 'q3'"):
-        read_words(Waves("cut", columns), VDD, 0.0)
-
-
-def test_missing_word_clock_raises(lanes):
-    _, waves, _ = lanes["late"]
-    columns = dict(waves.columns)
-    del columns["ck160"]
-    with pytest.raises(MeasureError, match="no column 'ck160'"):
+    del columns[column]
+    with pytest.raises(MeasureError, match=f"no column '{column}'"):
         read_words(Waves("cut", columns), VDD, 0.0)

@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from measure.handover import main
+from printed import figures
 from test_measure_signals import VDD, write_waves
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -93,15 +94,6 @@ def write_run(directory, run, drop=()):
     for name in drop:
         del columns[name]
     return write_waves(directory / "waves.txt", columns)
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            found[name] = float(value)
-    return found
 
 
 def run_handover(tmp_path, capsys, run, drop=()):

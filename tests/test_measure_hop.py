@@ -7,6 +7,7 @@ import pytest
 
 from measure.hop import main
 from measure.prbs import prbs7
+from printed import figures
 from test_measure_signals import UI, VDD, clock, steps, uneven_grid, write_waves
 
 START_BIT = 2e-9
@@ -113,15 +114,6 @@ def arguments(waves, sent, spec, change):
     return ["--waves", str(waves), "--sent", str(sent), "--ui", repr(UI), "--vdd", repr(VDD),
             "--start", repr(START), "--codes", str(spec.first), str(spec.second),
             "--change", repr(change)]
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            found[name] = float(value)
-    return found
 
 
 def run(tmp_path, capsys, spec):

@@ -361,22 +361,28 @@ def test_on_time_words_are_the_sampled_words(handmade):
     assert all(measured == on_time for measured, on_time in pairs)
 
 
+def after_the_first(pairs):
+    """Each step's measured and on-time words, with the on-time words of the step before."""
+    for step in range(1, len(pairs)):
+        yield pairs[step][0], pairs[step][1], pairs[step - 1][1]
+
+
+@pytest.fixture(scope="module")
+def mixed_pairs(handmade):
+    return run_pair(handmade, lambda step: [MIXED_CODE] * 16, 120)
+
+
 def test_late_words_are_one_word_behind(handmade):
     pairs = run_pair(handmade, lambda step: [LATE_CODE] * 16, 30)
-    for step in range(1, len(pairs)):
-        measured, on_time = pairs[step]
-        before = pairs[step - 1][1]
+    for measured, on_time, before in after_the_first(pairs):
         for pin in (0, 9, 15):
             assert halves(measured, pin) == [halves(before, pin)[1], halves(on_time, pin)[0]]
     assert any(pairs[step][0] != pairs[step][1] for step in range(1, len(pairs)))
 
 
-def test_mixed_words_take_every_bit_from_either_word(handmade):
-    pairs = run_pair(handmade, lambda step: [MIXED_CODE] * 16, 120)
+def test_mixed_words_take_every_bit_from_either_word(mixed_pairs):
     late_bits = differing = 0
-    for step in range(1, len(pairs)):
-        measured, on_time = pairs[step]
-        before = pairs[step - 1][1]
+    for measured, on_time, before in after_the_first(mixed_pairs):
         for pin in range(16):
             on = halves(on_time, pin)
             late = [halves(before, pin)[1], on[0]]
@@ -394,12 +400,9 @@ def test_mixed_words_take_every_bit_from_either_word(handmade):
     assert 0.4 < share < 0.6
 
 
-def test_mixed_edge_bits_come_from_either_word(handmade):
-    pairs = run_pair(handmade, lambda step: [MIXED_CODE] * 16, 120)
+def test_mixed_edge_bits_come_from_either_word(mixed_pairs):
     from_late = from_on_time = 0
-    for step in range(1, len(pairs)):
-        measured, on_time = pairs[step]
-        before = pairs[step - 1][1]
+    for measured, on_time, before in after_the_first(mixed_pairs):
         for pin in range(16):
             late_e = halves(before, pin)[1][1]
             on_e = on_time[pin][1]

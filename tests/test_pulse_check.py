@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from printed import figures
+
 SCRIPT = Path(__file__).resolve().parents[1] / "channel" / "pulse_check.py"
 
 # One-pole load of 100 ps behind a 50 ohm source, so S21 is 1/(1 + j w tau)
@@ -47,20 +49,11 @@ def run_check(folder):
     return subprocess.run([sys.executable, str(SCRIPT)], env=environment, capture_output=True, text=True)
 
 
-def figures(result):
-    values = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            values[name] = float(value)
-    return values
-
-
 def test_one_pole_known_answer(tmp_path):
     write_case(tmp_path)
     result = run_check(tmp_path)
     assert result.returncode == 0, result.stderr
-    values = figures(result)
+    values = figures(result.stdout)
     assert values["pulse_error_pct"] < 0.2
     assert values["pulse_peak_mv"] == pytest.approx(PEAK_MV, abs=0.5)
 
@@ -74,14 +67,14 @@ def test_closed_form_peak():
 @pytest.mark.parametrize("scale, expected", [(1.05, 100 * 0.05 / 1.05), (0.95, 100 * 0.05 / 0.95)])
 def test_error_in_both_directions(tmp_path, scale, expected):
     write_case(tmp_path, scale)
-    values = figures(run_check(tmp_path))
+    values = figures(run_check(tmp_path).stdout)
     assert values["pulse_error_pct"] == pytest.approx(expected, abs=0.2)
     assert values["pulse_peak_mv"] == pytest.approx(scale * PEAK_MV, abs=0.5)
 
 
 def test_doubled_pulse_is_caught(tmp_path):
     write_case(tmp_path, 2.0)
-    values = figures(run_check(tmp_path))
+    values = figures(run_check(tmp_path).stdout)
     assert values["pulse_error_pct"] == pytest.approx(50, abs=0.5)
 
 

@@ -1,4 +1,4 @@
-# Flow budget rows for the flow script's reader
+# Flow budget rows for flow.budgets
 
 include = "other.toml"
 

@@ -60,7 +60,8 @@ not, as its row in the table below gives.
 | Flow detailed-route violations | 0 | 0, on 9,269 routed cells | routed logic, flow run of 0d58838 |
 
 The lanes of 0d58838, with the word-clock divider on DQS90 and the code register taking DCW once a word
-(`signoff sim signoff/lane.toml lane_long lane_short` at tt, slow and fast, outside CI), carried 0 errors
+(`signoff sim signoff/lane.toml lane_long lane_short` at tt, slow and fast, outside CI, on the schematic
+with the extracted DQS45 leaf), carried 0 errors
 in 128 to 136 compared bits on both routes at every corner, with the words read at both `ck160` edges
 at the divider 563 ps or more before the capturing edge (slow) and 1.93 ns or more after the edge
 before (fast). The long-route eye at slow was 310.7 mV and 0.884 UI, the sampling point lay within
@@ -72,7 +73,7 @@ named. The sampler trips at most 0.78 mV
 off VREF, its trip levels after a high and a low decision differ by at most 0.31 mV, and one decision
 kicks the pad by at most 2.5 mV and VREF, counted for five samplers, by at most 1.9 mV (all at fast).
 The deserialiser bench reads no wrong word at any corner, and its worst retime slack is 239 ps at slow
-(the `deser` bench on the circuit of 0aff734).
+(the `deser` bench on the schematic of 0aff734).
 The DQS45 fine step, from the line table built from bit weights, is at most 3.5 ps (slow), and the lock
 ends inside the code range at CCW 6, 33 and 55, all on the extracted leaf. The delay line's sigma at
 code 32 is 4.7 ps over 16 samples, and the sampler's aperture-delay sigma is 0.9 ps over 30. The strobe
@@ -80,7 +81,7 @@ receiver's duty and I-to-Q errors are under 1.3 ps at every corner through the l
 DQS45 error at the sampler clock pins is at most 4.0 ps (short route, slow), VREF moves by at most
 1.77 mV over the compared bits (long route, fast), and the lanes' measured DQS45 instants lie within
 4.9 ps of the model's predictions (short route, slow). Open, and listed in `signoff/pending`: the
-code-change displacement (0.95 steps at slow, `dcdl_switch` on the circuit of 0aff734), the sampler's resolve time (453 ps at slow) and the
+code-change displacement (0.95 steps at slow, `dcdl_switch` on the schematic of 0aff734), the sampler's resolve time (453 ps at slow) and the
 strobe mismatch rows (77 ps).
 
 The logic's own rows come from the same run. The logic is 7,478 cells after the flow's synthesis, against
@@ -180,7 +181,7 @@ cores with one thread a run stands for their CPU.
 
 The row `dqs45_error_mismatch_slow` came after that run. It adds 16 runs of the `dqs45` bench at slow,
 each with four search runs, and no sign-off run has timed it yet. The `word_timing` bench came after it
-too: its three runs of the circuit of 0aff734 took 2.1 minutes of wall, counted as `measure.run_cost`
+too: its three runs of the schematic of 0aff734 took 2.1 minutes of wall, counted as `measure.run_cost`
 counts deck benches (1,297 to 1,703 timepoints on one receive slice with its divider and CCW register).
 The logic bench's two slow cases took 28 s of its run, and the flow of 0aff734 took 350 CPU s against
 693, so the plan stays under 200 CPU minutes.
@@ -341,7 +342,7 @@ unless another run is named.
   bit off on one side of the landing bit. Every hop of `make hop-latency` on 0aff734 landed in word 2
   and was followed at tt, slow and fast ([doc/studies.rst](doc/studies.rst)).
 - The CCW register takes CCW 1.25 to 1.40 ns and 2.81 to 2.96 ns after a `ck160` edge (`word_timing`
-  on the circuit of 0aff734), while the logic's CCW port keeps the general budget of 0 to 1.25 ns from
+  on the schematic of 0aff734), while the logic's CCW port keeps the general budget of 0 to 1.25 ns from
   the mean clock arrival, so CCW is not yet timed against those captures; it stays open in
   `signoff/pending`.
 - The reach is 3 bits from the median pin, narrower than the 4 of the plan, because the alignment
@@ -362,7 +363,7 @@ unless another run is named.
 | `logic/` | the logic's cocotb bench and its training command |
 | `model/` | the Python model |
 | `scripts/` | the lane script |
-| `flow/` | the stock OpenROAD flow script for the logic and its report reader |
+| `flow/` | the stock OpenROAD flow script for the logic, its port budgets from the `word_timing` rows and its report reader |
 | `measure/` | measurement code of the lane (eye, errors, energy, timing, studies) and the sign-off cost |
 | `tests/` | tests, their inputs in `tests/cases/`, and deliberate faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the specification's locked rows, and the pending list |
